@@ -1,0 +1,57 @@
+* Nanrail unit-gain frequency against common mode
+.param cm=0
+.include benches/pins.inc
+
+* supply and common mode
+vvdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vin in 0 {cm}
+rin in inp 1k
+vvcm vcm 0 {vdd/2}
+
+* DC servo on inn holds out at mid-supply, open above 1 nHz
+esense sense 0 out mid 1
+rservo sense servo 1g
+cservo servo 0 1
+eservo inx in servo 0 1
+vstim inx inr dc 0 ac 1
+rinn inr inn 1k
+
+* 100 pF
+cl out 0 100p
+
+.control
+let vsupply = @vvdd[dc]
+let steps = ceil(vsupply/0.04)
+let k = 0
+set worst = 0
+set worstcm = 0
+
+* mid-supply first
+alter vin dc = vsupply/2
+op
+ac dec 40 10k 100meg
+meas ac ugf when vdb(out)=0 fall=1
+let ugf_mid_mhz = ugf/1e6
+set ugfmid = "$&ugf"
+echo "ugf_mid_mhz = $&ugf_mid_mhz"
+
+* sweep ground to supply in 40 mV steps or less
+while k <= steps
+  let cmv = k*vsupply/steps
+  set cmv = "$&cmv"
+  alter vin dc = $cmv
+  op
+  ac dec 40 10k 100meg
+  meas ac ugfk when vdb(out)=0 fall=1
+  let dev = 100*abs(ugfk/$ugfmid - 1)
+  if dev > $worst
+    set worst = "$&dev"
+    set worstcm = $cmv
+  end
+  let k = k + 1
+end
+echo "ugf_dev_pct = $worst"
+echo "ugf_dev_cm_v = $worstcm"
+.endc
+.end

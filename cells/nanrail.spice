@@ -1,0 +1,44 @@
+* Nanrail top
+.subckt nanrail vdd vss vccd inp inn out vcm pd tm trim5 trim4 trim3 trim2 trim1 trim0 cmp
+
+* pins, shifters, input switches, comparator path
+xctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0 inp inn vcm inp_i inn_i out cmp
++ pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 nanrail_ctrl
+
+* bias and references
+xbias vdd vss pdh enh nb pb nf casn casp abp abn abm idac nanrail_bias
+
+* input pairs, inp side folds into the output branch
+xinput vdd vss inp_i inn_i nb pb ftb fta fbb fba nanrail_input
+
+* summing stage and class-AB control
+xsum vdd vss nf casn casp abp abn abm fta ftb fba fbb pdrv ndrv nanrail_sum
+
+* drivers and Miller capacitors
+xout vdd vss pdrv ndrv out pdh enh tmh tmh_b nanrail_output
+
+* trim DAC, a rising code pulls the output branch like a rising inp
+xdac vdd vss pdh idac t5 t4 t3 t2 t1 t0 ftb fta nanrail_trimdac
+
+* estimated wire loads, 0.1 fF/um of metal 1 and 2
+cw_inp_i inp_i vss 60f
+cw_inn_i inn_i vss 60f
+cw_fta fta vss 40f
+cw_ftb ftb vss 40f
+cw_fba fba vss 40f
+cw_fbb fbb vss 40f
+cw_pdrv pdrv vss 50f
+cw_ndrv ndrv vss 50f
+cw_out out vss 80f
+cw_nb nb vss 60f
+cw_pb pb vss 60f
+cw_nf nf vss 40f
+cw_casn casn vss 30f
+cw_casp casp vss 30f
+cw_abp abp vss 30f
+cw_abn abn vss 30f
+cw_abm abm vss 30f
+cw_idac idac vss 30f
+cw_pdh pdh vss 60f
+cw_enh enh vss 60f
+.ends nanrail

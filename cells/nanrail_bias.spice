@@ -1,0 +1,63 @@
+* Nanrail bias
+.subckt nanrail_bias vdd vss pdh enh nb pb nf casn casp abp abn abm idac
+
+* beta multiplier, unit current 12 uA
+* NMOS unit w=8 l=4 runs at 1.5 uA/sq, moderate inversion, so R sets the current
+xm1 nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, gate line of every tail
+xm2a pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M = 4, four repeated units
+xm2b pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2c pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2d pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1 rs vss vss sky130_fd_pr__res_high_po w=1 l=40 $ dVgs of about 0.17 V at 12 uA
+xm3 nb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA at 0.6 uA/sq
+xm4 pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode, gate line of every PMOS unit
+
+* start-up, no current once running
+* su is precharged to vdd in power-down and held there by the MOS cap on a supply ramp;
+* the running bias discharges it through msd, so msu is off in normal operation
+xmpre su enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge in power-down
+xmcap vdd su vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.1 pF to vdd, ten times the msu gate
+xmsd su nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharge, strong once nb is up
+xmsu pb su sux vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls pb down to kick the loop
+xmse sux enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series enable, open in power-down
+
+* fold sink reference, fold unit w=15 l=15 for matching
+xmf1 nf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA
+xmf2 nf nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fold unit diode, 0.4 V overdrive
+
+* NMOS cascode gate
+xmcn1 casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA
+xmcn2 casn casn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ W/L 0.35, gate one cascode Vgs plus 0.55 V
+
+* PMOS cascode gate
+xmcp1 casp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS unit, 12 uA
+xmcp2 casp casp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ W/L 0.6, one cascode Vsg plus 0.6 V
+
+* class-AB line abp, translinear with the PMOS driver
+xmp5a p5 p5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver copy, 300/11 gives 330 uA
+xmp5b abp abp p5 p5 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ AB device copy at 12 uA, weak inversion
+xmp5s abp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS unit, 12 uA
+
+* class-AB line abn, translinear with the NMOS driver
+xmn5s abn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA
+xmn5b abn abn n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ AB device copy at 12 uA
+xmn5a n5 n5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ driver copy, 120/4.4
+
+* mirror-branch line abm, sets the top mirror at its own overdrive
+xmp6a p6 p6 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ one top mirror unit at 12 uA
+xmp6b abm abm p6 p6 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ floating source copy
+xmp6s abm nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS unit, 12 uA
+
+* trim DAC reference, 32 LSB
+xmdac idac pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 uA, 32 x 19 nA
+
+* power-down clamps
+xcpb pb enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccp casp enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap abp enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcam abm enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcnb nb pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcnf nf pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccn casn pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcan abn pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends nanrail_bias

@@ -1,0 +1,43 @@
+* Nanrail input stage
+.subckt nanrail_input vdd vss inp inn nb pb dnp dnn dpp dpn
+
+* N pair, I = 12 uA each side pair at mid-supply, 4I alone near vdd
+* W/L 1.25 at 6 uA: 4.8 uA/sq, IC about 6; W L = 80 um2 for 0.9 mV sigma
+xn1 dnp inp cmn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W L 80 um2
+xn2 dnn inn cmn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* P pair, wells on the common source, no body effect
+* W/L 4 at 6 uA: 1.5 uA/sq, about 8% more K than the N pair; W L = 144 um2
+xp1 dpp inp cmp cmp sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W L 144 um2
+xp2 dpn inn cmp cmp sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* N monitor pair, 3x width, steals 3I from the P tail while the N pair is on
+xnm1 cmp inp smn vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 3x N pair, same density
+xnm2 cmp inn smn vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* P monitor pair, 3x width, feeds 3I into the N tail while the P pair is on
+xpm1 cmn inp smp smp sky130_fd_pr__pfet_g5v0d10v5 w=72 l=6 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 3x P pair, same density
+xpm2 cmn inn smp smp sky130_fd_pr__pfet_g5v0d10v5 w=72 l=6 ad=20.88 as=20.88 pd=144.58 ps=144.58
+
+* N tail 4I, repeated units of the bias reference
+xtn1 cmn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 12 uA
+xtn2 cmn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtn3 cmn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtn4 cmn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* N monitor tail 3I
+xtn5 smn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtn6 smn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtn7 smn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* P tail 4I
+xtp1 cmp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, 12 uA
+xtp2 cmp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtp3 cmp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtp4 cmp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* P monitor tail 3I
+xtp5 smp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtp6 smp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtp7 smp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends nanrail_input
