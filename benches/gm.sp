@@ -5,7 +5,7 @@
 vvdd vdd 0 {vdd}
 vpdh pdh 0 0
 venh enh 0 {vdd}
-xbias vdd 0 pdh enh nb pb nf casn casp abp abn abm idac nanrail_bias
+xbias vdd 0 pdh enh nb pb nf casn casp abp abn idac nanrail_bias
 vdac idac 0 {vdd/2}
 
 * inputs, 1 kohm from a differential source around the common mode

@@ -6,13 +6,13 @@ xctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0 inp inn vcm inp_i i
 + pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 nanrail_ctrl
 
 * bias and references
-xbias vdd vss pdh enh nb pb nf casn casp abp abn abm idac nanrail_bias
+xbias vdd vss pdh enh nb pb nf casn casp abp abn idac nanrail_bias
 
 * input pairs, inp side folds into the output branch
 xinput vdd vss inp_i inn_i nb pb ftb fta fbb fba nanrail_input
 
 * summing stage and class-AB control
-xsum vdd vss nf casn casp abp abn abm fta ftb fba fbb pdrv ndrv nanrail_sum
+xsum vdd vss nf casn casp abp abn fta ftb fba fbb pdrv ndrv nanrail_sum
 
 * drivers and Miller capacitors
 xout vdd vss pdrv ndrv out pdh enh tmh tmh_b nanrail_output
@@ -37,7 +37,6 @@ cw_casn casn vss 30f
 cw_casp casp vss 30f
 cw_abp abp vss 30f
 cw_abn abn vss 30f
-cw_abm abm vss 30f
 cw_idac idac vss 30f
 cw_pdh pdh vss 60f
 cw_enh enh vss 60f

@@ -1,5 +1,5 @@
 * Nanrail bias
-.subckt nanrail_bias vdd vss pdh enh nb pb nf casn casp abp abn abm idac
+.subckt nanrail_bias vdd vss pdh enh nb pb nf casn casp abp abn idac
 
 * beta multiplier, unit current 12 uA
 * NMOS unit w=8 l=4 runs at 1.5 uA/sq, moderate inversion, so R sets the current
@@ -43,11 +43,6 @@ xmn5s abn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.5
 xmn5b abn abn n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ AB device copy at 12 uA
 xmn5a n5 n5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ driver copy, 120/4.4
 
-* mirror-branch line abm, sets the top mirror at its own overdrive
-xmp6a p6 p6 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ one top mirror unit at 12 uA
-xmp6b abm abm p6 p6 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ floating source copy
-xmp6s abm nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS unit, 12 uA
-
 * trim DAC reference, 32 LSB
 xmdac idac pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 uA, 32 x 19 nA
 
@@ -55,7 +50,6 @@ xmdac idac pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xcpb pb enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccp casp enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcap abp enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcam abm enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcnb nb pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcnf nf pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccn casn pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

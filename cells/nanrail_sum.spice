@@ -1,5 +1,5 @@
 * Nanrail summing stage
-.subckt nanrail_sum vdd vss nf casn casp abp abn abm fta ftb fba fbb pdrv ndrv
+.subckt nanrail_sum vdd vss nf casn casp abp abn fta ftb fba fbb pdrv ndrv
 
 * bottom fold sinks, 4I each from four fold units
 * w=15 l=15 per unit: 0.4 V overdrive, W L 900 um2 a side, so their mismatch stays small at the input
@@ -31,9 +31,8 @@ xmpb4 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=4
 xmpca pma casp fta fta sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1.2 uA/sq
 xmpcb pdrv casp ftb ftb sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* floating source of the mirror branch
-xmpfc nma abm pma pma sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of the abm stack, 12 uA
-xmnfc pma abn nma vss sky130_fd_pr__nfet_g5v0d10v5 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ takes the rest of the branch
+* level shift of the mirror branch, the NMOS alone keeps it out of triode at every branch current
+xmnfc pma abn nma vss sky130_fd_pr__nfet_g5v0d10v5 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ same as the output-branch NMOS, so nma tracks ndrv
 
 * class-AB control of the output branch, weak inversion so the branch current barely moves Iq
 xmpab ndrv abp pdrv pdrv sky130_fd_pr__pfet_g5v0d10v5 w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 21 uA, 1.75x the abp copy
