@@ -44,7 +44,7 @@ xmn5b abn abn n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 xmn5a n5 n5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ driver copy, 120/4.4
 
 * trim DAC reference, 32 LSB
-xmdac idac pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 uA, 32 x 19 nA
+xmdac idac pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.82 l=4 ad=0.24 as=0.24 pd=2.22 ps=2.22 $ 0.51 uA, 32 LSB of 0.25 mV x 64 uS
 
 * power-down clamps
 xcpb pb enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
