@@ -27,8 +27,6 @@ xdut vdd 0 inp inn nb pb ftb fta fbb fba nanrail_input
 let vsupply = @vvdd[dc]
 let steps = ceil(vsupply/0.04)
 let k = 0
-set worst = 0
-set worstcm = 0
 
 * mid-supply gm from a 0.2 mV differential step
 alter vcm dc = vsupply/2
@@ -39,9 +37,7 @@ set i0 = "$&i0"
 alter vdiff dc = 1e-4
 op
 let gmid = abs(i(vftb) - i(vfta) + i(vfbb) - i(vfba) - $i0)/2e-4
-set gmid = "$&gmid"
-let gm_mid_us = gmid*1e6
-echo "gm_mid_us = $&gm_mid_us"
+echo "gm_mid_point $&gmid"
 
 * sweep ground to supply in 40 mV steps or less
 while k <= steps
@@ -55,14 +51,8 @@ while k <= steps
   alter vdiff dc = 1e-4
   op
   let gk = abs(i(vftb) - i(vfta) + i(vfbb) - i(vfba) - $i0)/2e-4
-  let dev = 100*abs(gk/$gmid - 1)
-  if dev > $worst
-    set worst = "$&dev"
-    set worstcm = $cmv
-  end
+  echo "gm_point $cmv $&gk"
   let k = k + 1
 end
-echo "gm_dev_pct = $worst"
-echo "gm_dev_cm_v = $worstcm"
 .endc
 .end

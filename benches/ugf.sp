@@ -24,17 +24,13 @@ cl out 0 100p
 let vsupply = @vvdd[dc]
 let steps = ceil(vsupply/0.04)
 let k = 0
-set worst = 0
-set worstcm = 0
 
 * mid-supply first
 alter vin dc = vsupply/2
 op
 ac dec 40 10k 100meg
 meas ac ugf when vdb(out)=0 fall=1
-let ugf_mid_mhz = ugf/1e6
-set ugfmid = "$&ugf"
-echo "ugf_mid_mhz = $&ugf_mid_mhz"
+echo "ugf_mid_point $&ugf"
 
 * sweep ground to supply in 40 mV steps or less
 while k <= steps
@@ -44,14 +40,8 @@ while k <= steps
   op
   ac dec 40 10k 100meg
   meas ac ugfk when vdb(out)=0 fall=1
-  let dev = 100*abs(ugfk/$ugfmid - 1)
-  if dev > $worst
-    set worst = "$&dev"
-    set worstcm = $cmv
-  end
+  echo "ugf_point $cmv $&ugfk"
   let k = k + 1
 end
-echo "ugf_dev_pct = $worst"
-echo "ugf_dev_cm_v = $worstcm"
 .endc
 .end

@@ -14,10 +14,6 @@ cl out 0 100p
 rbleed out 0 1g
 
 .control
-let trelease = 1u
-let tend = 61u
-let codes = 0
-
 * pin code -32, then +31
 foreach code -32 31
   if $code < 0
@@ -38,31 +34,8 @@ foreach code -32 31
   reset
   tran 10n 61u 0 20n
 
-  * final value over the last 5 us, flat to 1 mV and within 20 mV of 1.65 V
-  meas tran vfinal avg v(out) from=56u to=61u
-  meas tran vlow min v(out) from=56u to=61u
-  meas tran vhigh max v(out) from=56u to=61u
-  let vlo = vfinal - 5m
-  let vhi = vfinal + 5m
-  let tlow = 0
-  let thigh = 0
-  meas tran tlow when v(out)=vlo cross=last
-  meas tran thigh when v(out)=vhi cross=last
-  let tsettle = tlow
-  if thigh > tlow
-    let tsettle = thigh
-  end
-  let wake_us = (tsettle - trelease)*1e6
-  let flat = vhigh - vlow
-  let offcentre = abs(vfinal - 1.65)
-  if flat > 1m
-    let wake_us = (tend - trelease)*1e6
-  end
-  if offcentre > 20m
-    let wake_us = (tend - trelease)*1e6
-  end
-  echo "wake_us = $&wake_us"
-  echo "wake_final_v = $&vfinal"
+  * settling is taken from the record by benches/measure.py
+  wrdata wake_code_$code v(out)
 end
 .endc
 .end

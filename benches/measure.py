@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+# Nanrail bench measurements
+
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_points(text, key, width):
+    """Rows of `width` numbers from log lines that start with `key`."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != key:
+            continue
+        if len(words) != width + 1:
+            raise MeasureError(f"{key}: expected {width} numbers in {line!r}")
+        try:
+            row = tuple(float(word) for word in words[1:])
+        except ValueError as error:
+            raise MeasureError(f"{key}: unreadable number in {line!r}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{key}: non-finite value in {line!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"no {key} lines")
+    return rows
+
+
+def flatness(points, reference):
+    """Largest deviation in percent from the reference value, and where it lies."""
+    if reference <= 0:
+        raise MeasureError(f"reference value {reference} is not positive")
+    worst, where = -1.0, None
+    for position, value in points:
+        if value <= 0:
+            raise MeasureError(f"value {value} at {position} is not positive")
+        deviation = 100 * abs(value / reference - 1)
+        if deviation > worst:
+            worst, where = deviation, position
+    return worst, where
+
+
+def read_waveform(path):
+    """Time and value columns written by ngspice wrdata."""
+    times, values = [], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"{path}: expected two columns in {line!r}")
+        try:
+            time, value = float(words[0]), float(words[1])
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable number in {line!r}") from error
+        if times and time < times[-1]:
+            raise MeasureError(f"{path}: time runs backwards at {time}")
+        times.append(time)
+        values.append(value)
+    if len(times) < 10:
+        raise MeasureError(f"{path}: only {len(times)} samples")
+    return times, values
+
+
+def settling(times, values, release, target, band=5e-3, window=5e-6, flat=1e-3, centre=20e-3):
+    """Time from release until the value stays within band of its final value.
+
+    The final value is the mean over the last window. A record whose end is not flat,
+    or whose final value lies away from the target, has not settled, and the whole
+    record after release is returned so that the figure fails.
+    """
+    end = times[-1]
+    if end - window <= release:
+        raise MeasureError("record ends before the final window")
+    tail = [value for time, value in zip(times, values) if time >= end - window]
+    final = sum(tail) / len(tail)
+    if max(tail) - min(tail) > flat or abs(final - target) > centre:
+        return end - release, final
+
+    # last sample outside the band, then the crossing into it
+    last = None
+    for index, (time, value) in enumerate(zip(times, values)):
+        if time >= release and abs(value - final) > band:
+            last = index
+    if last is None:
+        return 0.0, final
+    time0, value0 = times[last], abs(values[last] - final) - band
+    time1, value1 = times[last + 1], abs(values[last + 1] - final) - band
+    crossing = time0 + (time1 - time0) * value0 / (value0 - value1)
+    return crossing - release, final
+
+
+def sweep_figures(text, point_key, mid_key, name, scale):
+    """Mid-supply value and its largest deviation over a common-mode sweep."""
+    mid = read_points(text, mid_key, 1)
+    if len(mid) != 1:
+        raise MeasureError(f"{len(mid)} {mid_key} lines, expected one")
+    points = read_points(text, point_key, 2)
+    deviation, where = flatness(points, mid[0][0])
+    return {f"{name}_mid_{scale[0]}": mid[0][0] * scale[1],
+            f"{name}_dev_pct": deviation,
+            f"{name}_dev_cm_v": where}
+
+
+def wake_figures(folder, release=1e-6, target=1.65):
+    """Wake time and final value for each code the wake deck recorded."""
+    files = sorted(Path(folder).glob("wake_code_*"))
+    if len(files) != 2:
+        raise MeasureError(f"expected two wake records in {folder}, found {len(files)}")
+    figures = []
+    for path in files:
+        times, values = read_waveform(path)
+        time, final = settling(times, values, release, target)
+        figures.append(("wake_us", time * 1e6))
+        figures.append(("wake_final_v", final))
+    return figures
+
+
+def main(argv):
+    kind = argv[1] if len(argv) > 1 else ""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    try:
+        if kind == "ugf":
+            figures = list(sweep_figures(log.read_text(), "ugf_point", "ugf_mid_point",
+                                         "ugf", ("mhz", 1e-6)).items())
+        elif kind == "gm":
+            figures = list(sweep_figures(log.read_text(), "gm_point", "gm_mid_point",
+                                         "gm", ("us", 1e6)).items())
+        elif kind == "wake":
+            figures = wake_figures(folder)
+        else:
+            raise MeasureError(f"unknown measurement {kind!r}")
+    except (MeasureError, OSError) as error:
+        print(f"measure {kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
