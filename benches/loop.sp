@@ -4,18 +4,11 @@
 
 * supply and common mode
 vvdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
 vin in 0 {cmfrac*vdd}
 rin in inp 1k
 vvcm vcm 0 {vdd/2}
 
-* DC servo on inn holds out at mid-supply, open above 1 nHz
-esense sense 0 out mid 1
-rservo sense servo 1g
-cservo servo 0 1
-eservo inx in servo 0 1
-vstim inx inr dc 0 ac 1
-rinn inr inn 1k
+.include benches/servo.inc
 
 * load, rl returns to mid-supply and is open by default
 cl out 0 {cl}

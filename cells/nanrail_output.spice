@@ -32,6 +32,6 @@ xrz2 cn cnr vss sky130_fd_pr__res_high_po w=1 l=3
 xsw2 cnr tmh_b ndrv vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open in trim mode, 150 ohm near 1 V
 
 * power-down, both drivers off
-xcpd pdrv enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnd ndrv pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpd pdrv enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 300 um driver off within 50 ns
+xcnd ndrv pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 120 um driver off within 50 ns
 .ends nanrail_output
