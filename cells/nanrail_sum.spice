@@ -17,15 +17,15 @@ xmnca nma casn fba vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=
 xmncb ndrv casn fbb vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * top mirror, gate on the mirror-branch node pma
-* four units of w=21 l=7 at 12 uA: 0.5 V overdrive, W L 590 um2 a side
-xmpa1 fta pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ mirror unit
-xmpa2 fta pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmpa3 fta pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmpa4 fta pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmpb1 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmpb2 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmpb3 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmpb4 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* four units of w=33 l=11 at 12 uA: 0.5 V overdrive, W L 1450 um2 a side, the largest offset term
+xmpa1 fta pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33 l=11 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ mirror unit
+xmpa2 fta pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33 l=11 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmpa3 fta pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33 l=11 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmpa4 fta pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33 l=11 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmpb1 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33 l=11 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmpb2 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33 l=11 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmpb3 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33 l=11 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmpb4 ftb pma vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33 l=11 ad=9.57 as=9.57 pd=66.58 ps=66.58
 
 * top cascodes, wells on their sources
 xmpca pma casp fta fta sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1.2 uA/sq

@@ -15,7 +15,7 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 1
      - Untrimmed offset. Folding devices at 5I and 0.35 V overdrive multiply their mismatch by about 2.2 at the input, so with small pairs sigma reaches 3 mV and a sample can fall outside the -8 to +7.75 mV trim range. Hand budget: sigma^2 = (sigma_N^2 + sigma_P^2)/4 + (gm,fold/gm,in)^2 (sigma_fold,P^2 + sigma_fold,N^2).
      - serious
-     - Pairs of 80 um2 (N) and 144 um2 (P). Bottom fold sinks at 4I from four 225 um2 units (900 um2, 0.4 V overdrive). Top mirror 4 x 147 um2 a side at about 0.5 V overdrive, short of the 1300 um2 budget. No resistor degeneration.
+     - Pairs of 80 um2 (N) and 144 um2 (P). Bottom fold sinks at 4I from four 225 um2 units (900 um2, 0.4 V overdrive). Top mirror 4 x 363 um2 a side (1450 um2) at about 0.5 V overdrive. The first cut had 590 um2 a side and gave a sigma of 2.69 mV over 30 samples at tt; the larger mirror gave 2.01 mV. No resistor degeneration.
      - ``trim`` at 30 samples prints ``offset_untrimmed_mv``; rows offset_untrimmed_sigma and offset_untrimmed_3sigma.
    * - 2
      - gm and UGF against common mode. At IC 4 to 5 a lone pair at 4I gives 1.12 to 1.15 times the mid-supply gm, and at ss the overlap window centres near 1.40 V.
