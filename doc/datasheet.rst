@@ -19,35 +19,35 @@ All figures are simulated on the schematic, with junction areas and estimated wi
      - Limit
    * - Unity-gain frequency
      - 100 pF, common mode at mid-supply, ss
-     - 1.27 MHz
+     - 1.24 MHz
      - at least 1 MHz
    * - Unity-gain frequency
-     - same, tt and ff
-     - 1.62 and 2.04 MHz
+     - same, tt and ff (``signoff sim`` of the ``ugf`` bench)
+     - 1.58 and 1.98 MHz
      -
    * - Deviation of the unity-gain frequency
      - common mode from ground to ``vdd``
-     - 13.8% (ff)
+     - 13.4% (ff)
      - at most 20%
    * - Phase margin
      - 10 pF or 100 pF, common mode at either rail
-     - 70 deg
+     - 63.7 deg (ff, 100 pF, common mode at ground)
      - at least 50 deg
    * - Phase margin
      - 100 pF with 300 ohm to mid-supply
-     - 80.7 deg
+     - 76.0 deg
      - at least 50 deg
    * - Offset after trim
      - 3.3 V, 27 C, mid-supply, 30 mismatch samples
-     - 0.29 mV
+     - 0.25 mV
      - at most 0.5 mV
    * - Untrimmed offset, sigma
      - same
-     - 2.69 mV
+     - 2.01 mV
      -
    * - Wake-up time
      - 3.0 V, buffer at 1.65 V into a discharged 100 pF, settled to 5 mV, codes -32 and +31
-     - 1.02 us (ss)
+     - 1.23 us (ss)
      - at most 5 us
    * - Output headroom
      - sourcing 3 mA, ss, 3.0 V, 0 and 110 C
@@ -67,7 +67,7 @@ All figures are simulated on the schematic, with junction areas and estimated wi
      - at most 1 uA
    * - Buffer tracking error
      - ramp from 0.1 V to ``vdd`` - 0.1 V in 1 ms, 100 pF
-     - 0.38 mV (tt), 3.18 mV (ff)
+     - 0.38 mV (tt), 2.75 mV (ff)
      - at most 3 mV (tt), 5 mV
 
 .. image:: ugf_vs_cm.png

@@ -32,20 +32,26 @@ def simulate(bench, corner, keep):
     return target
 
 
+def finish(figure, axes, xlabel, ylabel, title, name):
+    """Label, grid and save one plot."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(ROOT / name)
+    print(f"wrote {name}")
+
+
 def plot_ugf(keep):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner, label in CORNERS.items():
         text = (simulate("ugf", corner, keep) / "run.log").read_text()
         points = sorted(measure.read_points(text, "ugf_point", 2))
         axes.plot([cm for cm, _ in points], [ugf / 1e6 for _, ugf in points], label=label)
-    axes.set_xlabel("input common mode (V)")
-    axes.set_ylabel("unity-gain frequency (MHz)")
-    axes.set_title("Open-loop UGF into 100 pF, output at mid-supply (schematic)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/ugf_vs_cm.png")
-    print("wrote doc/ugf_vs_cm.png")
+    finish(figure, axes, "input common mode (V)", "unity-gain frequency (MHz)",
+           "Open-loop UGF into 100 pF, output at mid-supply (schematic)", "doc/ugf_vs_cm.png")
 
 
 def plot_wake(keep):
@@ -55,14 +61,8 @@ def plot_wake(keep):
         times, values = measure.read_waveform(path)
         axes.plot([time * 1e6 for time in times], values, label=label)
     axes.set_xlim(0, 6)
-    axes.set_xlabel("time (us), pd falls at 1 us")
-    axes.set_ylabel("out (V)")
-    axes.set_title("Wake into a discharged 100 pF at ss, 3.0 V, 0 C (schematic)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/wake.png")
-    print("wrote doc/wake.png")
+    finish(figure, axes, "time (us), pd falls at 1 us", "out (V)",
+           "Wake into a discharged 100 pF at ss, 3.0 V, 0 C (schematic)", "doc/wake.png")
 
 
 def main():

@@ -21,22 +21,22 @@ Every figure below is the worst over the corners and samples of one whole `signo
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.27 MHz | ss | schematic |
-| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 13.8% | ff | schematic |
+| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.24 MHz | ss | schematic |
+| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 13.4% | ff | schematic |
 | Input gm deviation, input stage alone | at most 20% | 13.7% | ff | schematic |
-| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 70.0 deg | ff, 100 pF, ground | schematic |
-| Phase margin, 100 pF and 300 ohm | at least 50 deg | 80.7 deg | ff, ground | schematic |
-| Trimmed offset, 30 samples | at most 0.5 mV | 0.29 mV | tt, sample 19 | schematic |
+| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 63.7 deg | ff, 100 pF, ground | schematic |
+| Phase margin, 100 pF and 300 ohm | at least 50 deg | 76.0 deg | ff, ground | schematic |
+| Trimmed offset, 30 samples | at most 0.5 mV | 0.25 mV | tt, sample 26 | schematic |
 | Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | schematic and Icarus |
-| Wake from power-down, codes -32 and +31 | at most 5 us | 1.02 us | ss | schematic |
+| Wake from power-down, codes -32 and +31 | at most 5 us | 1.23 us | ss | schematic |
 | Headroom sourcing 3 mA | at most 0.3 V | 0.227 V | ss, 110 C | schematic |
 | Headroom sinking 3 mA | at most 0.3 V | 0.173 V | ss, 110 C | schematic |
 | Quiescent current | at most 0.8 mA at tt | 0.428 mA | tt | schematic |
 | Power-down current, both supplies | at most 1 uA at ff | 0.0096 uA | ff | schematic |
-| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.38 mV at tt, 3.18 mV at ff | ff | schematic |
+| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.38 mV at tt, 2.75 mV at ff | ff | schematic |
 | Bias error after a 100 us supply ramp | at most 5% | 0.0001% | ss | schematic |
 
-Stretch figures from the same run: the unity-gain frequency at ss is 1.27 MHz against a 2 MHz goal, and the untrimmed offset sigma is 2.69 mV (mean plus three sigma 8.56 mV). The model, the logic's own bench and its flow are not built yet, and their rows stand in `signoff/pending`. The whole run took 8 minutes on 8 cores.
+Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 2.01 mV (mean plus three sigma 6.31 mV, mean minus three sigma -5.74 mV). The model, the logic's own bench and its flow are not built yet, and their rows stand in `signoff/pending`. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` about 9 minutes.
 
 ## Pins
 
