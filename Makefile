@@ -5,9 +5,18 @@ CORNER ?= tt
 BENCHES := buffer startup ugf loop wake swing supply trim cosim
 PYTHON ?= python3
 
-.PHONY: all build test signoff gm $(BENCHES) clean
+TOOLS := signoff ngspice iverilog vvp
+
+.PHONY: all install build test check signoff gm $(BENCHES) clean
 
 all: build buffer
+
+# Python packages of the tests, and the tools that the machine must have
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
 
 # compile the trim logic, the cosim bench builds its own copy
 build:
@@ -26,8 +35,20 @@ signoff: build
 	$(SIGNOFF) run signoff/nanrail_input.toml
 	$(SIGNOFF) run $(CONFIG)
 
-test:
+test: install
 	$(PYTHON) -m pytest -q tests
+
+# everything CI runs: set-up, build, both sign-offs, the pending list and the tests
+check: install build
+	@status=0; \
+	echo "== sign-off"; \
+	$(SIGNOFF) run signoff/nanrail_input.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	echo "== pending"; \
+	cat signoff/pending; \
+	echo "== tests"; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -133,6 +133,16 @@ def parse_cosim(text):
     return code, number(ends[0][1], "offset at the end"), [decisions[bit] for bit in range(BITS)]
 
 
+def replay(code, levels):
+    """Trial codes that the sampled cmp levels give, which must end on the code at the pins."""
+    sampled = iter(levels)
+    trials, replayed = successive_approximation(lambda trial: next(sampled) >= 0.5)
+    if replayed != code:
+        raise BenchError(f"cmp sampled in the transient gives {pin_code(replayed):+d}, "
+                         f"not the {pin_code(code):+d} on the pins, so the logic did not decide on cmp")
+    return trials
+
+
 def run():
     where = trim_search.conditions()
     image = build(where)
@@ -145,12 +155,9 @@ def run():
     progress(f"cosim: transient to {stop_time() * 1e3:g} ms in {deck}")
     code, offset_uv, levels = parse_cosim(trim_search.run_ngspice(deck, log))
     progress(f"cosim: found {pin_code(code):+d} offset {offset_uv:.2f} uV after the search")
-    sampled = iter(levels)
-    trials, replayed = successive_approximation(lambda trial: next(sampled) >= 0.5)
+    trials = replay(code, levels)
     progress(f"cosim: cmp gives trials {' '.join(f'{pin_code(trial):+d}' for trial in trials)}, "
              f"cmp {' '.join(f'{level:.2f}' for level in levels)} of vccd")
-    if replayed != code:
-        progress(f"cosim: cmp sampled in the transient gives {pin_code(replayed):+d}, not the {pin_code(code):+d} on the pins")
 
     # Search on operating points in a second session
     search = trim_search.operating_point_search(where, check_codes=[code])

@@ -275,3 +275,18 @@ def test_cosim_timing():
     assert cosim.decision_times()[0] == pytest.approx(10.55e-3)
     assert cosim.decision_times()[-1] == pytest.approx(60.55e-3)
     assert cosim.stop_time() == pytest.approx(62.55e-3)
+
+
+def test_cosim_replay_known_answer():
+    code, _, levels = cosim.parse_cosim((CASES / "cosim_ok.log").read_text())
+    trials = cosim.replay(code, levels)
+    assert [trim_search.pin_code(trial) for trial in trials] == [0, -16, -8, -4, -6, -5]
+
+
+def test_cosim_replay_against_pins_fails():
+    code, _, levels = cosim.parse_cosim((CASES / "cosim_ok.log").read_text())
+    flipped = [1.0 - levels[0]] + levels[1:]
+    with pytest.raises(BenchError, match="not the -6 on the pins"):
+        cosim.replay(code, flipped)
+    with pytest.raises(BenchError, match="on the pins"):
+        cosim.replay(code ^ 1, levels)
