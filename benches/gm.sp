@@ -1,8 +1,22 @@
 * Nanrail input stage transconductance against common mode
+.include benches/pins.inc
 .include cells/nanrail_bias.spice
+.include cells/nanrail_sum.spice
+.include cells/nanrail_output.spice
+.include cells/nanrail_trimdac.spice
+.include cells/nanrail_ctrl.spice
 
-* supply and bias, enabled
+* supply, shared by the macro and the stage under test
 vvdd vdd 0 {vdd}
+
+* whole macro as a buffer at the common mode, which sets the fold nodes
+vin in 0 {vdd/2}
+rin in inp 1k
+vvcm vcm 0 {vdd/2}
+rfb out inn 1
+cl out 0 100p
+
+* bias of the stage under test, enabled
 vpdh pdh 0 0
 venh enh 0 {vdd}
 xbias vdd 0 pdh enh nb pb nf casn casp abp abn idac nanrail_bias
@@ -13,37 +27,48 @@ vcm cm 0 {vdd/2}
 vdiff diff 0 0
 ep inps cm diff 0 0.5
 en inns cm diff 0 -0.5
-rinp inps inp 1k
-rinn inns inn 1k
+rinp inps inp_t 1k
+rinn inns inn_t 1k
 
-* folding nodes held where the summing stage holds them
+* fold nodes, copied from the macro at each common mode
 vfta fta 0 {vdd-0.65}
 vftb ftb 0 {vdd-0.65}
 vfba fba 0 0.5
 vfbb fbb 0 0.5
-xdut vdd 0 inp inn nb pb ftb fta fbb fba nanrail_input
+xstage vdd 0 inp_t inn_t nb pb ftb fta fbb fba nanrail_input
 
 .control
 let vsupply = @vvdd[dc]
 let steps = ceil(vsupply/0.04)
-let k = 0
+let k = -1
 
-* mid-supply gm from a 0.2 mV differential step
-alter vcm dc = vsupply/2
-alter vdiff dc = -1e-4
-op
-let i0 = i(vftb) - i(vfta) + i(vfbb) - i(vfba)
-set i0 = "$&i0"
-alter vdiff dc = 1e-4
-op
-let gmid = abs(i(vftb) - i(vfta) + i(vfbb) - i(vfba) - $i0)/2e-4
-echo "gm_mid_point $&gmid"
-
-* sweep ground to supply in 40 mV steps or less
+* mid-supply first, then ground to supply in 40 mV steps or less
 while k <= steps
-  let cmv = k*vsupply/steps
+  if k < 0
+    let cmv = vsupply/2
+  else
+    let cmv = k*vsupply/steps
+  end
   set cmv = "$&cmv"
+
+  * hold the fold nodes where the summing stage holds them
+  alter vin dc = $cmv
   alter vcm dc = $cmv
+  op
+  let hold = v(xdut.fta)
+  set hold_fta = "$&hold"
+  let hold = v(xdut.ftb)
+  set hold_ftb = "$&hold"
+  let hold = v(xdut.fba)
+  set hold_fba = "$&hold"
+  let hold = v(xdut.fbb)
+  set hold_fbb = "$&hold"
+  alter vfta dc = $hold_fta
+  alter vftb dc = $hold_ftb
+  alter vfba dc = $hold_fba
+  alter vfbb dc = $hold_fbb
+
+  * gm from a 0.2 mV differential step
   alter vdiff dc = -1e-4
   op
   let i0 = i(vftb) - i(vfta) + i(vfbb) - i(vfba)
@@ -51,7 +76,13 @@ while k <= steps
   alter vdiff dc = 1e-4
   op
   let gk = abs(i(vftb) - i(vfta) + i(vfbb) - i(vfba) - $i0)/2e-4
-  echo "gm_point $cmv $&gk"
+  alter vdiff dc = 0
+  if k < 0
+    echo "gm_mid_point $&gk"
+    echo "fold_nodes_mid $hold_fta $hold_ftb $hold_fba $hold_fbb"
+  else
+    echo "gm_point $cmv $&gk"
+  end
   let k = k + 1
 end
 .endc
