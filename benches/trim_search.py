@@ -38,6 +38,7 @@ NGSPICE_ERROR = re.compile(
 TRIAL_LINE = re.compile(r"^sar trial (\S+) cmp (\S+) offset_uv (\S+) plots (\S+) (\S+)\s*$", re.M)
 FINAL_LINE = re.compile(r"^sar final (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
 CHECK_LINE = re.compile(r"^sar check (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
+DRIFT_LINE = re.compile(r"^sar drift (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
 
 
 class BenchError(Exception):
@@ -70,6 +71,7 @@ class Search:
     final_code: int
     final_offset_uv: float
     checks: dict
+    drifts: dict
 
 
 def progress(text):
@@ -179,8 +181,9 @@ def buffer_mode_lines():
     return ["alterparam tmode = 0", f"alterparam rfeedback = {TIED_OHMS}", f"alterparam rinn = {OPEN_OHMS}", "reset", "op"]
 
 
-def search_control(check_codes=()):
-    """Control block of the operating-point search, with extra codes whose offset is measured afterwards."""
+def search_control(check_codes=(), temperatures=()):
+    """Control block of the operating-point search, with extra codes whose offset is measured afterwards,
+    and temperatures at which the found code is measured again."""
     # Vectors are made before the first analysis, so they live in the const plot and keep their values
     # from one op to the next. Each line names the plots that its values came from, so that a failed op
     # can't pass off an older plot's values.
@@ -204,6 +207,12 @@ def search_control(check_codes=()):
         lines += buffer_mode_lines()
         lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
                   'echo "sar check $&check offset_uv $&offset_uv plots $curplot"']
+    for temperature in temperatures:
+        lines += ["", "* Measure the found code at another temperature", f"option temp={temperature:g}"]
+        lines += apply_code_lines("kept")
+        lines += buffer_mode_lines()
+        lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
+                  f'echo "sar drift {temperature:g} offset_uv $&offset_uv plots $curplot"']
     lines += [".endc"]
     return lines
 
@@ -294,10 +303,15 @@ def parse_search(text):
         checks[code_number(code, "checked code")] = number(offset, "offset at a checked code")
         plots.append(plot)
 
+    drifts = {}
+    for temperature, offset, plot in DRIFT_LINE.findall(text):
+        drifts[number(temperature, "drift temperature")] = number(offset, f"offset at {temperature} C")
+        plots.append(plot)
+
     # Check one new plot per op
     if len(set(plots)) != len(plots):
         raise BenchError(f"an operating point made no plot of its own (plots {' '.join(plots)}), so an op failed")
-    return Search(trials, final_code, final_offset, checks)
+    return Search(trials, final_code, final_offset, checks, drifts)
 
 
 def figures(search):
@@ -318,10 +332,10 @@ def report(values):
         print(f"{name} = {text}", flush=True)
 
 
-def operating_point_search(where, check_codes=()):
+def operating_point_search(where, check_codes=(), temperatures=()):
     deck = where.folder / "trim_search.sp"
     log = where.folder / "trim_search.log"
-    lines = operating_point_circuit(where) + [""] + search_control(check_codes)
+    lines = operating_point_circuit(where) + [""] + search_control(check_codes, temperatures)
     write_deck(deck, "Nanrail trim search on operating points", lines)
     progress(f"trim: operating-point search in {deck}")
     text = run_ngspice(deck, log)

@@ -18,7 +18,7 @@ xsum vdd vss nf casn casp abp abn fta ftb fba fbb pdrv ndrv nanrail_sum
 xout vdd vss pdrv ndrv out pdh enh tmh tmh_b nanrail_output
 
 * trim DAC, a rising code pulls the output branch like a rising inp
-xdac vdd vss pdh idac t5 t4 t3 t2 t1 t0 ftb fta nanrail_trimdac
+xdac vdd vss pdh tmh idac t5 t4 t3 t2 t1 t0 ftb fta nanrail_trimdac
 
 * estimated wire loads, 0.1 fF/um of metal 1 and 2
 cw_inp_i inp_i vss 60f

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import cosim  # noqa: E402
+import trim_drift  # noqa: E402
 import trim_search  # noqa: E402
 from trim_search import BenchError  # noqa: E402
 
@@ -290,3 +291,45 @@ def test_cosim_replay_against_pins_fails():
         cosim.replay(code, flipped)
     with pytest.raises(BenchError, match="on the pins"):
         cosim.replay(code ^ 1, levels)
+
+
+# Found code at other temperatures
+
+def drift_log(offsets_by_temperature):
+    text = model_log(linear(1100.0))
+    for temperature, offset in offsets_by_temperature.items():
+        text += f"sar drift {temperature} offset_uv {offset} plots op{20 + temperature}\n"
+    return text
+
+
+def test_drift_known_answer():
+    search = trim_search.parse_search(drift_log({0: -150.0, 110: 310.0}))
+    assert search.final_offset_uv == pytest.approx(-150.0)
+    values = trim_drift.drift_figures(search, 27)
+    assert values["offset_0c_mv"] == pytest.approx(-0.15)
+    assert values["offset_110c_mv"] == pytest.approx(0.31)
+    assert values["drift_mv"] == pytest.approx(0.46)
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(-900.0, -100.0, 0.75), (-100.0, -900.0, 0.75)])
+def test_drift_worst_in_both_orders(cold, hot, worst):
+    search = trim_search.parse_search(drift_log({0: cold, 110: hot}))
+    assert trim_drift.drift_figures(search, 27)["drift_mv"] == pytest.approx(worst)
+
+
+def test_drift_missing_temperature_fails():
+    search = trim_search.parse_search(drift_log({0: -150.0}))
+    with pytest.raises(BenchError, match="110"):
+        trim_drift.drift_figures(search, 27)
+
+
+def test_drift_garbled_offset_fails():
+    with pytest.raises(BenchError, match="not a number"):
+        trim_search.parse_search(drift_log({0: "nan0", 110: 1.0}))
+
+
+def test_drift_control_measures_the_found_code():
+    lines = trim_search.search_control(temperatures=(0, 110))
+    first = lines.index("option temp=0")
+    assert lines[first + 1:first + 3] == trim_search.apply_code_lines("kept")[:2]
+    assert 'echo "sar drift 110 offset_uv $&offset_uv plots $curplot"' in lines
