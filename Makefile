@@ -4,8 +4,10 @@ CONFIG := signoff/nanrail.toml
 CORNER ?= tt
 BENCHES := buffer startup ugf loop wake swing supply trim cosim
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build test signoff gm $(BENCHES) clean
+.PHONY: all build test signoff gm layout layout_plot $(BENCHES) clean
 
 all: build buffer
 
@@ -20,6 +22,17 @@ $(BENCHES):
 
 gm:
 	$(SIGNOFF) sim signoff/nanrail_input.toml gm --corner $(CORNER)
+
+# the drawn input stage
+# Magic exits with 0 even when its script stops on an error, so the GDS is removed first and checked after.
+layout:
+	@rm -f build/layout/nanrail_input.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_input.tcl < /dev/null
+	@test -s build/layout/nanrail_input.gds
+
+# the layout picture in doc/
+layout_plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py
 
 # the whole sign-off of both configurations
 signoff: build
