@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+# Nanrail input stage layout plot
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build/layout/nanrail_input.gds"
+PNG = ROOT / "doc/nanrail_input_layout.png"
+WIDTH = 720
+
+# GDS layer, datatype, colour and dither pattern, drawn bottom first
+LAYERS = [
+    ("nwell", 64, 20, 0x9ccc9c, 1),
+    ("diff", 65, 20, 0x2e8b57, 0),
+    ("tap", 65, 44, 0x8b5a2b, 0),
+    ("poly", 66, 20, 0xd03030, 0),
+    ("metal1", 68, 20, 0x4060e0, 5),
+    ("metal2", 69, 20, 0xc080e0, 9),
+    ("metal3", 70, 20, 0xe0a020, 0),
+]
+
+# the layout script's groups, bottom to top
+GROUPS = ["N tails, 4I and 3I", "N monitor pair", "N pair", "P pair", "P monitor pair", "P tails, 4I and 3I"]
+
+
+def main():
+    if not GDS.exists():
+        sys.exit(f"missing {GDS.relative_to(ROOT)}, run make layout first")
+    print(f"reading {GDS.relative_to(ROOT)}")
+    view = lay.LayoutView()
+    view.load_layout(str(GDS), False)
+    view.clear_layers()
+    for name, layer, datatype, colour, dither in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.name = name
+        props.source = f"{layer}/{datatype}@1"
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = dither
+        view.insert_layer(view.end_layers(), props)
+
+    # show the layers alone on white
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("ruler-color", "#000000")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+
+    # caption each group beside its tap ring
+    layout = view.active_cellview().layout()
+    top = layout.top_cell()
+    rings = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).merged()
+    boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in rings.each()), key=lambda b: b.bottom)
+    if len(boxes) != len(GROUPS):
+        sys.exit(f"found {len(boxes)} tap rings, expected {len(GROUPS)}")
+    right = top.dbbox().right
+    for ring, caption in zip(boxes, GROUPS):
+        note = lay.Annotation()
+        note.p1 = db.DPoint(ring.right + 2.0, ring.center().y)
+        note.p2 = db.DPoint(right + 10.0, ring.center().y)
+        note.fmt = caption
+        note.style = lay.Annotation.StyleArrowStart
+        note.outline = lay.Annotation.OutlineDiag
+        note.main_position = lay.Annotation.PositionP2
+        note.main_xalign = lay.Annotation.AlignLeft
+        view.insert_annotation(note)
+
+    # size the picture to the block and its captions
+    box = top.dbbox().enlarged(2.0, 2.0)
+    box.right += 40.0
+    height = round(WIDTH * box.height() / box.width())
+    view.save_image_with_options(str(PNG), WIDTH, height, 0, 1, 0, box, False)
+    print(f"wrote {PNG.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um, {PNG.stat().st_size // 1024} KB")
+
+
+if __name__ == "__main__":
+    main()
