@@ -94,8 +94,8 @@ proc group {name fet w l pattern nets ring_net} {
     if {$fet eq "pfet"} {set well 0.6} else {set well 0.0}
 
     # List gate buses above the row and drain and source buses below it.
-    # A terminal on the ring net (a dummy D, a tail source) goes straight
-    # to the ring, which saves a bus and closes the dummies on their rail.
+    # A terminal on the ring net (every dummy D, the tail and P pair sources)
+    # goes straight to the ring, which saves a bus and closes the dummies.
     set top {}
     set bottom {}
     dict set nets D [list $ring_net $ring_net $ring_net]
