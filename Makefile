@@ -1,13 +1,15 @@
 # Nanrail
 SIGNOFF ?= signoff
 CONFIG := signoff/nanrail.toml
+CROSSINGS := benches/crossings.toml
 CORNER ?= tt
-BENCHES := buffer startup ugf loop wake swing supply trim cosim
+BENCHES := buffer startup ugf loop wake swing supply ctrl trim cosim
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TOOLS := signoff ngspice iverilog vvp magic netgen klayout
 
-TOOLS := signoff ngspice iverilog vvp
-
-.PHONY: all install build test check signoff gm $(BENCHES) clean
+.PHONY: all install build rtl layout layout_plot test check signoff gm $(BENCHES) crossings trimrange trimdrift mismatch clean
 
 all: build buffer
 
@@ -18,16 +20,29 @@ install:
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 
+build: rtl layout
+
 # compile the trim logic, the cosim bench builds its own copy
-build:
+rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/nanrail_trim_sar.vvp rtl/nanrail_trim_sar.sv
+
+# the drawn input stage
+# Magic exits with 0 even when its script stops on an error, so the GDS is removed first and checked after.
+layout:
+	@rm -f build/layout/nanrail_input.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_input.tcl < /dev/null
+	@test -s build/layout/nanrail_input.gds
+
+# the layout picture in doc/
+layout_plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py
 
 # one bench at one corner, CORNER=ss or ff for the others
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-gm:
+gm: layout
 	$(SIGNOFF) sim signoff/nanrail_input.toml gm --corner $(CORNER)
 
 # the whole sign-off of both configurations
@@ -49,6 +64,19 @@ check: install build
 	echo "== tests"; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
+
+# longer runs outside CI, recorded in doc/crossings.rst
+crossings: layout
+	$(SIGNOFF) sim $(CROSSINGS) $(BENCHES) --corner ss_cold_hv,ff_hot_lv,ss_low_rc,ff_high_rc --samples 1 --out build/signoff/crossings
+
+trimrange: layout
+	$(SIGNOFF) sim $(CROSSINGS) trim --corner ff_high_rc_trim,ss_low_rc_trim --out build/signoff/trimrange
+
+trimdrift: layout
+	$(SIGNOFF) sim $(CROSSINGS) trimdrift --corner tt --out build/signoff/trimdrift
+
+mismatch: layout
+	$(SIGNOFF) sim $(CROSSINGS) ugf --corner tt --out build/signoff/mismatch
 
 clean:
 	rm -rf build
