@@ -39,7 +39,7 @@ layout_plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py
 
 # one bench at one corner, CORNER=ss or ff for the others
-$(BENCHES):
+$(BENCHES): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 gm: layout

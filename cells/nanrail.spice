@@ -20,9 +20,8 @@ xout vdd vss pdrv ndrv out pdh enh tmh tmh_b nanrail_output
 * trim DAC, a rising code pulls the output branch like a rising inp
 xdac vdd vss pdh tmh idac t5 t4 t3 t2 t1 t0 ftb fta nanrail_trimdac
 
-* estimated wire loads, 0.1 fF/um of metal 1 and 2
-cw_inp_i inp_i vss 60f
-cw_inn_i inn_i vss 60f
+* estimated wire loads between the blocks, 0.1 fF/um of metal 1 and 2
+* The input gates' own wiring is in the extraction of the drawn input stage.
 cw_fta fta vss 40f
 cw_ftb ftb vss 40f
 cw_fba fba vss 40f
