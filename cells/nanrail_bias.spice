@@ -26,12 +26,22 @@ xmf1 nf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 xmf2 nf nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fold unit diode, 0.4 V overdrive
 
 * NMOS cascode gate
-xmcn1 casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA
-xmcn2 casn casn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ W/L 0.35, gate one cascode Vgs plus 0.55 V
+* A fold unit replica on nf carries 0.95 of a unit, so it sits just below saturation (0.35 V at tt, 0.51 V at ff).
+* Its cascode replica runs at 4.75x the density of xmnca at 4I, so each fold node sits about 0.1 V above
+* the fold unit's Vdsat, which leaves ndrv about 0.1 V over the cascode's own Vdsat at ff, 110 C.
+xmcn1 casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=19 l=4 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 0.95 of a PMOS unit
+xmcn2 casn casn rcn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica, 0.1 V more Vgs than xmnca
+xmcn3 rcn nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fold unit replica
 
 * PMOS cascode gate
-xmcp1 casp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS unit, 12 uA
-xmcp2 casp casp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ W/L 0.6, one cascode Vsg plus 0.6 V
+* With the N pair alone the top mirror carries 6I, 1.5 unit currents in each of its units, so the replica diode pr runs at that density.
+* A second replica on pr carries 0.95 of it and sits just below saturation (0.37 V at tt, 0.56 V at ff),
+* and a cascode replica at 7x the density of xmpcb at 4I adds about 0.15 V above it.
+xmcp5 pr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half an NMOS unit
+xmcp4 pr pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ a third of a mirror unit at 1.5x its density
+xmcp1 casp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.8 l=4 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ 0.95 of xmcp5
+xmcp2 casp casp rcp rcp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode replica, 0.15 V more Vsg than xmpcb
+xmcp3 rcp pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ mirror replica
 
 * class-AB line abp, translinear with the PMOS driver
 xmp5a p5 p5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver copy, 300/11 gives 330 uA
