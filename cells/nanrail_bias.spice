@@ -36,11 +36,11 @@ xmcn3 rcn nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=3
 * PMOS cascode gate
 * With the N pair alone the top mirror carries 6I, 1.5 unit currents in each of its units, so the replica diode pr runs at that density.
 * A second replica on pr carries 0.95 of it and sits just below saturation (0.37 V at tt, 0.56 V at ff),
-* and a cascode replica at 7x the density of xmpcb at 4I adds about 0.15 V above it.
+* and a cascode replica at about 6x the density of xmpcb at 4I adds 0.1 to 0.15 V above it.
 xmcp5 pr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half an NMOS unit
 xmcp4 pr pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ a third of a mirror unit at 1.5x its density
 xmcp1 casp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.8 l=4 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ 0.95 of xmcp5
-xmcp2 casp casp rcp rcp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode replica, 0.15 V more Vsg than xmpcb
+xmcp2 casp casp rcp rcp sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode replica; w=2 left xmpcb 46 mV at ff, w=2.5 left the mirror 54 mV at ss, 2.2 splits the room
 xmcp3 rcp pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ mirror replica
 
 * class-AB line abp, translinear with the PMOS driver
