@@ -67,7 +67,7 @@ check: install build
 
 # longer runs outside CI, recorded in doc/crossings.rst
 crossings: layout
-	$(SIGNOFF) sim $(CROSSINGS) $(BENCHES) --corner ss_cold_hv,ff_hot_lv,ss_low_rc,ff_high_rc --samples 1 --out build/signoff/crossings
+	$(SIGNOFF) sim $(CROSSINGS) $(BENCHES) --corner ss_cold_hv,ff_hot_lv,ss_low_rc,ff_high_rc --samples 0 --out build/signoff/crossings
 
 trimrange: layout
 	$(SIGNOFF) sim $(CROSSINGS) trim --corner ff_high_rc_trim,ss_low_rc_trim --out build/signoff/trimrange

@@ -177,8 +177,12 @@ def trim_mode_lines():
     return ["alterparam tmode = 1", f"alterparam rfeedback = {OPEN_OHMS}", "alterparam rinn = 1k", "reset", "op"]
 
 
-def buffer_mode_lines():
-    return ["alterparam tmode = 0", f"alterparam rfeedback = {TIED_OHMS}", f"alterparam rinn = {OPEN_OHMS}", "reset", "op"]
+def buffer_mode_lines(temperature=None):
+    # reset puts the deck's own temperature back, so another one is set after it
+    lines = ["alterparam tmode = 0", f"alterparam rfeedback = {TIED_OHMS}", f"alterparam rinn = {OPEN_OHMS}", "reset"]
+    if temperature is not None:
+        lines.append(f"option temp={temperature:g}")
+    return lines + ["op"]
 
 
 def search_control(check_codes=(), temperatures=()):
@@ -208,9 +212,9 @@ def search_control(check_codes=(), temperatures=()):
         lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
                   'echo "sar check $&check offset_uv $&offset_uv plots $curplot"']
     for temperature in temperatures:
-        lines += ["", "* Measure the found code at another temperature", f"option temp={temperature:g}"]
+        lines += ["", "* Measure the found code at another temperature"]
         lines += apply_code_lines("kept")
-        lines += buffer_mode_lines()
+        lines += buffer_mode_lines(temperature)
         lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
                   f'echo "sar drift {temperature:g} offset_uv $&offset_uv plots $curplot"']
     lines += [".endc"]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` on the schematic. "Not yet run" means that the covering test does not exist yet.
+The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. "Not yet run" means that the covering test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - At ff, 110 C, 3.6 V the output-side cascode ends in triode.
      - minor
      - Cascodes at 1.2 uA/sq (low overdrive), fold sinks at 0.4 V.
-     - ``buffer`` at ff. An operating-point table at ff is not yet kept.
+     - ``buffer`` at ff, and row ``sum_margin`` since row 17.
    * - 8
      - At code -32 the DAC line charges late, so the output moves after the 5 us window.
      - minor
@@ -56,12 +56,12 @@ The plan was reviewed before design work started, and a second reading of the pl
      - With vdd up and vccd off, cross-coupled shifters keep a random state, so the macro can wake in trim mode.
      - minor
      - Single-ended ``pd`` shifter held in power-down by a weak pull-up, other shifters gated by it.
-     - Block run of ``nanrail_ctrl`` with vccd at 0 V (outside CI). No sign-off bench yet.
+     - Rows ``vccd_off_current`` and ``vccd_off_output`` of the ``ctrl`` bench since row 24.
    * - 10
      - At ss, 0 C, vdd 3.6 V and vccd 1.62 V a shifter sized at the locked corners may not flip.
      - minor
      - Shifters sized for that crossing.
-     - Block run of ``nanrail_ctrl`` at the crossing (outside CI).
+     - Row ``shifters`` of the ``ctrl`` bench at vccd 1.62 and 1.98 V and vdd 3.0 and 3.6 V at every corner since row 24.
    * - 11
      - A loop bench defaulting to 300 ohm reads about 80 degrees where the bare 100 pF gives 65.
      - minor
@@ -92,3 +92,58 @@ The plan was reviewed before design work started, and a second reading of the pl
      - serious
      - The record runs 60 us after release. ``wake_us`` is taken as the whole record unless the final value lies within 20 mV of 1.65 V and is flat to 1 mV over the last 5 us.
      - ``wake`` at every corner and both end codes.
+   * - 17
+     - Cascodes near triode at ff, 110 C, low R. ``xmpcb`` had 0.08 to 0.14 V across it, and the buffer tracked within 2.75 mV against 0.38 mV at tt. The ``opmargin`` bench read -284 mV of margin on ``xmpcb`` and -122 mV on ``xmpca`` at ff.
+     - serious
+     - ``casn`` and ``casp`` come from replica stacks of the fold unit and of the top mirror, each with a copy at 0.95 of its current under a cascode replica. Cascodes widened to 80/1 and 120/1. Smallest margin 64.7 mV (ff, 3.6 V) and 64.8 mV (ss, 3.0 V). Note: summing-stage cascodes in triode at ff, 110 C.
+     - Row ``sum_margin`` (``opmargin.min_margin_mv`` at least 50 mV, vdd 3.0 and 3.6 V, every corner). ``buffer`` at ff reads 0.52 mV.
+   * - 18
+     - Miller compensation against load current. With 3 mA through 300 ohm at ss the single-device switches opened as ``pdrv`` or ``ndrv`` swung, one capacitor dropped out, and the UGF read 1.02 to 2.18 MHz.
+     - serious
+     - Transmission-gate switches (20/0.5 N, 40/0.5 P) keep both capacitors in at any load. The UGF still moves by 27 to 56% against the same load with no current, because the output stage gain into 300 ohm is only 1.3 to 2.9. Three attempts are recorded in the note on the Miller capacitor dropping out under load current.
+     - Rows ``pm_iload`` (met, 72.9 deg worst) and ``ugf_iload`` (missed, 56.3% at ss, listed in ``signoff/pending``).
+   * - 19
+     - Trim step against temperature. The DAC step referred to the input goes as I/gm, while the offset it cancels barely moves, so a trimmed part drifts.
+     - serious
+     - Measured, not changed. The three samples of largest untrimmed offset were trimmed at tt, 27 C and measured at 0 and 110 C at the found code. Note: trimmed offset against temperature.
+     - ``make trimdrift`` (bench ``trimdrift`` of ``benches/crossings.toml``, outside CI) and the stretch row ``trim_drift_transistors``.
+   * - 20
+     - Residual on one side. The search kept codes whose trim-mode offset lay below zero, so the worst of 30 samples was a whole step (0.249 mV).
+     - minor
+     - Half a DAC unit on the fixed side in trim mode only. Note: trim residual on one side of zero.
+     - Row ``offset_trimmed``, 0.139 mV worst of 30 samples.
+   * - 21
+     - Trim range over process. With ff transistors and high resistors the step shrinks, and the range could fall short of mean plus three sigma.
+     - minor
+     - Measured at 3.3 V, 27 C with ff transistors and high R, and with ss transistors and low R. Note: trim range over process.
+     - ``make trimrange`` (corners ``ff_high_rc_trim`` and ``ss_low_rc_trim`` of ``benches/crossings.toml``, outside CI).
+   * - 22
+     - ``cosim`` replay. A code replayed from the sampled ``cmp`` that differed from the pins only printed a line.
+     - minor
+     - The bench fails when the replayed code differs from the code on the pins.
+     - Unit test ``test_cosim_replay_against_pins_fails``.
+   * - 23
+     - ``gm`` bench operating point. The fold nodes were held at vdd - 0.65 V and 0.5 V at every corner, while at ff, 110 C the summing stage holds them near vdd - 0.9 V and 0.7 V.
+     - minor
+     - The bench first runs the whole macro as a buffer at each common mode and copies the fold node voltages to the sources that hold the stage under test.
+     - Row ``gm_flat`` of ``signoff/nanrail_input.toml``, 13.7% worst at ff on the extracted layout.
+   * - 24
+     - Control block checked only by block runs outside the project: ``vccd`` absent, the shifter crossing at ss, 0 C, vdd 3.6 V, vccd 1.62 V, and the ``cmp`` trip.
+     - minor
+     - Bench ``ctrl`` with four rows of the project's own configuration at vdd 3.0 and 3.6 V and vccd 1.62 and 1.98 V at every corner.
+     - Rows ``vccd_off_current`` (0.012 uA worst), ``vccd_off_output`` (0.0034 uA), ``shifters`` (9 uV) and ``cmp_trip`` (54 mV).
+   * - 25
+     - Tests on a fresh machine stopped with "No module named pytest", because only ``.ci/run`` installed the Python packages.
+     - minor
+     - ``make check`` installs, builds, runs both sign-offs, prints the pending list and runs the unit tests. ``make test`` installs first. ``.ci/run`` calls ``make check``.
+     - ``.ci/run`` on a clean clone.
+   * - 26
+     - Corners between the locked ones: slow and cold at 3.6 V, fast and hot at 3.0 V, and passives against transistors.
+     - minor
+     - Every bench run once at each crossing after the changes of rows 17 and 18. Table of corner crossings in ``doc/crossings.rst``.
+     - ``make crossings`` (outside CI). Row ``sum_margin`` runs vdd 3.0 V at ff and 3.6 V at ss in CI.
+   * - 27
+     - UGF flatness under mismatch was not known.
+     - minor
+     - The ``ugf`` bench on 10 fixed-seed samples at tt.
+     - ``make mismatch`` (stretch row ``ugf_flat_mismatch`` of ``benches/crossings.toml``, outside CI).

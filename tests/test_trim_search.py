@@ -330,6 +330,15 @@ def test_drift_garbled_offset_fails():
 
 def test_drift_control_measures_the_found_code():
     lines = trim_search.search_control(temperatures=(0, 110))
-    first = lines.index("option temp=0")
+    first = lines.index("* Measure the found code at another temperature")
     assert lines[first + 1:first + 3] == trim_search.apply_code_lines("kept")[:2]
     assert 'echo "sar drift 110 offset_uv $&offset_uv plots $curplot"' in lines
+
+
+@pytest.mark.parametrize("temperature", [0, 110])
+def test_drift_temperature_set_after_reset(temperature):
+    # reset restores the deck's temperature, so the option must follow it and precede the op
+    lines = trim_search.search_control(temperatures=(0, 110))
+    option = lines.index(f"option temp={temperature}")
+    assert lines[option - 1] == "reset"
+    assert lines[option + 1] == "op"
