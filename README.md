@@ -17,26 +17,42 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
 
 ## Results
 
-Every figure below is the worst over the corners and samples of one whole `signoff run signoff/nanrail.toml` of this revision (and `signoff run signoff/nanrail_input.toml` for the gm row), on the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
+Every figure below is the worst over the corners and samples of one whole `signoff run signoff/nanrail.toml` of this revision (and `signoff run signoff/nanrail_input.toml` for the gm row). The input stage `nanrail_input` is simulated from its drawn layout, extracted with capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.24 MHz | ss | schematic |
-| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 13.4% | ff | schematic |
-| Input gm deviation, input stage alone | at most 20% | 13.7% | ff | schematic |
-| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 63.7 deg | ff, 100 pF, ground | schematic |
-| Phase margin, 100 pF and 300 ohm | at least 50 deg | 76.0 deg | ff, ground | schematic |
-| Trimmed offset, 30 samples | at most 0.5 mV | 0.25 mV | tt, sample 26 | schematic |
-| Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | schematic and Icarus |
-| Wake from power-down, codes -32 and +31 | at most 5 us | 1.23 us | ss | schematic |
-| Headroom sourcing 3 mA | at most 0.3 V | 0.227 V | ss, 110 C | schematic |
-| Headroom sinking 3 mA | at most 0.3 V | 0.173 V | ss, 110 C | schematic |
-| Quiescent current | at most 0.8 mA at tt | 0.428 mA | tt | schematic |
-| Power-down current, both supplies | at most 1 uA at ff | 0.0096 uA | ff | schematic |
-| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.38 mV at tt, 2.75 mV at ff | ff | schematic |
-| Bias error after a 100 us supply ramp | at most 5% | 0.0001% | ss | schematic |
+| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.24 MHz | ss | extracted input stage |
+| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 14.1% | ff | extracted input stage |
+| Input gm deviation, input stage alone | at most 20% | 13.7% | ff | extracted input stage |
+| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 62.7 deg | ff, 100 pF, ground | extracted input stage |
+| Phase margin, 100 pF and 300 ohm | at least 50 deg | 75.2 deg | ff, ground | extracted input stage |
+| Trimmed offset, 30 samples | at most 0.5 mV | 0.14 mV | tt, sample 10 | extracted input stage |
+| Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | extracted input stage and Icarus |
+| Wake from power-down, codes -32 and +31 | at most 5 us | 1.33 us | ss | extracted input stage |
+| Headroom sourcing 3 mA | at most 0.3 V | 0.226 V | ss, 110 C | extracted input stage |
+| Headroom sinking 3 mA | at most 0.3 V | 0.173 V | ss, 110 C | extracted input stage |
+| Quiescent current | at most 0.8 mA at tt | 0.427 mA | tt | extracted input stage |
+| Power-down current, both supplies | at most 1 uA at ff | 0.0098 uA | ff | extracted input stage |
+| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.38 mV at tt, 0.52 mV at ff | ff | extracted input stage |
+| Bias error after a 100 us supply ramp | at most 5% | 0.00005% | ss | extracted input stage |
 
-Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 2.01 mV (mean plus three sigma 6.31 mV, mean minus three sigma -5.74 mV). The model, the logic's own bench and its flow are not built yet, and their rows stand in `signoff/pending`. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` about 9 minutes.
+The drawn input stage itself passes DRC and LVS with an area of 12,300 um2 (`signoff run signoff/nanrail_input.toml`, SIGNOFF PASS).
+
+The project adds rows of its own to the same run:
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 64.7 mV | ff, 3.6 V |
+| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 72.9 deg | ff, sinking |
+| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 56.3%, unmet | ss, sinking |
+| Supply current with vccd at 0 V | at most 1 uA | 0.012 uA | ff, 3.6 V |
+| Output leakage with vccd at 0 V | at most 0.1 uA | 0.0034 uA | ff, 3.6 V |
+| Shifted control lines from their rails | at most 0.1 V | 9 uV | ff |
+| `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
+
+Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 1.57 mV (mean plus three sigma 4.55 mV, mean minus three sigma -4.89 mV). The UGF shift under load current is listed in `signoff/pending` with the three attempts made on it. The model, the logic's own bench and its flow are not built yet, and their rows stand in `signoff/pending` as well. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` about 10 minutes.
+
+Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trimrange`) are recorded in `doc/crossings.rst` and in the notes under `doc/notes/`.
 
 ## Pins
 
@@ -61,18 +77,19 @@ Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz ag
 | `benches/` | ngspice testbenches and the two command benches of the trim search |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and notes on design failures |
+| `layout/` | the Magic script that draws the input stage from the PDK's device generators |
+| `doc/` | the datasheet, the design review table, the table of corner crossings, notes on design failures and the plots with their scripts |
 
 ## Getting started
 
-The project needs the `signoff` command, ngspice 45, Icarus Verilog 13, Python 3 with pytest and the SKY130 PDK under `$PDK_ROOT`, as installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs the `signoff` command, ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Python 3 with pytest and the SKY130 PDK under `$PDK_ROOT`, as installed on the project's machines. `signoff` is the project's sign-off, and the project does not build or test it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 Run the main job, the unit-gain buffer at the typical corner:
 
     make buffer
 
-Run the tests:
+Run the tests, which install the Python packages, build the RTL and the layout, run both sign-off configurations, print the pending list and run the unit tests:
 
-    make test
+    make check
 
-Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), and `make signoff` runs both configurations whole, as CI does in `.ci/run`.
+Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make layout` draws the input stage into `build/layout/`, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
