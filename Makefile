@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout
 
-.PHONY: all install build rtl layout layout_plot test check signoff gm $(BENCHES) crossings trimrange trimdrift mismatch clean
+.PHONY: all install build rtl layout layout_plot plots test check signoff gm $(BENCHES) crossings trimrange trimdrift mismatch clean
 
 all: build buffer
 
@@ -37,6 +37,11 @@ layout:
 # the layout picture in doc/
 layout_plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py
+
+# the datasheet plots, from runs of the ugf and wake benches
+plots: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/plots.py
 
 # one bench at one corner, CORNER=ss or ff for the others
 $(BENCHES): layout

@@ -8,7 +8,7 @@ You make a buffer by tying ``inn`` to ``out`` outside the macro. The pins are li
 Electrical characteristics
 --------------------------
 
-All figures are simulated on the schematic, with junction areas and estimated wire loads, by the sign-off benches of this revision. The worst value over the tt, ss and ff corners is given unless a corner is named. Nothing is drawn or extracted yet.
+All figures come from one ``signoff run signoff/nanrail.toml`` of this revision, unless another run is named. The input stage is simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with junction areas and estimated wire loads. The worst value over the tt, ss and ff corners is given unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,36 +22,36 @@ All figures are simulated on the schematic, with junction areas and estimated wi
      - 1.24 MHz
      - at least 1 MHz
    * - Unity-gain frequency
-     - same, tt and ff (``signoff sim`` of the ``ugf`` bench)
+     - same, tt and ff
      - 1.58 and 1.98 MHz
      -
    * - Deviation of the unity-gain frequency
      - common mode from ground to ``vdd``
-     - 13.4% (ff)
+     - 14.1% (ff)
      - at most 20%
    * - Phase margin
      - 10 pF or 100 pF, common mode at either rail
-     - 63.7 deg (ff, 100 pF, common mode at ground)
+     - 62.7 deg (ff, 100 pF, common mode at ground)
      - at least 50 deg
    * - Phase margin
      - 100 pF with 300 ohm to mid-supply
-     - 76.0 deg
+     - 75.2 deg
      - at least 50 deg
    * - Offset after trim
      - 3.3 V, 27 C, mid-supply, 30 mismatch samples
-     - 0.25 mV
+     - 0.14 mV
      - at most 0.5 mV
    * - Untrimmed offset, sigma
      - same
-     - 2.01 mV
+     - 1.57 mV
      -
    * - Wake-up time
      - 3.0 V, buffer at 1.65 V into a discharged 100 pF, settled to 5 mV, codes -32 and +31
-     - 1.23 us (ss)
+     - 1.33 us (ss)
      - at most 5 us
    * - Output headroom
      - sourcing 3 mA, ss, 3.0 V, 0 and 110 C
-     - 0.227 V
+     - 0.226 V
      - at most 0.3 V
    * - Output headroom
      - sinking 3 mA, same
@@ -59,16 +59,28 @@ All figures are simulated on the schematic, with junction areas and estimated wi
      - at most 0.3 V
    * - Quiescent current
      - tt, trim code 0
-     - 0.428 mA
+     - 0.427 mA
      - at most 0.8 mA
    * - Power-down current
      - ff, 3.6 V, 110 C, both supplies
-     - 0.0096 uA
+     - 0.0098 uA
      - at most 1 uA
    * - Buffer tracking error
      - ramp from 0.1 V to ``vdd`` - 0.1 V in 1 ms, 100 pF
-     - 0.38 mV (tt), 2.75 mV (ff)
+     - 0.38 mV (tt), 0.52 mV (ff)
      - at most 3 mV (tt), 5 mV
+   * - Unity-gain frequency shift under load current
+     - 3 mA sourced or sunk through 300 ohm with 100 pF, against the same load with no current
+     - 56.3% (ss, sinking)
+     - the project's own bar of 20%, not met
+   * - Phase margin under load current
+     - same
+     - 72.9 deg (ff)
+     - at least 50 deg
+   * - Supply current with ``vccd`` absent
+     - ``pd`` low, ``vdd`` ramped up, 3.0 and 3.6 V
+     - 0.012 uA (ff, 3.6 V)
+     - at most 1 uA
 
 .. image:: ugf_vs_cm.png
 
@@ -95,4 +107,6 @@ The trim code is two's complement on ``trim[5:0]``. Code 0 gives no correction, 
 
 The logic in ``rtl/nanrail_trim_sar.sv`` runs this search from a 10 kHz clock with 100 cycles a bit. A bit period of 10 ms is needed because, with the Miller capacitors out, ``out`` is moved only through the drivers' gate-drain capacitance, and a residual of a few microvolts takes milliseconds to carry it past ``vdd``/2.
 
-The plots are made by ``doc/plots.py``, which runs the ``ugf`` and ``wake`` benches through ``signoff sim``.
+The DAC step follows the bias current, while the offset that it cancels barely moves with temperature, so a trimmed part drifts by a fraction of its correction. Over the 30 mismatch samples at tt, trimmed at 27 C, the offset at the found code moved by up to 0.77 mV at 110 C and 0.21 mV at 0 C (``make trimdrift``, extracted input stage). The range covers the untrimmed spread at the process crossings as well. No sample of 30 ended at an end code with ff transistors and high resistors, or with ss transistors and low resistors (``make trimrange``).
+
+The plots are made by ``doc/plots.py``, which runs the ``ugf`` and ``wake`` benches through ``signoff sim`` (``make plots``).

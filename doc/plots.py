@@ -51,7 +51,7 @@ def plot_ugf(keep):
         points = sorted(measure.read_points(text, "ugf_point", 2))
         axes.plot([cm for cm, _ in points], [ugf / 1e6 for _, ugf in points], label=label)
     finish(figure, axes, "input common mode (V)", "unity-gain frequency (MHz)",
-           "Open-loop UGF into 100 pF, output at mid-supply (schematic)", "doc/ugf_vs_cm.png")
+           "Open-loop UGF into 100 pF, output at mid-supply (extracted input stage)", "doc/ugf_vs_cm.png")
 
 
 def plot_wake(keep):
@@ -62,7 +62,7 @@ def plot_wake(keep):
         axes.plot([time * 1e6 for time in times], values, label=label)
     axes.set_xlim(0, 6)
     finish(figure, axes, "time (us), pd falls at 1 us", "out (V)",
-           "Wake into a discharged 100 pF at ss, 3.0 V, 0 C (schematic)", "doc/wake.png")
+           "Wake into a discharged 100 pF at ss, 3.0 V, 0 C (extracted input stage)", "doc/wake.png")
 
 
 def main():
