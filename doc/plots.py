@@ -51,7 +51,7 @@ def plot_ugf(keep):
         points = sorted(measure.read_points(text, "ugf_point", 2))
         axes.plot([cm for cm, _ in points], [ugf / 1e6 for _, ugf in points], label=label)
     finish(figure, axes, "input common mode (V)", "unity-gain frequency (MHz)",
-           "Open-loop UGF into 100 pF, output at mid-supply (extracted input stage)", "doc/ugf_vs_cm.png")
+           "UGF into 100 pF, output at mid-supply (extracted input)", "doc/ugf_vs_cm.png")
 
 
 def plot_wake(keep):

@@ -50,7 +50,7 @@ The project adds rows of its own to the same run:
 | Shifted control lines from their rails | at most 0.1 V | 9 uV | ff |
 | `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
 
-Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 1.57 mV (mean plus three sigma 4.55 mV, mean minus three sigma -4.89 mV). The UGF shift under load current is listed in `signoff/pending` with the three attempts made on it. The model, the logic's own bench and its flow are not built yet, and their rows stand in `signoff/pending` as well. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` about 10 minutes.
+Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 1.57 mV (mean plus three sigma 4.55 mV, mean minus three sigma -4.89 mV). The UGF shift under load current is listed in `signoff/pending` with the three attempts made on it. The model, the logic's own bench and its flow are not built yet, and their rows stand in `signoff/pending` as well. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` took 15 minutes from a clean clone while other simulations shared the machine.
 
 Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trimrange`) are recorded in `doc/crossings.rst` and in the notes under `doc/notes/`.
 
