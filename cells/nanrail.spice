@@ -14,8 +14,8 @@ xinput vdd vss inp_i inn_i nb pb ftb fta fbb fba nanrail_input
 * summing stage and class-AB control
 xsum vdd vss nf casn casp abp abn fta ftb fba fbb pdrv ndrv nanrail_sum
 
-* drivers and Miller capacitors
-xout vdd vss pdrv ndrv out pdh enh tmh tmh_b nanrail_output
+* drivers, Miller capacitors to the cascode sources
+xout vdd vss pdrv ndrv out pdh enh tmh tmh_b ftb fbb nanrail_output
 
 * trim DAC, a rising code pulls the output branch like a rising inp
 xdac vdd vss pdh tmh idac t5 t4 t3 t2 t1 t0 ftb fta nanrail_trimdac
@@ -23,9 +23,9 @@ xdac vdd vss pdh tmh idac t5 t4 t3 t2 t1 t0 ftb fta nanrail_trimdac
 * estimated wire loads between the blocks, 0.1 fF/um of metal 1 and 2
 * The input gates' own wiring is in the extraction of the drawn input stage.
 cw_fta fta vss 40f
-cw_ftb ftb vss 40f
+cw_ftb ftb vss 90f $ also runs to the Miller capacitor in the output stage
 cw_fba fba vss 40f
-cw_fbb fbb vss 40f
+cw_fbb fbb vss 90f $ also runs to the Miller capacitor in the output stage
 cw_pdrv pdrv vss 50f
 cw_ndrv ndrv vss 50f
 cw_out out vss 80f

@@ -1,5 +1,5 @@
 * Nanrail output stage
-.subckt nanrail_output vdd vss pdrv ndrv out pdh enh tmh tmh_b
+.subckt nanrail_output vdd vss pdrv ndrv out pdh enh tmh tmh_b ftb fbb
 
 * PMOS driver, ten fingers of 30 um
 * 3 mA within 0.25 V of vdd at ss, 110 C needs about 300 um with the gate 0.7 V from vss
@@ -23,22 +23,20 @@ xndr3 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20
 xndr4 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 xndr5 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 
-* Miller capacitors with nulling resistors
-* Each trim-mode switch is a transmission gate, because a lone device turns off when its
-* driver gate swings with the load current (about 0.5 V to vdd - 0.5 V) and the capacitor drops out.
-* 20/0.5 N with 40/0.5 P, from Kn' near 100 uA/V2, Kp' near 35 uA/V2 and thresholds raised by body effect,
-* give at most 590 ohm at ss (1.75 V), 340 ohm at tt and 280 ohm at ff, under half the
-* 1.2 to 1.5 kohm nulling resistor, so the zero stays in the left half-plane and far above the UGF.
-* A gate adds about 18 fF of junction and 27 fF of channel to pdrv or ndrv (0.5 and 0.25 pF of driver gate).
-* In power-down both sides of a switch sit at one rail, so only reverse junctions leak, about 90 pA at ff, 110 C.
-xcc1 out cp sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, UGF = gm,in / (2 pi 6 pF)
-xrz1 cp cpr vss sky130_fd_pr__res_high_po w=1 l=3 $ 1.3 kohm, above 1/gm,out so the zero is left-half-plane
-xsw1p cpr tmh pdrv vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ open in trim mode, carries the upper half of the range
-xsw1n cpr tmh_b pdrv vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ open in trim mode, carries the lower half of the range
-xcc2 out cn sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
-xrz2 cn cnr vss sky130_fd_pr__res_high_po w=1 l=3
-xsw2n cnr tmh_b ndrv vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same pair as on pdrv, ndrv spans the same range
-xsw2p cnr tmh ndrv vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Miller capacitors to the cascode sources
+* Each capacitor returns its current through the source of a summing-stage cascode (ftb above, fbb below),
+* so the output-stage gain A2, only 1.3 to 2.9 into 300 ohm, no longer sets the UGF.
+* UGF = gm,in / (2 pi 6 pF), and the 56 uS of both pairs at ss give 1.5 MHz.
+* No nulling resistor is needed, because the cascode passes no signal back from its drain and leaves no right-half-plane zero.
+* Its 1/gm of 1.5 to 2.7 kohm and the switch in series put a left-half-plane zero near 15 MHz.
+* The switches sit on the out side. A plate left floating on ftb or fbb would follow out past the rails in trim mode.
+* A transmission gate of 20/0.5 P with 10/0.5 N is enough, because it only has to stay near or below the cascode's 1/gm.
+xcc1 ftb cp sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, bottom plate on the switched side
+xsw1p cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ open in trim mode, with xsw1n at most 1.2 kohm at ss (out at 1.75 V), 680 ohm at tt, 560 ohm at ff
+xsw1n cp tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open in trim mode, carries the lower half of the range
+xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
+xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * power-down, both drivers off
 xcpd pdrv enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 300 um driver off within 50 ns

@@ -1,7 +1,7 @@
 Nanrail datasheet
 =================
 
-Nanrail is a rail-to-rail input and output buffer amplifier for SKY130 on the 5 V devices. It runs from 3.0 to 3.6 V on ``vdd`` with a 1.62 to 1.98 V logic supply on ``vccd``, over 0 to 110 C. The input stage holds its transconductance nearly constant from ground to ``vdd`` with N and P monitor pairs that move the tail currents between 4I and I, so the unity-gain frequency barely changes with common mode. A folded summing stage adds the pair currents and drives a class-AB common-source output, compensated by two 3 pF Miller capacitors. A 6-bit current DAC in the summing stage cancels the input offset in 0.25 mV steps.
+Nanrail is a rail-to-rail input and output buffer amplifier for SKY130 on the 5 V devices. It runs from 3.0 to 3.6 V on ``vdd`` with a 1.62 to 1.98 V logic supply on ``vccd``, over 0 to 110 C. The input stage holds its transconductance nearly constant from ground to ``vdd`` with N and P monitor pairs that move the tail currents between 4I and I, so the unity-gain frequency barely changes with common mode. A folded summing stage adds the pair currents and drives a class-AB common-source output, compensated by two 3 pF Miller capacitors that return to the sources of the summing-stage cascodes. A 6-bit current DAC in the summing stage cancels the input offset in 0.25 mV steps.
 
 You make a buffer by tying ``inn`` to ``out`` outside the macro. The pins are listed in the README.
 
