@@ -7,9 +7,9 @@ BENCHES := buffer startup ugf loop wake opmargin swing supply ctrl trim cosim
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-TOOLS := signoff ngspice iverilog vvp magic netgen klayout
+TOOLS := signoff ngspice iverilog vvp magic netgen klayout yosys openroad sta
 
-.PHONY: all install build rtl layout layout_plot plots test check signoff gm $(BENCHES) crossings trimrange trimdrift mismatch clean
+.PHONY: all install build rtl layout layout_plot plots test check signoff gm $(BENCHES) flow crossings trimrange trimdrift mismatch clean
 
 all: build buffer
 
@@ -49,6 +49,10 @@ $(BENCHES): layout
 
 gm: layout
 	$(SIGNOFF) sim signoff/nanrail_input.toml gm --corner $(CORNER)
+
+# the trim logic through the stock flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # the whole sign-off of both configurations
 signoff: build

@@ -50,7 +50,9 @@ The project adds rows of its own to the same run:
 | Shifted control lines from their rails | at most 0.1 V | 9 uV | ff |
 | `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
 
-Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 1.57 mV (mean plus three sigma 4.55 mV, mean minus three sigma -4.89 mV). The UGF shift under load current is listed in `signoff/pending` with the three attempts made on it. The model, the logic's own bench and its flow are not built yet, and their rows stand in `signoff/pending` as well. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` took 15 minutes from a clean clone while other simulations shared the machine.
+Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 1.57 mV (mean plus three sigma 4.55 mV, mean minus three sigma -4.89 mV). The UGF shift under load current is listed in `signoff/pending` with the three attempts made on it. The model and the logic's own bench are not built yet, and their rows stand in `signoff/pending` as well. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` took 15 minutes from a clean clone while other simulations shared the machine.
+
+The trim logic has been taken through the stock OpenROAD flow on sky130hd with a 20 ns clock (`signoff sim signoff/nanrail.toml flow --corner tt`). It has 158 cells in 1,645 um2 and routes with no violation. With a 5% derate, its worst slack is a hold slack at both corners, 0.77 ns at the slow corner (ss, 1.60 V, 100 C) and 0.16 ns at the fast corner (ff, 1.95 V, -40 C). The run took 72 s.
 
 Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trimrange`) are recorded in `doc/crossings.rst` and in the notes under `doc/notes/`.
 
@@ -74,15 +76,16 @@ Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trim
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `nanrail` that connects them (`nanrail_trimdac.spice` is typed out by `gen_trimdac.py`) |
 | `rtl/` | the trim search logic in SystemVerilog |
-| `benches/` | ngspice testbenches and the two command benches of the trim search |
+| `benches/` | ngspice testbenches, the two command benches of the trim search and the flow script of the trim logic |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `layout/` | the Magic script that draws the input stage from the PDK's device generators |
+| `flow/` | the stock OpenROAD flow's configuration and constraints of the trim logic, run by `benches/flow.py` |
 | `doc/` | the datasheet, the design review table, the table of corner crossings, notes on design failures and the plots with their scripts |
 
 ## Getting started
 
-The project needs the `signoff` command, ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Python 3 with pytest and the SKY130 PDK under `$PDK_ROOT`, as installed on the project's machines. `signoff` is the project's sign-off, and the project does not build or test it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs the `signoff` command, ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, as installed on the project's machines. `signoff` is the project's sign-off, and the project does not build or test it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 Run the main job, the unit-gain buffer at the typical corner:
 
@@ -92,4 +95,4 @@ Run the tests, which install the Python packages, build the RTL and the layout, 
 
     make check
 
-Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make layout` draws the input stage into `build/layout/`, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
+Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage into `build/layout/`, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
