@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout
 
-.PHONY: all install build rtl layout layout_plot plots test check signoff gm $(BENCHES) crossings trimrange trimdrift mismatch clean
+.PHONY: all install build rtl layout layout_plot plots test check signoff gm sar $(BENCHES) crossings trimrange trimdrift mismatch clean
 
 all: build buffer
 
@@ -49,6 +49,10 @@ $(BENCHES): layout
 
 gm: layout
 	$(SIGNOFF) sim signoff/nanrail_input.toml gm --corner $(CORNER)
+
+# the trim logic's Icarus benches, whose rows are at tt alone
+sar:
+	$(SIGNOFF) sim $(CONFIG) sar --corner tt
 
 # the whole sign-off of both configurations
 signoff: build

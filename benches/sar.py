@@ -1,0 +1,172 @@
+# Trim logic benches in Icarus
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from trim_search import BITS, BenchError, main, progress, report
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = "rtl/nanrail_trim_sar.sv"
+BENCH_TOP = "nanrail_trim_sar_tb"
+BENCH_SOURCE = "benches/nanrail_trim_sar_tb.sv"
+RESET_TOP = "nanrail_trim_sar_reset_tb"
+RESET_SOURCE = "benches/nanrail_trim_sar_reset_tb.sv"
+
+NOMINAL_STEP_UV = 250.0
+LONGEST_RESPONSE = 97
+NO_ERRORS = (0.0,) * BITS
+MIXED_ERRORS = (-0.03, 0.02, -0.02, 0.03, -0.04, 0.05)
+
+# Tolerance on the settings that the bench echoes with six decimals
+ECHO_TOLERANCE = 1e-6
+FAILURES_SHOWN = 5
+
+SETTINGS_LINE = re.compile(r"^settings step_uv (\S+) bit_errors((?: \S+){%d}) response_cycles (\S+)\s*$" % BITS, re.M)
+RUN_ERROR = re.compile(r"^\s*(error|fatal)\b|^\s*\S+:\d+: (error|syntax error)", re.I | re.M)
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    step_uv: float
+    bit_errors: tuple
+    response_cycles: int
+
+    def plusargs(self):
+        return [f"+step_uv={self.step_uv:g}", f"+bit_errors={','.join(f'{error:g}' for error in self.bit_errors)}",
+                f"+response_cycles={self.response_cycles}"]
+
+
+# Bit errors are fractions of each bit's weight, bit 5 first.
+RUNS = [
+    Run("nominal", NOMINAL_STEP_UV, NO_ERRORS, LONGEST_RESPONSE),
+    Run("mixed_errors", NOMINAL_STEP_UV, MIXED_ERRORS, LONGEST_RESPONSE),
+    Run("mixed_errors_negated", NOMINAL_STEP_UV, tuple(-error for error in MIXED_ERRORS), LONGEST_RESPONSE),
+    Run("gain_low_fast", NOMINAL_STEP_UV, (-0.04,) * BITS, 3),
+    Run("wide_step", 300.0, NO_ERRORS, LONGEST_RESPONSE),
+]
+
+
+def run_folder(environ=os.environ):
+    if not environ.get("SIGNOFF_DIR"):
+        raise BenchError("SIGNOFF_DIR not set; run the bench through signoff")
+    folder = Path(environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def count(text, name):
+    """The one count printed as 'name = N'."""
+    found = re.findall(rf"^{name} = (.*?)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the bench printed {len(found)} lines of {name}, not 1")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise BenchError(f"{name} is not a count: {found[0]!r}")
+    return int(found[0])
+
+
+def check_finished(text, returncode, what):
+    if returncode != 0:
+        raise BenchError(f"{what} exited with {returncode}")
+    error = RUN_ERROR.search(text)
+    if error:
+        line = text[error.start():text.find("\n", error.start())].strip()
+        raise BenchError(f"{what} reported an error: {line[:200]}")
+
+
+def check_settings(text, run):
+    found = SETTINGS_LINE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the bench printed {len(found)} settings lines, not 1")
+    step, errors, response = found[0]
+    try:
+        echoed = [float(step), *(float(error) for error in errors.split())]
+        echoed_response = int(response)
+    except ValueError:
+        raise BenchError(f"garbled settings line: {found[0]!r}") from None
+    wanted = [run.step_uv, *run.bit_errors]
+    if echoed_response != run.response_cycles or any(abs(a - b) > ECHO_TOLERANCE for a, b in zip(echoed, wanted)):
+        raise BenchError(f"the bench ran with step {echoed[0]} uV, bit errors {echoed[1:]} and a response of "
+                         f"{echoed_response} cycles, not the {run.plusargs()} that it was given")
+
+
+def parse_bench(text, returncode, run):
+    """Failed checks and cases of one run of the self-checking bench."""
+    check_finished(text, returncode, f"the {run.name} bench")
+    check_settings(text, run)
+    failures = count(text, "bench_failures")
+    cases = count(text, "cases")
+    if cases == 0:
+        raise BenchError(f"the {run.name} bench ran no case")
+    return failures, cases
+
+
+def parse_reset(text, returncode):
+    """Unknown output bits and bits checked by the reset test."""
+    check_finished(text, returncode, "the reset test")
+    unknowns = count(text, "reset_unknowns")
+    checks = count(text, "reset_checks")
+    if checks == 0:
+        raise BenchError("the reset test checked no output")
+    if unknowns > checks:
+        raise BenchError(f"the reset test counted {unknowns} unknown bits in {checks} checks")
+    return unknowns, checks
+
+
+def compile_bench(folder, top, source, root=ROOT):
+    image = folder / f"{top}.vvp"
+    log = folder / f"{top}.iverilog.log"
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, str(root / RTL), str(root / source)]
+    progress(f"sar: compiling {top}")
+    with open(log, "w") as stream:
+        done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if done.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog exited with {done.returncode} on {top} (see {log})")
+    return image
+
+
+def simulate(folder, image, name, plusargs=()):
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return log.read_text(errors="replace"), done.returncode
+
+
+def show_failures(text, name):
+    for line in [line for line in text.splitlines() if line.startswith(("FAIL", "UNKNOWN"))][:FAILURES_SHOWN]:
+        progress(f"sar: {name}: {line}")
+
+
+def run():
+    folder = run_folder()
+
+    # Run the self-checking bench once per set of amplifier figures
+    image = compile_bench(folder, BENCH_TOP, BENCH_SOURCE)
+    failures = 0
+    cases = 0
+    for bench_run in RUNS:
+        progress(f"sar: bench {bench_run.name}, {' '.join(bench_run.plusargs())}")
+        text, returncode = simulate(folder, image, f"bench_{bench_run.name}", bench_run.plusargs())
+        run_failures, run_cases = parse_bench(text, returncode, bench_run)
+        show_failures(text, bench_run.name)
+        progress(f"sar: bench {bench_run.name}: {run_failures} failed checks in {run_cases} cases")
+        failures += run_failures
+        cases += run_cases
+
+    # Reset from an unknown state
+    image = compile_bench(folder, RESET_TOP, RESET_SOURCE)
+    text, returncode = simulate(folder, image, "reset")
+    unknowns, checks = parse_reset(text, returncode)
+    show_failures(text, "reset")
+    progress(f"sar: reset: {unknowns} unknown output bits in {checks} checks")
+
+    report({"bench_failures": failures, "cases": cases, "reset_unknowns": unknowns, "reset_checks": checks})
+
+
+if __name__ == "__main__":
+    main(run)

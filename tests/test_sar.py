@@ -1,0 +1,160 @@
+# Trim logic bench parsing
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import sar  # noqa: E402
+from trim_search import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+MIXED = sar.Run("mixed_errors", 250.0, sar.MIXED_ERRORS, 97)
+NOMINAL = sar.Run("nominal", 250.0, sar.NO_ERRORS, 97)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# Self-checking bench
+
+def test_bench_known_answer():
+    print("passing run with mixed bit errors")
+    assert sar.parse_bench(case("sar_bench_ok.log"), 0, MIXED) == (0, 993)
+
+
+def test_bench_failures_known_answer():
+    print("run on the logic that keeps a bit on a high cmp")
+    assert sar.parse_bench(case("sar_bench_failing.log"), 0, NOMINAL) == (1986, 993)
+
+
+def test_bench_exit_code_fails():
+    with pytest.raises(BenchError, match="exited with 1"):
+        sar.parse_bench(case("sar_bench_ok.log"), 1, MIXED)
+
+
+def test_bench_fatal_line_fails():
+    text = "FATAL: benches/nanrail_trim_sar_tb.sv:240: step_uv is not a number: abc\n" + case("sar_bench_ok.log")
+    with pytest.raises(BenchError, match="error"):
+        sar.parse_bench(text, 0, MIXED)
+
+
+@pytest.mark.parametrize("name", ["bench_failures", "cases"])
+def test_bench_missing_line_fails(name):
+    lines = [line for line in case("sar_bench_ok.log").splitlines() if not line.startswith(f"{name} =")]
+    with pytest.raises(BenchError, match=f"0 lines of {name}"):
+        sar.parse_bench("\n".join(lines), 0, MIXED)
+
+
+def test_bench_repeated_line_fails():
+    with pytest.raises(BenchError, match="2 lines of bench_failures"):
+        sar.parse_bench(case("sar_bench_ok.log") + "bench_failures = 0\n", 0, MIXED)
+
+
+@pytest.mark.parametrize("bad", ["-1", "2.5", "1e3", "x", "", "0 0", "nan"])
+def test_bench_garbled_count_fails(bad):
+    text = case("sar_bench_failing.log").replace("bench_failures = 1986", f"bench_failures = {bad}")
+    with pytest.raises(BenchError):
+        sar.parse_bench(text, 0, NOMINAL)
+
+
+def test_bench_without_cases_fails():
+    text = case("sar_bench_ok.log").replace("cases = 993", "cases = 0")
+    with pytest.raises(BenchError, match="no case"):
+        sar.parse_bench(text, 0, MIXED)
+
+
+def test_empty_bench_log_fails():
+    with pytest.raises(BenchError):
+        sar.parse_bench("", 0, NOMINAL)
+
+
+def test_settings_other_than_given_fail():
+    with pytest.raises(BenchError, match="not the"):
+        sar.parse_bench(case("sar_bench_ok.log"), 0, NOMINAL)
+    with pytest.raises(BenchError, match="not the"):
+        sar.parse_bench(case("sar_bench_failing.log"), 0, MIXED)
+    with pytest.raises(BenchError, match="not the"):
+        sar.parse_bench(case("sar_bench_ok.log"), 0, sar.Run("mixed_errors", 250.0, sar.MIXED_ERRORS, 3))
+
+
+def test_bit_errors_in_pin_order():
+    swapped = sar.Run("swapped", 250.0, tuple(reversed(sar.MIXED_ERRORS)), 97)
+    with pytest.raises(BenchError, match="not the"):
+        sar.parse_bench(case("sar_bench_ok.log"), 0, swapped)
+
+
+def test_missing_settings_line_fails():
+    lines = [line for line in case("sar_bench_ok.log").splitlines() if not line.startswith("settings")]
+    with pytest.raises(BenchError, match="0 settings lines"):
+        sar.parse_bench("\n".join(lines), 0, MIXED)
+
+
+def test_garbled_settings_line_fails():
+    text = case("sar_bench_ok.log").replace("step_uv 250.000000", "step_uv 250.0.0")
+    with pytest.raises(BenchError, match="garbled"):
+        sar.parse_bench(text, 0, MIXED)
+
+
+def test_plusargs_known_answer():
+    assert MIXED.plusargs() == ["+step_uv=250", "+bit_errors=-0.03,0.02,-0.02,0.03,-0.04,0.05",
+                                "+response_cycles=97"]
+
+
+# Reset test
+
+def test_reset_known_answer():
+    assert sar.parse_reset(case("sar_reset_ok.log"), 0) == (0, 10272)
+
+
+def test_reset_unknowns_known_answer():
+    print("reset test on logic that leaves done out of reset")
+    assert sar.parse_reset(case("sar_reset_unknowns.log"), 0) == (21, 10272)
+
+
+def test_reset_exit_code_fails():
+    with pytest.raises(BenchError, match="exited with 2"):
+        sar.parse_reset(case("sar_reset_ok.log"), 2)
+
+
+@pytest.mark.parametrize("name", ["reset_unknowns", "reset_checks"])
+def test_reset_missing_line_fails(name):
+    lines = [line for line in case("sar_reset_ok.log").splitlines() if not line.startswith(f"{name} =")]
+    with pytest.raises(BenchError, match=f"0 lines of {name}"):
+        sar.parse_reset("\n".join(lines), 0)
+
+
+@pytest.mark.parametrize("bad", ["-21", "21.0", "twenty", ""])
+def test_reset_garbled_count_fails(bad):
+    text = case("sar_reset_unknowns.log").replace("reset_unknowns = 21", f"reset_unknowns = {bad}")
+    with pytest.raises(BenchError):
+        sar.parse_reset(text, 0)
+
+
+def test_reset_swapped_counts_fail():
+    text = case("sar_reset_unknowns.log").replace("reset_unknowns = 21", "reset_unknowns = 10272")
+    text = text.replace("reset_checks = 10272", "reset_checks = 21")
+    with pytest.raises(BenchError, match="10272 unknown bits in 21 checks"):
+        sar.parse_reset(text, 0)
+
+
+def test_reset_without_checks_fails():
+    text = case("sar_reset_ok.log").replace("reset_checks = 10272", "reset_checks = 0")
+    with pytest.raises(BenchError, match="checked no output"):
+        sar.parse_reset(text, 0)
+
+
+# Build and run folder
+
+def test_compile_error_fails(tmp_path):
+    with pytest.raises(BenchError, match="iverilog exited"):
+        sar.compile_bench(tmp_path, sar.BENCH_TOP, "benches/no_such_bench.sv")
+
+
+def test_run_folder_needs_signoff():
+    with pytest.raises(BenchError, match="SIGNOFF_DIR"):
+        sar.run_folder({})

@@ -50,7 +50,7 @@ The project adds rows of its own to the same run:
 | Shifted control lines from their rails | at most 0.1 V | 9 uV | ff |
 | `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
 
-Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 1.57 mV (mean plus three sigma 4.55 mV, mean minus three sigma -4.89 mV). The UGF shift under load current is listed in `signoff/pending` with the three attempts made on it. The model, the logic's own bench and its flow are not built yet, and their rows stand in `signoff/pending` as well. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` took 15 minutes from a clean clone while other simulations shared the machine.
+Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 1.57 mV (mean plus three sigma 4.55 mV, mean minus three sigma -4.89 mV). The UGF shift under load current is listed in `signoff/pending` with the three attempts made on it. The model and the flow of the trim logic are not built yet, and their rows stand in `signoff/pending` as well. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` took 15 minutes from a clean clone while other simulations shared the machine.
 
 Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trimrange`) are recorded in `doc/crossings.rst` and in the notes under `doc/notes/`.
 
@@ -74,7 +74,7 @@ Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trim
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `nanrail` that connects them (`nanrail_trimdac.spice` is typed out by `gen_trimdac.py`) |
 | `rtl/` | the trim search logic in SystemVerilog |
-| `benches/` | ngspice testbenches and the two command benches of the trim search |
+| `benches/` | ngspice testbenches, the two command benches of the trim search, and the Icarus testbenches of the trim logic with their command bench `sar.py` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `layout/` | the Magic script that draws the input stage from the PDK's device generators |
