@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout yosys openroad sta
 
-.PHONY: all install build rtl layout layout_plot plots test check signoff gm $(BENCHES) flow crossings trimrange trimdrift mismatch clean
+.PHONY: all install build rtl layout layout_plot plots test check signoff gm sar $(BENCHES) flow crossings trimrange trimdrift mismatch clean
 
 all: build buffer
 
@@ -53,6 +53,10 @@ gm: layout
 # the trim logic through the stock flow, into build/flow
 flow:
 	$(PYTHON) benches/flow.py
+
+# the trim logic's Icarus benches, whose rows are at tt alone
+sar:
+	$(SIGNOFF) sim $(CONFIG) sar --corner tt
 
 # the whole sign-off of both configurations
 signoff: build
