@@ -1,0 +1,320 @@
+# Nanrail model bench
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import measure
+import trim_search
+from trim_search import BenchError, number, progress
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import nanrail as model  # noqa: E402
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+# Fitted geometries: name, polarity, W, L, unit line, weak and two working currents in units, source-bulk voltages
+FITS = [
+    ("npair", "n", 10, 8, "n", (0.01, 0.5, 2.0), (0.0, 1.0, 2.0)),
+    ("ppair", "p", 24, 6, "p", (0.01, 0.5, 2.0), (0.0,)),
+    ("ntail", "n", 8, 4, "n", (0.02, 1.0, 4.0), (0.0,)),
+    ("ptail", "p", 20, 4, "p", (0.02, 1.0, 4.0), (0.0,)),
+    ("nfold", "n", 15, 15, "n", (0.02, 1.0, 4.0), (0.0,)),
+    ("pmirror", "p", 33, 11, "p", (0.03, 1.5, 6.0), (0.0,)),
+]
+
+# Miller capacitors as drawn, two of them
+MILLER_SIDE = 38.5
+MILLER_COUNT = 2
+LOAD = 100e-12
+# Both driver gates move together through the class-AB pair, so their gate capacitances add up at the stage input
+DRIVERS = [f"xdut.xout.xpdr{index}" for index in range(10)] + [f"xdut.xout.xndr{index}" for index in range(6)]
+
+# The correction of a part trimmed at the end of the range, for the drift figure
+FULL_CORRECTION = 8e-3
+DRIFT_TEMPERATURES = (0.0, 110.0)
+DRIFT_CORNER = "tt"
+
+# Frequency of the .noise comparison, well inside the loop bandwidth
+NOISE_FREQUENCY = 2e5
+
+POINT_LINE = re.compile(r"^model point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+MACRO_LINE = re.compile(r"^model macro (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+CAP_LINE = re.compile(r"^model miller (\S+)\s*$", re.M)
+# Figures go to a file of their own, because ngspice's notes on stderr can break a line of the log
+RESULTS = "model_results.txt"
+
+NOISE_LINE = re.compile(r"^model noise (\S+)\s*$", re.M)
+
+
+def instance(name, polarity, width, length, drain, gate, source, bulk):
+    area = f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
+    model_name = NFET if polarity == "n" else PFET
+    return f"x{name} {drain} {gate} {source} {bulk} {model_name} w={width} l={length} {area}"
+
+
+def fit_lines():
+    """Diode-connected copies of each fitted geometry, fed from current sources."""
+    lines = ["", "* Fitted devices, diode-connected", "vfit fit 0 5", "vfitp fitp 0 {vdd}"]
+    for name, polarity, width, length, _, currents, sources in FITS:
+        for source_index, vsb in enumerate(sources):
+            for current_index, _ in enumerate(currents):
+                tag = f"{name}_{source_index}_{current_index}"
+                node = f"d_{tag}"
+                if polarity == "n":
+                    source = "0" if vsb == 0 else f"s_{tag}"
+                    if vsb:
+                        lines.append(f"vs_{tag} s_{tag} 0 {vsb}")
+                    lines.append(instance(tag, "n", width, length, node, node, source, "0"))
+                    lines.append(f"i_{tag} fit {node} 12u")
+                else:
+                    lines.append(instance(tag, "p", width, length, node, node, "fitp", "fitp"))
+                    lines.append(f"i_{tag} {node} 0 12u")
+    return lines
+
+
+def deck_lines(where, temperatures):
+    """Macro at mid-supply, the fitted devices and a Miller capacitor, at each temperature."""
+    lines = trim_search.macro_lines(where)
+    lines += ["", "* Buffer at mid-supply, untrimmed", "rfeedback inn out 1m", "vtm tm 0 0"]
+    lines += [f"v{pin} {pin} 0 0" for pin in trim_search.PINS]
+    lines += fit_lines()
+    lines += ["", "* One Miller capacitor as drawn",
+              f"xmiller mill 0 sky130_fd_pr__cap_mim_m3_1 w={MILLER_SIDE} l={MILLER_SIDE}", "vmill mill 0 dc 0 ac 1"]
+
+    lines += [".control", "set num_threads=1"]
+    lines += ["ac lin 1 1meg 1meg", "let cmill = abs(imag(i(vmill))) / (2 * pi * 1e6)",
+              f'echo "model miller $&cmill" >> {RESULTS}']
+    for temperature in temperatures:
+        lines += ["", "* Bias units at this temperature", f"option temp={temperature:g}", "op"]
+        lines += [f"let unit_n = abs(@m.xdut.xbias.xm1.m{NFET}[id])",
+                  f"let unit_p = abs(@m.xdut.xbias.xm4.m{PFET}[id])",
+                  f"let dac = abs(@m.xdut.xbias.xmdac.m{PFET}[id])",
+                  "let gm_out = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[gm])"
+                                               for name in DRIVERS),
+                  "let gate = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[cgg])"
+                                             for name in DRIVERS),
+                  "let overlap = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[cgdo])"
+                                                for name in DRIVERS),
+                  f'echo "model macro {temperature:g} $&unit_n $&unit_p $&dac $&gm_out $&gate $&overlap" >> {RESULTS}']
+        lines += ["", "* Fitted devices at their currents"]
+        for name, polarity, _, _, unit, currents, sources in FITS:
+            for source_index, _ in enumerate(sources):
+                for current_index, units in enumerate(currents):
+                    tag = f"{name}_{source_index}_{current_index}"
+                    lines += [f"let fit_current = {units} * unit_{unit}", f"alter i_{tag} dc = $&fit_current"]
+        lines += ["op"]
+        for name, polarity, _, _, unit, currents, sources in FITS:
+            for source_index, vsb in enumerate(sources):
+                for current_index, _ in enumerate(currents):
+                    tag = f"{name}_{source_index}_{current_index}"
+                    device = f"@m.x{tag}.m{NFET if polarity == 'n' else PFET}"
+                    if polarity == "n":
+                        vgs = f"v(d_{tag}) - {vsb}"
+                    else:
+                        vgs = f"v(fitp) - v(d_{tag})"
+                    lines += [f"let vgs = {vgs}", f"let gm = abs({device}[gm])", f"let id = abs({device}[id])",
+                              f"let vdsat = abs({device}[vdsat])",
+                              f'echo "model point {temperature:g} {name} {vsb:g} $&id $&gm $&vgs $&vdsat" >> {RESULTS}']
+    lines += [".endc"]
+    return lines
+
+
+def parse_points(text):
+    """Fitted-device points by temperature, name and source voltage, and the macro figures by temperature."""
+    points = {}
+    for temperature, name, vsb, current, gm, vgs, vdsat in POINT_LINE.findall(text):
+        key = (number(temperature, "temperature"), name, number(vsb, "source voltage"))
+        points.setdefault(key, []).append((number(current, f"{name} current"), number(gm, f"{name} gm"),
+                                           number(vgs, f"{name} vgs"), number(vdsat, f"{name} vdsat")))
+    macros = {}
+    for temperature, unit_n, unit_p, dac, gm_out, gate, overlap in MACRO_LINE.findall(text):
+        macros[number(temperature, "temperature")] = {
+            "unit_n": number(unit_n, "N unit current"), "unit_p": number(unit_p, "P unit current"),
+            "dac": number(dac, "DAC reference"), "gm_out": number(gm_out, "driver gm"), "gate": number(gate, "driver gate"),
+            "overlap": number(overlap, "driver gate-drain")}
+    caps = CAP_LINE.findall(text)
+    if len(caps) != 1:
+        raise BenchError(f"the deck printed {len(caps)} Miller capacitances, not 1")
+    return points, macros, number(caps[0], "Miller capacitance")
+
+
+def fitted_devices(points, temperature):
+    """Every fitted geometry at one temperature, the N pair with its body effect."""
+    devices = {}
+    for name, _, _, _, _, currents, sources in FITS:
+        fits = {}
+        for vsb in sources:
+            pair = points.get((temperature, name, vsb))
+            if not pair or len(pair) != len(currents):
+                raise BenchError(f"no fit points for {name} at {vsb:g} V and {temperature:g} C")
+            weak, low, high = sorted(pair)
+            try:
+                fits[vsb] = model.fit_device(weak[:3], low[:3], high[:3], temperature, vdsat=low[3])
+            except ValueError as error:
+                raise BenchError(f"{name} at {vsb:g} V, {temperature:g} C: {error}") from None
+        device = fits[0.0]
+        if len(sources) > 1:
+            try:
+                device = model.fit_body(device, [(vsb, fits[vsb]) for vsb in sources if vsb])
+            except ValueError as error:
+                raise BenchError(f"{name} body effect at {temperature:g} C: {error}") from None
+        devices[name] = device
+    return devices
+
+
+def input_stage(devices, macro, vdd):
+    return model.InputStage(n_pair=devices["npair"], p_pair=devices["ppair"], n_tail=devices["ntail"],
+                            p_tail=devices["ptail"], unit_n=macro["unit_n"], unit_p=macro["unit_p"], vdd=vdd)
+
+
+def model_ugf(stage, output, points):
+    """Model UGF at each common mode of the transistor sweep."""
+    return [(cm, output.unity_gain_frequency(stage.transconductance(cm))) for cm, _ in points]
+
+
+def ugf_error(model_points, transistor_points):
+    """Largest error of the model against the transistors, in percent, and where it lies."""
+    if len(model_points) != len(transistor_points):
+        raise BenchError("model and transistor sweeps differ in length")
+    worst, where = -1.0, None
+    for (cm, predicted), (cm_transistor, measured) in zip(model_points, transistor_points):
+        if not math.isclose(cm, cm_transistor, abs_tol=1e-6):
+            raise BenchError(f"model point at {cm} V against a transistor point at {cm_transistor} V")
+        if measured <= 0:
+            raise BenchError(f"transistor UGF {measured} at {cm} V is not positive")
+        error = 100 * abs(predicted / measured - 1)
+        if error > worst:
+            worst, where = error, cm
+    return worst, where
+
+
+def ugf_deck_lines(where):
+    """The ugf bench's own deck, with its includes made absolute for this run folder."""
+    lines = [f".include {where.header}", f".include {where.netlist}"]
+    for line in (where.root / "benches/ugf.sp").read_text().splitlines()[1:]:
+        if line.strip().lower() == ".include benches/pins.inc":
+            pins = (where.root / "benches/pins.inc").read_text().splitlines()
+            lines += [f".include {where.top}" if text.strip() == ".include cells/nanrail.spice" else text
+                      for text in pins]
+        elif line.strip().lower() == ".include benches/servo.inc":
+            lines += (where.root / "benches/servo.inc").read_text().splitlines()
+        elif line.strip().lower() != ".end":
+            lines.append(line)
+    return lines
+
+
+def noise_deck_lines(where):
+    """Buffer at mid-supply with its input noise from .noise, on the sparse solver."""
+    lines = trim_search.macro_lines(where)
+    lines += ["rfeedback inn out 1m", "vtm tm 0 0", "vin mid_ac mid dc 0 ac 1"]
+    lines = [line.replace("rinp inp mid 1k", "rinp inp mid_ac 1k") for line in lines]
+    lines += [f"v{pin} {pin} 0 0" for pin in trim_search.PINS]
+    lines += [".options sparse", ".control", "set num_threads=1",
+              f"noise v(out) vin lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}", "setplot noise1",
+              "let density = abs(inoise_spectrum)", f'echo "model noise $&density" >> {RESULTS}', ".endc"]
+    return lines
+
+
+def simulate(where, name, lines):
+    """Run one deck and return what it wrote to the results file, or its log for a deck that writes none."""
+    deck = where.folder / f"{name}.sp"
+    results = where.folder / RESULTS
+    results.unlink(missing_ok=True)
+    trim_search.write_deck(deck, f"Nanrail model bench, {name}", lines)
+    progress(f"model: running {deck.name}")
+    log = trim_search.run_ngspice(deck, where.folder / f"{name}.log")
+    if any(RESULTS in line for line in lines):
+        if not results.exists():
+            raise BenchError(f"{name} wrote no {RESULTS}")
+        text = results.read_text()
+        results.rename(where.folder / f"{name}_results.txt")
+        return text
+    return log
+
+
+def run():
+    where = trim_search.conditions()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temp = number(os.environ.get("SIGNOFF_TEMP", ""), "SIGNOFF_TEMP")
+    vdd = number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
+    temperatures = [temp] + ([t for t in DRIFT_TEMPERATURES if t != temp] if corner == DRIFT_CORNER else [])
+
+    # Block runs at this corner
+    points, macros, miller_one = parse_points(simulate(where, "model_ops", deck_lines(where, temperatures)))
+    missing = [t for t in temperatures if t not in macros]
+    if missing:
+        raise BenchError(f"no macro operating point at {missing} C")
+    try:
+        transistor = sorted(measure.read_points(simulate(where, "model_ugf", ugf_deck_lines(where)), "ugf_point", 2))
+    except measure.MeasureError as error:
+        raise BenchError(f"transistor sweep: {error}") from None
+    noise_text = simulate(where, "model_noise", noise_deck_lines(where))
+    noise = NOISE_LINE.findall(noise_text)
+    if len(noise) != 1:
+        raise BenchError(f"the noise deck printed {len(noise)} densities, not 1")
+    noise_sim = number(noise[0], "input noise density")
+
+    # Model at the corner's own temperature
+    devices = fitted_devices(points, temp)
+    macro = macros[temp]
+    stage = input_stage(devices, macro, vdd)
+    # The drivers' own gate-drain capacitance is a Miller capacitance in parallel with the drawn ones
+    miller = MILLER_COUNT * miller_one + macro["overlap"]
+    output = model.OutputStage(miller=miller, gm_out=macro["gm_out"], gate=macro["gate"], load=LOAD)
+    predicted = model_ugf(stage, output, transistor)
+    error, where_cm = ugf_error(predicted, transistor)
+    for (cm, ugf), (_, measured) in zip(predicted, transistor):
+        print(f"model ugf_point {cm:.4f} {ugf:.6g} {measured:.6g}", flush=True)
+
+    # Offset, noise, slew and wake at mid-supply
+    mid = vdd / 2
+    n_current, p_current, vcmn = stage.operating_point(mid)
+    gm_n = devices["npair"].gm(n_current / 2, vcmn)
+    gm_p = devices["ppair"].gm(p_current / 2)
+    gm_in = gm_n + gm_p
+    fold_current = 4 * macro["unit_n"]
+    mirror_current = 1.5 * 4 * macro["unit_p"]
+    gm_fold = devices["nfold"].gm(fold_current, scale=4)
+    gm_mirror = devices["pmirror"].gm(mirror_current, scale=4)
+    sigma = model.offset_sigma(gm_n, gm_p, gm_fold, gm_mirror)
+    noisy = [(gm_n / 2, devices["npair"].slope(vcmn), n_current / 2 / devices["npair"].ispec)] * 2
+    noisy += [(gm_p / 2, devices["ppair"].slope(), p_current / 2 / devices["ppair"].ispec)] * 2
+    noisy += [(gm_fold, devices["nfold"].slope(), fold_current / 4 / devices["nfold"].ispec)] * 2
+    noisy += [(gm_mirror, devices["pmirror"].slope(), mirror_current / 4 / devices["pmirror"].ispec)] * 2
+    noise_model = model.thermal_noise_density(noisy, gm_in, temp)
+    ugf_mid = output.unity_gain_frequency(gm_in)
+    slew = model.slew_rate(n_current + p_current, output.miller)
+    wake = model.wake_time(vdd / 2, slew, ugf_mid, 5e-3)
+
+    values = {
+        "ugf_error_pct": error, "ugf_error_cm_v": where_cm,
+        "ugf_mid_model_mhz": ugf_mid / 1e6, "gm_mid_model_us": gm_in * 1e6,
+        "n_slope": devices["npair"].slope(), "p_slope": devices["ppair"].slope(),
+        "n_ispec_ua": devices["npair"].ispec * 1e6, "p_ispec_ua": devices["ppair"].ispec * 1e6,
+        "n_gamma": devices["npair"].gamma, "unit_n_ua": macro["unit_n"] * 1e6,
+        "miller_pf": output.miller * 1e12, "second_pole_mhz": output.second_pole() / (2 * math.pi) / 1e6,
+        "offset_sigma_mv": sigma * 1e3, "noise_model_nv": noise_model * 1e9, "noise_sim_nv": noise_sim * 1e9,
+        "slew_v_per_us": slew / 1e6, "wake_model_us": wake * 1e6,
+    }
+
+    # Trim step against temperature, at the drift corner only
+    step_here = model.trim_step(macro["dac"], gm_in)
+    values["trim_step_uv"] = step_here * 1e6
+    if corner == DRIFT_CORNER:
+        steps = {}
+        for temperature in DRIFT_TEMPERATURES:
+            hot = fitted_devices(points, temperature)
+            hot_macro = macros[temperature]
+            hot_stage = input_stage(hot, hot_macro, vdd)
+            steps[temperature] = model.trim_step(hot_macro["dac"], hot_stage.transconductance(mid))
+            values[f"trim_step_{temperature:g}c_uv"] = steps[temperature] * 1e6
+        values["trim_drift_mv"] = model.trim_drift(FULL_CORRECTION, step_here, steps.values()) * 1e3
+    trim_search.report(values)
+
+
+if __name__ == "__main__":
+    trim_search.main(run)
