@@ -1,4 +1,4 @@
-* Nanrail output swing at 3 mA
+* Nanrail output swing at a load current
 .param iload=3m
 .include benches/pins.inc
 
@@ -9,20 +9,21 @@ rin in inp 1k
 vvcm vcm 0 {vdd/2}
 rfb out inn 1
 
-* 3 mA load, pulled out of the output while it sources
+* load current, pulled out of the output while it sources
 iload out 0 {iload}
 
 .control
 let vsupply = @vvdd[dc]
 
-* source 3 mA near vdd
+* source the load current near vdd
 op
 let swing_high_v = vsupply - v(out)
 echo "swing_high_v = $&swing_high_v"
 
-* sink 3 mA near ground
+* sink the same current near ground
+let isink = -@iload[dc]
 alter vin dc = 0
-alter iload dc = -3m
+alter iload dc = $&isink
 op
 let swing_low_v = v(out)
 echo "swing_low_v = $&swing_low_v"

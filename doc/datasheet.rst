@@ -1,14 +1,82 @@
 Nanrail datasheet
 =================
 
-Nanrail is a rail-to-rail input and output buffer amplifier for SKY130 on the 5 V devices. It runs from 3.0 to 3.6 V on ``vdd`` with a 1.62 to 1.98 V logic supply on ``vccd``, over 0 to 110 C. The input stage holds its transconductance nearly constant from ground to ``vdd`` with N and P monitor pairs that move the tail currents between 4I and I, so the unity-gain frequency barely changes with common mode. A folded summing stage adds the pair currents and drives a class-AB common-source output, compensated by two 3 pF Miller capacitors that return to the sources of the summing-stage cascodes. A 6-bit current DAC in the summing stage cancels the input offset in 0.25 mV steps.
+Nanrail is a rail-to-rail input and output buffer amplifier, delivered as a hard macro for SKY130 on the 5 V devices (``g5v0d10v5``). It runs from 3.0 to 3.6 V on ``vdd`` with a 1.62 to 1.98 V logic supply on ``vccd``, over 0 to 110 C, and drives up to 100 pF alone or in parallel with 300 ohm returned to mid-supply. The input stage holds its transconductance nearly constant from ground to ``vdd`` with N and P monitor pairs that move the tail currents between 4I and I, so the unity-gain frequency barely changes with common mode. A folded summing stage with replica-biased cascodes adds the pair currents and drives a class-AB common-source output. Two 3 pF capacitors from the output to the sources of the summing-stage cascodes compensate the loop, which keeps the unity-gain frequency nearly independent of the load current. A 6-bit current DAC in the summing stage cancels the input offset in 0.25 mV steps, and the code is found once on the production tester.
 
-You make a buffer by tying ``inn`` to ``out`` outside the macro. The pins are listed in the README.
+You make a buffer by tying ``inn`` to ``out`` outside the macro. The macro is power-gated with ``pd`` between uses.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - ``vccd``
+     - supply
+     - 1.62 to 1.98 V
+     - logic supply of the pin level shifters and ``cmp``
+   * - ``inp``, ``inn``
+     - input
+     - 0 to ``vdd``
+     - amplifier inputs
+   * - ``out``
+     - output
+     - 0 to ``vdd``
+     - output, high impedance while powered down
+   * - ``vcm``
+     - input
+     - 0 to ``vdd``
+     - common mode applied to both internal inputs while ``tm`` is high
+   * - ``pd``
+     - input
+     - ``vccd`` logic
+     - high powers every block down; the macro also stays down while ``vccd`` is absent
+   * - ``tm``
+     - input
+     - ``vccd`` logic
+     - high selects trim mode: inputs to ``vcm``, compensation out, ``cmp`` live
+   * - ``trim[5:0]``
+     - input
+     - ``vccd`` logic
+     - trim code in two's complement, 0 gives no correction
+   * - ``cmp``
+     - output
+     - ``vccd`` logic
+     - high when ``out`` is above ``vdd``/2 in trim mode, low otherwise
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - ``vdd``
+     - 3.0 to 3.6 V
+   * - ``vccd``
+     - 1.62 to 1.98 V, in any order with ``vdd``
+   * - Temperature
+     - 0 to 110 C
+   * - Input common mode
+     - 0 V to ``vdd``
+   * - Load
+     - up to 100 pF, alone or in parallel with 300 ohm to ``vdd``/2, up to 3 mA sourced or sunk
+
+The macro was simulated only inside these ranges. No stress beyond them was simulated, so no absolute maximum ratings are given other than those of the PDK's 5 V devices themselves.
 
 Electrical characteristics
 --------------------------
 
-All figures come from one ``signoff run signoff/nanrail.toml`` of this revision, unless another run is named. The input stage is simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with junction areas and estimated wire loads. The worst value over the tt, ss and ff corners is given unless a corner is named.
+Unless another run is named, every figure comes from one ``signoff run signoff/nanrail.toml`` of this revision, which ended SIGNOFF PASS. The input stage is simulated from its drawn layout, extracted with capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. The "source" column says which. The worst value over the tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C) corners is given unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -17,96 +85,193 @@ All figures come from one ``signoff run signoff/nanrail.toml`` of this revision,
      - Condition
      - Value
      - Limit
+     - Source
    * - Unity-gain frequency
-     - 100 pF, common mode at mid-supply, ss
-     - 1.24 MHz
+     - 100 pF, output held at mid-supply, mid-supply common mode, ss
+     - 1.30 MHz
      - at least 1 MHz
+     - extracted input stage
    * - Unity-gain frequency
      - same, tt and ff
-     - 1.58 and 1.98 MHz
+     - 1.66 and 2.10 MHz
      -
+     - extracted input stage
    * - Deviation of the unity-gain frequency
      - common mode from ground to ``vdd``
-     - 14.1% (ff)
+     - 14.7% (ff)
      - at most 20%
+     - extracted input stage
+   * - Deviation of the input gm
+     - input stage alone, ``signoff run signoff/nanrail_input.toml``
+     - 13.7% (ff)
+     - at most 20%
+     - extracted input stage
    * - Phase margin
      - 10 pF or 100 pF, common mode at either rail
-     - 62.7 deg (ff, 100 pF, common mode at ground)
+     - 70.2 deg (ff, 100 pF, ground)
      - at least 50 deg
+     - extracted input stage
    * - Phase margin
      - 100 pF with 300 ohm to mid-supply
-     - 75.2 deg
+     - 70.8 deg
      - at least 50 deg
+     - extracted input stage
+   * - Phase margin under load current
+     - 100 pF with 300 ohm, 3 mA sourced or sunk
+     - 70.7 deg
+     - at least 50 deg
+     - extracted input stage
+   * - Unity-gain frequency shift under load current
+     - same, against the same load with no current
+     - 13.4% (ss, sinking)
+     - at most 20%
+     - extracted input stage
    * - Offset after trim
      - 3.3 V, 27 C, mid-supply, 30 mismatch samples
-     - 0.14 mV
+     - 0.23 mV
      - at most 0.5 mV
+     - extracted input stage
    * - Untrimmed offset, sigma
      - same
-     - 1.57 mV
+     - 1.59 mV
      -
+     - extracted input stage
    * - Wake-up time
      - 3.0 V, buffer at 1.65 V into a discharged 100 pF, settled to 5 mV, codes -32 and +31
-     - 1.33 us (ss)
+     - 0.96 us (ss)
      - at most 5 us
+     - extracted input stage
    * - Output headroom
      - sourcing 3 mA, ss, 3.0 V, 0 and 110 C
      - 0.226 V
      - at most 0.3 V
+     - extracted input stage
    * - Output headroom
      - sinking 3 mA, same
      - 0.173 V
      - at most 0.3 V
+     - extracted input stage
+   * - Buffer tracking error
+     - ramp from 0.1 V to ``vdd`` - 0.1 V in 1 ms, 100 pF
+     - 0.30 mV (tt), 0.52 mV (ff)
+     - at most 3 mV (tt), 5 mV
+     - extracted input stage
    * - Quiescent current
      - tt, trim code 0
      - 0.427 mA
      - at most 0.8 mA
+     - extracted input stage
    * - Power-down current
      - ff, 3.6 V, 110 C, both supplies
      - 0.0098 uA
      - at most 1 uA
-   * - Buffer tracking error
-     - ramp from 0.1 V to ``vdd`` - 0.1 V in 1 ms, 100 pF
-     - 0.38 mV (tt), 0.52 mV (ff)
-     - at most 3 mV (tt), 5 mV
-   * - Unity-gain frequency shift under load current
-     - 3 mA sourced or sunk through 300 ohm with 100 pF, against the same load with no current
-     - 56.3% (ss, sinking)
-     - the project's own bar of 20%, not met
-   * - Phase margin under load current
-     - same
-     - 72.9 deg (ff)
-     - at least 50 deg
+     - extracted input stage
    * - Supply current with ``vccd`` absent
      - ``pd`` low, ``vdd`` ramped up, 3.0 and 3.6 V
      - 0.012 uA (ff, 3.6 V)
      - at most 1 uA
+     - extracted input stage
+   * - Output leakage with ``vccd`` absent
+     - ``out`` pulled towards 3/4 ``vdd`` through 100 kohm
+     - 0.004 uA
+     - at most 0.1 uA
+     - extracted input stage
+   * - ``cmp`` trip point
+     - distance from ``vdd``/2
+     - 54 mV (ff, 3.6 V)
+     - at most 100 mV
+     - extracted input stage
+   * - Input noise density
+     - 200 kHz, buffer at mid-supply, ``.noise`` of the ``model`` bench
+     - 70, 83 and 65 nV/rtHz (tt, ss, ff)
+     -
+     - extracted input stage, an estimate from ``.noise``
+   * - Slew rate
+     - from the model, both pairs' currents over the compensation
+     - 2.8, 1.8 and 5.6 V/us (tt, ss, ff)
+     -
+     - model
+   * - Model against transistors
+     - unity-gain frequency over the common-mode sweep
+     - 8.3% (ff)
+     - at most 10%
+     - model against extracted input stage
+
+Typical curves
+--------------
+
+The unity-gain frequency dips where one pair hands over to the other, by up to 15% at ff, and lies flat where one pair works alone.
 
 .. image:: ugf_vs_cm.png
 
-The unity-gain frequency dips where one pair hands over to the other. At ss, 0 C the overlap of the two pairs is narrowest, and mid-supply sits between the two dips.
+.. image:: gm_vs_cm.png
+
+The phase margin stays above 65 degrees from 10 pF to 220 pF at mid-supply common mode.
+
+.. image:: pm_vs_load.png
+
+.. image:: swing_vs_current.png
+
+.. image:: offset_histogram.png
 
 Power-down and wake-up
 ----------------------
 
 While ``pd`` is high every mirror line is clamped to its rail, the beta multiplier and its start-up are stopped, both driver gates are pulled off, and ``out`` is high impedance. The macro also stays powered down while ``vccd`` is absent, because a weak pull-up on ``vdd`` holds the power-down state until a device driven from ``vccd`` releases it.
 
-When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the mirror lines and the DAC line charge, and the buffer slews and settles.
+When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the mirror lines and the DAC line charge, and the buffer slews and settles. A buffer at 1.65 V settles within 5 mV of its final value in under 1 us into a discharged 100 pF.
 
 .. image:: wake.png
 
-Trim on the tester
-------------------
+Production trim
+---------------
 
-The trim code is two's complement on ``trim[5:0]``. Code 0 gives no correction, and each step moves the input offset by 0.25 mV, from -8 mV at -32 to +7.75 mV at +31. The code is found once with the amplifier run open loop as a comparator:
+The trim code is two's complement on ``trim[5:0]``. Code 0 gives no correction, and each step moves the input offset by about 0.25 mV at 27 C, from about -8 mV at -32 to +7.75 mV at +31. The code is found once at 3.3 V and 27 C with the amplifier run open loop as a comparator. The search works on the offset-binary code (the sign bit inverted), starts at mid-code and keeps a bit while ``cmp`` is low.
 
-1. Power the macro with ``pd`` low and hold ``vcm`` at ``vdd``/2.
-2. Assert ``tm``. Both internal inputs then connect to ``vcm``, the Miller capacitors are switched out, and ``cmp`` shows whether ``out`` is above ``vdd``/2.
-3. Search the offset-binary code (the sign bit inverted) from the top bit down. Set the bit under test, wait 10 ms, and keep the bit if ``cmp`` is low.
-4. Apply the final code, release ``tm``, and store the code in the chip's own trim memory.
+The tester sequence, with ``rtl/nanrail_trim_sar.sv`` or the tester itself running the search:
 
-The logic in ``rtl/nanrail_trim_sar.sv`` runs this search from a 10 kHz clock with 100 cycles a bit. A bit period of 10 ms is needed because, with the Miller capacitors out, ``out`` is moved only through the drivers' gate-drain capacitance, and a residual of a few microvolts takes milliseconds to carry it past ``vdd``/2.
+1. Apply ``vdd`` = 3.3 V and ``vccd`` = 1.8 V with ``pd`` high, then take ``pd`` low and wait 10 us for the bias and the output to settle.
+2. Drive ``vcm`` to 1.65 V through at most 1 kohm. ``inp`` and ``inn`` may stay where they are, because trim mode disconnects them.
+3. Assert ``tm``. Both internal inputs then connect to ``vcm``, the compensation capacitors are switched out, and ``cmp`` shows whether ``out`` is above ``vdd``/2.
+4. For each of the six bits from the sign bit down, set the bit under test on ``trim[5:0]`` over the bits already kept, wait 10 ms, and read ``cmp``. Keep the bit if ``cmp`` is low. With the logic, this is 100 cycles of a 10 kHz clock a bit, and ``cmp`` is taken through two flip-flops at the end of each bit.
+5. Apply the final code, release ``tm`` and write the code into the fuse or register that holds ``trim[5:0]`` in the application.
+6. Optionally measure the offset once in a buffer connection to confirm it, at most 0.5 mV.
 
-The DAC step follows the bias current, while the offset that it cancels barely moves with temperature, so a trimmed part drifts by a fraction of its correction. Over the 30 mismatch samples at tt, trimmed at 27 C, the offset at the found code moved by up to 0.77 mV at 110 C and 0.21 mV at 0 C (``make trimdrift``, extracted input stage). The range covers the untrimmed spread at the process crossings as well. No sample of 30 ended at an end code with ff transistors and high resistors, or with ss transistors and low resistors (``make trimrange``).
+The search takes 6 x 10 ms, so the whole trim with power-up takes about 61 ms of tester time, plus the time to write the fuse or register. A 10 ms bit is needed because, with the compensation out, ``out`` is moved only through the drivers' gate-drain capacitance, and a residual of a few microvolts takes milliseconds to carry it past ``vdd``/2. In trim mode the DAC adds half a step against the code, so that the buffer offset after the search lies within half a step of zero on either side.
 
-The plots are made by ``doc/plots.py``, which runs the ``ugf`` and ``wake`` benches through ``signoff sim`` (``make plots``).
+Trim against temperature
+------------------------
+
+The DAC step follows the bias current, I/gm, while the offset that it cancels is mostly threshold mismatch and barely moves with temperature. A trimmed part therefore drifts by a fraction of its correction.
+
+DRIFT_TABLE
+
+Model
+-----
+
+The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the white input noise, the slew rate and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner: single devices of each geometry at three currents, the bias currents and driver operating point of the macro, and one compensation capacitor.
+
+.. image:: model_vs_transistors.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, tt
+     - Transistors, tt
+   * - Unity-gain frequency at mid-supply
+     - 1.67 MHz
+     - 1.66 MHz (extracted input stage)
+   * - Untrimmed offset sigma
+     - 1.32 mV (threshold terms only)
+     - 1.59 mV (30 samples)
+   * - Input noise density at 200 kHz
+     - 55 nV/rtHz (thermal terms only)
+     - 70 nV/rtHz (``.noise``, an estimate)
+   * - Wake-up time
+     - 1.14 us
+     - 0.96 us at ss, 3.0 V
+
+The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low.
+
+The plots are made by ``doc/plots.py`` (``make plots``) from the output of ``make signoff``, and from extra ``signoff sim`` runs of the ``loop``, ``swing`` and ``wake`` benches into ``build/plots``.

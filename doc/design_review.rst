@@ -25,8 +25,8 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 3
      - A square-law model misses the transistors by 11 to 15% at the rails.
      - serious
-     - EKV gm/Id model fitted per corner.
-     - Not yet run (the model and its bench are not built).
+     - EKV model with n from weak inversion, Ispec and a mobility factor fitted to gm at I and 4I, the Vdsat of the kit's model in the drain term, and the N pair's body effect, all per corner from the bench's own block runs.
+     - ``model`` bench, row ``model_ugf`` at tt, ss and ff.
    * - 4
      - With the Miller capacitors out, a residual under about 2 uV can be decided differently in a transient with a 1 ms bit than at an operating point.
      - serious
@@ -100,8 +100,8 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 18
      - Miller compensation against load current. With 3 mA through 300 ohm at ss the single-device switches opened as ``pdrv`` or ``ndrv`` swung, one capacitor dropped out, and the UGF read 1.02 to 2.18 MHz.
      - serious
-     - Transmission-gate switches (20/0.5 N, 40/0.5 P) keep both capacitors in at any load. The UGF still moves by 27 to 56% against the same load with no current, because the output stage gain into 300 ohm is only 1.3 to 2.9. Three attempts are recorded in the note on the Miller capacitor dropping out under load current.
-     - Rows ``pm_iload`` (met, 72.9 deg worst) and ``ugf_iload`` (missed, 56.3% at ss, listed in ``signoff/pending``).
+     - Transmission-gate switches first kept both capacitors in, but the UGF still moved by up to 56% because the output stage gain into 300 ohm is only 1.3 to 2.9. The capacitors now return to the cascode sources ``ftb`` and ``fbb`` (indirect compensation), with the trim-mode switches on the ``out`` side. Note: Miller capacitor dropping out under load current.
+     - Rows ``pm_iload`` and ``ugf_iload`` at every corner.
    * - 19
      - Trim step against temperature. The DAC step referred to the input goes as I/gm, while the offset it cancels barely moves, so a trimmed part drifts.
      - serious

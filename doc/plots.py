@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # Nanrail datasheet plots
 
-import shutil
+import csv
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,48 +17,158 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 CONFIG = "signoff/nanrail.toml"
+SIGNOFF = ROOT / "build/signoff/nanrail/spec"
+INPUT_SIGNOFF = ROOT / "build/signoff/nanrail_input/spec"
+EXTRA = ROOT / "build/plots"
 CORNERS = {"tt": "tt, 3.3 V, 27 C", "ss": "ss, 3.0 V, 0 C", "ff": "ff, 3.6 V, 110 C"}
+LOADS_PF = [10, 22, 47, 100, 220]
+CURRENTS_MA = [0.5, 1, 2, 3, 4, 5]
+MODEL_LINE = re.compile(r"^model ugf_point (\S+) (\S+) (\S+)\s*$", re.M)
 
 
-def simulate(bench, corner, keep):
-    """Run one bench at one corner and copy its run folder aside."""
-    print(f"running {bench} at {corner}")
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+def need(path):
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: run make signoff first")
+    return path
+
+
+def simulate(bench, corner, at):
+    """Run one bench at one corner with --at values into build/plots, and return its spec folder."""
+    out = EXTRA / f"{bench}_{corner}"
+    print(f"running {bench} at {corner} with {at}")
+    options = [word for value in at for word in ("--at", value)]
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), *options],
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    folders = list((ROOT / "build/signoff" / f"nanrail.sim.{bench}/spec" / bench).glob(f"{corner}*"))
-    if len(folders) != 1:
-        raise SystemExit(f"expected one run folder of {bench} at {corner}, found {len(folders)}")
-    target = keep / f"{bench}_{corner}"
-    shutil.copytree(folders[0], target, dirs_exist_ok=True)
-    return target
+    return out / "spec" / bench
 
 
-def finish(figure, axes, xlabel, ylabel, title, name):
+def printed(text, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"expected one {name} line, found {len(found)}")
+    return float(found[0])
+
+
+def finish(figure, axes, xlabel, ylabel, title, name, legend=True):
     """Label, grid and save one plot."""
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_title(title)
+    axes.set_title(title, fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend()
+    if legend:
+        axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / name)
+    plt.close(figure)
     print(f"wrote {name}")
 
 
-def plot_ugf(keep):
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+def plot_ugf_and_gm():
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     for corner, label in CORNERS.items():
-        text = (simulate("ugf", corner, keep) / "run.log").read_text()
+        text = need(SIGNOFF / "ugf" / corner / "run.log").read_text()
         points = sorted(measure.read_points(text, "ugf_point", 2))
         axes.plot([cm for cm, _ in points], [ugf / 1e6 for _, ugf in points], label=label)
-    finish(figure, axes, "input common mode (V)", "unity-gain frequency (MHz)",
-           "UGF into 100 pF, output at mid-supply (extracted input)", "doc/ugf_vs_cm.png")
+    finish(figure, axes, "input common mode (V)", "UGF (MHz)",
+           "Open-loop UGF into 100 pF (signoff run, extracted input stage)", "doc/ugf_vs_cm.png")
+
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner, label in CORNERS.items():
+        text = need(INPUT_SIGNOFF / "gm" / corner / "run.log").read_text()
+        points = sorted(measure.read_points(text, "gm_point", 2))
+        axes.plot([cm for cm, _ in points], [gm * 1e6 for _, gm in points], label=label)
+    finish(figure, axes, "input common mode (V)", "input gm (uS)",
+           "Input-stage gm (signoff run, extracted layout)", "doc/gm_vs_cm.png")
 
 
-def plot_wake(keep):
-    folder = simulate("wake", "ss", keep)
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for path, label in ((folder / "wake_code_-32", "code -32"), (folder / "wake_code_31", "code +31")):
+def plot_model():
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner, label in CORNERS.items():
+        text = need(SIGNOFF / "model" / corner / "command.log").read_text()
+        rows = sorted((float(cm), float(model), float(transistor)) for cm, model, transistor in MODEL_LINE.findall(text))
+        if not rows:
+            raise SystemExit(f"no model points at {corner}")
+        line, = axes.plot([row[0] for row in rows], [row[2] / 1e6 for row in rows], label=f"{label}, transistors")
+        axes.plot([row[0] for row in rows], [row[1] / 1e6 for row in rows], "--", color=line.get_color(),
+                  label=f"{label}, model")
+    finish(figure, axes, "input common mode (V)", "UGF (MHz)", "Model against transistors (signoff run, model bench)",
+           "doc/model_vs_transistors.png")
+
+
+def plot_offsets():
+    values = need(SIGNOFF / "values.csv")
+    trimmed = []
+    with values.open() as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == "offset_trimmed":
+                trimmed.append(float(record["value"]))
+    untrimmed, signed = [], []
+    for folder in sorted((SIGNOFF / "trim").glob("tt_sample_*")):
+        text = (folder / "command.log").read_text()
+        untrimmed.append(printed(text, "offset_untrimmed_mv"))
+        found = re.findall(r"^trim: found \S+ offset (\S+) uV\s*$", text, re.M)
+        if len(found) != 1:
+            raise SystemExit(f"{folder} gives no found offset")
+        signed.append(float(found[0]) / 1000)
+    if len(signed) != 30 or len(trimmed) != 30:
+        raise SystemExit(f"expected 30 trimmed samples, found {len(signed)} and {len(trimmed)}")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6, 3.0), dpi=100)
+    left.hist(untrimmed, bins=12, color="tab:gray")
+    left.set_xlabel("untrimmed offset (mV)")
+    left.set_ylabel("samples")
+    left.grid(True, alpha=0.3)
+    right.hist(signed, bins=12, color="tab:blue")
+    right.set_xlabel("trimmed offset (mV)")
+    right.grid(True, alpha=0.3)
+    figure.suptitle("30 mismatch samples at tt (signoff run, extracted input stage)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/offset_histogram.png")
+    plt.close(figure)
+    print("wrote doc/offset_histogram.png")
+
+
+def plot_phase_margin():
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    loads = ",".join(f"{load * 1e-12:g}" for load in LOADS_PF)
+    for corner, label in CORNERS.items():
+        folder = simulate("loop", corner, [f"cl={loads}", "cmfrac=0.5"])
+        margins = []
+        for load in LOADS_PF:
+            runs = list(folder.glob(f"{corner}_cl_{load * 1e-12:g}_*"))
+            if len(runs) != 1:
+                raise SystemExit(f"expected one loop run at {load} pF, found {len(runs)}")
+            margins.append(printed((runs[0] / "run.log").read_text(), "pm_deg"))
+        axes.semilogx(LOADS_PF, margins, "o-", label=label)
+    finish(figure, axes, "load capacitance (pF)", "phase margin (deg)",
+           "Phase margin, mid-supply common mode (extracted input stage)", "doc/pm_vs_load.png")
+
+
+def plot_swing():
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    currents = ",".join(f"{current * 1e-3:g}" for current in CURRENTS_MA)
+    for temperature in (0, 110):
+        folder = simulate("swing", "ss", [f"iload={currents}", f"temp={temperature}"])
+        high, low = [], []
+        for current in CURRENTS_MA:
+            runs = list(folder.glob(f"ss_iload_{current * 1e-3:g}_*"))
+            if len(runs) != 1:
+                raise SystemExit(f"expected one swing run at {current} mA, found {len(runs)}")
+            text = (runs[0] / "run.log").read_text()
+            high.append(printed(text, "swing_high_v"))
+            low.append(printed(text, "swing_low_v"))
+        axes.plot(CURRENTS_MA, high, "o-", label=f"to vdd, sourcing, {temperature} C")
+        axes.plot(CURRENTS_MA, low, "s--", label=f"to ground, sinking, {temperature} C")
+    finish(figure, axes, "load current (mA)", "headroom (V)", "Output headroom at ss, 3.0 V (extracted input stage)",
+           "doc/swing_vs_current.png")
+
+
+def plot_wake():
+    folder = simulate("wake", "ss", ["vdd=3.0"])
+    runs = list(folder.glob("ss*"))
+    if len(runs) != 1:
+        raise SystemExit(f"expected one wake run, found {len(runs)}")
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for path, label in ((runs[0] / "wake_code_-32", "code -32"), (runs[0] / "wake_code_31", "code +31")):
         times, values = measure.read_waveform(path)
         axes.plot([time * 1e6 for time in times], values, label=label)
     axes.set_xlim(0, 6)
@@ -66,10 +177,13 @@ def plot_wake(keep):
 
 
 def main():
-    keep = ROOT / "build/plots"
-    keep.mkdir(parents=True, exist_ok=True)
-    plot_ugf(keep)
-    plot_wake(keep)
+    EXTRA.mkdir(parents=True, exist_ok=True)
+    plot_ugf_and_gm()
+    plot_model()
+    plot_offsets()
+    plot_phase_margin()
+    plot_swing()
+    plot_wake()
 
 
 if __name__ == "__main__":

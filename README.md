@@ -17,44 +17,47 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
 
 ## Results
 
-Every figure below is the worst over the corners and samples of one whole `signoff run signoff/nanrail.toml` of this revision (and `signoff run signoff/nanrail_input.toml` for the gm row). The input stage `nanrail_input` is simulated from its drawn layout, extracted with capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
+Every figure below is the worst over the corners and samples of one whole `signoff run signoff/nanrail.toml` of this revision, which ended SIGNOFF PASS (and `signoff run signoff/nanrail_input.toml`, also SIGNOFF PASS, for the gm row). The input stage `nanrail_input` is simulated from its drawn layout, extracted with capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.24 MHz | ss | extracted input stage |
-| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 14.1% | ff | extracted input stage |
+| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.30 MHz | ss | extracted input stage |
+| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 14.7% | ff | extracted input stage |
 | Input gm deviation, input stage alone | at most 20% | 13.7% | ff | extracted input stage |
-| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 62.7 deg | ff, 100 pF, ground | extracted input stage |
-| Phase margin, 100 pF and 300 ohm | at least 50 deg | 75.2 deg | ff, ground | extracted input stage |
-| Trimmed offset, 30 samples | at most 0.5 mV | 0.14 mV | tt, sample 10 | extracted input stage |
+| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 70.2 deg | ff, 100 pF, ground | extracted input stage |
+| Phase margin, 100 pF and 300 ohm | at least 50 deg | 70.8 deg | ff, ground | extracted input stage |
+| Trimmed offset, 30 samples | at most 0.5 mV | 0.23 mV | tt, sample 17 | extracted input stage |
 | Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | extracted input stage and Icarus |
-| Wake from power-down, codes -32 and +31 | at most 5 us | 1.33 us | ss | extracted input stage |
+| Wake from power-down, codes -32 and +31 | at most 5 us | 0.96 us | ss | extracted input stage |
 | Headroom sourcing 3 mA | at most 0.3 V | 0.226 V | ss, 110 C | extracted input stage |
 | Headroom sinking 3 mA | at most 0.3 V | 0.173 V | ss, 110 C | extracted input stage |
 | Quiescent current | at most 0.8 mA at tt | 0.427 mA | tt | extracted input stage |
 | Power-down current, both supplies | at most 1 uA at ff | 0.0098 uA | ff | extracted input stage |
-| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.38 mV at tt, 0.52 mV at ff | ff | extracted input stage |
-| Bias error after a 100 us supply ramp | at most 5% | 0.00005% | ss | extracted input stage |
+| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.30 mV at tt, 0.52 mV at ff | ff | extracted input stage |
+| Bias error after a 100 us supply ramp | at most 5% | 0.00004% | ff | extracted input stage |
+| Model against transistors, UGF over common mode | at most 10% | 8.3% | ff | model and extracted input stage |
+| Failed checks of the trim logic's bench | 0 | 0 of 4965 cases | | Icarus |
+| Unknown outputs after reset | 0 | 0 | | Icarus |
+| Routing and DRC violations of the trim logic | 0 | 0 | | stock flow |
+| Worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.77 and 0.16 ns | hold | stock flow |
 
-The drawn input stage itself passes DRC and LVS with an area of 12,300 um2 (`signoff run signoff/nanrail_input.toml`, SIGNOFF PASS).
-
-The project adds rows of its own to the same run:
+The drawn input stage passes DRC and LVS with an area of 12,300 um2. The project adds rows of its own to the same run:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 64.7 mV | ff, 3.6 V |
-| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 72.9 deg | ff, sinking |
-| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 56.3%, unmet | ss, sinking |
+| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 70.7 deg | ff, sourcing |
+| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 13.4% | ss, sinking |
 | Supply current with vccd at 0 V | at most 1 uA | 0.012 uA | ff, 3.6 V |
-| Output leakage with vccd at 0 V | at most 0.1 uA | 0.0034 uA | ff, 3.6 V |
+| Output leakage with vccd at 0 V | at most 0.1 uA | 0.004 uA | ff, 3.6 V |
 | Shifted control lines from their rails | at most 0.1 V | 9 uV | ff |
 | `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
 
-Stretch figures from the same run: the unity-gain frequency at ss is 1.24 MHz against a 2 MHz goal, and the untrimmed offset sigma is 1.57 mV (mean plus three sigma 4.55 mV, mean minus three sigma -4.89 mV). The UGF shift under load current is listed in `signoff/pending` with the three attempts made on it. The model is not built yet, and its rows stand in `signoff/pending` as well. The whole run of `signoff/nanrail.toml` took 8 minutes on 8 cores, and `.ci/run` took 15 minutes from a clean clone while other simulations shared the machine.
+Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 2.13 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.59 mV (mean plus three sigma 4.60 mV, mean minus three sigma -4.93 mV). Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic) is caught, and `signoff/pending` is empty. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 158 cells in 1,645 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves.
 
-The trim logic has been taken through the stock OpenROAD flow on sky130hd with a 20 ns clock (`signoff sim signoff/nanrail.toml flow --corner tt`). It has 158 cells in 1,645 um2 and routes with no violation. With a 5% derate, its worst slack is a hold slack at both corners, 0.77 ns at the slow corner (ss, 1.60 V, 100 C) and 0.16 ns at the fast corner (ff, 1.95 V, -40 C). The run took 72 s.
+The whole run of `signoff/nanrail.toml` took 12 minutes on 8 cores, and `.ci/run` CI_TIME from a clean clone.
 
-Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trimrange`) are recorded in `doc/crossings.rst` and in the notes under `doc/notes/`.
+Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trimrange`) are recorded in `doc/crossings.rst` and in the notes under `doc/notes/`. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -76,6 +79,7 @@ Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trim
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `nanrail` that connects them (`nanrail_trimdac.spice` is typed out by `gen_trimdac.py`) |
 | `rtl/` | the trim search logic in SystemVerilog |
+| `model/` | the Python model of the amplifier, fitted by the `model` bench (`benches/model_bench.py`) |
 | `benches/` | ngspice testbenches, the two command benches of the trim search, the Icarus testbenches of the trim logic with their command bench `sar.py`, and the flow script of the trim logic |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
