@@ -47,6 +47,9 @@ RUNS = [
     Run("mixed_errors_negated", NOMINAL_STEP_UV, tuple(-error for error in MIXED_ERRORS), LONGEST_RESPONSE),
     Run("gain_low_fast", NOMINAL_STEP_UV, (-0.04,) * BITS, 3),
     Run("wide_step", 300.0, NO_ERRORS, LONGEST_RESPONSE),
+    # the model bench's steps at ss, 0 C and ff, 110 C in the signed-off run
+    Run("model_step_slow", 217.0, MIXED_ERRORS, LONGEST_RESPONSE),
+    Run("model_step_fast", 358.0, MIXED_ERRORS, LONGEST_RESPONSE),
 ]
 
 

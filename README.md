@@ -36,7 +36,7 @@ Every figure below is the worst over the corners and samples of one whole `signo
 | Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.30 mV at tt, 0.52 mV at ff | ff | extracted input stage |
 | Bias error after a 100 us supply ramp | at most 5% | 0.00004% | ff | extracted input stage |
 | Model against transistors, UGF over common mode | at most 10% | 8.3% | ff | model and extracted input stage |
-| Failed checks of the trim logic's bench | 0 | 0 of 4965 cases | | Icarus |
+| Failed checks of the trim logic's bench | 0 | 0 of 6951 cases | | Icarus |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
 | Routing and DRC violations of the trim logic | 0 | 0 | | stock flow |
 | Worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.77 and 0.16 ns | hold | stock flow |
