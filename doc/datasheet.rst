@@ -206,7 +206,7 @@ The unity-gain frequency dips where one pair hands over to the other, by up to 1
 
 .. image:: gm_vs_cm.png
 
-The phase margin stays above 65 degrees from 10 pF to 220 pF at mid-supply common mode.
+The phase margin at mid-supply common mode stays above 67 degrees up to 100 pF, and above 61 degrees up to 220 pF, with or without 300 ohm.
 
 .. image:: pm_vs_load.png
 
@@ -244,7 +244,41 @@ Trim against temperature
 
 The DAC step follows the bias current, I/gm, while the offset that it cancels is mostly threshold mismatch and barely moves with temperature. A trimmed part therefore drifts by a fraction of its correction.
 
-DRIFT_TABLE
+The three samples of largest untrimmed offset were trimmed at 27 C and measured again at the found code (``make trimdrift``, 30 samples at tt, extracted input stage). The model moves the trimmed offset by the code times the change of its step, 230.0 uV at 0 C, 250.0 uV at 27 C and 316.6 uV at 110 C (``model`` bench at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Untrimmed
+     - Code
+     - Move to 0 C, transistors
+     - Move to 0 C, model
+     - Move to 110 C, transistors
+     - Move to 110 C, model
+   * - 18
+     - +3.29 mV
+     - -12
+     - 0.22 mV
+     - 0.24 mV
+     - 0.68 mV
+     - 0.80 mV
+   * - 30
+     - +3.08 mV
+     - -11
+     - 0.15 mV
+     - 0.22 mV
+     - 0.51 mV
+     - 0.73 mV
+   * - 6
+     - -3.08 mV
+     - +12
+     - 0.21 mV
+     - 0.24 mV
+     - 0.76 mV
+     - 0.80 mV
+
+The model's drift over 0 to 110 C for a part trimmed with the full 8 mV of correction is 2.13 mV, over the stretch goal of 1 mV. A part with 3 mV of correction moves by about 0.8 mV. The range also covers the untrimmed spread at the process crossings: no sample of 30 ended at an end code with ff transistors and high resistors, or with ss transistors and low resistors (``make trimrange``).
 
 Model
 -----

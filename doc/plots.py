@@ -3,6 +3,7 @@
 
 import csv
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -37,8 +38,11 @@ def simulate(bench, corner, at):
     out = EXTRA / f"{bench}_{corner}"
     print(f"running {bench} at {corner} with {at}")
     options = [word for value in at for word in ("--at", value)]
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), *options],
-                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    # Points beyond a row's limit, such as 5 mA of load, make signoff sim exit with 1 while every run is kept
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), *options],
+                          cwd=ROOT, stdout=subprocess.DEVNULL)
+    if done.returncode not in (0, 1):
+        raise SystemExit(f"signoff sim of {bench} at {corner} failed with {done.returncode}")
     return out / "spec" / bench
 
 
@@ -127,18 +131,23 @@ def plot_offsets():
     print("wrote doc/offset_histogram.png")
 
 
+def one_run(folder, name):
+    """The run folder of one point; signoff adds the rows' own points to the --at values."""
+    run = folder / name
+    if not (run / "run.log").exists():
+        raise SystemExit(f"no run {run}")
+    return (run / "run.log").read_text()
+
+
 def plot_phase_margin():
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     loads = ",".join(f"{load * 1e-12:g}" for load in LOADS_PF)
     for corner, label in CORNERS.items():
         folder = simulate("loop", corner, [f"cl={loads}", "cmfrac=0.5"])
-        margins = []
-        for load in LOADS_PF:
-            runs = list(folder.glob(f"{corner}_cl_{load * 1e-12:g}_*"))
-            if len(runs) != 1:
-                raise SystemExit(f"expected one loop run at {load} pF, found {len(runs)}")
-            margins.append(printed((runs[0] / "run.log").read_text(), "pm_deg"))
-        axes.semilogx(LOADS_PF, margins, "o-", label=label)
+        for suffix, style, text in (("", "o-", ""), ("_rl_300", "s--", ", with 300 ohm")):
+            margins = [printed(one_run(folder, f"{corner}_cl_{load * 1e-12:g}_cmfrac_0.5{suffix}"), "pm_deg")
+                       for load in LOADS_PF]
+            axes.semilogx(LOADS_PF, margins, style, label=label + text)
     finish(figure, axes, "load capacitance (pF)", "phase margin (deg)",
            "Phase margin, mid-supply common mode (extracted input stage)", "doc/pm_vs_load.png")
 
@@ -146,18 +155,13 @@ def plot_phase_margin():
 def plot_swing():
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     currents = ",".join(f"{current * 1e-3:g}" for current in CURRENTS_MA)
+    folder = simulate("swing", "ss", [f"iload={currents}"])
     for temperature in (0, 110):
-        folder = simulate("swing", "ss", [f"iload={currents}", f"temp={temperature}"])
-        high, low = [], []
-        for current in CURRENTS_MA:
-            runs = list(folder.glob(f"ss_iload_{current * 1e-3:g}_*"))
-            if len(runs) != 1:
-                raise SystemExit(f"expected one swing run at {current} mA, found {len(runs)}")
-            text = (runs[0] / "run.log").read_text()
-            high.append(printed(text, "swing_high_v"))
-            low.append(printed(text, "swing_low_v"))
-        axes.plot(CURRENTS_MA, high, "o-", label=f"to vdd, sourcing, {temperature} C")
-        axes.plot(CURRENTS_MA, low, "s--", label=f"to ground, sinking, {temperature} C")
+        texts = [one_run(folder, f"ss_iload_{current * 1e-3:g}_temp_{temperature}") for current in CURRENTS_MA]
+        axes.plot(CURRENTS_MA, [printed(text, "swing_high_v") for text in texts], "o-",
+                  label=f"to vdd, sourcing, {temperature} C")
+        axes.plot(CURRENTS_MA, [printed(text, "swing_low_v") for text in texts], "s--",
+                  label=f"to ground, sinking, {temperature} C")
     finish(figure, axes, "load current (mA)", "headroom (V)", "Output headroom at ss, 3.0 V (extracted input stage)",
            "doc/swing_vs_current.png")
 
@@ -177,7 +181,9 @@ def plot_wake():
 
 
 def main():
-    EXTRA.mkdir(parents=True, exist_ok=True)
+    # signoff sim writes only into folders of its own, so earlier plot runs are cleared
+    shutil.rmtree(EXTRA, ignore_errors=True)
+    EXTRA.mkdir(parents=True)
     plot_ugf_and_gm()
     plot_model()
     plot_offsets()

@@ -8,8 +8,8 @@ With fast transistors and high resistors the beta-multiplier current falls while
 
 | Run | Step | Range, codes -32 to +31 | Codes found | Samples at an end code | Worst trimmed | Untrimmed, mean +- 3 sigma |
 |---|---|---|---|---|---|---|
-| tt (`signoff run signoff/nanrail.toml`) | 264 uV | -8.45 to +8.19 mV | -11 to +12 | 0 | 0.139 mV | -4.89 to +4.55 mV |
-| ff, high R and C | 258 uV | -8.26 to +8.00 mV | -11 to +13 | 0 | 0.138 mV | within -4.91 to +4.56 mV (both runs) |
-| ss, low R and C | 287 uV | -9.18 to +8.89 mV | -10 to +11 | 0 | 0.126 mV | within -4.91 to +4.56 mV (both runs) |
+| tt (`signoff run signoff/nanrail.toml`) | 268 uV | -8.56 to +8.30 mV | -12 to +12 | 0 | 0.225 mV | -4.93 to +4.60 mV |
+| ff, high R and C | 262 uV | -8.38 to +8.12 mV | -13 to +12 | 0 | 0.212 mV | within -4.94 to +4.61 mV (both runs) |
+| ss, low R and C | 289 uV | -9.25 to +8.96 mV | -11 to +10 | 0 | 0.258 mV | within -4.94 to +4.61 mV (both runs) |
 
-No sample ends at an end code in either run. The step at ff with high resistors is only 2% below tt, far less than the hand estimate. The tails come from the same beta multiplier as the DAC reference, so the pairs' gm falls with the DAC current, which the hand estimate left out. The untrimmed spread is smaller than the hand budget (sigma 1.58 mV), so the range keeps more than 3 mV of room on either side.
+The figures come from the circuit with indirect compensation. No sample ends at an end code in either run. The step at ff with high resistors is only 2% below tt, far less than the hand estimate. The tails come from the same beta multiplier as the DAC reference, so the pairs' gm falls with the DAC current, which the hand estimate left out. The untrimmed spread is smaller than the hand budget (sigma 1.58 mV), so the range keeps more than 3 mV of room on either side.
