@@ -89,7 +89,7 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
    * - Unity-gain frequency
      - 100 pF, output held at mid-supply, mid-supply common mode, ss
      - 1.30 MHz
-     - at least 1 MHz
+     - at least 1 MHz, goal 2 MHz (not reached)
      - extracted input stage
    * - Unity-gain frequency
      - same, tt and ff
@@ -196,6 +196,26 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
      - 8.3% (ff)
      - at most 10%
      - model against extracted input stage
+   * - Bias error after a supply ramp
+     - supply ramped over 100 us with ``pd`` low
+     - 0.00004%
+     - at most 5%
+     - extracted input stage
+   * - Summing-stage margin out of triode
+     - every device, input 0.1 V to ``vdd`` - 0.1 V, 3.0 and 3.6 V
+     - 64.7 mV (ff, 3.6 V)
+     - at least 50 mV
+     - extracted input stage
+   * - Level-shifted control lines
+     - distance from the rail that the pin asks for
+     - 9 uV
+     - at most 0.1 V
+     - extracted input stage
+   * - Trim code, d_cosim against operating points
+     - 30 mismatch samples at tt, Icarus in ngspice
+     - 0 codes differ
+     - 0
+     - extracted input stage and RTL
 
 Typical curves
 --------------
@@ -238,6 +258,8 @@ The tester sequence, with ``rtl/nanrail_trim_sar.sv`` or the tester itself runni
 6. Optionally measure the offset once in a buffer connection to confirm it, at most 0.5 mV.
 
 The search takes 6 x 10 ms, so the whole trim with power-up takes about 61 ms of tester time, plus the time to write the fuse or register. A 10 ms bit is needed because, with the compensation out, ``out`` is moved only through the drivers' gate-drain capacitance, and a residual of a few microvolts takes milliseconds to carry it past ``vdd``/2. In trim mode the DAC adds half a step against the code, so that the buffer offset after the search lies within half a step of zero on either side.
+
+The search logic is checked by a self-checking testbench around the model's trim transfer, 6951 cases over offsets beyond both ends of the range with DAC bit errors up to 5% and steps of 217 to 358 uV, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in 1,645 um2 (158 cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, 0.77 ns at the slow corner and 0.16 ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``). The tester's 10 kHz clock leaves far more room.
 
 Trim against temperature
 ------------------------
