@@ -55,7 +55,7 @@ The drawn input stage passes DRC and LVS with an area of 12,300 um2. The project
 
 Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 2.13 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.59 mV (mean plus three sigma 4.60 mV, mean minus three sigma -4.93 mV). Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic) is caught, and `signoff/pending` is empty. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 158 cells in 1,645 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves.
 
-The sign-off of `signoff/nanrail.toml` spends about 10 minutes on 8 cores in its rows and 2 minutes in its faults, and `.ci/run` took 13.5 minutes from a clean clone with an empty HOME.
+The sign-off of `signoff/nanrail.toml` spends about 9 minutes on 8 cores in its rows and 2 minutes in its faults, and `.ci/run` took 13.5 minutes from a clean clone with an empty HOME.
 
 Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trimrange`) are recorded in `doc/crossings.rst` and in the notes under `doc/notes/`. The datasheet is `doc/datasheet.rst`.
 
