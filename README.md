@@ -53,7 +53,7 @@ The drawn input stage passes DRC and LVS with an area of 12,300 um2. The project
 | Shifted control lines from their rails | at most 0.1 V | 9 uV | ff |
 | `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
 
-Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 2.13 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.59 mV (mean plus three sigma 4.60 mV, mean minus three sigma -4.93 mV). Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic) is caught, and `signoff/pending` is empty. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 158 cells in 1,645 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves.
+Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 2.13 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.59 mV (mean plus three sigma 4.60 mV, mean minus three sigma -4.93 mV). Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic) is caught, and `signoff/pending` is empty. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 158 cells in 1,645 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
 The sign-off of `signoff/nanrail.toml` spends about 9 minutes on 8 cores in its rows and 2 minutes in its faults, and `.ci/run` took 13.5 minutes from a clean clone with an empty HOME.
 
