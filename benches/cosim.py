@@ -1,7 +1,6 @@
 # Nanrail trim search in d_cosim
 
 import re
-import subprocess
 
 import trim_search
 from trim_search import BITS, BenchError, PINS, logic_level, number, pin_code, progress, successive_approximation
@@ -43,15 +42,9 @@ def stop_time():
 
 
 def build(where):
-    image = where.folder / "nanrail_trim_sar.vvp"
-    log = where.folder / "iverilog.log"
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", TOP, *(str(where.root / path) for path in SOURCES)]
-    progress(f"cosim: building {image.name} with Icarus")
-    with open(log, "w") as stream:
-        done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if done.returncode != 0 or not image.is_file():
-        raise BenchError(f"iverilog exited with {done.returncode} (see {log})")
-    return image
+    progress("cosim: building nanrail_trim_sar.vvp with Icarus")
+    return trim_search.run_iverilog(where.folder / "nanrail_trim_sar.vvp", where.folder / "iverilog.log", TOP,
+                                    [where.root / path for path in SOURCES])
 
 
 def cosim_circuit(where, image):

@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from trim_search import BITS, BenchError, main, progress, report
+from trim_search import BITS, BenchError, main, progress, report, run_iverilog
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = "rtl/nanrail_trim_sar.sv"
@@ -120,16 +120,8 @@ def parse_reset(text, returncode):
 
 
 def compile_bench(folder, top, source, root=ROOT):
-    image = folder / f"{top}.vvp"
-    log = folder / f"{top}.iverilog.log"
-    image.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, str(root / RTL), str(root / source)]
     progress(f"sar: compiling {top}")
-    with open(log, "w") as stream:
-        done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if done.returncode != 0 or not image.is_file():
-        raise BenchError(f"iverilog exited with {done.returncode} on {top} (see {log})")
-    return image
+    return run_iverilog(folder / f"{top}.vvp", folder / f"{top}.iverilog.log", top, [root / RTL, root / source])
 
 
 def simulate(folder, image, name, plusargs=()):

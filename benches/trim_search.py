@@ -239,6 +239,17 @@ def run_ngspice(deck, log):
     return text
 
 
+def run_iverilog(image, log, top, sources):
+    """Compile SystemVerilog sources into one vvp image, or raise on any failure."""
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, *(str(source) for source in sources)]
+    with open(log, "w") as stream:
+        done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if done.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog exited with {done.returncode} on {top} (see {log})")
+    return image
+
+
 def check_log(text, log="the log", returncode=0):
     found = NGSPICE_ERROR.search(text)
     if found:
