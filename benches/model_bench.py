@@ -56,23 +56,28 @@ def instance(name, polarity, width, length, drain, gate, source, bulk):
     return f"x{name} {drain} {gate} {source} {bulk} {model_name} w={width} l={length} {area}"
 
 
+def fitted_instances():
+    """Every fitted device: its tag, geometry, unit line, current in units and source-bulk voltage."""
+    for name, polarity, width, length, unit, currents, sources in FITS:
+        for source_index, vsb in enumerate(sources):
+            for current_index, units in enumerate(currents):
+                yield f"{name}_{source_index}_{current_index}", name, polarity, width, length, unit, units, vsb
+
+
 def fit_lines():
     """Diode-connected copies of each fitted geometry, fed from current sources."""
     lines = ["", "* Fitted devices, diode-connected", "vfit fit 0 5", "vfitp fitp 0 {vdd}"]
-    for name, polarity, width, length, _, currents, sources in FITS:
-        for source_index, vsb in enumerate(sources):
-            for current_index, _ in enumerate(currents):
-                tag = f"{name}_{source_index}_{current_index}"
-                node = f"d_{tag}"
-                if polarity == "n":
-                    source = "0" if vsb == 0 else f"s_{tag}"
-                    if vsb:
-                        lines.append(f"vs_{tag} s_{tag} 0 {vsb}")
-                    lines.append(instance(tag, "n", width, length, node, node, source, "0"))
-                    lines.append(f"i_{tag} fit {node} 12u")
-                else:
-                    lines.append(instance(tag, "p", width, length, node, node, "fitp", "fitp"))
-                    lines.append(f"i_{tag} {node} 0 12u")
+    for tag, _, polarity, width, length, _, _, vsb in fitted_instances():
+        node = f"d_{tag}"
+        if polarity == "n":
+            source = "0" if vsb == 0 else f"s_{tag}"
+            if vsb:
+                lines.append(f"vs_{tag} s_{tag} 0 {vsb}")
+            lines.append(instance(tag, "n", width, length, node, node, source, "0"))
+            lines.append(f"i_{tag} fit {node} 12u")
+        else:
+            lines.append(instance(tag, "p", width, length, node, node, "fitp", "fitp"))
+            lines.append(f"i_{tag} {node} 0 12u")
     return lines
 
 
@@ -101,24 +106,15 @@ def deck_lines(where, temperatures):
                                                 for name in DRIVERS),
                   f'echo "model macro {temperature:g} $&unit_n $&unit_p $&dac $&gm_out $&gate $&overlap" >> {RESULTS}']
         lines += ["", "* Fitted devices at their currents"]
-        for name, polarity, _, _, unit, currents, sources in FITS:
-            for source_index, _ in enumerate(sources):
-                for current_index, units in enumerate(currents):
-                    tag = f"{name}_{source_index}_{current_index}"
-                    lines += [f"let fit_current = {units} * unit_{unit}", f"alter i_{tag} dc = $&fit_current"]
+        for tag, _, _, _, _, unit, units, _ in fitted_instances():
+            lines += [f"let fit_current = {units} * unit_{unit}", f"alter i_{tag} dc = $&fit_current"]
         lines += ["op"]
-        for name, polarity, _, _, unit, currents, sources in FITS:
-            for source_index, vsb in enumerate(sources):
-                for current_index, _ in enumerate(currents):
-                    tag = f"{name}_{source_index}_{current_index}"
-                    device = f"@m.x{tag}.m{NFET if polarity == 'n' else PFET}"
-                    if polarity == "n":
-                        vgs = f"v(d_{tag}) - {vsb}"
-                    else:
-                        vgs = f"v(fitp) - v(d_{tag})"
-                    lines += [f"let vgs = {vgs}", f"let gm = abs({device}[gm])", f"let id = abs({device}[id])",
-                              f"let vdsat = abs({device}[vdsat])",
-                              f'echo "model point {temperature:g} {name} {vsb:g} $&id $&gm $&vgs $&vdsat" >> {RESULTS}']
+        for tag, name, polarity, _, _, _, _, vsb in fitted_instances():
+            device = f"@m.x{tag}.m{NFET if polarity == 'n' else PFET}"
+            vgs = f"v(d_{tag}) - {vsb}" if polarity == "n" else f"v(fitp) - v(d_{tag})"
+            lines += [f"let vgs = {vgs}", f"let gm = abs({device}[gm])", f"let id = abs({device}[id])",
+                      f"let vdsat = abs({device}[vdsat])",
+                      f'echo "model point {temperature:g} {name} {vsb:g} $&id $&gm $&vgs $&vdsat" >> {RESULTS}']
     lines += [".endc"]
     return lines
 
@@ -180,16 +176,19 @@ def ugf_error(model_points, transistor_points):
     """Largest error of the model against the transistors, in percent, and where it lies."""
     if len(model_points) != len(transistor_points):
         raise BenchError("model and transistor sweeps differ in length")
-    worst, where = -1.0, None
+    ratios = []
     for (cm, predicted), (cm_transistor, measured) in zip(model_points, transistor_points):
         if not math.isclose(cm, cm_transistor, abs_tol=1e-6):
             raise BenchError(f"model point at {cm} V against a transistor point at {cm_transistor} V")
         if measured <= 0:
             raise BenchError(f"transistor UGF {measured} at {cm} V is not positive")
-        error = 100 * abs(predicted / measured - 1)
-        if error > worst:
-            worst, where = error, cm
-    return worst, where
+        ratios.append((cm, predicted / measured))
+
+    # The deviation of each ratio from one is the model's error there
+    try:
+        return measure.flatness(ratios, 1.0)
+    except measure.MeasureError as error:
+        raise BenchError(f"model UGF: {error}") from None
 
 
 def ugf_deck_lines(where):

@@ -30,36 +30,20 @@ def thermal_voltage(temp_c):
 
 
 # EKV interpolation between weak and strong inversion
-def ekv_f(v):
-    """Normalised current of one channel end, F(v) = ln^2(1 + exp(v/2))."""
-    if v > 80:
-        return (v / 2) ** 2
-    return math.log1p(math.exp(v / 2)) ** 2
-
-
-def ekv_f_inverse(ic):
-    """Normalised pinch-off less channel-end voltage that carries the inversion coefficient ic."""
-    if ic <= 0:
-        raise ValueError(f"inversion coefficient {ic} is not positive")
-    root = math.sqrt(ic)
-    if root > 30:
-        return 2 * root
-    return 2 * math.log(math.expm1(root))
-
-
-def gm_over_id_normalised(ic):
-    """gm n UT / Id for the EKV law, (1 - exp(-sqrt(IC))) / sqrt(IC)."""
-    root = math.sqrt(ic)
-    if root < 1e-6:
-        return 1.0
-    return -math.expm1(-root) / root
-
-
 def channel_charge(v):
     """Normalised inversion charge at one channel end, sqrt(F(v)) = ln(1 + exp(v/2))."""
     if v > 80:
         return v / 2
     return math.log1p(math.exp(v / 2))
+
+
+def charge_voltage(charge):
+    """Normalised pinch-off less channel-end voltage that holds a charge, the inverse of channel_charge."""
+    if charge <= 0:
+        raise ValueError(f"channel charge {charge} is not positive")
+    if charge > 40:
+        return 2 * charge
+    return 2 * math.log(math.expm1(charge))
 
 
 @dataclass
@@ -118,6 +102,11 @@ class Device:
         ispec = scale * self.specific_current(vsb)
         linear = self.theta * self.slope(vsb) * self.ut * drain_current
         return (linear + math.sqrt(linear ** 2 + ispec * drain_current)) / ispec
+
+    def gate_voltage(self, drain_current, vsb=0.0, scale=1.0):
+        """Vgs that carries a saturated drain current."""
+        charge = self.charge_at(drain_current, vsb, scale)
+        return self.threshold(vsb) + self.slope(vsb) * self.ut * charge_voltage(charge)
 
     def gm(self, drain_current, vsb=0.0, scale=1.0):
         """gm = Id (1 - exp(-s)) (1 + theta n UT s) / (n UT s (1 + 2 theta n UT s)), saturated."""
@@ -187,7 +176,7 @@ def fit_device(weak, low, high, temp_c, vdsat=None):
         raise ValueError(f"slope factor {n:.3f} lies outside 1 to 3")
     device = Device(n0=n, ispec=ispec, vt0=0.0, temp_c=temp_c, theta=theta)
     charge = device.charge_at(low[0])
-    vt0 = low[2] - n * ut * 2 * math.log(math.expm1(charge))
+    vt0 = low[2] - n * ut * charge_voltage(charge)
     drain_factor = 1.0
     if vdsat is not None:
         if vdsat <= 0:
@@ -254,8 +243,7 @@ def solve_node(balance, low, high):
 
 def tail_current(device, unit_current, units, vds):
     """Tail of repeated units, saturated at units x the bias unit and falling in triode."""
-    charge = device.charge_at(unit_current)
-    vgs = device.threshold() + device.slope() * device.ut * 2 * math.log(math.expm1(charge))
+    vgs = device.gate_voltage(unit_current)
     return units * unit_current * device.current(vgs, vds) / device.saturated_current(vgs)
 
 

@@ -27,9 +27,7 @@ def points_of(dev, currents, vsb=0.0):
     """(Id, gm, Vgs) of a model device, as the bench reads them from the kit."""
     rows = []
     for current in currents:
-        charge = dev.charge_at(current, vsb)
-        vgs = dev.threshold(vsb) + dev.slope(vsb) * dev.ut * 2 * math.log(math.expm1(charge))
-        rows.append((current, dev.gm(current, vsb), vgs))
+        rows.append((current, dev.gm(current, vsb), dev.gate_voltage(current, vsb)))
     return rows
 
 
