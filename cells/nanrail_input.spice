@@ -1,5 +1,5 @@
 * Nanrail input stage
-.subckt nanrail_input vdd vss inp inn nb pb dnp dnn dpp dpn
+.subckt nanrail_input vdd vss inp inn nb pb dnp dnn dpp dpn nsl psl snd spd
 
 * N pair, I = 12 uA each side pair at mid-supply, 4I alone near vdd
 * W/L 1.25 at 6 uA: 4.8 uA/sq, IC about 6; W L = 80 um2 for 0.9 mV sigma
@@ -40,4 +40,17 @@ xtp4 cmp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58
 xtp5 smp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtp6 smp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtp7 smp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* N sense pair, a twentieth of the N monitor at its density, drains summed
+* It carries its whole tail wherever the N monitor conducts, so the low rail gate closes there.
+xns1 snd inp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.9 uA, as the monitor's 18 uA on 30 um
+xns2 snd inn csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* P sense pair, a twentieth of the P monitor, wells on the common source
+xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=6 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 0.9 uA, as the monitor's 18 uA on 72 um
+xps2 spd inn csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=6 ad=1.04 as=1.04 pd=7.78 ps=7.78
+
+* sense tails from the trim reference, copies of its line diodes
+xtns csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.2 l=24 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ 1.8 uA at the monitor tail's 6 uA/sq, long for the 1.1 gate ratio
+xtps csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.8 uA at the monitor tail's 2.4 uA/sq
 .ends nanrail_input
