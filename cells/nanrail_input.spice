@@ -43,14 +43,37 @@ xtp7 smp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58
 
 * N sense pair, a twentieth of the N monitor at its density, drains summed
 * It carries its whole tail wherever the N monitor conducts, so the low rail gate closes there.
-xns1 snd inp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.9 uA, as the monitor's 18 uA on 30 um
+xns1 snd inp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.7 uA, near the monitor's 18 uA on 30 um
 xns2 snd inn csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * P sense pair, a twentieth of the P monitor, wells on the common source
-xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=6 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 0.9 uA, as the monitor's 18 uA on 72 um
+xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=6 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 0.7 uA, near the monitor's 18 uA on 72 um
 xps2 spd inn csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=6 ad=1.04 as=1.04 pd=7.78 ps=7.78
 
-* sense tails from the trim reference, copies of its line diodes
-xtns csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.2 l=24 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ 1.8 uA at the monitor tail's 6 uA/sq, long for the 1.1 gate ratio
-xtps csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.8 uA at the monitor tail's 2.4 uA/sq
+* N sense tail, 11 units of the trim reference's N line, 1.4 uA
+* Each unit runs at the monitor tail's 6 uA/sq, so the sense pair leaves its plateau at the monitor's edge.
+xtns1 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit, 0.1275 uA
+xtns2 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns3 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns4 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns5 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns6 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns7 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns8 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns9 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns10 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns11 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* P sense tail, 11 units of the P line at the monitor tail's 2.4 uA/sq
+xtps1 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, 0.1275 uA
+xtps2 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps3 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps4 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps5 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps6 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps7 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps8 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps9 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps10 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps11 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends nanrail_input
