@@ -1,5 +1,7 @@
 * Nanrail control block
-.subckt nanrail_ctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0 inp inn vcm inp_i inn_i out cmp pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0
+.subckt nanrail_ctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0
++ trim_high4 trim_high3 trim_high2 trim_high1 trim_high0 trim_low4 trim_low3 trim_low2 trim_low1 trim_low0
++ inp inn vcm inp_i inn_i out cmp pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 h4 h3 h2 h1 h0 l4 l3 l2 l1 l0
 
 * Invert pd on vccd
 xpd_p pd_b pd vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
@@ -120,6 +122,126 @@ xt0_load_x t0_x t0_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as
 xt0_load_y t0_y t0_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
 xt0_out_p t0 t0_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
 xt0_out_n t0 t0_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_high4
+xh4_inv_p trim_high4_b trim_high4 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xh4_inv_n trim_high4_b trim_high4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xh4_set h4_x trim_high4 h4_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh4_gate h4_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xh4_reset h4_y trim_high4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh4_force h4_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xh4_load_x h4_x h4_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh4_load_y h4_y h4_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh4_out_p h4 h4_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xh4_out_n h4 h4_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_high3
+xh3_inv_p trim_high3_b trim_high3 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xh3_inv_n trim_high3_b trim_high3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xh3_set h3_x trim_high3 h3_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh3_gate h3_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xh3_reset h3_y trim_high3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh3_force h3_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xh3_load_x h3_x h3_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh3_load_y h3_y h3_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh3_out_p h3 h3_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xh3_out_n h3 h3_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_high2
+xh2_inv_p trim_high2_b trim_high2 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xh2_inv_n trim_high2_b trim_high2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xh2_set h2_x trim_high2 h2_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh2_gate h2_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xh2_reset h2_y trim_high2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh2_force h2_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xh2_load_x h2_x h2_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh2_load_y h2_y h2_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh2_out_p h2 h2_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xh2_out_n h2 h2_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_high1
+xh1_inv_p trim_high1_b trim_high1 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xh1_inv_n trim_high1_b trim_high1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xh1_set h1_x trim_high1 h1_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh1_gate h1_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xh1_reset h1_y trim_high1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh1_force h1_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xh1_load_x h1_x h1_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh1_load_y h1_y h1_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh1_out_p h1 h1_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xh1_out_n h1 h1_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_high0
+xh0_inv_p trim_high0_b trim_high0 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xh0_inv_n trim_high0_b trim_high0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xh0_set h0_x trim_high0 h0_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh0_gate h0_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xh0_reset h0_y trim_high0_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xh0_force h0_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xh0_load_x h0_x h0_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh0_load_y h0_y h0_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xh0_out_p h0 h0_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xh0_out_n h0 h0_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_low4
+xl4_inv_p trim_low4_b trim_low4 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xl4_inv_n trim_low4_b trim_low4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xl4_set l4_x trim_low4 l4_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl4_gate l4_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xl4_reset l4_y trim_low4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl4_force l4_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xl4_load_x l4_x l4_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl4_load_y l4_y l4_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl4_out_p l4 l4_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xl4_out_n l4 l4_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_low3
+xl3_inv_p trim_low3_b trim_low3 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xl3_inv_n trim_low3_b trim_low3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xl3_set l3_x trim_low3 l3_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl3_gate l3_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xl3_reset l3_y trim_low3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl3_force l3_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xl3_load_x l3_x l3_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl3_load_y l3_y l3_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl3_out_p l3 l3_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xl3_out_n l3 l3_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_low2
+xl2_inv_p trim_low2_b trim_low2 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xl2_inv_n trim_low2_b trim_low2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xl2_set l2_x trim_low2 l2_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl2_gate l2_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xl2_reset l2_y trim_low2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl2_force l2_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xl2_load_x l2_x l2_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl2_load_y l2_y l2_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl2_out_p l2 l2_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xl2_out_n l2 l2_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_low1
+xl1_inv_p trim_low1_b trim_low1 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xl1_inv_n trim_low1_b trim_low1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xl1_set l1_x trim_low1 l1_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl1_gate l1_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xl1_reset l1_y trim_low1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl1_force l1_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xl1_load_x l1_x l1_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl1_load_y l1_y l1_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl1_out_p l1 l1_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xl1_out_n l1 l1_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
+
+* Shift trim_low0
+xl0_inv_p trim_low0_b trim_low0 vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
+xl0_inv_n trim_low0_b trim_low0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xl0_set l0_x trim_low0 l0_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl0_gate l0_s enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, small drop
+xl0_reset l0_y trim_low0_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8x the P at 1.62 V against 3.6 V
+xl0_force l0_y pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate, beats the P
+xl0_load_x l0_x l0_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl0_load_y l0_y l0_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
+xl0_out_p l0 l0_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
+xl0_out_n l0 l0_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
 
 * Switch the inputs
 xinp_n inp tmh_b inp_i vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 kohm at mid-supply, ss, 0 C, 3.0 V

@@ -47,33 +47,33 @@ xns1 snd inp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd
 xns2 snd inn csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * P sense pair, a twentieth of the P monitor, wells on the common source
-xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=6 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 0.7 uA, near the monitor's 18 uA on 72 um
-xps2 spd inn csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=6 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=3 ad=2.09 as=2.09 pd=14.98 ps=14.98 $ 0.7 uA, near the monitor's 18 uA on 72 um
+xps2 spd inn csp csp sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=3 ad=2.09 as=2.09 pd=14.98 ps=14.98
 
 * N sense tail, 11 units of the trim reference's N line, 1.4 uA
 * Each unit runs at the monitor tail's 6 uA/sq, so the sense pair leaves its plateau at the monitor's edge.
-xtns1 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit, 0.1275 uA
-xtns2 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns3 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns4 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns5 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns6 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns7 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns8 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns9 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns10 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtns11 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtns1 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 0.1275 uA
+xtns2 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns3 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns4 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns5 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns6 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns7 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns8 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns9 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns10 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtns11 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P sense tail, 11 units of the P line at the monitor tail's 2.4 uA/sq
-xtps1 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, 0.1275 uA
-xtps2 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps3 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps4 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps5 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps6 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps7 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps8 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps9 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps10 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtps11 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtps1 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.1275 uA
+xtps2 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps3 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps4 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps5 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps6 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps7 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps8 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps9 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps10 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtps11 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends nanrail_input
