@@ -15,17 +15,31 @@ BENCH_SOURCE = "benches/nanrail_trim_sar_tb.sv"
 RESET_TOP = "nanrail_trim_sar_reset_tb"
 RESET_SOURCE = "benches/nanrail_trim_sar_reset_tb.sv"
 
+RAIL_BITS = 5
+SETTLE_CYCLES = 10
 NOMINAL_STEP_UV = 250.0
-LONGEST_RESPONSE = 97
+LONGEST_RESPONSE = SETTLE_CYCLES - 3
 NO_ERRORS = (0.0,) * BITS
+NO_RAIL_ERRORS = (0.0,) * RAIL_BITS
 MIXED_ERRORS = (-0.03, 0.02, -0.02, 0.03, -0.04, 0.05)
+MIXED_HIGH_ERRORS = (0.04, -0.03, 0.02, -0.05, 0.03)
+MIXED_LOW_ERRORS = (-0.02, 0.04, -0.04, 0.02, -0.03)
 
 # Tolerance on the settings that the bench echoes with six decimals
 ECHO_TOLERANCE = 1e-6
 FAILURES_SHOWN = 5
 
-SETTINGS_LINE = re.compile(r"^settings step_uv (\S+) bit_errors((?: \S+){%d}) response_cycles (\S+)\s*$" % BITS, re.M)
+SETTINGS_LINE = re.compile(r"^settings step_uv (\S+) bit_errors((?: \S+){%d}) high_bit_errors((?: \S+){%d}) "
+                           r"low_bit_errors((?: \S+){%d}) response_cycles (\S+)\s*$" % (BITS, RAIL_BITS, RAIL_BITS), re.M)
 RUN_ERROR = re.compile(r"^\s*(error|fatal)\b|^\s*\S+:\d+: (error|syntax error)", re.I | re.M)
+
+
+def fractions(errors):
+    return ",".join(f"{error:g}" for error in errors)
+
+
+def negated(errors):
+    return tuple(-error for error in errors)
 
 
 @dataclass(frozen=True)
@@ -33,23 +47,27 @@ class Run:
     name: str
     step_uv: float
     bit_errors: tuple
+    high_bit_errors: tuple
+    low_bit_errors: tuple
     response_cycles: int
 
     def plusargs(self):
-        return [f"+step_uv={self.step_uv:g}", f"+bit_errors={','.join(f'{error:g}' for error in self.bit_errors)}",
-                f"+response_cycles={self.response_cycles}"]
+        return [f"+step_uv={self.step_uv:g}", f"+bit_errors={fractions(self.bit_errors)}",
+                f"+high_bit_errors={fractions(self.high_bit_errors)}",
+                f"+low_bit_errors={fractions(self.low_bit_errors)}", f"+response_cycles={self.response_cycles}"]
 
 
-# Bit errors are fractions of each bit's weight, bit 5 first.
+# Bit errors are fractions of each bit's weight, top bit first.
 RUNS = [
-    Run("nominal", NOMINAL_STEP_UV, NO_ERRORS, LONGEST_RESPONSE),
-    Run("mixed_errors", NOMINAL_STEP_UV, MIXED_ERRORS, LONGEST_RESPONSE),
-    Run("mixed_errors_negated", NOMINAL_STEP_UV, tuple(-error for error in MIXED_ERRORS), LONGEST_RESPONSE),
-    Run("gain_low_fast", NOMINAL_STEP_UV, (-0.04,) * BITS, 3),
-    Run("wide_step", 300.0, NO_ERRORS, LONGEST_RESPONSE),
+    Run("nominal", NOMINAL_STEP_UV, NO_ERRORS, NO_RAIL_ERRORS, NO_RAIL_ERRORS, LONGEST_RESPONSE),
+    Run("mixed_errors", NOMINAL_STEP_UV, MIXED_ERRORS, MIXED_HIGH_ERRORS, MIXED_LOW_ERRORS, LONGEST_RESPONSE),
+    Run("mixed_errors_negated", NOMINAL_STEP_UV, negated(MIXED_ERRORS), negated(MIXED_HIGH_ERRORS),
+        negated(MIXED_LOW_ERRORS), LONGEST_RESPONSE),
+    Run("gain_low_fast", NOMINAL_STEP_UV, (-0.04,) * BITS, (-0.04,) * RAIL_BITS, (-0.04,) * RAIL_BITS, 3),
+    Run("wide_step", 300.0, NO_ERRORS, NO_RAIL_ERRORS, NO_RAIL_ERRORS, LONGEST_RESPONSE),
     # the model bench's steps at ss, 0 C and ff, 110 C in the signed-off run
-    Run("model_step_slow", 217.0, MIXED_ERRORS, LONGEST_RESPONSE),
-    Run("model_step_fast", 358.0, MIXED_ERRORS, LONGEST_RESPONSE),
+    Run("model_step_slow", 217.0, MIXED_ERRORS, MIXED_HIGH_ERRORS, MIXED_LOW_ERRORS, LONGEST_RESPONSE),
+    Run("model_step_fast", 358.0, MIXED_ERRORS, MIXED_HIGH_ERRORS, MIXED_LOW_ERRORS, LONGEST_RESPONSE),
 ]
 
 
@@ -84,14 +102,15 @@ def check_settings(text, run):
     found = SETTINGS_LINE.findall(text)
     if len(found) != 1:
         raise BenchError(f"the bench printed {len(found)} settings lines, not 1")
-    step, errors, response = found[0]
+    step, errors, high_errors, low_errors, response = found[0]
     try:
-        echoed = [float(step), *(float(error) for error in errors.split())]
+        echoed = [float(step), *(float(error) for error in f"{errors} {high_errors} {low_errors}".split())]
         echoed_response = int(response)
     except ValueError:
         raise BenchError(f"garbled settings line: {found[0]!r}") from None
-    wanted = [run.step_uv, *run.bit_errors]
-    if echoed_response != run.response_cycles or any(abs(a - b) > ECHO_TOLERANCE for a, b in zip(echoed, wanted)):
+    wanted = [run.step_uv, *run.bit_errors, *run.high_bit_errors, *run.low_bit_errors]
+    if (echoed_response != run.response_cycles or len(echoed) != len(wanted)
+            or any(abs(a - b) > ECHO_TOLERANCE for a, b in zip(echoed, wanted))):
         raise BenchError(f"the bench ran with step {echoed[0]} uV, bit errors {echoed[1:]} and a response of "
                          f"{echoed_response} cycles, not the {run.plusargs()} that it was given")
 

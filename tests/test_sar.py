@@ -1,6 +1,7 @@
 # Trim logic bench parsing
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -12,8 +13,8 @@ from trim_search import BenchError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-MIXED = sar.Run("mixed_errors", 250.0, sar.MIXED_ERRORS, 97)
-NOMINAL = sar.Run("nominal", 250.0, sar.NO_ERRORS, 97)
+MIXED = sar.Run("mixed_errors", 250.0, sar.MIXED_ERRORS, sar.MIXED_HIGH_ERRORS, sar.MIXED_LOW_ERRORS, 7)
+NOMINAL = sar.Run("nominal", 250.0, sar.NO_ERRORS, sar.NO_RAIL_ERRORS, sar.NO_RAIL_ERRORS, 7)
 
 
 def case(name):
@@ -24,12 +25,12 @@ def case(name):
 
 def test_bench_known_answer():
     print("passing run with mixed bit errors")
-    assert sar.parse_bench(case("sar_bench_ok.log"), 0, MIXED) == (0, 993)
+    assert sar.parse_bench(case("sar_bench_ok.log"), 0, MIXED) == (0, 2368)
 
 
 def test_bench_failures_known_answer():
     print("run on the logic that keeps a bit on a high cmp")
-    assert sar.parse_bench(case("sar_bench_failing.log"), 0, NOMINAL) == (1986, 993)
+    assert sar.parse_bench(case("sar_bench_failing.log"), 0, NOMINAL) == (4666, 2368)
 
 
 def test_bench_exit_code_fails():
@@ -57,13 +58,13 @@ def test_bench_repeated_line_fails():
 
 @pytest.mark.parametrize("bad", ["-1", "2.5", "1e3", "x", "", "0 0", "nan"])
 def test_bench_garbled_count_fails(bad):
-    text = case("sar_bench_failing.log").replace("bench_failures = 1986", f"bench_failures = {bad}")
+    text = case("sar_bench_failing.log").replace("bench_failures = 4666", f"bench_failures = {bad}")
     with pytest.raises(BenchError):
         sar.parse_bench(text, 0, NOMINAL)
 
 
 def test_bench_without_cases_fails():
-    text = case("sar_bench_ok.log").replace("cases = 993", "cases = 0")
+    text = case("sar_bench_ok.log").replace("cases = 2368", "cases = 0")
     with pytest.raises(BenchError, match="no case"):
         sar.parse_bench(text, 0, MIXED)
 
@@ -79,13 +80,32 @@ def test_settings_other_than_given_fail():
     with pytest.raises(BenchError, match="not the"):
         sar.parse_bench(case("sar_bench_failing.log"), 0, MIXED)
     with pytest.raises(BenchError, match="not the"):
-        sar.parse_bench(case("sar_bench_ok.log"), 0, sar.Run("mixed_errors", 250.0, sar.MIXED_ERRORS, 3))
+        sar.parse_bench(case("sar_bench_ok.log"), 0, replace(MIXED, response_cycles=3))
 
 
 def test_bit_errors_in_pin_order():
-    swapped = sar.Run("swapped", 250.0, tuple(reversed(sar.MIXED_ERRORS)), 97)
+    swapped = replace(MIXED, bit_errors=tuple(reversed(sar.MIXED_ERRORS)))
     with pytest.raises(BenchError, match="not the"):
         sar.parse_bench(case("sar_bench_ok.log"), 0, swapped)
+
+
+def test_rail_bit_errors_in_pin_order():
+    swapped = replace(MIXED, high_bit_errors=tuple(reversed(sar.MIXED_HIGH_ERRORS)))
+    with pytest.raises(BenchError, match="not the"):
+        sar.parse_bench(case("sar_bench_ok.log"), 0, swapped)
+
+
+def test_rail_bit_errors_not_swapped():
+    swapped = replace(MIXED, high_bit_errors=sar.MIXED_LOW_ERRORS, low_bit_errors=sar.MIXED_HIGH_ERRORS)
+    with pytest.raises(BenchError, match="not the"):
+        sar.parse_bench(case("sar_bench_ok.log"), 0, swapped)
+
+
+def test_settings_without_rail_errors_fail():
+    lines = case("sar_bench_ok.log").splitlines()
+    lines[0] = lines[0][:lines[0].index(" high_bit_errors")] + " response_cycles 7"
+    with pytest.raises(BenchError, match="0 settings lines"):
+        sar.parse_bench("\n".join(lines), 0, MIXED)
 
 
 def test_missing_settings_line_fails():
@@ -102,18 +122,24 @@ def test_garbled_settings_line_fails():
 
 def test_plusargs_known_answer():
     assert MIXED.plusargs() == ["+step_uv=250", "+bit_errors=-0.03,0.02,-0.02,0.03,-0.04,0.05",
-                                "+response_cycles=97"]
+                                "+high_bit_errors=0.04,-0.03,0.02,-0.05,0.03",
+                                "+low_bit_errors=-0.02,0.04,-0.04,0.02,-0.03", "+response_cycles=7"]
+
+
+def test_longest_response_follows_settle_cycles():
+    assert sar.LONGEST_RESPONSE == sar.SETTLE_CYCLES - 3
+    assert max(run.response_cycles for run in sar.RUNS) == sar.LONGEST_RESPONSE
 
 
 # Reset test
 
 def test_reset_known_answer():
-    assert sar.parse_reset(case("sar_reset_ok.log"), 0) == (0, 10272)
+    assert sar.parse_reset(case("sar_reset_ok.log"), 0) == (0, 4050)
 
 
 def test_reset_unknowns_known_answer():
     print("reset test on logic that leaves done out of reset")
-    assert sar.parse_reset(case("sar_reset_unknowns.log"), 0) == (21, 10272)
+    assert sar.parse_reset(case("sar_reset_unknowns.log"), 0) == (21, 4050)
 
 
 def test_reset_exit_code_fails():
@@ -136,14 +162,14 @@ def test_reset_garbled_count_fails(bad):
 
 
 def test_reset_swapped_counts_fail():
-    text = case("sar_reset_unknowns.log").replace("reset_unknowns = 21", "reset_unknowns = 10272")
-    text = text.replace("reset_checks = 10272", "reset_checks = 21")
-    with pytest.raises(BenchError, match="10272 unknown bits in 21 checks"):
+    text = case("sar_reset_unknowns.log").replace("reset_unknowns = 21", "reset_unknowns = 4050")
+    text = text.replace("reset_checks = 4050", "reset_checks = 21")
+    with pytest.raises(BenchError, match="4050 unknown bits in 21 checks"):
         sar.parse_reset(text, 0)
 
 
 def test_reset_without_checks_fails():
-    text = case("sar_reset_ok.log").replace("reset_checks = 10272", "reset_checks = 0")
+    text = case("sar_reset_ok.log").replace("reset_checks = 4050", "reset_checks = 0")
     with pytest.raises(BenchError, match="checked no output"):
         sar.parse_reset(text, 0)
 
