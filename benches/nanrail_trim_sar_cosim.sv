@@ -2,25 +2,29 @@
 `timescale 1ns / 1ns
 
 module nanrail_trim_sar_cosim #(
-    parameter int SETTLE_CYCLES = 100
+    parameter int SETTLE_CYCLES = 10
 ) (
-    input  logic [3:0] inputs,
-    output logic [7:0] outputs
+    input  logic [5:0]  inputs,
+    output logic [17:0] outputs
 );
 
     // Keep one vector each way
     // The first d_cosim port of a vector is its MSB: inputs are
-    // [clock reset start cmp] and outputs [trim5 .. trim0 tm done].
+    // [clock reset start point1 point0 cmp] and outputs
+    // [trim5 .. trim0 trim_high4 .. trim_high0 trim_low4 .. trim_low0 tm done].
     nanrail_trim_sar #(
         .SETTLE_CYCLES(SETTLE_CYCLES)
     ) sar (
-        .clock(inputs[3]),
-        .reset(inputs[2]),
-        .start(inputs[1]),
-        .cmp  (inputs[0]),
-        .trim (outputs[7:2]),
-        .tm   (outputs[1]),
-        .done (outputs[0])
+        .clock    (inputs[5]),
+        .reset    (inputs[4]),
+        .start    (inputs[3]),
+        .point    (inputs[2:1]),
+        .cmp      (inputs[0]),
+        .trim     (outputs[17:12]),
+        .trim_high(outputs[11:7]),
+        .trim_low (outputs[6:2]),
+        .tm       (outputs[1]),
+        .done     (outputs[0])
     );
 
 endmodule
