@@ -8,8 +8,8 @@ create_clock -name clock -period $period [get_ports clock]
 set_clock_uncertainty 0.1 [get_clocks clock]
 
 # Ports
-set inputs [get_ports {start cmp reset}]
-set outputs [get_ports {trim[*] tm done}]
+set inputs [get_ports {start point[*] cmp reset}]
+set outputs [get_ports {trim[*] trim_high[*] trim_low[*] tm done}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_load 0.01 $outputs
 set_input_delay -clock clock -max [expr {0.2 * $period}] $inputs
