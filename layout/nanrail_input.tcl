@@ -83,82 +83,95 @@ proc ring {x0 y0 x1 y1 tap contact} {
     }
 }
 
-# draw one matched row in its own ring above the last one
-proc group {name fet w l pattern nets ring_net} {
+# draw matched rows in their own ring above the last group
+proc group {name fet w l rows nets ring_net} {
     global y channel gap bus_pitch
     set pitch [expr {$l + 1.5}]
     set diff_end [expr {$l / 2.0 + 0.29}]
     set strip [expr {$l / 2.0 + 0.145}]
-    set count [string length $pattern]
     lassign [device $fet $w $l] def offset
     if {$fet eq "pfet"} {set well 0.6} else {set well 0.0}
-
-    # List gate buses above the row and drain and source buses below it.
-    # A terminal on the ring net (every dummy D, the tail and P pair sources)
-    # goes straight to the ring, which saves a bus and closes the dummies.
-    set top {}
-    set bottom {}
     dict set nets D [list $ring_net $ring_net $ring_net]
-    foreach letter [split $pattern ""] {
-        lassign [dict get $nets $letter] gate drain source
-        if {$gate ne $ring_net && $gate ni $top} {lappend top $gate}
-        foreach net [list $drain $source] {
-            if {$net ne $ring_net && $net ni $bottom} {lappend bottom $net}
-        }
-    }
 
-    # stack ring, buses, row, buses, ring from the bottom
+    # stack ring, then buses, row and buses for each row, then ring
+    # Gate buses run above a row and drain and source buses below it.
+    # A terminal on the ring net (every dummy D, the tail and P pair sources)
+    # goes straight to the ring where no other row is in the way, which saves
+    # a bus and closes the dummies.
     set ring_bottom [expr {$y + $well + 0.25}]
     set bus_y [expr {$ring_bottom + 1.2}]
-    foreach net [lreverse $bottom] {
-        dict set below $net $bus_y
-        set bus_y [expr {$bus_y + $bus_pitch}]
-    }
-    set row_y [expr {$bus_y - $bus_pitch + 1.0 + $w / 2.0}]
-    set bus_y [expr {$row_y + $w / 2.0 + 1.0}]
-    foreach net $top {
-        dict set above $net $bus_y
-        set bus_y [expr {$bus_y + $bus_pitch}]
+    set placed {}
+    foreach pattern $rows {
+        set inner_bottom [expr {[llength $placed] > 0}]
+        set inner_top [expr {[llength $placed] < [llength $rows] - 1}]
+        set top {}
+        set bottom {}
+        foreach letter [split $pattern ""] {
+            lassign [dict get $nets $letter] gate drain source
+            if {($gate ne $ring_net || $inner_top) && $gate ni $top} {lappend top $gate}
+            foreach net [list $drain $source] {
+                if {($net ne $ring_net || $inner_bottom) && $net ni $bottom} {lappend bottom $net}
+            }
+        }
+        set below {}
+        set above {}
+        foreach net [lreverse $bottom] {
+            dict set below $net $bus_y
+            set bus_y [expr {$bus_y + $bus_pitch}]
+        }
+        set row_y [expr {$bus_y - $bus_pitch + 1.0 + $w / 2.0}]
+        set bus_y [expr {$row_y + $w / 2.0 + 1.0}]
+        foreach net $top {
+            dict set above $net $bus_y
+            set bus_y [expr {$bus_y + $bus_pitch}]
+        }
+        lappend placed [list $pattern $row_y $below $above]
     }
     set ring_top [expr {$bus_y - $bus_pitch + 1.2}]
     set ring_left [expr {$channel + $well + 0.25}]
     set first [expr {$ring_left + 1.25 + $diff_end}]
-    set last [expr {$first + ($count - 1) * $pitch}]
-    set ring_right [expr {$last + $diff_end + 1.25}]
+    set count [tcl::mathfunc::max {*}[lmap pattern $rows {string length $pattern}]]
+    set ring_right [expr {$first + ($count - 1) * $pitch + $diff_end + 1.25}]
 
     # place devices, drain strip left and source strip right
     set index 0
-    foreach letter [split $pattern ""] {
-        lassign [dict get $nets $letter] gate drain source
-        set x [expr {$first + $index * $pitch}]
-        box values 0 0 0 0
-        getcell $def child 0 0 parent [grid $x]um [grid [expr {$row_y - $offset}]]um
-        identify ${name}_[incr index]
+    foreach row $placed {
+        lassign $row pattern row_y below above
+        set column 0
+        foreach letter [split $pattern ""] {
+            lassign [dict get $nets $letter] gate drain source
+            set x [expr {$first + $column * $pitch}]
+            incr column
+            box values 0 0 0 0
+            getcell $def child 0 0 parent [grid $x]um [grid [expr {$row_y - $offset}]]um
+            identify ${name}_[incr index]
 
-        set top_y [expr {$row_y + $w / 2.0 + 0.25}]
-        if {$gate eq $ring_net} {
-            rect m1 [expr {$x - 0.25}] $top_y [expr {$x + 0.25}] $ring_top
-        } else {
-            set to [dict get $above $gate]
-            rect m1 [expr {$x - 0.25}] $top_y [expr {$x + 0.25}] [expr {$to + 0.2}]
-            square via1 $x $to 0.26
-        }
-        foreach net [list $drain $source] side {-1 1} {
-            set xs [expr {$x + $side * $strip}]
-            set start [expr {$row_y - $w / 2.0 + 0.3}]
-            if {$net eq $ring_net} {
-                rect m1 [expr {$xs - 0.18}] $ring_bottom [expr {$xs + 0.18}] $start
+            set top_y [expr {$row_y + $w / 2.0 + 0.25}]
+            if {![dict exists $above $gate]} {
+                rect m1 [expr {$x - 0.25}] $top_y [expr {$x + 0.25}] $ring_top
             } else {
-                set to [dict get $below $net]
-                rect m1 [expr {$xs - 0.18}] [expr {$to - 0.2}] [expr {$xs + 0.18}] $start
-                square via1 $xs $to 0.26
+                set to [dict get $above $gate]
+                rect m1 [expr {$x - 0.25}] $top_y [expr {$x + 0.25}] [expr {$to + 0.2}]
+                square via1 $x $to 0.26
+            }
+            foreach net [list $drain $source] side {-1 1} {
+                set xs [expr {$x + $side * $strip}]
+                set start [expr {$row_y - $w / 2.0 + 0.3}]
+                if {![dict exists $below $net]} {
+                    rect m1 [expr {$xs - 0.18}] $ring_bottom [expr {$xs + 0.18}] $start
+                } else {
+                    set to [dict get $below $net]
+                    rect m1 [expr {$xs - 0.18}] [expr {$to - 0.2}] [expr {$xs + 0.18}] $start
+                    square via1 $xs $to 0.26
+                }
             }
         }
-    }
 
-    # run the buses out to the trunks
-    foreach net [dict keys $below] {bus $net [dict get $below $net] [expr {$last + $strip}]}
-    foreach net [dict keys $above] {bus $net [dict get $above $net] $last}
+        # run the row's buses out to the trunks
+        set last [expr {$first + ($column - 1) * $pitch}]
+        foreach net [dict keys $below] {bus $net [dict get $below $net] [expr {$last + $strip}]}
+        foreach net [dict keys $above] {bus $net [dict get $above $net] $last}
+    }
 
     # draw the ring and tie it to its trunk
     if {$fet eq "pfet"} {
@@ -168,11 +181,12 @@ proc group {name fet w l pattern nets ring_net} {
     } else {
         ring $ring_left $ring_bottom $ring_right $ring_top mvpsd mvpsc
     }
+    set row_y [lindex $placed 0 1]
     bus $ring_net $row_y $ring_left
     square via1 $ring_left $row_y 0.26
 
     # report and step up
-    puts "placed $name: $count devices, [grid [expr {$ring_right - $ring_left + 0.5 + 2 * $well}]] x [grid [expr {$ring_top + 0.25 + $well - $y}]] um"
+    puts "placed $name: $index devices, [grid [expr {$ring_right - $ring_left + 0.5 + 2 * $well}]] x [grid [expr {$ring_top + 0.25 + $well - $y}]] um"
     set y [expr {$ring_top + 0.25 + $well + $gap}]
 }
 
