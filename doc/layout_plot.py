@@ -24,7 +24,18 @@ LAYERS = [
 ]
 
 # the layout script's groups, bottom to top
-GROUPS = ["N tails, 4I and 3I", "N monitor pair", "N pair", "P pair", "P monitor pair", "P tails, 4I and 3I"]
+GROUPS = [
+    "N sense tail",
+    "N sense pair",
+    "N tails, 4I and 3I",
+    "N monitor pair",
+    "N pair",
+    "P pair",
+    "P monitor pair",
+    "P tails, 4I and 3I",
+    "P sense pair",
+    "P sense tail",
+]
 
 
 def main():

@@ -1,7 +1,7 @@
 # Nanrail input stage layout
 
 # floorplan in um
-set trunks {inp inn cmn cmp smn smp nb pb vdd vss dnp dnn dpp dpn}
+set trunks {inp inn cmn cmp smn smp csn csp nb pb nsl psl vdd vss dnp dnn dpp dpn snd spd}
 set trunk_pitch 0.9
 set channel [expr {[llength $trunks] * $trunk_pitch + 1.0}]
 set gap 3.0
@@ -194,6 +194,8 @@ drc off
 load nanrail_input -silent
 
 # N side in the substrate
+group nstail nfet 0.42 20 {DAAD DAAD DAAD DAAD DAAD DAD} {A {nsl csn vss}} vss
+group nsense nfet 0.75 8 DABBAD {A {inp snd csn} B {inn snd csn}} vss
 group ntail nfet 8 4 DABABABAD {A {nb cmn vss} B {nb smn vss}} vss
 group nmon  nfet 15 8 DABBAD {A {inp cmp smn} B {inn cmp smn}} vss
 group npair nfet 5 8 DABBAD {A {inp dnp cmn} B {inn dnn cmn}} vss
@@ -202,6 +204,8 @@ group npair nfet 5 8 DABBAD {A {inp dnp cmn} B {inn dnn cmn}} vss
 group ppair pfet 12 6 DABBAD {A {inp dpp cmp} B {inn dpn cmp}} cmp
 group pmon  pfet 18 6 DABBAABBAD {A {inp cmn smp} B {inn cmn smp}} smp
 group ptail pfet 20 4 DABABABAD {A {pb cmp vdd} B {pb smp vdd}} vdd
+group psense pfet 1.8 6 DABBAD {A {inp spd csp} B {inn spd csp}} csp
+group pstail pfet 0.84 16 {DAAAD DAAAD DAAAD DAAD} {A {psl csp vdd}} vdd
 
 # draw trunks and label ports
 foreach net $trunks {
@@ -209,7 +213,7 @@ foreach net $trunks {
     set x [trunk_x $net]
     set low [expr {[lindex $ys 0] - 0.4}]
     rect m3 [expr {$x - 0.225}] $low [expr {$x + 0.225}] [expr {[lindex $ys end] + 0.4}]
-    if {$net ni {cmn cmp smn smp}} {
+    if {$net ni {cmn cmp smn smp csn csp}} {
         box values [grid [expr {$x - 0.2}]]um [grid $low]um [grid [expr {$x + 0.2}]]um [grid [expr {$low + 0.4}]]um
         label $net c m3
     }
