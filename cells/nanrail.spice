@@ -9,7 +9,8 @@ xctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0 inp inn vcm inp_i i
 xbias vdd vss pdh enh nb pb nf casn casp abp abn idac nanrail_bias
 
 * input pairs, inp side folds into the output branch
-xinput vdd vss inp_i inn_i nb pb ftb fta fbb fba nanrail_input
+* The sense tails are held off and the sense drains on the rails until a block drives nsl and psl.
+xinput vdd vss inp_i inn_i nb pb ftb fta fbb fba vss vdd vdd vss nanrail_input
 
 * summing stage and class-AB control
 xsum vdd vss nf casn casp abp abn fta ftb fba fbb pdrv ndrv nanrail_sum
