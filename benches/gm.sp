@@ -35,7 +35,15 @@ vfta fta 0 {vdd-0.65}
 vftb ftb 0 {vdd-0.65}
 vfba fba 0 0.5
 vfbb fbb 0 0.5
-xstage vdd 0 inp_t inn_t nb pb ftb fta fbb fba nanrail_input
+
+* sense tail lines, one tail unit as a diode at the unit current
+insl vdd nsl 0.1275u
+xdnsl nsl nsl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+ipsl psl 0 0.1275u
+xdpsl psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+vsnd vdd snd 0
+vspd spd 0 0
+xstage vdd 0 inp_t inn_t nb pb ftb fta fbb fba nsl psl snd spd nanrail_input
 
 .control
 let vsupply = @vvdd[dc]
