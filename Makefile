@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout yosys openroad sta
 
-.PHONY: all install build rtl layout layout_plot plots test check signoff gm sar $(BENCHES) flow crossings trimrange trimdrift mismatch clean
+.PHONY: all install build rtl layout layout_plot plots test check signoff gm sar $(BENCHES) flow crossings trimrange mismatch clean
 
 all: build buffer
 
@@ -84,9 +84,6 @@ crossings: layout
 
 trimrange: layout
 	$(SIGNOFF) sim $(CROSSINGS) trim --corner ff_high_rc_trim,ss_low_rc_trim --out build/signoff/trimrange
-
-trimdrift: layout
-	$(SIGNOFF) sim $(CROSSINGS) trimdrift --corner tt --out build/signoff/trimdrift
 
 mismatch: layout
 	$(SIGNOFF) sim $(CROSSINGS) ugf --corner tt --out build/signoff/mismatch

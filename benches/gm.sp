@@ -1,9 +1,11 @@
 * Nanrail input stage transconductance against common mode
 .include benches/pins.inc
 .include cells/nanrail_bias.spice
+.include cells/nanrail_trimref.spice
 .include cells/nanrail_sum.spice
 .include cells/nanrail_output.spice
 .include cells/nanrail_trimdac.spice
+.include cells/nanrail_raildac.spice
 .include cells/nanrail_ctrl.spice
 
 * supply, shared by the macro and the stage under test
@@ -19,8 +21,13 @@ cl out 0 100p
 * bias of the stage under test, enabled
 vpdh pdh 0 0
 venh enh 0 {vdd}
-xbias vdd 0 pdh enh nb pb nf casn casp abp abn idac nanrail_bias
-vdac idac 0 {vdd/2}
+xbias vdd 0 pdh enh nb pb nf casn casp abp abn nanrail_bias
+
+* sense lines and gates of the stage under test, DAC lines held at a diode level
+xref vdd 0 pdh enh pb idac irh irl nsl psl snd spd nanrail_trimref
+vdac idac 0 0.7
+virh irh 0 0.7
+virl irl 0 0.7
 
 * inputs, 1 kohm from a differential source around the common mode
 vcm cm 0 {vdd/2}
@@ -35,14 +42,6 @@ vfta fta 0 {vdd-0.65}
 vftb ftb 0 {vdd-0.65}
 vfba fba 0 0.5
 vfbb fbb 0 0.5
-
-* sense tail lines, one tail unit as a diode at the unit current
-insl vdd nsl 0.1275u
-xdnsl nsl nsl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-ipsl psl 0 0.1275u
-xdpsl psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
-vsnd vdd snd 0
-vspd spd 0 0
 xstage vdd 0 inp_t inn_t nb pb ftb fta fbb fba nsl psl snd spd nanrail_input
 
 .control

@@ -37,6 +37,7 @@ DRIVERS = [f"xdut.xout.xpdr{index}" for index in range(10)] + [f"xdut.xout.xndr{
 FULL_CORRECTION = 8e-3
 DRIFT_TEMPERATURES = (0.0, 110.0)
 DRIFT_CORNER = "tt"
+TRIM_TEMPERATURE = 27.0
 
 # Frequency of the .noise comparison, well inside the loop bandwidth
 NOISE_FREQUENCY = 2e5
@@ -97,7 +98,7 @@ def deck_lines(where, temperatures):
         lines += ["", "* Bias units at this temperature", f"option temp={temperature:g}", "op"]
         lines += [f"let unit_n = abs(@m.xdut.xbias.xm1.m{NFET}[id])",
                   f"let unit_p = abs(@m.xdut.xbias.xm4.m{PFET}[id])",
-                  f"let dac = abs(@m.xdut.xbias.xmdac.m{PFET}[id])",
+                  "let dac = " + " + ".join(f"abs(@m.xdut.xtrimref.xdm{unit}.m{PFET}[id])" for unit in range(1, 5)),
                   "let gm_out = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[gm])"
                                                for name in DRIVERS),
                   "let gate = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[cgg])"
@@ -240,7 +241,7 @@ def run():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     temp = number(os.environ.get("SIGNOFF_TEMP", ""), "SIGNOFF_TEMP")
     vdd = number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
-    temperatures = [temp] + ([t for t in DRIFT_TEMPERATURES if t != temp] if corner == DRIFT_CORNER else [])
+    temperatures = [temp] + [t for t in (TRIM_TEMPERATURE, *DRIFT_TEMPERATURES) if t != temp]
 
     # Block runs at this corner
     points, macros, miller_one = parse_points(simulate(where, "model_ops", deck_lines(where, temperatures)))
@@ -300,18 +301,24 @@ def run():
         "slew_v_per_us": slew / 1e6, "wake_model_us": wake * 1e6,
     }
 
-    # Trim step against temperature, at the drift corner only
+    # Trim step against temperature, and the drift of a part trimmed at 27 C at the drift corner
     step_here = model.trim_step(macro["dac"], gm_in)
     values["trim_step_uv"] = step_here * 1e6
+    steps = {}
+    for temperature in (TRIM_TEMPERATURE, *DRIFT_TEMPERATURES):
+        fitted = fitted_devices(points, temperature)
+        stage_there = input_stage(fitted, macros[temperature], vdd)
+        steps[temperature] = model.trim_step(macros[temperature]["dac"], stage_there.transconductance(mid))
+        values[f"trim_step_{temperature:g}c_uv"] = steps[temperature] * 1e6
+    others = [steps[temperature] for temperature in DRIFT_TEMPERATURES]
+    values["step_tc_pct"] = model.step_change(steps[TRIM_TEMPERATURE], others) * 100
     if corner == DRIFT_CORNER:
-        steps = {}
-        for temperature in DRIFT_TEMPERATURES:
-            hot = fitted_devices(points, temperature)
-            hot_macro = macros[temperature]
-            hot_stage = input_stage(hot, hot_macro, vdd)
-            steps[temperature] = model.trim_step(hot_macro["dac"], hot_stage.transconductance(mid))
-            values[f"trim_step_{temperature:g}c_uv"] = steps[temperature] * 1e6
-        values["trim_drift_mv"] = model.trim_drift(FULL_CORRECTION, step_here, steps.values()) * 1e3
+        values["trim_drift_mv"] = model.trim_drift(FULL_CORRECTION, steps[TRIM_TEMPERATURE], others) * 1e3
+
+    # Rail gates at mid-supply and at their trim points
+    gates = model.rail_gates(stage, vdd)
+    values["gate_closed_model_pct"] = 100 * max(gates["high"][mid], gates["low"][mid])
+    values["gate_open_model_pct"] = 100 * min(gates["high"][vdd - model.RAIL_DISTANCE], gates["low"][model.RAIL_DISTANCE])
     trim_search.report(values)
 
 

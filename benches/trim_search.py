@@ -11,8 +11,38 @@ from pathlib import Path
 BITS = 6
 MID_CODE = 1 << (BITS - 1)
 PINS = [f"trim{bit}" for bit in reversed(range(BITS))]
-PIN_LIST = " ".join(PINS)
-MACRO_PINS = f"vdd 0 vccd inp inn out vcm pd tm {PIN_LIST} cmp"
+RAIL_BITS = 5
+
+
+@dataclass(frozen=True)
+class Point:
+    """One trim point: its code pins, and where the common mode sits for its search."""
+    name: str
+    prefix: str
+    bits: int
+
+    @property
+    def pins(self):
+        return [f"{self.prefix}{bit}" for bit in reversed(range(self.bits))]
+
+    @property
+    def mid_code(self):
+        return 1 << (self.bits - 1)
+
+    def common_mode(self, vdd):
+        return {"mid": vdd / 2, "high": vdd - RAIL_DISTANCE, "low": RAIL_DISTANCE}[self.name]
+
+
+# Searched in this order, each with the codes before it held
+RAIL_DISTANCE = 0.3
+POINTS = (Point("mid", "trim", BITS), Point("high", "trim_high", RAIL_BITS), Point("low", "trim_low", RAIL_BITS))
+ALL_PINS = [pin for point in POINTS for pin in point.pins]
+MACRO_PINS = f"vdd 0 vccd inp inn out vcm pd tm {' '.join(ALL_PINS)} cmp"
+
+# Common-mode sweep of the trimmed buffer, inside the rails by SPAN_MARGIN
+SPAN_MARGIN = 0.1
+SPAN_STEP = 0.05
+SWEEP_FILE = "trim_sweep.txt"
 
 # Logic levels as fractions of vccd
 LOW_LIMIT = 0.1
@@ -35,10 +65,11 @@ NGSPICE_ERROR = re.compile(
     re.I | re.M,
 )
 
-TRIAL_LINE = re.compile(r"^sar trial (\S+) cmp (\S+) offset_uv (\S+) plots (\S+) (\S+)\s*$", re.M)
-FINAL_LINE = re.compile(r"^sar final (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
+TRIAL_LINE = re.compile(r"^sar trial (\S+) (\S+) cmp (\S+) offset_uv (\S+) plots (\S+) (\S+)\s*$", re.M)
+FINAL_LINE = re.compile(r"^sar final (\S+) (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
 CHECK_LINE = re.compile(r"^sar check (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
 DRIFT_LINE = re.compile(r"^sar drift (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
+SWEEP_LINE = re.compile(r"^sar sweep points (\S+) plots (\S+)\s*$", re.M)
 
 
 class BenchError(Exception):
@@ -66,39 +97,65 @@ class Trial:
 
 
 @dataclass
-class Search:
+class PointSearch:
+    """Trials of one point's search, and its found code with the buffer offset there once every code is set."""
     trials: list
     final_code: int
     final_offset_uv: float
+
+
+@dataclass
+class Search:
+    points: dict
     checks: dict
     drifts: dict
+    sweep_points: int = 0
+
+    @property
+    def trials(self):
+        return self.points["mid"].trials
+
+    @property
+    def final_code(self):
+        return self.points["mid"].final_code
+
+    @property
+    def final_offset_uv(self):
+        return self.points["mid"].final_offset_uv
+
+    def codes(self):
+        return {name: found.final_code for name, found in self.points.items()}
 
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def pin_code(code):
-    return code - MID_CODE
+def pin_code(code, bits=BITS):
+    return code - (1 << (bits - 1))
 
 
-def bit_expression(vector, bit):
+def bit_expression(vector, bit, bits=BITS):
     # Invert the sign bit
-    if bit == BITS - 1:
-        return f"1 - floor({vector} / {MID_CODE})"
+    if bit == bits - 1:
+        return f"1 - floor({vector} / {1 << (bits - 1)})"
     return f"floor({vector} / {1 << bit}) - 2 * floor({vector} / {2 << bit})"
 
 
-def successive_approximation(decide):
+def successive_approximation(decide, bits=BITS):
     # Keep a bit while cmp is low
     kept = 0
     trials = []
-    for bit in reversed(range(BITS)):
+    for bit in reversed(range(bits)):
         trial = kept | (1 << bit)
         trials.append(trial)
         if not decide(trial):
             kept = trial
     return trials, kept
+
+
+def point_named(name):
+    return next(point for point in POINTS if point.name == name)
 
 
 def conditions(environ=os.environ, root=None):
@@ -131,10 +188,12 @@ def macro_lines(where):
         "vsupply vdd 0 {vdd}",
         "vlogic vccd 0 {vccd}",
         "vmid mid 0 {vdd/2}",
+        "vlevel level 0 {levelv}",
+        ".param levelv={vdd/2}",
         "",
         "* Inputs through 1 kohm",
-        "rinp inp mid 1k",
-        "rvcm vcm mid 1k",
+        "rinp inp level 1k",
+        "rvcm vcm level 1k",
         "",
         "* Loads",
         "cload out 0 100p",
@@ -153,23 +212,24 @@ def operating_point_circuit(where):
         "",
         "* Feedback and inn, set by mode",
         "rfeedback inn out {rfeedback}",
-        "rinn inn mid {rinn}",
+        "rinn inn level {rinn}",
         "",
         "* Trim mode and code pins",
         "vtm tm_source 0 {vccd*tmode}",
         "rtm tm tm_source 1k",
     ]
-    for pin in PINS:
+    for pin in ALL_PINS:
         lines += [f"v{pin} {pin}_source 0 {{vccd*{pin}_bit}}", f"r{pin} {pin} {pin}_source 1k"]
-    defaults = " ".join(f"{pin}_bit=0" for pin in PINS)
+    defaults = " ".join(f"{pin}_bit=0" for pin in ALL_PINS)
     lines += ["", f".param tmode=0 rfeedback={TIED_OHMS} rinn={OPEN_OHMS} {defaults}"]
     return lines
 
 
-def apply_code_lines(code_vector):
+def apply_code_lines(code_vector, point=POINTS[0]):
     lines = []
-    for bit in reversed(range(BITS)):
-        lines += [f"let code_bit = {bit_expression(code_vector, bit)}", f"alterparam trim{bit}_bit = $&code_bit"]
+    for bit in reversed(range(point.bits)):
+        lines += [f"let code_bit = {bit_expression(code_vector, bit, point.bits)}",
+                  f"alterparam {point.prefix}{bit}_bit = $&code_bit"]
     return lines
 
 
@@ -185,35 +245,66 @@ def buffer_mode_lines(temperature=None):
     return lines + ["op"]
 
 
-def search_control(check_codes=(), temperatures=()):
-    """Control block of the operating-point search, with extra codes whose offset is measured afterwards,
-    and temperatures at which the found code is measured again."""
-    # Vectors are made before the first analysis, so they live in the const plot and keep their values
-    # from one op to the next. Each line names the plots that its values came from, so that a failed op
-    # can't pass off an older plot's values.
-    lines = [".control", "set num_threads=1", "", "* Make the search vectors"]
-    lines += [f"let {name} = 0" for name in ("kept", "trial", "check", "code_bit", "cmp_level", "offset_uv")]
-    lines += ["let weight = 32", "", "* Search bits from the top", "while weight >= 1", "let trial = kept + weight"]
-    lines += apply_code_lines("trial")
+def level_lines(level):
+    # alterparam, because reset undoes an alter
+    return [f"alterparam levelv = {level:.6g}"]
+
+
+def point_search_lines(point, vdd):
+    """Search one point's code with the codes of the points before it held, from its own mid-code."""
+    lines = ["", f"* Search the {point.name} code", *level_lines(point.common_mode(vdd)), "let kept = 0",
+             f"let weight = {point.mid_code}", "while weight >= 1", "let trial = kept + weight"]
+    lines += apply_code_lines("trial", point)
     lines += trim_mode_lines()
     lines += ["let cmp_level = v(cmp) / v(vccd)", "set trim_plot = $curplot"]
     lines += buffer_mode_lines()
     lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
-              'echo "sar trial $&trial cmp $&cmp_level offset_uv $&offset_uv plots $trim_plot $curplot"',
-              "if cmp_level < 0.5", "let kept = trial", "end", "let weight = weight / 2", "end", "",
-              "* Measure the found code"]
-    lines += apply_code_lines("kept")
-    lines += buffer_mode_lines()
-    lines += ["let offset_uv = 1e6 * (v(out) - v(inp))", 'echo "sar final $&kept offset_uv $&offset_uv plots $curplot"']
+              f'echo "sar trial {point.name} $&trial cmp $&cmp_level offset_uv $&offset_uv plots $trim_plot $curplot"',
+              "if cmp_level < 0.5", "let kept = trial", "end", "let weight = weight / 2", "end"]
+    lines += apply_code_lines("kept", point)
+    lines += [f"let found_{point.name} = kept"]
+    return lines
+
+
+def search_control(vdd, check_codes=(), temperatures=(), sweep=False):
+    """Control block of the operating-point search of the three points, with extra mid codes whose offset
+    is measured afterwards, temperatures at which the found codes are measured again, and a common-mode
+    sweep of the trimmed buffer."""
+    # Vectors are made before the first analysis, so they live in the const plot and keep their values
+    # from one op to the next. Each line names the plots that its values came from, so that a failed op
+    # can't pass off an older plot's values.
+    names = ["kept", "trial", "check", "code_bit", "cmp_level", "offset_uv", "weight"]
+    names += [f"found_{point.name}" for point in POINTS]
+    lines = [".control", "set num_threads=1", "", "* Make the search vectors"]
+    lines += [f"let {name} = 0" for name in names]
+    for point in POINTS:
+        lines += point_search_lines(point, vdd)
+
+    # Measure every point with every code set
+    for point in POINTS:
+        lines += ["", f"* Measure the {point.name} point", *level_lines(point.common_mode(vdd))]
+        lines += buffer_mode_lines()
+        lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
+                  f'echo "sar final {point.name} $&found_{point.name} offset_uv $&offset_uv plots $curplot"']
+    lines += level_lines(POINTS[0].common_mode(vdd))
     for code in check_codes:
-        lines += ["", "* Measure another code", f"let check = {int(code)}"]
+        lines += ["", "* Measure another mid code", f"let check = {int(code)}"]
         lines += apply_code_lines("check")
         lines += buffer_mode_lines()
         lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
                   'echo "sar check $&check offset_uv $&offset_uv plots $curplot"']
+    if check_codes:
+        lines += apply_code_lines("found_mid")
+    if sweep:
+        first, last = SPAN_MARGIN, vdd - SPAN_MARGIN
+        points = round((last - first) / SPAN_STEP)
+        step = (last - first) / points
+        lines += ["", "* Sweep the trimmed buffer over the common mode", *buffer_mode_lines()[:-1],
+                  f"dc vlevel {first:.6g} {last + step / 2:.6g} {step:.9g}", "let offset_sweep = v(out) - v(inp)",
+                  f"wrdata {SWEEP_FILE} offset_sweep", "let sweep_points = length(offset_sweep)",
+                  'echo "sar sweep points $&sweep_points plots $curplot"']
     for temperature in temperatures:
-        lines += ["", "* Measure the found code at another temperature"]
-        lines += apply_code_lines("kept")
+        lines += ["", "* Measure the found codes at another temperature"]
         lines += buffer_mode_lines(temperature)
         lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
                   f'echo "sar drift {temperature:g} offset_uv $&offset_uv plots $curplot"']
@@ -226,16 +317,20 @@ def write_deck(path, title, lines):
 
 
 def run_ngspice(deck, log):
-    """Run one ngspice session in the deck's folder and return its log, or raise on any failure."""
+    """Run one ngspice session in the deck's folder and return its log, or raise on any failure.
+
+    Its notes on stderr go to a file of their own, because they can break a line that the control block echoes.
+    """
     environment = dict(os.environ)
     if not environment.get("SPICE_USERINIT_DIR"):
         (deck.parent / ".spiceinit").write_text(SPICEINIT)
         environment["SPICE_USERINIT_DIR"] = str(deck.parent)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
+    notes = Path(log).with_suffix(".err")
+    with open(log, "w") as stream, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=errors,
                               stdin=subprocess.DEVNULL, env=environment)
     text = Path(log).read_text(errors="replace")
-    check_log(text, log, done.returncode)
+    check_log(text + "\n" + notes.read_text(errors="replace"), log, done.returncode)
     return text
 
 
@@ -273,10 +368,10 @@ def number(text, what):
     return value
 
 
-def code_number(text, what):
+def code_number(text, what, bits=BITS):
     value = number(text, what)
-    if value != round(value) or not 0 <= value < 2 * MID_CODE:
-        raise BenchError(f"{what} is not a {BITS}-bit code: {text!r}")
+    if value != round(value) or not 0 <= value < 1 << bits:
+        raise BenchError(f"{what} is not a {bits}-bit code: {text!r}")
     return int(value)
 
 
@@ -287,31 +382,42 @@ def logic_level(level, what):
 
 
 def parse_search(text):
-    """The trials, found code and extra measurements that the search control block printed."""
+    """The trials, found codes and extra measurements that the search control block printed."""
     plots = []
-    trials = []
+    trials = {point.name: [] for point in POINTS}
     for match in TRIAL_LINE.finditer(text):
-        code = code_number(match[1], "trial code")
-        level = number(match[2], f"cmp at trial {code}")
-        logic_level(level, f"cmp at trial code {pin_code(code)}")
-        trials.append(Trial(code, level, number(match[3], f"offset at trial {code}")))
-        plots += [match[4], match[5]]
-    if len(trials) != BITS:
-        raise BenchError(f"the search printed {len(trials)} trials, not {BITS}")
+        if match[1] not in trials:
+            raise BenchError(f"trial of an unknown point {match[1]!r}")
+        point = point_named(match[1])
+        code = code_number(match[2], f"{point.name} trial code", point.bits)
+        level = number(match[3], f"cmp at {point.name} trial {code}")
+        logic_level(level, f"cmp at {point.name} trial code {pin_code(code, point.bits)}")
+        trials[point.name].append(Trial(code, level, number(match[4], f"offset at {point.name} trial {code}")))
+        plots += [match[5], match[6]]
 
-    decisions = iter(trials)
-    expected, kept = successive_approximation(lambda code: next(decisions).cmp_high)
-    if [trial.code for trial in trials] != expected:
-        raise BenchError(f"trial codes {[trial.code for trial in trials]} do not follow the search order {expected}")
+    finals = {}
+    for name, code, offset, plot in FINAL_LINE.findall(text):
+        if name not in trials or name in finals:
+            raise BenchError(f"unknown or repeated final line for point {name!r}")
+        point = point_named(name)
+        finals[name] = (code_number(code, f"{name} final code", point.bits), number(offset, f"offset at the {name} point"))
+        plots.append(plot)
 
-    finals = FINAL_LINE.findall(text)
-    if len(finals) != 1:
-        raise BenchError(f"the search printed {len(finals)} final codes, not 1")
-    final_code = code_number(finals[0][0], "final code")
-    if final_code != kept:
-        raise BenchError(f"final code {final_code} differs from {kept}, which the decisions give")
-    final_offset = number(finals[0][1], "offset at the final code")
-    plots.append(finals[0][2])
+    points = {}
+    for point in POINTS:
+        found = trials[point.name]
+        if len(found) != point.bits:
+            raise BenchError(f"the {point.name} search printed {len(found)} trials, not {point.bits}")
+        decisions = iter(found)
+        expected, kept = successive_approximation(lambda code: next(decisions).cmp_high, point.bits)
+        if [trial.code for trial in found] != expected:
+            raise BenchError(f"{point.name} trial codes {[trial.code for trial in found]} do not follow the search order {expected}")
+        if point.name not in finals:
+            raise BenchError(f"the search printed no final code for the {point.name} point")
+        final_code, final_offset = finals[point.name]
+        if final_code != kept:
+            raise BenchError(f"{point.name} final code {final_code} differs from {kept}, which the decisions give")
+        points[point.name] = PointSearch(found, final_code, final_offset)
 
     checks = {}
     for code, offset, plot in CHECK_LINE.findall(text):
@@ -323,22 +429,61 @@ def parse_search(text):
         drifts[number(temperature, "drift temperature")] = number(offset, f"offset at {temperature} C")
         plots.append(plot)
 
-    # Check one new plot per op
+    sweep_points = 0
+    sweeps = SWEEP_LINE.findall(text)
+    if len(sweeps) > 1:
+        raise BenchError(f"the search printed {len(sweeps)} sweeps, not one")
+    for count, plot in sweeps:
+        sweep_points = int(number(count, "sweep points"))
+        plots.append(plot)
+
+    # Check one new plot per analysis
     if len(set(plots)) != len(plots):
-        raise BenchError(f"an operating point made no plot of its own (plots {' '.join(plots)}), so an op failed")
-    return Search(trials, final_code, final_offset, checks, drifts)
+        raise BenchError(f"an analysis made no plot of its own (plots {' '.join(plots)}), so one failed")
+    return Search(points, checks, drifts, sweep_points)
+
+
+def read_sweep(path, points):
+    """Common mode and buffer offset of the trimmed sweep, from ngspice wrdata."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"{path}: expected two columns in {line!r}")
+        rows.append((number(words[0], "sweep level"), number(words[1], "sweep offset")))
+    if len(rows) != points or points < 2:
+        raise BenchError(f"{path} holds {len(rows)} points, the deck swept {points}")
+    steps = [second[0] - first[0] for first, second in zip(rows, rows[1:])]
+    if min(steps) <= 0 or max(steps) > SPAN_STEP + 1e-6:
+        raise BenchError(f"{path}: sweep steps from {min(steps):.4g} to {max(steps):.4g} V, not rising by {SPAN_STEP} V or less")
+    return rows
 
 
 def figures(search):
-    untrimmed = [trial for trial in search.trials if trial.code == MID_CODE]
+    mid = search.points["mid"]
+    untrimmed = [trial for trial in mid.trials if trial.code == MID_CODE]
     if not untrimmed:
         raise BenchError("no trial at mid-code, so the untrimmed offset is unknown")
-    return {
+    values = {
         "offset_untrimmed_mv": untrimmed[0].offset_uv / 1000,
-        "offset_trimmed_mv": abs(search.final_offset_uv) / 1000,
-        "code": pin_code(search.final_code),
-        "residual_min_uv": min(abs(trial.offset_uv) for trial in search.trials),
+        "offset_trimmed_mv": abs(mid.final_offset_uv) / 1000,
+        "code": pin_code(mid.final_code),
     }
+    for point in POINTS[1:]:
+        found = search.points[point.name]
+        values[f"offset_{point.name}_before_mv"] = found.trials[0].offset_uv / 1000
+        values[f"offset_{point.name}_mv"] = abs(found.final_offset_uv) / 1000
+        values[f"code_{point.name}"] = pin_code(found.final_code, point.bits)
+    values["residual_min_uv"] = min(abs(trial.offset_uv) for found in search.points.values() for trial in found.trials)
+    return values
+
+
+def span_figures(rows):
+    """Largest trimmed offset over the sweep, and where it lies."""
+    level, offset = max(rows, key=lambda row: abs(row[1]))
+    return {"offset_span_mv": abs(offset) * 1e3, "offset_span_cm_v": level}
 
 
 def report(values):
@@ -347,21 +492,30 @@ def report(values):
         print(f"{name} = {text}", flush=True)
 
 
-def operating_point_search(where, check_codes=(), temperatures=()):
+def supply_voltage(environ=os.environ):
+    return number(environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
+
+
+def operating_point_search(where, check_codes=(), temperatures=(), sweep=False):
     deck = where.folder / "trim_search.sp"
     log = where.folder / "trim_search.log"
-    lines = operating_point_circuit(where) + [""] + search_control(check_codes, temperatures)
+    lines = operating_point_circuit(where) + [""] + search_control(supply_voltage(), check_codes, temperatures, sweep)
     write_deck(deck, "Nanrail trim search on operating points", lines)
+    (where.folder / SWEEP_FILE).unlink(missing_ok=True)
     progress(f"trim: operating-point search in {deck}")
     text = run_ngspice(deck, log)
-    fallbacks = transient_op_count(text)
+    fallbacks = transient_op_count(text + log.with_suffix(".err").read_text(errors="replace"))
     if fallbacks:
         progress(f"trim: {fallbacks} operating points fell back to a transient op")
     search = parse_search(text)
-    for trial in search.trials:
-        progress(f"trim: trial {pin_code(trial.code):+d} cmp {'high' if trial.cmp_high else 'low'}"
-                 f" offset {trial.offset_uv:.2f} uV")
-    progress(f"trim: found {pin_code(search.final_code):+d} offset {search.final_offset_uv:.2f} uV")
+    if sweep and not search.sweep_points:
+        raise BenchError("the search printed no common-mode sweep")
+    for point in POINTS:
+        found = search.points[point.name]
+        for trial in found.trials:
+            progress(f"trim: {point.name} trial {pin_code(trial.code, point.bits):+d} cmp {'high' if trial.cmp_high else 'low'}"
+                     f" offset {trial.offset_uv:.2f} uV")
+        progress(f"trim: {point.name} found {pin_code(found.final_code, point.bits):+d} offset {found.final_offset_uv:.2f} uV")
     return search
 
 

@@ -14,7 +14,7 @@ cl out 0 100p
 rbleed out 0 1g
 
 .control
-* pin code -32, then +31
+* every code at its lowest end (-32, -16, -16), then at its highest (+31, +15, +15)
 foreach code -32 31
   if $code < 0
     alterparam b5 = 1
@@ -23,6 +23,16 @@ foreach code -32 31
     alterparam b2 = 0
     alterparam b1 = 0
     alterparam b0 = 0
+    alterparam h4 = 1
+    alterparam h3 = 0
+    alterparam h2 = 0
+    alterparam h1 = 0
+    alterparam h0 = 0
+    alterparam l4 = 1
+    alterparam l3 = 0
+    alterparam l2 = 0
+    alterparam l1 = 0
+    alterparam l0 = 0
   else
     alterparam b5 = 0
     alterparam b4 = 1
@@ -30,6 +40,16 @@ foreach code -32 31
     alterparam b2 = 1
     alterparam b1 = 1
     alterparam b0 = 1
+    alterparam h4 = 0
+    alterparam h3 = 1
+    alterparam h2 = 1
+    alterparam h1 = 1
+    alterparam h0 = 1
+    alterparam l4 = 0
+    alterparam l3 = 1
+    alterparam l2 = 1
+    alterparam l1 = 1
+    alterparam l0 = 1
   end
   reset
   tran 10n 61u 0 20n

@@ -1,16 +1,20 @@
 * Nanrail top
-.subckt nanrail vdd vss vccd inp inn out vcm pd tm trim5 trim4 trim3 trim2 trim1 trim0 cmp
+.subckt nanrail vdd vss vccd inp inn out vcm pd tm trim5 trim4 trim3 trim2 trim1 trim0
++ trim_high4 trim_high3 trim_high2 trim_high1 trim_high0 trim_low4 trim_low3 trim_low2 trim_low1 trim_low0 cmp
 
 * pins, shifters, input switches, comparator path
-xctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0 inp inn vcm inp_i inn_i out cmp
-+ pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 nanrail_ctrl
+xctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0
++ trim_high4 trim_high3 trim_high2 trim_high1 trim_high0 trim_low4 trim_low3 trim_low2 trim_low1 trim_low0
++ inp inn vcm inp_i inn_i out cmp pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 h4 h3 h2 h1 h0 l4 l3 l2 l1 l0 nanrail_ctrl
 
 * bias and references
-xbias vdd vss pdh enh nb pb nf casn casp abp abn idac nanrail_bias
+xbias vdd vss pdh enh nb pb nf casn casp abp abn nanrail_bias
+
+* DAC references that follow the input gm, and the rail gates
+xtrimref vdd vss pdh enh pb idac irh irl nsl psl snd spd nanrail_trimref
 
 * input pairs, inp side folds into the output branch
-* The sense tails are held off and the sense drains on the rails until a block drives nsl and psl.
-xinput vdd vss inp_i inn_i nb pb ftb fta fbb fba vss vdd vdd vss nanrail_input
+xinput vdd vss inp_i inn_i nb pb ftb fta fbb fba nsl psl snd spd nanrail_input
 
 * summing stage and class-AB control
 xsum vdd vss nf casn casp abp abn fta ftb fba fbb pdrv ndrv nanrail_sum
@@ -20,6 +24,10 @@ xout vdd vss pdrv ndrv out pdh enh tmh tmh_b ftb fbb nanrail_output
 
 * trim DAC, a rising code pulls the output branch like a rising inp
 xdac vdd vss pdh tmh idac t5 t4 t3 t2 t1 t0 ftb fta nanrail_trimdac
+
+* rail DACs, each passing its code only where the pair of the other rail is off
+xdach vdd vss pdh irh h4 h3 h2 h1 h0 ftb fta nanrail_raildac
+xdacl vdd vss pdh irl l4 l3 l2 l1 l0 ftb fta nanrail_raildac
 
 * estimated wire loads between the blocks, 0.1 fF/um of metal 1 and 2
 * The input gates' own wiring is in the extraction of the drawn input stage.
@@ -38,6 +46,12 @@ cw_casp casp vss 30f
 cw_abp abp vss 30f
 cw_abn abn vss 30f
 cw_idac idac vss 30f
+cw_irh irh vss 30f
+cw_irl irl vss 30f
+cw_nsl nsl vss 40f
+cw_psl psl vss 40f
+cw_snd snd vss 40f
+cw_spd spd vss 40f
 cw_pdh pdh vss 60f
 cw_enh enh vss 60f
 .ends nanrail

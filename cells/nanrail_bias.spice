@@ -1,5 +1,5 @@
 * Nanrail bias
-.subckt nanrail_bias vdd vss pdh enh nb pb nf casn casp abp abn idac
+.subckt nanrail_bias vdd vss pdh enh nb pb nf casn casp abp abn
 
 * beta multiplier, unit current 12 uA
 * NMOS unit w=8 l=4 runs at 1.5 uA/sq, moderate inversion, so R sets the current
@@ -52,9 +52,6 @@ xmp5s abp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.
 xmn5s abn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA
 xmn5b abn abn n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ AB device copy at 12 uA
 xmn5a n5 n5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ driver copy, 120/4.4
-
-* trim DAC reference, 32 LSB
-xmdac idac pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.82 l=4 ad=0.24 as=0.24 pd=2.22 ps=2.22 $ 0.51 uA, 32 LSB of 0.25 mV x 64 uS
 
 * power-down clamps
 xcpb pb enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short channel, only holds a gate line

@@ -46,13 +46,15 @@ xtp7 smp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58
 xns1 snd inp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.7 uA, near the monitor's 18 uA on 30 um
 xns2 snd inn csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* P sense pair, a twentieth of the P monitor, wells on the common source
-xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=3 ad=2.09 as=2.09 pd=14.98 ps=14.98 $ 0.7 uA, near the monitor's 18 uA on 72 um
-xps2 spd inn csp csp sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=3 ad=2.09 as=2.09 pd=14.98 ps=14.98
+* P sense pair, a twentieth of the P monitor's gate area at a shorter L, wells on the common source
+* At ss, 3.0 V the P monitor is already leaving its plateau at mid-supply, so the sense pair runs at
+* a lower density and holds its tail about 0.1 V longer, which keeps the high gate shut there.
+xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=4.32 l=5 ad=1.25 as=1.25 pd=9.22 ps=9.22 $ 0.7 uA, W/L 0.86 against a twentieth of the monitor's 0.6
+xps2 spd inn csp csp sky130_fd_pr__pfet_g5v0d10v5 w=4.32 l=5 ad=1.25 as=1.25 pd=9.22 ps=9.22
 
 * N sense tail, 11 units of the trim reference's N line, 1.4 uA
-* Each unit runs at the monitor tail's 6 uA/sq, so the sense pair leaves its plateau at the monitor's edge.
-xtns1 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 0.1275 uA
+* The units run below the monitor tail's density, so the sense tail stays saturated to the monitor's edge.
+xtns1 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 0.13 uA
 xtns2 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtns3 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtns4 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,8 +66,8 @@ xtns9 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2
 xtns10 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtns11 csn nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* P sense tail, 11 units of the P line at the monitor tail's 2.4 uA/sq
-xtps1 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.1275 uA
+* P sense tail, 11 units of the P line, below the monitor tail's density
+xtps1 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.13 uA
 xtps2 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtps3 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtps4 csp psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58

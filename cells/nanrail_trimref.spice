@@ -1,14 +1,14 @@
 * Nanrail trim reference
 .subckt nanrail_trimref vdd vss pdh enh pb idac irh irl nsl psl snd spd
 
-* gate-source voltage over a resistor, 4 uA
+* gate-source voltage over a resistor, about 5 uA
 * Vgs of xm1 falls with temperature, so this part of the sum falls while the
 * beta-multiplier part rises, and the input gm lies in between.
-xm1 vy vx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, moderate inversion, Vgs about 0.75 V at tt
+xm1 vy vx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the loop current, Vgs about 0.95 V at tt
 xm2 vp vy vx vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, carries the resistor current
-xm3 vy vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of xm4, 1 uA into xm1
-xm4 vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ loop diode, 4 uA
-xr2a vx vr1 vss sky130_fd_pr__res_high_po w=0.5 l=70 $ four of 47 kohm, 0.75 V at 4 uA
+xm3 vy vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of xm4 into xm1
+xm4 vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ loop diode
+xr2a vx vr1 vss sky130_fd_pr__res_high_po w=0.5 l=70 $ four of 47 kohm, 0.95 V at 5 uA
 xr2b vr1 vr2 vss sky130_fd_pr__res_high_po w=0.5 l=70
 xr2c vr2 vr3 vss sky130_fd_pr__res_high_po w=0.5 l=70
 xr2d vr3 vss vss sky130_fd_pr__res_high_po w=0.5 l=70
@@ -21,11 +21,11 @@ xspu ksu pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 xsi ksu vx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four xm1 at its own Vgs, holds ksu low once running
 xsk vp ksu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ kick, about 10 uA
 
-* weighted sum on the N line nsl, 11 units of 0.1275 uA
-xwv nsl vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.49 l=4 ad=0.43 as=0.43 pd=3.56 ps=3.56 $ two thirds of the sum from the loop
-xwb nsl pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=8 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ a third from the beta multiplier
+* weighted sum on the N line nsl, 11 units of 0.13 uA
+xwv nsl vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.49 l=4 ad=0.43 as=0.43 pd=3.56 ps=3.56 $ about three quarters of the sum, from the loop
+xwb nsl pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=8 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ the rest from the beta multiplier, weights set for a flat step from 0 to 110 C
 
-xnd1 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit, 6 uA/sq like the monitor tails
+xnd1 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit, 0.13 uA, the sense tail's unit
 xnd2 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd3 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd4 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,7 +49,7 @@ xpn8 psl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.
 xpn9 psl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpn10 psl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpn11 psl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd1 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ P unit, 2.4 uA/sq like the monitor tails
+xpd1 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ P unit, the sense tail's unit
 xpd2 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd3 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd4 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,22 +72,22 @@ xdm4 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4
 * 1.1 times the reference and the gate shuts wherever the P sense pair carries its tail.
 xhr1 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.255 uA, 16 LSB
 xhr2 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhs1 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ P sense drains, strong inversion for the copy's matching
-xhs2 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhs3 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhs4 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhs5 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhc1 irh spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy, a fifth of the sense current
+xhs1 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ P sense drains, strong inversion for the copy's matching
+xhs2 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xhs3 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xhs4 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xhs5 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xhc1 irh spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ copy, a fifth of the sense current
 
 * low gate, a PMOS diode at gl takes the reference less a copy of the N sense current
 xlr1 gl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.255 uA
 xlr2 gl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xls1 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N sense drains, strong inversion for the copy's matching
-xls2 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls3 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls4 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls5 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlc1 gl snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy, a fifth of the sense current
+xls1 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ N sense drains, strong inversion for the copy's matching
+xls2 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xls3 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xls4 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xls5 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xlc1 gl snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ copy, a fifth of the sense current
 xlg1 gl gl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate diode, off once the copy exceeds the reference
 xlg2 gl gl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlo1 irl gl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the low DAC diode

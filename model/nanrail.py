@@ -24,6 +24,11 @@ AREA_MIRROR = 4 * 33 * 11
 DAC_UNITS = 32
 NODE_STEPS = 60
 
+# Rail trim: codes of 5 bits against a fixed 16 units, and gates whose sense copy is 1.1 times the reference
+RAIL_DAC_FIXED = 16
+GATE_RATIO = 1.1
+RAIL_DISTANCE = 0.3
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
@@ -337,6 +342,37 @@ def offset_sigma(gm_n, gm_p, gm_fold, gm_mirror):
 def trim_step(dac_reference, gm_in):
     """Input-referred trim step, one DAC unit of the reference over the input gm, in V."""
     return dac_reference / DAC_UNITS / gm_in
+
+
+def step_change(step_trim, steps):
+    """Largest relative change of the step from its value at the trim temperature."""
+    return max(abs(step / step_trim - 1) for step in steps)
+
+
+def rail_gate(sense_fraction, ratio=GATE_RATIO):
+    """Share of the rail reference that a gate passes: the reference less the sense copy, clamped at zero."""
+    return max(0.0, 1.0 - ratio * sense_fraction)
+
+
+def rail_gates(stage, vdd, levels=None):
+    """Both gates at mid-supply and at each trim point, the sense pairs taken as copies of their monitors.
+
+    The high gate follows the P monitor, which is off near vdd, and the low gate the N monitor.
+    """
+    levels = levels or (vdd / 2, vdd - RAIL_DISTANCE, RAIL_DISTANCE)
+    n_full = MONITOR_TAIL_UNITS * stage.unit_n
+    p_full = MONITOR_TAIL_UNITS * stage.unit_p
+    gates = {"high": {}, "low": {}}
+    for level in levels:
+        n_monitor, p_monitor = stage.monitor_currents(level)
+        gates["high"][level] = rail_gate(p_monitor / p_full)
+        gates["low"][level] = rail_gate(n_monitor / n_full)
+    return gates
+
+
+def rail_correction(code, step, gate):
+    """Input-referred correction of a rail DAC at a pin code from -16 to +15, through its gate, in V."""
+    return gate * code * step
 
 
 def trim_drift(correction, step_trim, steps):
