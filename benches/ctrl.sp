@@ -18,8 +18,9 @@ rhold out hold 100k
 vmid mid 0 {vdd/2}
 vsweep sweep_s 0 pwl(0 0 5u 0 45u {vdd} 50u {vdd} 90u 0)
 rsweep sweep_s sweep 1k
-xtrip vdd 0 vccd 0 vccd 0 0 0 0 0 0 mid mid mid trip_inp trip_inn sweep trip_cmp
-+ trip_pdh trip_enh trip_tmh trip_tmh_b trip_t5 trip_t4 trip_t3 trip_t2 trip_t1 trip_t0 nanrail_ctrl
+xtrip vdd 0 vccd 0 vccd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mid mid mid trip_inp trip_inn sweep trip_cmp
++ trip_pdh trip_enh trip_tmh trip_tmh_b trip_t5 trip_t4 trip_t3 trip_t2 trip_t1 trip_t0
++ trip_h4 trip_h3 trip_h2 trip_h1 trip_h0 trip_l4 trip_l3 trip_l2 trip_l1 trip_l0 nanrail_ctrl
 ctrip trip_cmp 0 20f
 
 .control
@@ -53,6 +54,16 @@ alterparam b3 = 1
 alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 1
+alterparam h4 = 1
+alterparam h3 = 1
+alterparam h2 = 1
+alterparam h1 = 1
+alterparam h0 = 1
+alterparam l4 = 1
+alterparam l3 = 1
+alterparam l2 = 1
+alterparam l1 = 1
+alterparam l0 = 1
 reset
 tran 50n 90u 0 100n
 meas tran trip_rise when v(trip_cmp)={$vlogic/2} rise=1
@@ -67,7 +78,7 @@ echo "cmp_trip_up_v = $&trip_up"
 echo "cmp_trip_down_v = $&trip_down"
 echo "cmp_trip_error_mv = $&cmp_trip_error_mv"
 let last = length(time) - 1
-let error = vector(9)
+let error = vector(19)
 let error[0] = vsupply - v(xdut.tmh)[last]
 let error[1] = vsupply - v(xdut.t5)[last]
 let error[2] = vsupply - v(xdut.t4)[last]
@@ -77,6 +88,16 @@ let error[5] = vsupply - v(xdut.t1)[last]
 let error[6] = vsupply - v(xdut.t0)[last]
 let error[7] = vsupply - v(xdut.enh)[last]
 let error[8] = v(xdut.pdh)[last]
+let error[9] = vsupply - v(xdut.h4)[last]
+let error[10] = vsupply - v(xdut.h3)[last]
+let error[11] = vsupply - v(xdut.h2)[last]
+let error[12] = vsupply - v(xdut.h1)[last]
+let error[13] = vsupply - v(xdut.h0)[last]
+let error[14] = vsupply - v(xdut.l4)[last]
+let error[15] = vsupply - v(xdut.l3)[last]
+let error[16] = vsupply - v(xdut.l2)[last]
+let error[17] = vsupply - v(xdut.l1)[last]
+let error[18] = vsupply - v(xdut.l0)[last]
 let high_error = maximum(error)
 set high_error = "$&high_error"
 
@@ -88,10 +109,20 @@ alterparam b3 = 0
 alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 0
+alterparam h4 = 0
+alterparam h3 = 0
+alterparam h2 = 0
+alterparam h1 = 0
+alterparam h0 = 0
+alterparam l4 = 0
+alterparam l3 = 0
+alterparam l2 = 0
+alterparam l1 = 0
+alterparam l0 = 0
 reset
 tran 50n 20u 0 200n
 let last = length(time) - 1
-let error = vector(9)
+let error = vector(19)
 let error[0] = v(xdut.tmh)[last]
 let error[1] = v(xdut.t5)[last]
 let error[2] = v(xdut.t4)[last]
@@ -101,6 +132,16 @@ let error[5] = v(xdut.t1)[last]
 let error[6] = v(xdut.t0)[last]
 let error[7] = vsupply - v(xdut.enh)[last]
 let error[8] = v(xdut.pdh)[last]
+let error[9] = v(xdut.h4)[last]
+let error[10] = v(xdut.h3)[last]
+let error[11] = v(xdut.h2)[last]
+let error[12] = v(xdut.h1)[last]
+let error[13] = v(xdut.h0)[last]
+let error[14] = v(xdut.l4)[last]
+let error[15] = v(xdut.l3)[last]
+let error[16] = v(xdut.l2)[last]
+let error[17] = v(xdut.l1)[last]
+let error[18] = v(xdut.l0)[last]
 let low_error = maximum(error)
 set low_error = "$&low_error"
 
