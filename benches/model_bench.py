@@ -86,7 +86,7 @@ def deck_lines(where, temperatures):
     """Macro at mid-supply, the fitted devices and a Miller capacitor, at each temperature."""
     lines = trim_search.macro_lines(where)
     lines += ["", "* Buffer at mid-supply, untrimmed", "rfeedback inn out 1m", "vtm tm 0 0"]
-    lines += [f"v{pin} {pin} 0 0" for pin in trim_search.PINS]
+    lines += [f"v{pin} {pin} 0 0" for pin in trim_search.ALL_PINS]
     lines += fit_lines()
     lines += ["", "* One Miller capacitor as drawn",
               f"xmiller mill 0 sky130_fd_pr__cap_mim_m3_1 w={MILLER_SIDE} l={MILLER_SIDE}", "vmill mill 0 dc 0 ac 1"]
@@ -210,9 +210,11 @@ def ugf_deck_lines(where):
 def noise_deck_lines(where):
     """Buffer at mid-supply with its input noise from .noise, on the sparse solver."""
     lines = trim_search.macro_lines(where)
-    lines += ["rfeedback inn out 1m", "vtm tm 0 0", "vin mid_ac mid dc 0 ac 1"]
-    lines = [line.replace("rinp inp mid 1k", "rinp inp mid_ac 1k") for line in lines]
-    lines += [f"v{pin} {pin} 0 0" for pin in trim_search.PINS]
+    lines += ["rfeedback inn out 1m", "vtm tm 0 0", "vin mid_ac level dc 0 ac 1"]
+    if "rinp inp level 1k" not in lines:
+        raise BenchError("the macro lines have no input resistor to drive the noise source through")
+    lines = [line.replace("rinp inp level 1k", "rinp inp mid_ac 1k") for line in lines]
+    lines += [f"v{pin} {pin} 0 0" for pin in trim_search.ALL_PINS]
     lines += [".options sparse", ".control", "set num_threads=1",
               f"noise v(out) vin lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}", "setplot noise1",
               "let density = abs(inoise_spectrum)", f'echo "model noise $&density" >> {RESULTS}', ".endc"]

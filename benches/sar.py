@@ -65,9 +65,9 @@ RUNS = [
         negated(MIXED_LOW_ERRORS), LONGEST_RESPONSE),
     Run("gain_low_fast", NOMINAL_STEP_UV, (-0.04,) * BITS, (-0.04,) * RAIL_BITS, (-0.04,) * RAIL_BITS, 3),
     Run("wide_step", 300.0, NO_ERRORS, NO_RAIL_ERRORS, NO_RAIL_ERRORS, LONGEST_RESPONSE),
-    # the model bench's steps at ss, 0 C and ff, 110 C in the signed-off run
-    Run("model_step_slow", 217.0, MIXED_ERRORS, MIXED_HIGH_ERRORS, MIXED_LOW_ERRORS, LONGEST_RESPONSE),
-    Run("model_step_fast", 358.0, MIXED_ERRORS, MIXED_HIGH_ERRORS, MIXED_LOW_ERRORS, LONGEST_RESPONSE),
+    # the model bench's steps at ss, 0 C and ff, 110 C with the trim reference
+    Run("model_step_slow", 270.2, MIXED_ERRORS, MIXED_HIGH_ERRORS, MIXED_LOW_ERRORS, LONGEST_RESPONSE),
+    Run("model_step_fast", 263.2, MIXED_ERRORS, MIXED_HIGH_ERRORS, MIXED_LOW_ERRORS, LONGEST_RESPONSE),
 ]
 
 
