@@ -17,7 +17,7 @@ FIRST_START = 500e-6
 START_LENGTH = 300e-6
 POINT_SETUP = 200e-6
 LEVEL_AFTER_DONE = 200e-6
-START_AFTER_DONE = 500e-6
+START_AFTER_DONE = 450e-6
 SETTLE_AFTER_DONE = 1e-3
 
 # Same-sample check between the two sessions
@@ -172,7 +172,7 @@ def parse_cosim(text):
 
     decisions = {}
     for name, bit, level in DECISION_LINE.findall(text):
-        decisions[(name, int(bit))] = number(level, f"cmp for {name} bit {bit}")
+        decisions[(name, int(number(bit, f"{name} decision bit")))] = number(level, f"cmp for {name} bit {bit}")
     samples = {}
     for point in POINTS:
         if sorted(bit for name, bit in decisions if name == point.name) != list(range(point.bits)):

@@ -120,7 +120,9 @@ def printed(bench, crossing, name):
 def trim_table():
     """The trim rows are bound to tt, so their figures come from the bench logs."""
     figures = [("trim", "offset_untrimmed_mv", "mV"), ("trim", "code", ""), ("trim", "offset_trimmed_mv", "mV"),
-               ("cosim", "code_error", "LSB")]
+               ("trim", "offset_high_before_mv", "mV"), ("trim", "offset_high_mv", "mV"),
+               ("trim", "offset_low_before_mv", "mV"), ("trim", "offset_low_mv", "mV"), ("trim", "offset_span_mv", "mV"),
+               ("trim", "drift_mv", "mV"), ("cosim", "code_error", "LSB"), ("cosim", "trim_time_ms", "ms")]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {label}" for label in CROSSINGS.values()]
     for bench, name, unit in figures:
@@ -158,8 +160,10 @@ def main():
     text += "Rows missed at a crossing: " + (", ".join(f"``{name}``" for name in missed) or "none") + ". "
     text += "A row missed here is either mended or listed in ``signoff/pending`` with its figure.\n\n"
     text += ("The trim and d_cosim rows are bound to tt, 3.3 V and 27 C, so the two benches ran here without "
-             "mismatch and their figures are read from the bench logs. The offset is the circuit's own, with no "
-             "mismatch, and ``code_error`` counts the codes where d_cosim and the operating points differ.\n\n")
+             "mismatch and their figures are read from the bench logs. The three searches ran at the crossing's own "
+             "supply and temperature. The offsets are the circuit's own, with no mismatch, ``drift_mv`` is the move "
+             "of the trimmed mid-supply offset to 0 C and to 110 C, and ``code_error`` counts the codes where d_cosim "
+             "and the operating points differ.\n\n")
     text += "\n".join(trim_table()) + "\n\n" + mismatch_section()
     OUTPUT.write_text(text)
     print(f"wrote {OUTPUT.relative_to(ROOT)} with {len(values)} rows")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. "Not yet run" means that the covering test does not exist yet.
+The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. Rows 28 to 32 come from the review of the signed-off macro, and rows 33 to 39 from the review of the plan for the trim near each rail and the faster loop. "Not yet run" means that the covering test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,63 @@ The plan was reviewed before design work started, and a second reading of the pl
      - minor
      - The ``ugf`` bench on 10 fixed-seed samples at tt.
      - ``make mismatch`` (stretch row ``ugf_flat_mismatch`` of ``benches/crossings.toml``, outside CI).
+   * - 28
+     - The datasheet's slew rate is the model's, 15 to 20% under the transistors (2.2 against 1.8 V/us at ss).
+     - minor
+     - A slew bench on transistors, with the model compared against it, is later work with the faster loop.
+     - Not yet run.
+   * - 29
+     - A 2.6 V input edge of 2 ns rings at the start of the step with a 35 ns period, the inner-loop resonance of the indirect compensation. Gain margin 16.9 to 33.6 dB with no row.
+     - minor
+     - A gain-margin row at every corner and load, and the ringing in the datasheet, are later work with the faster loop.
+     - Not yet run.
+   * - 30
+     - The worst phase margin is at mid-supply common mode (67.7 deg at ff, 100 pF), where no row looks.
+     - minor
+     - Mid-supply joins the phase-margin rows with the faster loop.
+     - Not yet run. Row ``pm_iload`` looks at mid-supply with 300 ohm and 3 mA.
+   * - 31
+     - The trim-mode half unit is 0.47, 0.47 and 0.43 of a unit at tt, ss and ff, so the residual sits about 8 uV off centre at tt.
+     - minor
+     - None. The rail searches keep the same half unit, so their residuals sit off centre by the same amount.
+     - Rows ``offset_trimmed``, ``offset_trimmed_high`` and ``offset_trimmed_low``.
+   * - 32
+     - Systematic offset against common mode with no mismatch, 0.24 mV at tt and 0.88 mV at ff, 110 C with the common mode at vdd, and a step that grows 63% from ss, 0 C to ff, 110 C.
+     - minor
+     - Taken into the budgets of the rail trim and of the step over temperature. The rail codes are trimmed at tt and cancel the tt part.
+     - Rows ``offset_span`` and ``trim_step_tc``; ``make crossings`` for the trimmed figures at the crossings.
+   * - 33
+     - Phase margin after the UGF change: a larger gm,in and a smaller Cc lower p2 against the UGF, and the margin at a rail could fall to 37 to 45 deg.
+     - serious
+     - Only the budget is set so far: p2 from the full pole-splitting expression at least 2.2 times the UGF, the output stage's gm raised alongside.
+     - Not yet run; the faster loop is later work.
+   * - 34
+     - Supply current: scaling the unit current at the beta multiplier scales every mirror by 4/3, about 0.83 mA.
+     - serious
+     - Only tails, monitors, fold sources and the output stage are to be scaled. The rail trim adds its own current to the measured total.
+     - Row ``iq`` at tt with the rail trim in.
+   * - 35
+     - Rail gates open late and drift: at a sense copy of 1.4 times the reference the high gate opens only after the P pair has lost a third of its gm share, and sense tails on the beta multiplier against a reference on a new source move the ratio from 1.4 to 1.9 over temperature.
+     - serious
+     - Sense tails from ``nanrail_trimref``, 11 units against 2 of the reference and a copy of 1 in 5, so 1.1 by counted units at every corner and temperature. At ss, 3.0 V the P side leaves its plateau at mid-supply, so the P sense pair runs at a lower density than its monitor. Notes: high rail gate open at mid-supply at the slow corner, gate ratio from width-scaled mirrors.
+     - Rows ``rail_gate_closed`` and ``rail_gate_open`` at every corner with 10 samples, and ``offset_span`` at tt with 30 samples.
+   * - 36
+     - The ss UGF of the first sizing comes to about 1.95 to 2.0 MHz once p2 is counted.
+     - minor
+     - Budget of 2.1 MHz from the full crossover, for the faster loop.
+     - Not yet run; stretch row ``ugf_mid_slow_stretch`` prints the figure.
+   * - 37
+     - Sense pairs at a tenth of the monitors add 7.5% of input gate area.
+     - minor
+     - A twentieth of the monitors' gate area: 3.7% of the input gate area.
+     - ``signoff run signoff/nanrail_input.toml``, row ``gm_flat`` on the drawn stage with the sense pairs.
+   * - 38
+     - A larger unit current moves the inversion coefficient and each hand-over edge about 60 mV towards mid-supply at ss, 0 C, 3.0 V.
+     - minor
+     - Pairs, monitors, sense pairs and tails are to be widened with any rise of their current.
+     - Not yet run; the faster loop is later work.
+   * - 39
+     - Step budget against drift budget: 8% on the step is 0.64 mV for a full correction, over the 0.5 mV drift budget.
+     - minor
+     - DAC reference from ``nanrail_trimref``, a sum of a gate-source voltage over a resistor and the beta-multiplier current, weighted so the step stays within 3% at tt.
+     - Rows ``trim_step_tc`` at every corner, ``trim_drift_model`` and ``trim_drift_transistors``.

@@ -110,7 +110,7 @@ def plot_offsets():
     for folder in sorted((SIGNOFF / "trim").glob("tt_sample_*")):
         text = (folder / "command.log").read_text()
         untrimmed.append(printed(text, "offset_untrimmed_mv"))
-        found = re.findall(r"^trim: found \S+ offset (\S+) uV\s*$", text, re.M)
+        found = re.findall(r"^trim: mid found \S+ offset (\S+) uV\s*$", text, re.M)
         if len(found) != 1:
             raise SystemExit(f"{folder} gives no found offset")
         signed.append(float(found[0]) / 1000)
@@ -129,6 +129,37 @@ def plot_offsets():
     figure.savefig(ROOT / "doc/offset_histogram.png")
     plt.close(figure)
     print("wrote doc/offset_histogram.png")
+
+
+def plot_trimmed_span():
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    folders = sorted((SIGNOFF / "trim").glob("tt_sample_*"))
+    if len(folders) != 30:
+        raise SystemExit(f"expected 30 trim samples, found {len(folders)}")
+    for folder in folders:
+        rows = []
+        for line in need(folder / "trim_sweep.txt").read_text().splitlines():
+            if line.split():
+                level, offset = (float(word) for word in line.split())
+                rows.append((level, offset * 1e3))
+        axes.plot([level for level, _ in rows], [offset for _, offset in rows], color="tab:blue", alpha=0.4, lw=0.8)
+    for limit in (-1.0, 1.0):
+        axes.axhline(limit, color="tab:red", lw=0.8)
+    finish(figure, axes, "input common mode (V)", "trimmed offset (mV)",
+           "Offset after the three searches, 30 samples at tt (signoff run)", "doc/trimmed_offset_vs_cm.png",
+           legend=False)
+
+
+def plot_step_temperature():
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    temperatures = (0, 27, 110)
+    for corner, label in CORNERS.items():
+        text = need(SIGNOFF / "model" / corner / "command.log").read_text()
+        axes.plot(temperatures, [printed(text, f"trim_step_{temperature}c_uv") for temperature in temperatures], "o-",
+                  label=corner + label[2:].split(",")[0])
+    finish(figure, axes, "temperature (C)", "trim step (uV)",
+           "Input-referred trim step, model bench at each process and supply (signoff run)",
+           "doc/trim_step_vs_temperature.png")
 
 
 def one_run(folder, name):
@@ -172,7 +203,8 @@ def plot_wake():
     if len(runs) != 1:
         raise SystemExit(f"expected one wake run, found {len(runs)}")
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for path, label in ((runs[0] / "wake_code_-32", "code -32"), (runs[0] / "wake_code_31", "code +31")):
+    records = ((runs[0] / "wake_code_-32", "codes at their lowest"), (runs[0] / "wake_code_31", "codes at their highest"))
+    for path, label in records:
         times, values = measure.read_waveform(path)
         axes.plot([time * 1e6 for time in times], values, label=label)
     axes.set_xlim(0, 6)
@@ -187,6 +219,8 @@ def main():
     plot_ugf_and_gm()
     plot_model()
     plot_offsets()
+    plot_trimmed_span()
+    plot_step_temperature()
     plot_phase_margin()
     plot_swing()
     plot_wake()

@@ -70,14 +70,16 @@ Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trim
 | `vcm` | input | 0 to `vdd` | common mode applied to both inputs while `tm` is high |
 | `pd` | input | `vccd` logic | high powers every block down, and the macro also stays off while `vccd` is absent |
 | `tm` | input | `vccd` logic | high selects trim mode (inputs to `vcm`, Miller capacitors out, `cmp` live) |
-| `trim[5:0]` | input | `vccd` logic | trim code in two's complement, 0 gives no correction, -32 gives -8 mV, +31 gives +7.75 mV |
+| `trim[5:0]` | input | `vccd` logic | mid-supply trim code in two's complement, 0 gives no correction, -32 gives -8 mV, +31 gives +7.75 mV |
+| `trim_high[4:0]` | input | `vccd` logic | trim code near `vdd`, two's complement, -16 gives -4 mV, +15 gives +3.75 mV, acting only where the P pair is off |
+| `trim_low[4:0]` | input | `vccd` logic | trim code near ground, the same range, acting only where the N pair is off |
 | `cmp` | output | `vccd` logic | high when `out` is above `vdd`/2 in trim mode, low otherwise |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block, and the top `nanrail` that connects them (`nanrail_trimdac.spice` is typed out by `gen_trimdac.py`) |
+| `cells/` | one SPICE subcircuit a block, and the top `nanrail` that connects them (`nanrail_trimdac.spice` and `nanrail_raildac.spice` are typed out by `gen_trimdac.py`) |
 | `rtl/` | the trim search logic in SystemVerilog |
 | `model/` | the Python model of the amplifier, fitted by the `model` bench (`benches/model_bench.py`) |
 | `benches/` | ngspice testbenches, the two command benches of the trim search, the Icarus testbenches of the trim logic with their command bench `sar.py`, and the flow script of the trim logic |
