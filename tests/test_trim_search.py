@@ -1,76 +1,145 @@
 # Trim search parsing and figures
 
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 
-import cosim  # noqa: E402
-import trim_drift  # noqa: E402
+import trim  # noqa: E402
 import trim_search  # noqa: E402
-from trim_search import BenchError  # noqa: E402
+from trim_search import POINTS, BenchError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+SAMPLE_LOG = CASES / "trim_search_tt_sample_1.log"
+SAMPLE_NOTES = CASES / "trim_search_tt_sample_1.err"
+SAMPLE_SWEEP = CASES / "trim_sweep_tt_sample_1.txt"
 
 
-def model_log(offsets_uv, levels=None, plots=None):
-    """A search log for a linear offset model, offsets_uv[code] in uV."""
+def sample(replace=None, by=None, add=""):
+    text = SAMPLE_LOG.read_text()
+    if replace is not None:
+        assert replace in text
+        text = text.replace(replace, by)
+    return text + add
+
+
+def linear(untrimmed_uv, step_uv, bits):
+    middle = 1 << (bits - 1)
+    return {code: untrimmed_uv + step_uv * (code - middle) for code in range(1 << bits)}
+
+
+def three_points(mid=1300.0, high=1000.0, low=-1000.0):
+    """Offsets in uV of each point against its own code, rising with the code."""
+    return {"mid": linear(mid, 250.0, 6), "high": linear(high, 280.0, 5), "low": linear(low, 280.0, 5)}
+
+
+def search_log(offsets, levels=None, plots=None):
+    """The lines that the search control block prints for offsets[point][code], in uV.
+
+    levels[(point, index)] sets the cmp of one trial, and plots[(point, index)] its two plots.
+    """
+    levels = levels or {}
+    plots = plots or {}
     lines = []
-    decide = {}
-
-    def trial_high(code):
-        decide[code] = offsets_uv[code] > 0
-        return decide[code]
-
-    trials, kept = trim_search.successive_approximation(trial_high)
-    for index, code in enumerate(trials):
-        level = levels[index] if levels else (1.0 if decide[code] else 0.0)
-        first, second = plots[index] if plots else (f"op{2 * index + 1}", f"op{2 * index + 2}")
-        lines.append(f"sar trial {code} cmp {level} offset_uv {offsets_uv[code]} plots {first} {second}")
-    lines.append(f"sar final {kept} offset_uv {offsets_uv[kept]} plots op13")
+    finals = []
+    count = 0
+    for point in POINTS:
+        table = offsets[point.name]
+        trials, kept = trim_search.successive_approximation(lambda code: table[code] > 0, point.bits)
+        for index, code in enumerate(trials):
+            level = levels.get((point.name, index), 1.0 if table[code] > 0 else 0.0)
+            first, second = plots.get((point.name, index), (f"op{count + 1}", f"op{count + 2}"))
+            count += 2
+            lines.append(f"sar trial {point.name} {code} cmp {level} offset_uv {table[code]} plots {first} {second}")
+        finals.append((point.name, kept, table[kept]))
+    for name, code, offset in finals:
+        count += 1
+        lines.append(f"sar final {name} {code} offset_uv {offset} plots op{count}")
     return "\n".join(lines) + "\n"
 
 
-def linear(untrimmed_uv):
-    return {code: untrimmed_uv + 250.0 * (code - 32) for code in range(64)}
+def trial_codes(search):
+    return {name: [trial.code for trial in found.trials] for name, found in search.points.items()}
+
+
+def where(tmp_path):
+    return trim_search.Conditions(root=ROOT, folder=tmp_path, header=tmp_path / "header.spice",
+                                  netlist=tmp_path / "netlist.spice", top=ROOT / "cells" / "nanrail.spice")
+
+
+# Points and pins
+
+def test_points_in_search_order():
+    print("points mid, high, low")
+    assert [(point.name, point.prefix, point.bits) for point in POINTS] == [
+        ("mid", "trim", 6), ("high", "trim_high", 5), ("low", "trim_low", 5)]
+    assert POINTS[1].pins == ["trim_high4", "trim_high3", "trim_high2", "trim_high1", "trim_high0"]
+    assert [point.mid_code for point in POINTS] == [32, 16, 16]
+
+
+def test_common_mode_of_each_point():
+    print("common mode at 3.3 V")
+    assert [point.common_mode(3.3) for point in POINTS] == pytest.approx([1.65, 3.0, 0.3])
+
+
+def test_macro_pins_follow_the_subcircuit():
+    print("macro pins against cells/nanrail.spice")
+    text = (ROOT / "cells" / "nanrail.spice").read_text()
+    header = re.search(r"^\.subckt nanrail (.*?)\n(?!\+)", text, re.M | re.S)[1]
+    ports = header.replace("\n+", " ").split()
+    assert trim_search.MACRO_PINS.split() == ["vdd", "0"] + ports[2:]
 
 
 # Codes and bits
 
-def test_pin_code():
-    assert trim_search.pin_code(32) == 0
-    assert trim_search.pin_code(0) == -32
-    assert trim_search.pin_code(63) == 31
+@pytest.mark.parametrize("bits, code, expected", [
+    (6, 32, 0), (6, 0, -32), (6, 63, 31), (5, 16, 0), (5, 0, -16), (5, 31, 15), (5, 13, -3),
+])
+def test_pin_code(bits, code, expected):
+    print(f"pin code of {code} in {bits} bits")
+    assert trim_search.pin_code(code, bits) == expected
 
 
-def pin_bits(code):
+def pin_bits(code, bits=6):
     # Evaluate the control-block expressions as ngspice would
-    return [eval(trim_search.bit_expression("code", bit), {"floor": math.floor, "code": code})
-            for bit in reversed(range(6))]
+    return [eval(trim_search.bit_expression("code", bit, bits), {"floor": math.floor, "code": code})
+            for bit in reversed(range(bits))]
 
 
 def test_pin_bits_known_answer():
+    print("pin bits of 6-bit and 5-bit codes")
     assert pin_bits(32) == [0, 0, 0, 0, 0, 0]
     assert pin_bits(0) == [1, 0, 0, 0, 0, 0]
     assert pin_bits(63) == [0, 1, 1, 1, 1, 1]
     assert pin_bits(26) == [1, 1, 1, 0, 1, 0]
     assert pin_bits(48) == [0, 1, 0, 0, 0, 0]
+    assert pin_bits(16, 5) == [0, 0, 0, 0, 0]
+    assert pin_bits(0, 5) == [1, 0, 0, 0, 0]
+    assert pin_bits(21, 5) == [0, 0, 1, 0, 1]
+    assert pin_bits(13, 5) == [1, 1, 1, 0, 1]
 
 
-def test_pin_bits_are_twos_complement():
-    for code in range(64):
-        value = sum(bit << position for bit, position in zip(pin_bits(code), reversed(range(6))))
-        assert value - 64 * (value >= 32) == trim_search.pin_code(code)
+@pytest.mark.parametrize("bits", [6, 5])
+def test_pin_bits_are_twos_complement(bits):
+    print(f"two's complement pins, {bits} bits")
+    for code in range(1 << bits):
+        value = sum(bit << position for bit, position in zip(pin_bits(code, bits), reversed(range(bits))))
+        assert value - (1 << bits) * (value >= 1 << (bits - 1)) == trim_search.pin_code(code, bits)
 
+
+# Search order
 
 @pytest.mark.parametrize("untrimmed_mv, expected", [
     (1.3, -6), (-1.3, 5), (0.1, -1), (-0.1, 0), (2.6, -11), (-5.1, 20), (9.0, -32), (-9.0, 31),
 ])
-def test_search_finds_largest_code_below_zero(untrimmed_mv, expected):
-    print(f"search at {untrimmed_mv} mV")
+def test_mid_search_finds_largest_code_below_zero(untrimmed_mv, expected):
+    print(f"mid search at {untrimmed_mv} mV")
     trials, kept = trim_search.successive_approximation(
         lambda code: untrimmed_mv + 0.25 * trim_search.pin_code(code) > 0)
     assert trials[0] == 32
@@ -78,117 +147,506 @@ def test_search_finds_largest_code_below_zero(untrimmed_mv, expected):
     assert trim_search.pin_code(kept) == expected
 
 
-def test_search_order_from_the_top():
-    trials, kept = trim_search.successive_approximation(lambda code: True)
-    assert trials == [32, 16, 8, 4, 2, 1]
-    assert kept == 0
-    trials, kept = trim_search.successive_approximation(lambda code: False)
-    assert trials == [32, 48, 56, 60, 62, 63]
-    assert kept == 63
+@pytest.mark.parametrize("untrimmed_mv, expected", [
+    (1.0, -4), (-1.0, 3), (0.1, -1), (-0.1, 0), (9.0, -16), (-9.0, 15),
+])
+def test_rail_search_finds_largest_code_below_zero(untrimmed_mv, expected):
+    print(f"rail search at {untrimmed_mv} mV")
+    trials, kept = trim_search.successive_approximation(
+        lambda code: untrimmed_mv + 0.28 * trim_search.pin_code(code, 5) > 0, 5)
+    assert trials[0] == 16
+    assert len(trials) == 5
+    assert trim_search.pin_code(kept, 5) == expected
 
 
-# Operating-point search log
+@pytest.mark.parametrize("bits, all_high, all_low", [
+    (6, [32, 16, 8, 4, 2, 1], [32, 48, 56, 60, 62, 63]),
+    (5, [16, 8, 4, 2, 1], [16, 24, 28, 30, 31]),
+])
+def test_search_order_from_the_top(bits, all_high, all_low):
+    print(f"search order, {bits} bits")
+    assert trim_search.successive_approximation(lambda code: True, bits) == (all_high, 0)
+    assert trim_search.successive_approximation(lambda code: False, bits) == (all_low, (1 << bits) - 1)
 
-def test_case_log_known_answer():
-    search = trim_search.parse_search((CASES / "trim_search_ok.log").read_text())
+
+# Sample search log
+
+def test_sample_known_answer():
+    print("sample tt_sample_1, three points")
+    search = trim_search.parse_search(sample())
+    assert trial_codes(search) == {"mid": [32, 48, 40, 36, 34, 33], "high": [16, 24, 20, 18, 17],
+                                   "low": [16, 24, 20, 18, 17]}
+    assert search.codes() == {"mid": 33, "high": 16, "low": 16}
+    assert search.final_offset_uv == pytest.approx(-63.1838)
+    assert search.checks == {}
+    assert search.drifts == {0.0: pytest.approx(-64.2586), 110.0: pytest.approx(3.30309)}
+    assert search.sweep_points == 63
+    assert trim_search.figures(search) == {
+        "offset_untrimmed_mv": pytest.approx(-0.330663),
+        "offset_trimmed_mv": pytest.approx(0.0631838),
+        "code": 1,
+        "offset_high_before_mv": pytest.approx(0.0591993),
+        "offset_high_mv": pytest.approx(0.0591993),
+        "code_high": 0,
+        "offset_low_before_mv": pytest.approx(-0.0440797),
+        "offset_low_mv": pytest.approx(0.0440797),
+        "code_low": 0,
+        "residual_min_uv": pytest.approx(44.0797),
+    }
+
+
+def test_model_search_known_answer():
+    print("model search, three points")
+    search = trim_search.parse_search(search_log(three_points()))
+    assert trial_codes(search) == {"mid": [32, 16, 24, 28, 26, 27], "high": [16, 8, 12, 14, 13],
+                                   "low": [16, 24, 20, 18, 19]}
     values = trim_search.figures(search)
-    print(f"case figures {values}")
-    assert [trial.code for trial in search.trials] == [32, 16, 24, 28, 26, 27]
-    assert values["code"] == -6
-    assert values["offset_untrimmed_mv"] == pytest.approx(1.3025)
-    assert values["offset_trimmed_mv"] == pytest.approx(0.19962)
-    assert values["residual_min_uv"] == pytest.approx(50.9)
+    assert [values["code"], values["code_high"], values["code_low"]] == [-6, -4, 3]
+    assert values["offset_untrimmed_mv"] == pytest.approx(1.3)
+    assert values["offset_high_before_mv"] == pytest.approx(1.0)
+    assert values["offset_low_before_mv"] == pytest.approx(-1.0)
+    assert values["offset_trimmed_mv"] == pytest.approx(0.2)
+    assert values["offset_high_mv"] == pytest.approx(0.12)
+    assert values["offset_low_mv"] == pytest.approx(0.16)
 
 
-def test_untrimmed_keeps_its_sign():
-    values = trim_search.figures(trim_search.parse_search(model_log(linear(-1300.0))))
+def test_untrimmed_offsets_keep_their_sign():
+    print("untrimmed offsets of the other sign")
+    values = trim_search.figures(trim_search.parse_search(search_log(three_points(-1300.0, -1000.0, 1000.0))))
     assert values["offset_untrimmed_mv"] == pytest.approx(-1.3)
-    assert values["code"] == 5
+    assert values["offset_high_before_mv"] == pytest.approx(-1.0)
+    assert values["offset_low_before_mv"] == pytest.approx(1.0)
+    assert [values["code"], values["code_high"], values["code_low"]] == [5, 3, -4]
     assert values["offset_trimmed_mv"] == pytest.approx(0.05)
+    assert values["offset_high_mv"] == pytest.approx(0.16)
+    assert values["offset_low_mv"] == pytest.approx(0.12)
 
 
-@pytest.mark.parametrize("early, late, smallest", [(30.0, 70.0, 30.0), (70.0, 30.0, 30.0), (45.0, 44.0, 44.0)])
-def test_residual_min_in_both_orders(early, late, smallest):
-    # Trials 32, 16, 24, 28, 26, 27 read high, low, low, high, low, high.
-    offsets = linear(1300.0)
-    offsets[16] = -early
-    offsets[27] = late
-    search = trim_search.parse_search(model_log(offsets))
-    assert [trial.code for trial in search.trials] == [32, 16, 24, 28, 26, 27]
+@pytest.mark.parametrize("mid, low, smallest", [(30.0, 70.0, 30.0), (70.0, 30.0, 30.0), (45.0, 44.0, 44.0)])
+def test_residual_min_in_both_orders(mid, low, smallest):
+    print(f"residual min of {mid} uV at mid and {low} uV at low")
+    # Both trials read high either way, so the order stays.
+    offsets = three_points()
+    offsets["mid"][27] = mid
+    offsets["low"][20] = low
+    search = trim_search.parse_search(search_log(offsets))
+    assert trial_codes(search)["mid"] == [32, 16, 24, 28, 26, 27]
+    assert trial_codes(search)["low"] == [16, 24, 20, 18, 19]
     assert trim_search.figures(search)["residual_min_uv"] == pytest.approx(smallest)
 
 
-def test_missing_trial_fails():
-    text = (CASES / "trim_search_ok.log").read_text()
-    lines = [line for line in text.split("\n") if not line.startswith("sar trial 28 ")]
-    with pytest.raises(BenchError, match="5 trials"):
-        trim_search.parse_search("\n".join(lines))
+def test_no_mid_code_trial_fails():
+    print("figures without a mid-code trial")
+    search = trim_search.parse_search(sample())
+    search.points["mid"].trials.pop(0)
+    with pytest.raises(BenchError, match="untrimmed"):
+        trim_search.figures(search)
 
 
-def test_missing_final_fails():
-    text = (CASES / "trim_search_ok.log").read_text()
-    with pytest.raises(BenchError, match="final"):
-        trim_search.parse_search(text.replace("sar final", "sar finale"))
+# Missing and garbled lines
+
+@pytest.mark.parametrize("line, message", [
+    ("sar trial mid 40 ", "mid search printed 5 trials, not 6"),
+    ("sar trial high 20 ", "high search printed 4 trials, not 5"),
+    ("sar trial low 17 ", "low search printed 4 trials, not 5"),
+])
+def test_missing_trial_fails(line, message):
+    print(f"without the line {line!r}")
+    text = "\n".join(row for row in sample().split("\n") if not row.startswith(line))
+    with pytest.raises(BenchError, match=message):
+        trim_search.parse_search(text)
+
+
+@pytest.mark.parametrize("name", ["mid", "high", "low"])
+def test_missing_final_fails(name):
+    print(f"without the {name} final line")
+    with pytest.raises(BenchError, match=f"no final code for the {name} point"):
+        trim_search.parse_search(sample(f"sar final {name} ", f"sar finale {name} "))
+
+
+@pytest.mark.parametrize("line", [
+    "sar final low 16 offset_uv -44.0797 plots op40",
+    "sar final rail 16 offset_uv -44.0797 plots op40",
+])
+def test_repeated_or_unknown_final_fails(line):
+    print(f"extra line {line!r}")
+    with pytest.raises(BenchError, match="unknown or repeated"):
+        trim_search.parse_search(sample(add=line + "\n"))
+
+
+def test_trial_of_unknown_point_fails():
+    print("trial of point rail")
+    with pytest.raises(BenchError, match="unknown point"):
+        trim_search.parse_search(sample(add="sar trial rail 16 cmp 1 offset_uv 5.0 plots op40 op41\n"))
 
 
 def test_empty_log_fails():
+    print("empty log")
     with pytest.raises(BenchError):
         trim_search.parse_search("")
 
 
 @pytest.mark.parametrize("bad", ["1.2.3", "nan", "inf", "-"])
 def test_garbled_offset_fails(bad):
-    text = (CASES / "trim_search_ok.log").read_text().replace("offset_uv 301.7", f"offset_uv {bad}")
+    print(f"high trial offset {bad!r}")
     with pytest.raises(BenchError):
-        trim_search.parse_search(text)
+        trim_search.parse_search(sample("offset_uv 1116.75 ", f"offset_uv {bad} "))
 
 
-def test_garbled_code_fails():
-    text = (CASES / "trim_search_ok.log").read_text().replace("sar trial 24 ", "sar trial 24.5 ")
-    with pytest.raises(BenchError, match="code"):
-        trim_search.parse_search(text)
+@pytest.mark.parametrize("line, garbled, message", [
+    ("sar trial mid 40 ", "sar trial mid 40.5 ", "6-bit code"),
+    ("sar trial mid 40 ", "sar trial mid 64 ", "6-bit code"),
+    ("sar trial high 24 ", "sar trial high 32 ", "5-bit code"),
+    ("sar trial low 17 ", "sar trial low -1 ", "5-bit code"),
+    ("sar final high 16 ", "sar final high 32 ", "5-bit code"),
+])
+def test_garbled_code_fails(line, garbled, message):
+    print(f"code line {garbled!r}")
+    with pytest.raises(BenchError, match=message):
+        trim_search.parse_search(sample(line, garbled))
 
 
-def test_unsettled_cmp_fails():
-    levels = [1.0, 0.0, 0.0, 0.5, 0.0, 1.0]
+@pytest.mark.parametrize("line", ["sar trial mid 36 cmp 1 ", "sar trial low 20 cmp 1 "])
+def test_cmp_between_levels_fails(line):
+    print(f"cmp at half vccd in {line!r}")
     with pytest.raises(BenchError, match="neither low nor high"):
-        trim_search.parse_search(model_log(linear(1300.0), levels=levels))
+        trim_search.parse_search(sample(line, line.replace("cmp 1", "cmp 0.5")))
 
 
 def test_cmp_levels_near_rails_pass():
-    levels = [0.95, 0.06, 0.0, 1.02, -0.01, 0.9]
-    search = trim_search.parse_search(model_log(linear(1300.0), levels=levels))
-    assert trim_search.pin_code(search.final_code) == -6
+    print("cmp levels near the rails")
+    levels = {("mid", 0): 0.95, ("mid", 1): 0.06, ("mid", 2): -0.01, ("mid", 3): 1.02,
+              ("high", 0): 0.91, ("high", 1): 0.09, ("low", 0): 0.02, ("low", 1): 0.97}
+    search = trim_search.parse_search(search_log(three_points(), levels=levels))
+    assert search.codes() == {"mid": 26, "high": 12, "low": 19}
 
 
-def test_decision_against_order_fails():
-    # A high cmp at trial 28 must drop that bit, so trial 26 follows, not 30.
-    text = (CASES / "trim_search_ok.log").read_text().replace("sar trial 26 ", "sar trial 30 ")
-    with pytest.raises(BenchError, match="search order"):
-        trim_search.parse_search(text)
+@pytest.mark.parametrize("line, moved, name", [
+    ("sar trial mid 36 ", "sar trial mid 44 ", "mid"),
+    ("sar trial high 20 ", "sar trial high 28 ", "high"),
+    ("sar trial low 17 ", "sar trial low 19 ", "low"),
+])
+def test_trial_against_order_fails(line, moved, name):
+    # A high cmp drops the bit, so the next trial must be lower.
+    print(f"trial {moved!r} against the order")
+    with pytest.raises(BenchError, match=f"{name} trial codes .* search order"):
+        trim_search.parse_search(sample(line, moved))
 
 
-def test_swapped_decision_fails():
-    text = (CASES / "trim_search_ok.log").read_text().replace("sar trial 32 cmp 0.999987", "sar trial 32 cmp 0.0")
+@pytest.mark.parametrize("line, swapped", [
+    ("sar trial mid 32 cmp 2.64396E-09 ", "sar trial mid 32 cmp 1 "),
+    ("sar trial high 24 cmp 1 ", "sar trial high 24 cmp 0 "),
+    ("sar trial low 17 cmp 1 ", "sar trial low 17 cmp 0 "),
+])
+def test_swapped_decision_fails(line, swapped):
+    print(f"swapped decision {swapped!r}")
     with pytest.raises(BenchError):
-        trim_search.parse_search(text)
+        trim_search.parse_search(sample(line, swapped))
 
 
-def test_final_against_decisions_fails():
-    text = (CASES / "trim_search_ok.log").read_text().replace("sar final 26 ", "sar final 27 ")
+@pytest.mark.parametrize("line, other", [
+    ("sar final mid 33 ", "sar final mid 32 "),
+    ("sar final high 16 ", "sar final high 17 "),
+    ("sar final low 16 ", "sar final low 24 "),
+])
+def test_final_against_decisions_fails(line, other):
+    print(f"final line {other!r}")
     with pytest.raises(BenchError, match="differs"):
-        trim_search.parse_search(text)
+        trim_search.parse_search(sample(line, other))
 
 
-def test_repeated_plot_fails():
-    plots = [("op1", "op2"), ("op3", "op4"), ("op5", "op6"), ("op5", "op8"), ("op9", "op10"), ("op11", "op12")]
+@pytest.mark.parametrize("line, repeated", [
+    ("plots op33\n", "plots op12\n"),
+    ("plots op21 op22\n", "plots op21 op21\n"),
+    ("plots dc35\n", "plots op35\n"),
+    ("plots op37\n", "plots op1\n"),
+])
+def test_repeated_plot_fails(line, repeated):
+    print(f"plots {repeated.strip()!r}")
     with pytest.raises(BenchError, match="no plot of its own"):
-        trim_search.parse_search(model_log(linear(1300.0), plots=plots))
+        trim_search.parse_search(sample(line, repeated))
+
+
+def test_repeated_plot_across_points_fails():
+    print("high trial on a mid plot")
+    with pytest.raises(BenchError, match="no plot of its own"):
+        trim_search.parse_search(search_log(three_points(), plots={("high", 2): ("op3", "op40")}))
 
 
 def test_checked_codes():
-    text = (CASES / "trim_search_ok.log").read_text() + "sar check 26 offset_uv -199.5 plots op14\n"
-    assert trim_search.parse_search(text).checks == {26: -199.5}
+    print("checked mid code")
+    search = trim_search.parse_search(sample(add="sar check 33 offset_uv -63.2 plots op38\n"))
+    assert search.checks == {33: -63.2}
+
+
+def test_second_sweep_fails():
+    print("two sweep lines")
+    with pytest.raises(BenchError, match="2 sweeps"):
+        trim_search.parse_search(sample(add="sar sweep points 63 plots dc36\n"))
+
+
+@pytest.mark.parametrize("bad", ["sixty", "nan"])
+def test_garbled_sweep_count_fails(bad):
+    print(f"sweep points {bad!r}")
+    with pytest.raises(BenchError, match="sweep points"):
+        trim_search.parse_search(sample("sar sweep points 63 ", f"sar sweep points {bad} "))
+
+
+@pytest.mark.parametrize("bad", ["nan0", "-"])
+def test_garbled_drift_fails(bad):
+    print(f"drift offset {bad!r}")
+    with pytest.raises(BenchError, match="not a number"):
+        trim_search.parse_search(sample("offset_uv 3.30309 ", f"offset_uv {bad} "))
+
+
+# Common-mode sweep
+
+def write_sweep(tmp_path, rows):
+    path = tmp_path / trim_search.SWEEP_FILE
+    path.write_text("".join(f" {row}\n" for row in rows))
+    return path
+
+
+def sample_rows():
+    return [line.strip() for line in SAMPLE_SWEEP.read_text().splitlines()]
+
+
+def test_sweep_known_answer():
+    print("sample sweep, 63 points")
+    rows = trim_search.read_sweep(SAMPLE_SWEEP, 63)
+    assert len(rows) == 63
+    assert rows[0] == pytest.approx((0.1, -30.079041880e-6))
+    assert rows[3] == pytest.approx((0.25, 144.64107313e-6))
+    assert rows[-1] == pytest.approx((3.2, 30.303518478e-6))
+    values = trim_search.span_figures(rows)
+    assert values["offset_span_mv"] == pytest.approx(0.144641, rel=1e-5)
+    assert values["offset_span_cm_v"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("points", [62, 64])
+def test_sweep_wrong_point_count_fails(points):
+    print(f"sweep of 63 points read as {points}")
+    with pytest.raises(BenchError, match=f"holds 63 points, the deck swept {points}"):
+        trim_search.read_sweep(SAMPLE_SWEEP, points)
+
+
+def test_sweep_with_a_row_missing_fails(tmp_path):
+    print("sweep with the last row missing")
+    with pytest.raises(BenchError, match="holds 62 points"):
+        trim_search.read_sweep(write_sweep(tmp_path, sample_rows()[:-1]), 63)
+
+
+def test_sweep_step_over_50_mv_fails(tmp_path):
+    print("sweep with the row at 1 V left out")
+    rows = [row for row in sample_rows() if not row.startswith("1.0000000000e+00")]
+    with pytest.raises(BenchError, match="sweep steps"):
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 62)
+
+
+@pytest.mark.parametrize("first, second", [(10, 11), (40, 39)])
+def test_sweep_falling_fails(tmp_path, first, second):
+    print(f"sweep with rows {first} and {second} swapped")
+    rows = sample_rows()
+    rows[first], rows[second] = rows[second], rows[first]
+    with pytest.raises(BenchError, match="sweep steps"):
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 63)
+
+
+def test_sweep_step_of_60_mv_fails(tmp_path):
+    print("sweep with the level at 1 V moved up by 10 mV")
+    rows = [row.replace("1.0000000000e+00 ", "1.0100000000e+00 ") for row in sample_rows()]
+    with pytest.raises(BenchError, match="sweep steps"):
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 63)
+
+
+def test_sweep_repeated_level_fails(tmp_path):
+    print("sweep with a row twice")
+    rows = sample_rows()
+    rows.insert(20, rows[20])
+    with pytest.raises(BenchError, match="sweep steps"):
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 64)
+
+
+@pytest.mark.parametrize("garbled, message", [
+    ("1.0000000000e+00 -4.7e-05 0", "two columns"),
+    ("1.0000000000e+00", "two columns"),
+    ("1.0000000000e+00 nan", "not finite"),
+    ("1.0000000000e+00 -4.7e-05e", "not a number"),
+])
+def test_sweep_garbled_line_fails(tmp_path, garbled, message):
+    print(f"sweep line {garbled!r}")
+    rows = sample_rows()
+    rows[18] = garbled
+    with pytest.raises(BenchError, match=message):
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 63)
+
+
+def test_sweep_of_one_point_fails(tmp_path):
+    print("sweep of one point")
+    with pytest.raises(BenchError, match="holds 1 points"):
+        trim_search.read_sweep(write_sweep(tmp_path, sample_rows()[:1]), 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_span_picks_the_largest_magnitude_in_both_orders(order):
+    print(f"span in order {order}")
+    rows = [(0.1, 20e-6), (1.0, 95e-6), (2.0, -40e-6), (3.2, 90e-6)][::order]
+    assert trim_search.span_figures(rows) == {"offset_span_mv": pytest.approx(0.095), "offset_span_cm_v": 1.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_span_of_a_negative_worst(order):
+    print(f"negative worst in order {order}")
+    rows = [(0.1, 20e-6), (1.0, -95e-6), (2.0, 60e-6), (3.2, 90e-6)][::order]
+    assert trim_search.span_figures(rows) == {"offset_span_mv": pytest.approx(0.095), "offset_span_cm_v": 1.0}
+
+
+# Control block
+
+def block(lines, title, end=None):
+    """The lines from a comment line up to the next one that starts with end, or the end of the block."""
+    first = lines.index(title)
+    rest = lines[first + 1:]
+    stop = next((index for index, line in enumerate(rest) if end and line.startswith(end)), len(rest))
+    return rest[:stop]
+
+
+def altered_pins(lines):
+    return {re.match(r"alterparam (\w+)_bit ", line)[1] for line in lines if re.match(r"alterparam \w+_bit ", line)}
+
+
+def test_each_search_alters_only_its_own_pins():
+    print("pins altered in each search")
+    lines = trim_search.search_control(3.3)
+    for point in POINTS:
+        assert altered_pins(block(lines, f"* Search the {point.name} code", "* ")) == set(point.pins)
+
+
+def test_later_searches_hold_the_codes_found_before():
+    print("codes held during the rail searches")
+    lines = trim_search.search_control(3.3)
+    for before, after in zip(POINTS, POINTS[1:]):
+        ending = lines[:lines.index(f"* Search the {after.name} code") - 1]
+        held = trim_search.apply_code_lines("kept", before) + [f"let found_{before.name} = kept"]
+        assert ending[-len(held):] == held
+    assert not altered_pins(lines[lines.index("* Measure the mid point"):])
+
+
+def test_unsearched_rail_codes_sit_at_mid_code(tmp_path):
+    print("default pin bits of the circuit")
+    lines = trim_search.operating_point_circuit(where(tmp_path))
+    defaults = dict(re.findall(r"(\w+)_bit=(\d)", lines[-1]))
+    assert sorted(defaults) == sorted(trim_search.ALL_PINS)
+    assert set(defaults.values()) == {"0"}
+    for point in POINTS:
+        assert pin_bits(point.mid_code, point.bits) == [0] * point.bits
+    for pin in trim_search.ALL_PINS:
+        assert f"v{pin} {pin}_source 0 {{vccd*{pin}_bit}}" in lines
+
+
+def test_each_search_starts_at_its_top_weight():
+    print("first weight of each search")
+    lines = trim_search.search_control(3.3)
+    for point in POINTS:
+        assert f"let weight = {1 << (point.bits - 1)}" in block(lines, f"* Search the {point.name} code", "* ")
+
+
+@pytest.mark.parametrize("vdd", [3.3, 5.0])
+def test_each_point_searched_and_measured_at_its_common_mode(vdd):
+    print(f"levels at {vdd} V")
+    lines = trim_search.search_control(vdd, sweep=True, temperatures=(0,))
+    for point in POINTS:
+        level = f"alterparam levelv = {point.common_mode(vdd):.6g}"
+        assert block(lines, f"* Search the {point.name} code")[0] == level
+        assert block(lines, f"* Measure the {point.name} point")[0] == level
+    # Back at mid-supply for the sweep setup and the drift
+    last_level = [line for line in block(lines, "* Measure the low point") if line.startswith("alterparam levelv")][-1]
+    assert last_level == f"alterparam levelv = {vdd / 2:.6g}"
+
+
+@pytest.mark.parametrize("vdd", [1.8, 3.3, 5.0])
+def test_sweep_covers_the_span_in_50_mv_steps(vdd):
+    print(f"sweep at {vdd} V")
+    lines = trim_search.search_control(vdd, sweep=True)
+    sweep = block(lines, "* Sweep the trimmed buffer over the common mode")
+    dc = next(line for line in sweep if line.startswith("dc vlevel "))
+    first, stop, step = (float(word) for word in dc.split()[2:])
+    count = math.floor((stop - first) / step + 1e-9) + 1
+    assert first == pytest.approx(0.1)
+    assert first + (count - 1) * step == pytest.approx(vdd - 0.1)
+    assert step <= trim_search.SPAN_STEP + 1e-9
+    assert sweep[:sweep.index(dc)] == trim_search.buffer_mode_lines()[:-1]
+    assert f"wrdata {trim_search.SWEEP_FILE} offset_sweep" in sweep
+
+
+def test_no_sweep_unless_asked():
+    print("control block without a sweep")
+    assert not any(line.startswith("dc ") for line in trim_search.search_control(3.3))
+
+
+def test_checked_codes_give_the_found_mid_code_back():
+    print("mid code after the checks")
+    lines = trim_search.search_control(3.3, check_codes=[20, 40], temperatures=(0,), sweep=True)
+    sweep = lines.index("* Sweep the trimmed buffer over the common mode")
+    assert lines[sweep - 13:sweep - 1] == trim_search.apply_code_lines("found_mid")
+    assert lines.count('echo "sar check $&check offset_uv $&offset_uv plots $curplot"') == 2
+
+
+@pytest.mark.parametrize("temperature", [0, 110])
+def test_drift_temperature_set_after_reset(temperature):
+    # reset restores the deck's temperature, so the option must follow it and precede the op
+    print(f"drift at {temperature} C")
+    lines = trim_search.search_control(3.3, temperatures=(0, 110))
+    option = lines.index(f"option temp={temperature}")
+    assert lines[option - 1] == "reset"
+    assert lines[option + 1] == "op"
+    assert f'echo "sar drift {temperature} offset_uv $&offset_uv plots $curplot"' in lines
+
+
+def test_drift_keeps_the_found_codes():
+    print("no code change in the drift blocks")
+    lines = trim_search.search_control(3.3, temperatures=(0, 110))
+    first = lines.index("* Measure the found codes at another temperature")
+    assert not altered_pins(lines[first:])
+    assert not any(line.startswith("alterparam levelv") for line in lines[first:])
+
+
+# Drift figures
+
+def drift_log(cold, hot):
+    # Trimmed to -150 uV at mid-supply
+    text = search_log(three_points(mid=1100.0))
+    return text + f"sar drift 0 offset_uv {cold} plots op40\nsar drift 110 offset_uv {hot} plots op41\n"
+
+
+def test_drift_sample_known_answer():
+    print("drift of tt_sample_1")
+    values = trim.drift_figures(trim_search.parse_search(sample()))
+    assert values == {"offset_0c_mv": pytest.approx(-0.0642586), "offset_110c_mv": pytest.approx(0.00330309),
+                      "drift_mv": pytest.approx(0.0664869, rel=1e-5)}
+
+
+@pytest.mark.parametrize("cold, hot, worst", [
+    (-900.0, -100.0, 0.75), (-100.0, -900.0, 0.75), (200.0, -400.0, 0.35), (-400.0, 200.0, 0.35),
+])
+def test_drift_worst_in_both_orders(cold, hot, worst):
+    print(f"drift with {cold} uV cold and {hot} uV hot")
+    search = trim_search.parse_search(drift_log(cold, hot))
+    assert search.final_offset_uv == pytest.approx(-150.0)
+    assert trim.drift_figures(search)["drift_mv"] == pytest.approx(worst)
+
+
+def test_drift_missing_temperature_fails():
+    print("drift without 110 C")
+    text = "\n".join(line for line in drift_log(-150.0, 310.0).split("\n") if not line.startswith("sar drift 110 "))
+    with pytest.raises(BenchError, match="110"):
+        trim.drift_figures(trim_search.parse_search(text))
+
+
+def test_drift_at_other_temperatures():
+    print("drift at 0 C alone")
+    values = trim.drift_figures(trim_search.parse_search(drift_log(-350.0, 0.0)), temperatures=(0,))
+    assert values == {"offset_0c_mv": pytest.approx(-0.35), "drift_mv": pytest.approx(0.2)}
 
 
 # ngspice log scan
@@ -202,143 +660,74 @@ def test_checked_codes():
     "Instance: asar   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
 ])
 def test_log_errors_fail(line):
+    print(f"log line {line!r}")
     with pytest.raises(BenchError):
         trim_search.check_log(f"Circuit: x\n{line}\nNote: done\n")
 
 
-def test_clean_log_and_exit_code():
-    text = (CASES / "trim_search_ok.log").read_text()
-    trim_search.check_log(text)
+def test_sample_log_and_notes_pass():
+    print("sample log and its notes")
+    trim_search.check_log(sample() + "\n" + SAMPLE_NOTES.read_text())
     with pytest.raises(BenchError, match="exited"):
-        trim_search.check_log(text, returncode=1)
+        trim_search.check_log(sample(), returncode=1)
 
 
 def test_transient_op_count():
-    assert trim_search.transient_op_count("Transient op started\nTransient op finished successfully\n") == 1
+    print("transient op fallbacks")
+    assert trim_search.transient_op_count(SAMPLE_NOTES.read_text()) == 1
+    assert trim_search.transient_op_count(sample()) == 0
     assert trim_search.transient_op_count("Note: Starting dynamic gmin stepping\n") == 0
 
 
-# d_cosim transient log
+def fake_ngspice(monkeypatch, output, notes, returncode=0):
+    calls = []
 
-def test_cosim_case_known_answer():
-    code, offset, levels = cosim.parse_cosim((CASES / "cosim_ok.log").read_text())
-    assert trim_search.pin_code(code) == -6
-    assert offset == pytest.approx(-199.58)
-    assert [level >= 0.5 for level in levels] == [True, False, False, True, False, True]
+    def run(command, **options):
+        options["stdout"].write(output)
+        options["stderr"].write(notes)
+        calls.append((command, options))
+        return subprocess.CompletedProcess(command, returncode)
 
-
-def test_cosim_done_low_fails():
-    text = (CASES / "cosim_ok.log").read_text().replace(" done 1 ", " done 0 ")
-    with pytest.raises(BenchError, match="did not finish"):
-        cosim.parse_cosim(text)
+    monkeypatch.setattr(trim_search.subprocess, "run", run)
+    return calls
 
 
-def test_cosim_tm_high_fails():
-    text = (CASES / "cosim_ok.log").read_text().replace(" tm 1.1e-09 ", " tm 1 ")
-    with pytest.raises(BenchError, match="did not finish"):
-        cosim.parse_cosim(text)
+def deck_in(tmp_path):
+    deck = tmp_path / "trim_search.sp"
+    deck.write_text("* deck\n.end\n")
+    return deck, tmp_path / "trim_search.log"
 
 
-def test_cosim_mid_level_pin_fails():
-    text = (CASES / "cosim_ok.log").read_text().replace(" trim2 0 ", " trim2 0.4 ")
-    with pytest.raises(BenchError, match="neither low nor high"):
-        cosim.parse_cosim(text)
+def test_run_ngspice_keeps_notes_beside_the_log(tmp_path, monkeypatch):
+    print("ngspice notes in trim_search.err")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    calls = fake_ngspice(monkeypatch, "sar final mid 33 offset_uv 1 plots op1\n", "Note: Transient op started\n")
+    deck, log = deck_in(tmp_path)
+    assert trim_search.run_ngspice(deck, log) == "sar final mid 33 offset_uv 1 plots op1\n"
+    assert (tmp_path / "trim_search.err").read_text() == "Note: Transient op started\n"
+    command, options = calls[0]
+    assert command == ["ngspice", "-b", "trim_search.sp"]
+    assert options["cwd"] == tmp_path
+    assert options["env"]["SPICE_USERINIT_DIR"] == str(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == trim_search.SPICEINIT
 
 
-def test_cosim_missing_pin_fails():
-    text = (CASES / "cosim_ok.log").read_text().replace(" trim2 0 ", " ")
-    with pytest.raises(BenchError, match="garbled"):
-        cosim.parse_cosim(text)
+def test_run_ngspice_error_in_the_notes_fails(tmp_path, monkeypatch):
+    print("ngspice error on stderr only")
+    fake_ngspice(monkeypatch, "Circuit: x\n", "Error: no such vector v(cmpx)\n")
+    with pytest.raises(BenchError, match="no such vector"):
+        trim_search.run_ngspice(*deck_in(tmp_path))
 
 
-def test_cosim_missing_end_fails():
-    text = (CASES / "cosim_ok.log").read_text().replace("cosim end", "cosim ending")
-    with pytest.raises(BenchError, match="end lines"):
-        cosim.parse_cosim(text)
+def test_run_ngspice_error_in_the_log_fails(tmp_path, monkeypatch):
+    print("ngspice error on stdout")
+    fake_ngspice(monkeypatch, "op simulation(s) aborted\n", "")
+    with pytest.raises(BenchError, match="aborted"):
+        trim_search.run_ngspice(*deck_in(tmp_path))
 
 
-def test_cosim_missing_decision_fails():
-    text = (CASES / "cosim_ok.log").read_text().replace("cosim decision 3 cmp 1\n", "")
-    with pytest.raises(BenchError, match="bits"):
-        cosim.parse_cosim(text)
-
-
-def test_cosim_sign_bit_weight():
-    text = (CASES / "cosim_ok.log").read_text()
-    text = text.replace("trim5 0.999991 trim4 1 trim3 1 trim2 0 trim1 1 trim0 2e-06",
-                        "trim5 0 trim4 1 trim3 0 trim2 0 trim1 0 trim0 1")
-    code, _, _ = cosim.parse_cosim(text)
-    assert trim_search.pin_code(code) == 17
-
-
-def test_cosim_timing():
-    assert cosim.search_start() == pytest.approx(550e-6)
-    assert cosim.decision_times()[0] == pytest.approx(10.55e-3)
-    assert cosim.decision_times()[-1] == pytest.approx(60.55e-3)
-    assert cosim.stop_time() == pytest.approx(62.55e-3)
-
-
-def test_cosim_replay_known_answer():
-    code, _, levels = cosim.parse_cosim((CASES / "cosim_ok.log").read_text())
-    trials = cosim.replay(code, levels)
-    assert [trim_search.pin_code(trial) for trial in trials] == [0, -16, -8, -4, -6, -5]
-
-
-def test_cosim_replay_against_pins_fails():
-    code, _, levels = cosim.parse_cosim((CASES / "cosim_ok.log").read_text())
-    flipped = [1.0 - levels[0]] + levels[1:]
-    with pytest.raises(BenchError, match="not the -6 on the pins"):
-        cosim.replay(code, flipped)
-    with pytest.raises(BenchError, match="on the pins"):
-        cosim.replay(code ^ 1, levels)
-
-
-# Found code at other temperatures
-
-def drift_log(offsets_by_temperature):
-    text = model_log(linear(1100.0))
-    for temperature, offset in offsets_by_temperature.items():
-        text += f"sar drift {temperature} offset_uv {offset} plots op{20 + temperature}\n"
-    return text
-
-
-def test_drift_known_answer():
-    search = trim_search.parse_search(drift_log({0: -150.0, 110: 310.0}))
-    assert search.final_offset_uv == pytest.approx(-150.0)
-    values = trim_drift.drift_figures(search, 27)
-    assert values["offset_0c_mv"] == pytest.approx(-0.15)
-    assert values["offset_110c_mv"] == pytest.approx(0.31)
-    assert values["drift_mv"] == pytest.approx(0.46)
-
-
-@pytest.mark.parametrize("cold, hot, worst", [(-900.0, -100.0, 0.75), (-100.0, -900.0, 0.75)])
-def test_drift_worst_in_both_orders(cold, hot, worst):
-    search = trim_search.parse_search(drift_log({0: cold, 110: hot}))
-    assert trim_drift.drift_figures(search, 27)["drift_mv"] == pytest.approx(worst)
-
-
-def test_drift_missing_temperature_fails():
-    search = trim_search.parse_search(drift_log({0: -150.0}))
-    with pytest.raises(BenchError, match="110"):
-        trim_drift.drift_figures(search, 27)
-
-
-def test_drift_garbled_offset_fails():
-    with pytest.raises(BenchError, match="not a number"):
-        trim_search.parse_search(drift_log({0: "nan0", 110: 1.0}))
-
-
-def test_drift_control_measures_the_found_code():
-    lines = trim_search.search_control(temperatures=(0, 110))
-    first = lines.index("* Measure the found code at another temperature")
-    assert lines[first + 1:first + 3] == trim_search.apply_code_lines("kept")[:2]
-    assert 'echo "sar drift 110 offset_uv $&offset_uv plots $curplot"' in lines
-
-
-@pytest.mark.parametrize("temperature", [0, 110])
-def test_drift_temperature_set_after_reset(temperature):
-    # reset restores the deck's temperature, so the option must follow it and precede the op
-    lines = trim_search.search_control(temperatures=(0, 110))
-    option = lines.index(f"option temp={temperature}")
-    assert lines[option - 1] == "reset"
-    assert lines[option + 1] == "op"
+def test_run_ngspice_exit_code_fails(tmp_path, monkeypatch):
+    print("ngspice exit code 1")
+    fake_ngspice(monkeypatch, "Circuit: x\n", "", returncode=1)
+    with pytest.raises(BenchError, match="exited with 1"):
+        trim_search.run_ngspice(*deck_in(tmp_path))
