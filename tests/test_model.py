@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import model_bench  # noqa: E402
 import nanrail  # noqa: E402
+import trim_search  # noqa: E402
 from trim_search import BenchError  # noqa: E402
 
 UT27 = nanrail.thermal_voltage(27)
@@ -33,34 +34,40 @@ def points_of(dev, currents, vsb=0.0):
 
 # Known answers of the EKV law
 def test_thermal_voltage():
+    print("thermal voltage at 27 C")
     assert UT27 == pytest.approx(0.025865, rel=1e-4)
 
 
 def test_gm_weak_inversion_is_id_over_n_ut():
+    print("gm in weak inversion")
     dev = device()
     current = 1e-4 * dev.ispec
     assert dev.gm(current) == pytest.approx(current / (1.4 * UT27), rel=1e-2)
 
 
 def test_gm_strong_inversion_closed_form():
+    print("gm in strong inversion")
     dev = device()
     current = 1e4 * dev.ispec
     assert dev.gm(current) == pytest.approx(math.sqrt(current * dev.ispec) / (1.4 * UT27), rel=2e-2)
 
 
 def test_four_times_the_current_doubles_gm_in_strong_inversion():
+    print("gm at four times the current")
     dev = device()
     current = 1e4 * dev.ispec
     assert dev.gm(4 * current) / dev.gm(current) == pytest.approx(2.0, rel=1e-2)
 
 
 def test_saturated_current_inverts_charge():
+    print("saturated current at the gate voltage of 5 uA")
     dev = device(theta=0.3)
     points = points_of(dev, [5e-6])
     assert dev.saturated_current(points[0][2]) == pytest.approx(5e-6, rel=1e-9)
 
 
 def test_triode_current_is_zero_at_zero_drain_voltage_and_saturates():
+    print("triode current")
     dev = device()
     assert dev.current(1.5, 0.0) == pytest.approx(0.0, abs=1e-15)
     assert dev.current(1.5, 3.0) == pytest.approx(dev.saturated_current(1.5), rel=1e-6)
@@ -68,6 +75,7 @@ def test_triode_current_is_zero_at_zero_drain_voltage_and_saturates():
 
 # Fits
 def test_fit_recovers_a_known_device():
+    print("fit of a known device")
     truth = device(theta=0.25)
     weak, low, high = points_of(truth, [2e-8, 4e-6, 16e-6])
     fitted = nanrail.fit_device(weak, low, high, 27.0)
@@ -78,6 +86,7 @@ def test_fit_recovers_a_known_device():
 
 
 def test_fit_drain_factor_from_vdsat():
+    print("drain factor from Vdsat")
     truth = device()
     weak, low, high = points_of(truth, [2e-8, 4e-6, 16e-6])
     charge = truth.charge_at(4e-6)
@@ -86,6 +95,7 @@ def test_fit_drain_factor_from_vdsat():
 
 
 def test_fit_needs_currents_four_times_apart():
+    print("fit at currents three times apart")
     truth = device()
     weak, low, high = points_of(truth, [2e-8, 4e-6, 12e-6])
     with pytest.raises(ValueError, match="four times"):
@@ -93,6 +103,7 @@ def test_fit_needs_currents_four_times_apart():
 
 
 def test_fit_body_recovers_gamma_and_psi():
+    print("body effect fit")
     truth = device(gamma=0.7, psi=0.7, psi_n=1.2)
     fits = []
     for vsb in (1.0, 2.0):
@@ -108,6 +119,7 @@ def test_fit_body_recovers_gamma_and_psi():
 
 
 def test_fit_body_rejects_a_falling_threshold():
+    print("body effect with a falling threshold")
     base = device()
     fits = [(1.0, device(vt0=0.7)), (2.0, device(vt0=0.6))]
     with pytest.raises(ValueError):
@@ -123,6 +135,7 @@ def stage():
 
 
 def test_lone_pairs_carry_four_units_near_the_rails():
+    print("pair currents at the rails")
     n_current, p_current, _ = stage().operating_point(0.0)
     assert p_current == pytest.approx(40e-6, rel=2e-2)
     assert n_current == pytest.approx(0.0, abs=1e-9)
@@ -132,6 +145,7 @@ def test_lone_pairs_carry_four_units_near_the_rails():
 
 
 def test_both_pairs_carry_one_unit_at_mid_supply():
+    print("pair currents at mid-supply")
     n_current, p_current, _ = stage().operating_point(2.5)
     assert n_current == pytest.approx(10e-6, rel=3e-2)
     assert p_current == pytest.approx(10e-6, rel=3e-2)
@@ -139,11 +153,13 @@ def test_both_pairs_carry_one_unit_at_mid_supply():
 
 # UGF and trim
 def test_ugf_is_gm_over_cc_with_a_far_second_pole():
+    print("UGF with a far second pole")
     output = nanrail.OutputStage(miller=6e-12, gm_out=1.0, gate=1e-15, load=1e-12)
     assert output.unity_gain_frequency(60e-6) == pytest.approx(60e-6 / (2 * math.pi * 6e-12), rel=1e-3)
 
 
 def test_ugf_meets_unit_gain_of_the_two_pole_response():
+    print("UGF of the two-pole response")
     output = nanrail.OutputStage(miller=6e-12, gm_out=2e-3, gate=0.7e-12, load=100e-12)
     first, pole = 60e-6 / 6e-12, output.second_pole()
 
@@ -161,15 +177,92 @@ def test_ugf_meets_unit_gain_of_the_two_pole_response():
 
 
 def test_trim_step_known_answer():
+    print("trim step")
     assert nanrail.trim_step(0.512e-6, 64e-6) == pytest.approx(0.25e-3, rel=1e-9)
 
 
 @pytest.mark.parametrize("steps", [(0.9, 1.3), (1.3, 0.9)])
 def test_trim_drift_picks_the_worst_in_both_orders(steps):
+    print(f"trim drift over {steps}")
     assert nanrail.trim_drift(8e-3, 1.0, steps) == pytest.approx(8e-3 * 0.3, rel=1e-9)
 
 
+@pytest.mark.parametrize("steps, change", [((0.9, 1.3), 0.3), ((1.3, 0.9), 0.3), ((0.6, 1.1), 0.4), ((1.1, 0.6), 0.4)])
+def test_step_change_picks_the_worst_in_both_orders(steps, change):
+    print(f"step change over {steps}")
+    assert nanrail.step_change(2.0, [2 * step for step in steps]) == pytest.approx(change, rel=1e-9)
+
+
+@pytest.mark.parametrize("fraction, ratio, share", [
+    (0.0, 1.1, 1.0), (0.5, 1.1, 0.45), (0.9, 1.1, 0.01), (1.0, 1.1, 0.0), (0.5, 1.0, 0.5), (0.5, 2.0, 0.0),
+])
+def test_rail_gate_known_answer(fraction, ratio, share):
+    print(f"gate at sense fraction {fraction}, ratio {ratio}")
+    assert nanrail.rail_gate(fraction, ratio) == pytest.approx(share, abs=1e-12)
+
+
+def test_rail_gate_default_ratio():
+    print("gate at the design ratio")
+    assert nanrail.rail_gate(0.2) == pytest.approx(1 - nanrail.GATE_RATIO * 0.2)
+
+
+class MonitorStage:
+    """Monitor currents set by hand, N and P units unequal."""
+    unit_n = 10e-6
+    unit_p = 20e-6
+
+    def __init__(self, currents):
+        self.currents = currents
+        self.levels = []
+
+    def monitor_currents(self, cm):
+        self.levels.append(cm)
+        return self.currents[round(cm, 6)]
+
+
+def test_rail_gates_follow_their_monitors():
+    print("rail gates of a stage with hand-set monitors")
+    # N monitor full at 30 uA, P monitor full at 60 uA
+    monitors = MonitorStage({1.65: (24e-6, 60e-6), 3.0: (30e-6, 12e-6), 0.3: (3e-6, 60e-6)})
+    gates = nanrail.rail_gates(monitors, 3.3)
+    assert monitors.levels == pytest.approx([1.65, 3.0, 0.3])
+    high, low = 3.3 - nanrail.RAIL_DISTANCE, nanrail.RAIL_DISTANCE
+    assert gates["high"][3.3 / 2] == pytest.approx(0.0, abs=1e-12)
+    assert gates["low"][3.3 / 2] == pytest.approx(1 - 1.1 * 0.8)
+    assert gates["high"][high] == pytest.approx(1 - 1.1 * 0.2)
+    assert gates["low"][high] == pytest.approx(0.0, abs=1e-12)
+    assert gates["high"][low] == pytest.approx(0.0, abs=1e-12)
+    assert gates["low"][low] == pytest.approx(1 - 1.1 * 0.1)
+
+
+def test_rail_gates_at_given_levels():
+    print("rail gates at 1 V and 2 V")
+    gates = nanrail.rail_gates(MonitorStage({1.0: (15e-6, 30e-6), 2.0: (30e-6, 6e-6)}), 3.3, levels=(1.0, 2.0))
+    assert gates == {"high": {1.0: pytest.approx(0.45), 2.0: pytest.approx(0.89)},
+                     "low": {1.0: pytest.approx(0.45), 2.0: pytest.approx(0.0, abs=1e-12)}}
+
+
+def test_rail_gates_open_only_near_their_rail():
+    print("rail gates of the matched stage")
+    gates = nanrail.rail_gates(stage(), 5.0)
+    assert gates["high"][4.7] == pytest.approx(1.0, abs=1e-3)
+    assert gates["low"][0.3] == pytest.approx(1.0, abs=1e-3)
+    for level in (2.5, 0.3):
+        assert gates["high"][level] == pytest.approx(0.0, abs=1e-3)
+    for level in (2.5, 4.7):
+        assert gates["low"][level] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("code, gate, correction", [
+    (-16, 1.0, -4e-3), (15, 1.0, 3.75e-3), (-16, 0.5, -2e-3), (3, 0.0, 0.0), (0, 1.0, 0.0),
+])
+def test_rail_correction_known_answer(code, gate, correction):
+    print(f"rail correction at code {code}, gate {gate}")
+    assert nanrail.rail_correction(code, 250e-6, gate) == pytest.approx(correction, abs=1e-15)
+
+
 def test_offset_sigma_of_one_pair_alone():
+    print("offset sigma of the N pair alone")
     sigma = nanrail.offset_sigma(50e-6, 1e-12, 1e-12, 1e-12)
     assert sigma == pytest.approx(nanrail.AVT_N / math.sqrt(nanrail.AREA_N_PAIR), rel=1e-6)
 
@@ -177,6 +270,7 @@ def test_offset_sigma_of_one_pair_alone():
 # Bench figures
 @pytest.mark.parametrize("order", [1, -1])
 def test_ugf_error_picks_the_worst_in_both_orders(order):
+    print(f"UGF error in order {order}")
     model_points = [(0.0, 1.10e6), (1.0, 1.00e6), (2.0, 0.95e6)][::order]
     transistor = [(0.0, 1.00e6), (1.0, 1.00e6), (2.0, 1.00e6)][::order]
     error, where = model_bench.ugf_error(model_points, transistor)
@@ -185,6 +279,7 @@ def test_ugf_error_picks_the_worst_in_both_orders(order):
 
 
 def test_ugf_error_rejects_misaligned_sweeps():
+    print("UGF error of misaligned sweeps")
     with pytest.raises(BenchError):
         model_bench.ugf_error([(0.0, 1e6)], [(0.1, 1e6)])
 
@@ -196,6 +291,7 @@ model point 27 npair 0 4.3E-06 3.0E-05 1.05 0.30
 
 
 def test_parse_known_answer():
+    print("model bench lines")
     points, macros, miller = model_bench.parse_points(GOOD)
     assert miller == pytest.approx(2.98e-12)
     assert macros[27.0]["unit_n"] == pytest.approx(8.6e-6)
@@ -203,17 +299,79 @@ def test_parse_known_answer():
 
 
 def test_parse_missing_miller_fails():
+    print("model bench lines without the Miller line")
     with pytest.raises(BenchError, match="Miller"):
         model_bench.parse_points(GOOD.replace("model miller 2.98E-12\n", ""))
 
 
 @pytest.mark.parametrize("bad", ["nan", "1.0.0", "inf"])
 def test_parse_garbled_number_fails(bad):
+    print(f"model bench gm {bad!r}")
     with pytest.raises(BenchError):
         model_bench.parse_points(GOOD.replace("3.0E-05", bad))
 
 
 def test_missing_fit_points_fail():
+    print("fit points missing")
     points, _, _ = model_bench.parse_points(GOOD)
     with pytest.raises(BenchError, match="no fit points"):
         model_bench.fitted_devices(points, 27.0)
+
+
+MACROS = """model miller 2.98E-12
+model macro 27 8.6E-06 8.5E-06 5.2E-07 0.005 7.1E-13 1.3E-13
+model macro 0 8.1E-06 8.0E-06 4.9E-07 0.0052 7.0E-13 1.3E-13
+model macro 110 9.9E-06 9.7E-06 6.1E-07 0.0044 7.3E-13 1.3E-13
+"""
+
+
+def test_parse_macros_at_trim_and_drift_temperatures():
+    print("macro lines at 27, 0 and 110 C")
+    _, macros, _ = model_bench.parse_points(MACROS)
+    assert sorted(macros) == [0.0, 27.0, 110.0]
+    assert [macros[temperature]["dac"] for temperature in (27.0, 0.0, 110.0)] == pytest.approx([5.2e-7, 4.9e-7, 6.1e-7])
+    assert macros[110.0]["unit_p"] == pytest.approx(9.7e-6)
+
+
+def bench_where(tmp_path):
+    return trim_search.Conditions(root=ROOT, folder=tmp_path, header=tmp_path / "header.spice",
+                                  netlist=tmp_path / "netlist.spice", top=ROOT / "cells" / "nanrail.spice")
+
+
+def test_dac_reference_sums_the_four_trim_reference_units(tmp_path):
+    print("DAC reference lines of the model deck")
+    lines = model_bench.deck_lines(bench_where(tmp_path), [-40.0, 27.0, 0.0, 110.0])
+    sums = [line for line in lines if line.startswith("let dac = ")]
+    assert len(sums) == 4
+    terms = sums[0].removeprefix("let dac = ").split(" + ")
+    assert terms == [f"abs(@m.xdut.xtrimref.xdm{unit}.m{model_bench.PFET}[id])" for unit in range(1, 5)]
+    assert len(set(sums)) == 1
+
+
+def test_model_deck_measures_each_temperature(tmp_path):
+    print("temperatures of the model deck")
+    lines = model_bench.deck_lines(bench_where(tmp_path), [-40.0, 27.0, 0.0, 110.0])
+    options = [line for line in lines if line.startswith("option temp=")]
+    assert options == ["option temp=-40", "option temp=27", "option temp=0", "option temp=110"]
+    for temperature in ("-40", "27", "0", "110"):
+        assert any(line.startswith(f'echo "model macro {temperature} ') for line in lines)
+
+
+@pytest.mark.xfail(strict=True, reason="deck_lines and noise_deck_lines drive trim_search.PINS, the mid pins alone, "
+                   "so the ten rail code pins float")
+@pytest.mark.parametrize("deck", ["deck_lines", "noise_deck_lines"])
+def test_model_decks_drive_every_code_pin(tmp_path, deck):
+    print(f"code pins in {deck}")
+    where = bench_where(tmp_path)
+    lines = model_bench.deck_lines(where, [27.0]) if deck == "deck_lines" else model_bench.noise_deck_lines(where)
+    undriven = [pin for pin in trim_search.ALL_PINS if not any(line.startswith(f"v{pin} {pin} ") for line in lines)]
+    assert undriven == []
+
+
+@pytest.mark.xfail(strict=True, reason="noise_deck_lines looks for 'rinp inp mid 1k', but macro_lines now writes "
+                   "'rinp inp level 1k', so vin drives a node that nothing else joins")
+def test_noise_source_drives_the_input(tmp_path):
+    print("noise source in series with rinp")
+    lines = model_bench.noise_deck_lines(bench_where(tmp_path))
+    assert "rinp inp mid_ac 1k" in lines
+    assert not any(line.startswith("rinp inp level ") for line in lines)
