@@ -106,7 +106,8 @@ def test_stop_time_after_the_last_decision():
 
 def test_pwl_known_answer():
     print("pwl of two steps")
-    assert cosim.pwl([(0, "0"), (1e-3, "{vccd}"), (2e-3, "0")]) == "pwl(0 0 0.001 0 0.0010001 {vccd} 0.002 {vccd} 0.0020001 0)"
+    source = cosim.pwl([(0, "0"), (1e-3, "{vccd}"), (2e-3, "0")])
+    assert source == "pwl(0 0 0.001 0 0.0010001 {vccd} 0.002 {vccd} 0.0020001 0)"
 
 
 @pytest.mark.parametrize("vdd", [3.3, 5.0])
