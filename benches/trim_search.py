@@ -43,6 +43,7 @@ MACRO_PINS = f"vdd 0 vccd inp inn out vcm pd tm {' '.join(ALL_PINS)} cmp"
 SPAN_MARGIN = 0.1
 SPAN_STEP = 0.05
 SWEEP_FILE = "trim_sweep.txt"
+SWEEP_RELTOL = 1e-6
 
 # Logic levels as fractions of vccd
 LOW_LIMIT = 0.1
@@ -299,8 +300,9 @@ def search_control(vdd, check_codes=(), temperatures=(), sweep=False):
         first, last = SPAN_MARGIN, vdd - SPAN_MARGIN
         points = round((last - first) / SPAN_STEP)
         step = (last - first) / points
+        # A sweep point starts from the one before, so the default reltol leaves out about 1e-3 of a volt.
         lines += ["", "* Sweep the trimmed buffer over the common mode", *buffer_mode_lines()[:-1],
-                  f"dc vlevel {first:.6g} {last + step / 2:.6g} {step:.9g}", "let offset_sweep = v(out) - v(inp)",
+                  f"option reltol={SWEEP_RELTOL:g}", f"dc vlevel {first:.6g} {last + step / 2:.6g} {step:.9g}", "let offset_sweep = v(out) - v(inp)",
                   f"wrdata {SWEEP_FILE} offset_sweep", "let sweep_points = length(offset_sweep)",
                   'echo "sar sweep points $&sweep_points plots $curplot"']
     for temperature in temperatures:

@@ -79,8 +79,6 @@ def test_start_taken_on_the_next_clock_edge():
         assert cycles == pytest.approx(round(cycles), abs=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="the high and low start requests rise at 7.05 and 12.65 ms, on rising clock "
-                   "edges, because START_AFTER_DONE is a whole number of clock periods, so start races the clock")
 def test_start_request_between_clock_edges():
     print("start requests away from the clock edges")
     for point, start, _ in cosim.schedule():
@@ -99,7 +97,7 @@ def test_each_search_starts_after_the_last_decision_before():
 def test_stop_time_after_the_last_decision():
     print("stop time")
     assert cosim.stop_time() == pytest.approx(cosim.schedule()[-1][2][-1] + cosim.SETTLE_AFTER_DONE)
-    assert cosim.stop_time() == pytest.approx(18.75e-3)
+    assert cosim.stop_time() == pytest.approx(18.55e-3)
 
 
 # Tester sources
@@ -248,7 +246,6 @@ def test_decision_of_an_unknown_search_fails():
         cosim.parse_cosim(typed(add="cosim decision rail 0 cmp 1\n"))
 
 
-@pytest.mark.xfail(strict=True, reason="parse_cosim takes the bit with int(), so a garbled bit raises ValueError")
 def test_garbled_decision_bit_fails():
     print("decision bit x")
     with pytest.raises(BenchError):

@@ -357,8 +357,6 @@ def test_model_deck_measures_each_temperature(tmp_path):
         assert any(line.startswith(f'echo "model macro {temperature} ') for line in lines)
 
 
-@pytest.mark.xfail(strict=True, reason="deck_lines and noise_deck_lines drive trim_search.PINS, the mid pins alone, "
-                   "so the ten rail code pins float")
 @pytest.mark.parametrize("deck", ["deck_lines", "noise_deck_lines"])
 def test_model_decks_drive_every_code_pin(tmp_path, deck):
     print(f"code pins in {deck}")
@@ -368,8 +366,6 @@ def test_model_decks_drive_every_code_pin(tmp_path, deck):
     assert undriven == []
 
 
-@pytest.mark.xfail(strict=True, reason="noise_deck_lines looks for 'rinp inp mid 1k', but macro_lines now writes "
-                   "'rinp inp level 1k', so vin drives a node that nothing else joins")
 def test_noise_source_drives_the_input(tmp_path):
     print("noise source in series with rinp")
     lines = model_bench.noise_deck_lines(bench_where(tmp_path))
