@@ -575,7 +575,8 @@ def test_sweep_covers_the_span_in_50_mv_steps(vdd):
     assert first == pytest.approx(0.1)
     assert first + (count - 1) * step == pytest.approx(vdd - 0.1)
     assert step <= trim_search.SPAN_STEP + 1e-9
-    assert sweep[:sweep.index(dc)] == trim_search.buffer_mode_lines()[:-1]
+    assert sweep[:sweep.index(dc)] == trim_search.buffer_mode_lines()[:-1] + ["option reltol=1e-06"]
+    assert trim_search.SWEEP_RELTOL * vdd < 10e-6
     assert f"wrdata {trim_search.SWEEP_FILE} offset_sweep" in sweep
 
 
