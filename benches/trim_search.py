@@ -44,6 +44,8 @@ SPAN_MARGIN = 0.1
 SPAN_STEP = 0.05
 SWEEP_FILE = "trim_sweep.txt"
 SWEEP_RELTOL = 1e-6
+SWEEP_RATE = 50.0
+SWEEP_MAX_STEP = 0.5e-3
 
 # Logic levels as fractions of vccd
 LOW_LIMIT = 0.1
@@ -189,7 +191,7 @@ def macro_lines(where):
         "vsupply vdd 0 {vdd}",
         "vlogic vccd 0 {vccd}",
         "vmid mid 0 {vdd/2}",
-        "vlevel level 0 {levelv}",
+        f"vlevel level 0 dc {{levelv}} pwl(0 {SPAN_MARGIN:g} {{(vdd - {2 * SPAN_MARGIN:g}) / {SWEEP_RATE:g}}} {{vdd - {SPAN_MARGIN:g}}})",
         ".param levelv={vdd/2}",
         "",
         "* Inputs through 1 kohm",
@@ -297,13 +299,14 @@ def search_control(vdd, check_codes=(), temperatures=(), sweep=False):
     if check_codes:
         lines += apply_code_lines("found_mid")
     if sweep:
-        first, last = SPAN_MARGIN, vdd - SPAN_MARGIN
-        points = round((last - first) / SPAN_STEP)
-        step = (last - first) / points
-        # A sweep point starts from the one before, so the default reltol leaves out about 1e-3 of a volt.
-        lines += ["", "* Sweep the trimmed buffer over the common mode", *buffer_mode_lines()[:-1],
-                  f"option reltol={SWEEP_RELTOL:g}", f"dc vlevel {first:.6g} {last + step / 2:.6g} {step:.9g}", "let offset_sweep = v(out) - v(inp)",
-                  f"wrdata {SWEEP_FILE} offset_sweep", "let sweep_points = length(offset_sweep)",
+        # A slow ramp in a transient, because each DC point of this circuit needs gmin stepping.
+        # Its tracking lag, the ramp rate over 2 pi UGF, adds about 5 uV.
+        ramp = (vdd - 2 * SPAN_MARGIN) / SWEEP_RATE
+        lines += ["", "* Ramp the trimmed buffer over the common mode", *buffer_mode_lines()[:-1],
+                  f"option reltol={SWEEP_RELTOL:g}", "save v(out) v(inp) v(level)",
+                  f"tran {SWEEP_MAX_STEP:g} {ramp:.6g} 0 {SWEEP_MAX_STEP:g}", "let sweep_level = v(level)",
+                  "let offset_sweep = v(out) - v(inp)", "set wr_singlescale",
+                  f"wrdata {SWEEP_FILE} sweep_level offset_sweep", "let sweep_points = length(offset_sweep)",
                   'echo "sar sweep points $&sweep_points plots $curplot"']
     for temperature in temperatures:
         lines += ["", "* Measure the found codes at another temperature"]
@@ -446,15 +449,15 @@ def parse_search(text):
 
 
 def read_sweep(path, points):
-    """Common mode and buffer offset of the trimmed sweep, from ngspice wrdata."""
+    """Common mode and buffer offset of the trimmed ramp, from ngspice wrdata with one time column."""
     rows = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words:
             continue
-        if len(words) != 2:
-            raise BenchError(f"{path}: expected two columns in {line!r}")
-        rows.append((number(words[0], "sweep level"), number(words[1], "sweep offset")))
+        if len(words) != 3:
+            raise BenchError(f"{path}: expected three columns in {line!r}")
+        rows.append((number(words[1], "sweep level"), number(words[2], "sweep offset")))
     if len(rows) != points or points < 2:
         raise BenchError(f"{path} holds {len(rows)} points, the deck swept {points}")
     steps = [second[0] - first[0] for first, second in zip(rows, rows[1:])]

@@ -174,24 +174,24 @@ def test_search_order_from_the_top(bits, all_high, all_low):
 def test_sample_known_answer():
     print("sample tt_sample_1, three points")
     search = trim_search.parse_search(sample())
-    assert trial_codes(search) == {"mid": [32, 48, 40, 36, 34, 33], "high": [16, 24, 20, 18, 17],
-                                   "low": [16, 24, 20, 18, 17]}
-    assert search.codes() == {"mid": 33, "high": 16, "low": 16}
-    assert search.final_offset_uv == pytest.approx(-63.1838)
+    assert trial_codes(search) == {"mid": [32, 48, 40, 44, 42, 41], "high": [16, 24, 20, 18, 19],
+                                   "low": [16, 8, 12, 14, 13]}
+    assert search.codes() == {"mid": 41, "high": 19, "low": 12}
+    assert search.final_offset_uv == pytest.approx(-74.4119)
     assert search.checks == {}
-    assert search.drifts == {0.0: pytest.approx(-64.2586), 110.0: pytest.approx(3.30309)}
-    assert search.sweep_points == 63
+    assert search.drifts == {0.0: pytest.approx(-54.0844), 110.0: pytest.approx(-61.0938)}
+    assert search.sweep_points == 133
     assert trim_search.figures(search) == {
-        "offset_untrimmed_mv": pytest.approx(-0.330663),
-        "offset_trimmed_mv": pytest.approx(0.0631838),
-        "code": 1,
-        "offset_high_before_mv": pytest.approx(0.0591993),
-        "offset_high_mv": pytest.approx(0.0591993),
-        "code_high": 0,
-        "offset_low_before_mv": pytest.approx(-0.0440797),
-        "offset_low_mv": pytest.approx(0.0440797),
-        "code_low": 0,
-        "residual_min_uv": pytest.approx(44.0797),
+        "offset_untrimmed_mv": pytest.approx(-2.44379),
+        "offset_trimmed_mv": pytest.approx(0.0744119),
+        "code": 9,
+        "offset_high_before_mv": pytest.approx(-0.76744),
+        "offset_high_mv": pytest.approx(0.0255553),
+        "code_high": 3,
+        "offset_low_before_mv": pytest.approx(0.950083),
+        "offset_low_mv": pytest.approx(0.0557408),
+        "code_low": -4,
+        "residual_min_uv": pytest.approx(25.6707),
     }
 
 
@@ -412,77 +412,78 @@ def sample_rows():
 
 
 def test_sweep_known_answer():
-    print("sample sweep, 63 points")
-    rows = trim_search.read_sweep(SAMPLE_SWEEP, 63)
-    assert len(rows) == 63
-    assert rows[0] == pytest.approx((0.1, -30.079041880e-6))
-    assert rows[3] == pytest.approx((0.25, 144.64107313e-6))
-    assert rows[-1] == pytest.approx((3.2, 30.303518478e-6))
+    print("sample ramp, 133 points")
+    rows = trim_search.read_sweep(SAMPLE_SWEEP, 133)
+    assert len(rows) == 133
+    assert rows[0] == pytest.approx((0.1, -40.485422336e-6))
+    assert rows[82] == pytest.approx((1.9597372779, -303.95605108e-6))
+    assert rows[-1] == pytest.approx((3.2, -16.490526336e-6))
     values = trim_search.span_figures(rows)
-    assert values["offset_span_mv"] == pytest.approx(0.144641, rel=1e-5)
-    assert values["offset_span_cm_v"] == pytest.approx(0.25)
+    assert values["offset_span_mv"] == pytest.approx(0.30395605, rel=1e-6)
+    assert values["offset_span_cm_v"] == pytest.approx(1.9597373)
 
 
-@pytest.mark.parametrize("points", [62, 64])
+@pytest.mark.parametrize("points", [132, 134])
 def test_sweep_wrong_point_count_fails(points):
-    print(f"sweep of 63 points read as {points}")
-    with pytest.raises(BenchError, match=f"holds 63 points, the deck swept {points}"):
+    print(f"ramp of 133 points read as {points}")
+    with pytest.raises(BenchError, match=f"holds 133 points, the deck swept {points}"):
         trim_search.read_sweep(SAMPLE_SWEEP, points)
 
 
 def test_sweep_with_a_row_missing_fails(tmp_path):
-    print("sweep with the last row missing")
-    with pytest.raises(BenchError, match="holds 62 points"):
-        trim_search.read_sweep(write_sweep(tmp_path, sample_rows()[:-1]), 63)
+    print("ramp with the last row missing")
+    with pytest.raises(BenchError, match="holds 132 points"):
+        trim_search.read_sweep(write_sweep(tmp_path, sample_rows()[:-1]), 133)
 
 
 def test_sweep_step_over_50_mv_fails(tmp_path):
-    print("sweep with the row at 1 V left out")
-    rows = [row for row in sample_rows() if not row.startswith("1.0000000000e+00")]
+    print("ramp with two rows near 1.4 V left out")
+    rows = sample_rows()
+    del rows[59:61]
     with pytest.raises(BenchError, match="sweep steps"):
-        trim_search.read_sweep(write_sweep(tmp_path, rows), 62)
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 131)
+
+
+def test_sweep_step_of_one_row_left_out_passes(tmp_path):
+    print("ramp with one row near 1.4 V left out, steps of 25 mV each side")
+    rows = sample_rows()
+    del rows[60]
+    assert len(trim_search.read_sweep(write_sweep(tmp_path, rows), 132)) == 132
 
 
 @pytest.mark.parametrize("first, second", [(10, 11), (40, 39)])
 def test_sweep_falling_fails(tmp_path, first, second):
-    print(f"sweep with rows {first} and {second} swapped")
+    print(f"ramp with rows {first} and {second} swapped")
     rows = sample_rows()
     rows[first], rows[second] = rows[second], rows[first]
     with pytest.raises(BenchError, match="sweep steps"):
-        trim_search.read_sweep(write_sweep(tmp_path, rows), 63)
-
-
-def test_sweep_step_of_60_mv_fails(tmp_path):
-    print("sweep with the level at 1 V moved up by 10 mV")
-    rows = [row.replace("1.0000000000e+00 ", "1.0100000000e+00 ") for row in sample_rows()]
-    with pytest.raises(BenchError, match="sweep steps"):
-        trim_search.read_sweep(write_sweep(tmp_path, rows), 63)
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 133)
 
 
 def test_sweep_repeated_level_fails(tmp_path):
-    print("sweep with a row twice")
+    print("ramp with a row twice")
     rows = sample_rows()
     rows.insert(20, rows[20])
     with pytest.raises(BenchError, match="sweep steps"):
-        trim_search.read_sweep(write_sweep(tmp_path, rows), 64)
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 134)
 
 
 @pytest.mark.parametrize("garbled, message", [
-    ("1.0000000000e+00 -4.7e-05 0", "two columns"),
-    ("1.0000000000e+00", "two columns"),
-    ("1.0000000000e+00 nan", "not finite"),
-    ("1.0000000000e+00 -4.7e-05e", "not a number"),
+    ("1.0e-02 1.0000000000e+00 -4.7e-05 0", "three columns"),
+    ("1.0e-02 1.0000000000e+00", "three columns"),
+    ("1.0e-02 1.0000000000e+00 nan", "not finite"),
+    ("1.0e-02 1.0000000000e+00 -4.7e-05e", "not a number"),
 ])
 def test_sweep_garbled_line_fails(tmp_path, garbled, message):
-    print(f"sweep line {garbled!r}")
+    print(f"ramp line {garbled!r}")
     rows = sample_rows()
     rows[18] = garbled
     with pytest.raises(BenchError, match=message):
-        trim_search.read_sweep(write_sweep(tmp_path, rows), 63)
+        trim_search.read_sweep(write_sweep(tmp_path, rows), 133)
 
 
 def test_sweep_of_one_point_fails(tmp_path):
-    print("sweep of one point")
+    print("ramp of one point")
     with pytest.raises(BenchError, match="holds 1 points"):
         trim_search.read_sweep(write_sweep(tmp_path, sample_rows()[:1]), 1)
 
@@ -565,24 +566,36 @@ def test_each_point_searched_and_measured_at_its_common_mode(vdd):
 
 
 @pytest.mark.parametrize("vdd", [1.8, 3.3, 5.0])
-def test_sweep_covers_the_span_in_50_mv_steps(vdd):
-    print(f"sweep at {vdd} V")
+def test_ramp_covers_the_span_in_steps_of_50_mv_or_less(vdd):
+    print(f"ramp at {vdd} V")
     lines = trim_search.search_control(vdd, sweep=True)
-    sweep = block(lines, "* Sweep the trimmed buffer over the common mode")
-    dc = next(line for line in sweep if line.startswith("dc vlevel "))
-    first, stop, step = (float(word) for word in dc.split()[2:])
-    count = math.floor((stop - first) / step + 1e-9) + 1
-    assert first == pytest.approx(0.1)
-    assert first + (count - 1) * step == pytest.approx(vdd - 0.1)
-    assert step <= trim_search.SPAN_STEP + 1e-9
-    assert sweep[:sweep.index(dc)] == trim_search.buffer_mode_lines()[:-1] + ["option reltol=1e-06"]
+    ramp = block(lines, "* Ramp the trimmed buffer over the common mode")
+    tran = next(line for line in ramp if line.startswith("tran "))
+    step, stop, start, largest = (float(word) for word in tran.split()[1:])
+    assert start == 0
+    assert stop == pytest.approx((vdd - 0.2) / trim_search.SWEEP_RATE)
+    assert largest * trim_search.SWEEP_RATE <= trim_search.SPAN_STEP / 2
+    assert ramp[:ramp.index(tran)] == trim_search.buffer_mode_lines()[:-1] + [
+        "option reltol=1e-06", "save v(out) v(inp) v(level)"]
     assert trim_search.SWEEP_RELTOL * vdd < 10e-6
-    assert f"wrdata {trim_search.SWEEP_FILE} offset_sweep" in sweep
+    assert f"wrdata {trim_search.SWEEP_FILE} sweep_level offset_sweep" in ramp
+
+
+def test_ramp_source_runs_from_one_margin_to_the_other(tmp_path):
+    print("level source of the ramp")
+    line = next(line for line in trim_search.macro_lines(where(tmp_path)) if line.startswith("vlevel "))
+    assert line == "vlevel level 0 dc {levelv} pwl(0 0.1 {(vdd - 0.2) / 50} {vdd - 0.1})"
+
+
+def test_ramp_lag_stays_under_10_uv():
+    # The lag of a buffer following a ramp is the rate over 2 pi UGF, with the UGF at least 1 MHz.
+    print("ramp lag at 1 MHz")
+    assert trim_search.SWEEP_RATE / (2 * math.pi * 1e6) < 10e-6
 
 
 def test_no_sweep_unless_asked():
     print("control block without a sweep")
-    assert not any(line.startswith("dc ") for line in trim_search.search_control(3.3))
+    assert not any(line.startswith("tran ") for line in trim_search.search_control(3.3))
 
 
 def test_checked_codes_give_the_found_mid_code_back():
