@@ -248,7 +248,7 @@ def test_no_mid_code_trial_fails():
 @pytest.mark.parametrize("line, message", [
     ("sar trial mid 40 ", "mid search printed 5 trials, not 6"),
     ("sar trial high 20 ", "high search printed 4 trials, not 5"),
-    ("sar trial low 17 ", "low search printed 4 trials, not 5"),
+    ("sar trial low 13 ", "low search printed 4 trials, not 5"),
 ])
 def test_missing_trial_fails(line, message):
     print(f"without the line {line!r}")
@@ -265,8 +265,8 @@ def test_missing_final_fails(name):
 
 
 @pytest.mark.parametrize("line", [
-    "sar final low 16 offset_uv -44.0797 plots op40",
-    "sar final rail 16 offset_uv -44.0797 plots op40",
+    "sar final low 12 offset_uv -55.7408 plots op40",
+    "sar final rail 12 offset_uv -55.7408 plots op40",
 ])
 def test_repeated_or_unknown_final_fails(line):
     print(f"extra line {line!r}")
@@ -290,15 +290,15 @@ def test_empty_log_fails():
 def test_garbled_offset_fails(bad):
     print(f"high trial offset {bad!r}")
     with pytest.raises(BenchError):
-        trim_search.parse_search(sample("offset_uv 1116.75 ", f"offset_uv {bad} "))
+        trim_search.parse_search(sample("offset_uv 318.804 ", f"offset_uv {bad} "))
 
 
 @pytest.mark.parametrize("line, garbled, message", [
     ("sar trial mid 40 ", "sar trial mid 40.5 ", "6-bit code"),
     ("sar trial mid 40 ", "sar trial mid 64 ", "6-bit code"),
     ("sar trial high 24 ", "sar trial high 32 ", "5-bit code"),
-    ("sar trial low 17 ", "sar trial low -1 ", "5-bit code"),
-    ("sar final high 16 ", "sar final high 32 ", "5-bit code"),
+    ("sar trial low 13 ", "sar trial low -1 ", "5-bit code"),
+    ("sar final high 19 ", "sar final high 32 ", "5-bit code"),
 ])
 def test_garbled_code_fails(line, garbled, message):
     print(f"code line {garbled!r}")
@@ -306,7 +306,7 @@ def test_garbled_code_fails(line, garbled, message):
         trim_search.parse_search(sample(line, garbled))
 
 
-@pytest.mark.parametrize("line", ["sar trial mid 36 cmp 1 ", "sar trial low 20 cmp 1 "])
+@pytest.mark.parametrize("line", ["sar trial mid 44 cmp 1 ", "sar trial low 14 cmp 1 "])
 def test_cmp_between_levels_fails(line):
     print(f"cmp at half vccd in {line!r}")
     with pytest.raises(BenchError, match="neither low nor high"):
@@ -322,9 +322,9 @@ def test_cmp_levels_near_rails_pass():
 
 
 @pytest.mark.parametrize("line, moved, name", [
-    ("sar trial mid 36 ", "sar trial mid 44 ", "mid"),
+    ("sar trial mid 42 ", "sar trial mid 46 ", "mid"),
     ("sar trial high 20 ", "sar trial high 28 ", "high"),
-    ("sar trial low 17 ", "sar trial low 19 ", "low"),
+    ("sar trial low 13 ", "sar trial low 15 ", "low"),
 ])
 def test_trial_against_order_fails(line, moved, name):
     # A high cmp drops the bit, so the next trial must be lower.
@@ -336,7 +336,7 @@ def test_trial_against_order_fails(line, moved, name):
 @pytest.mark.parametrize("line, swapped", [
     ("sar trial mid 32 cmp 2.64396E-09 ", "sar trial mid 32 cmp 1 "),
     ("sar trial high 24 cmp 1 ", "sar trial high 24 cmp 0 "),
-    ("sar trial low 17 cmp 1 ", "sar trial low 17 cmp 0 "),
+    ("sar trial low 13 cmp 1 ", "sar trial low 13 cmp 0 "),
 ])
 def test_swapped_decision_fails(line, swapped):
     print(f"swapped decision {swapped!r}")
@@ -345,9 +345,9 @@ def test_swapped_decision_fails(line, swapped):
 
 
 @pytest.mark.parametrize("line, other", [
-    ("sar final mid 33 ", "sar final mid 32 "),
-    ("sar final high 16 ", "sar final high 17 "),
-    ("sar final low 16 ", "sar final low 24 "),
+    ("sar final mid 41 ", "sar final mid 40 "),
+    ("sar final high 19 ", "sar final high 20 "),
+    ("sar final low 12 ", "sar final low 13 "),
 ])
 def test_final_against_decisions_fails(line, other):
     print(f"final line {other!r}")
@@ -358,7 +358,7 @@ def test_final_against_decisions_fails(line, other):
 @pytest.mark.parametrize("line, repeated", [
     ("plots op33\n", "plots op12\n"),
     ("plots op21 op22\n", "plots op21 op21\n"),
-    ("plots dc35\n", "plots op35\n"),
+    ("plots tran35\n", "plots op35\n"),
     ("plots op37\n", "plots op1\n"),
 ])
 def test_repeated_plot_fails(line, repeated):
@@ -382,21 +382,21 @@ def test_checked_codes():
 def test_second_sweep_fails():
     print("two sweep lines")
     with pytest.raises(BenchError, match="2 sweeps"):
-        trim_search.parse_search(sample(add="sar sweep points 63 plots dc36\n"))
+        trim_search.parse_search(sample(add="sar sweep points 133 plots tran36\n"))
 
 
 @pytest.mark.parametrize("bad", ["sixty", "nan"])
 def test_garbled_sweep_count_fails(bad):
     print(f"sweep points {bad!r}")
     with pytest.raises(BenchError, match="sweep points"):
-        trim_search.parse_search(sample("sar sweep points 63 ", f"sar sweep points {bad} "))
+        trim_search.parse_search(sample("sar sweep points 133 ", f"sar sweep points {bad} "))
 
 
 @pytest.mark.parametrize("bad", ["nan0", "-"])
 def test_garbled_drift_fails(bad):
     print(f"drift offset {bad!r}")
     with pytest.raises(BenchError, match="not a number"):
-        trim_search.parse_search(sample("offset_uv 3.30309 ", f"offset_uv {bad} "))
+        trim_search.parse_search(sample("offset_uv -61.0938 ", f"offset_uv {bad} "))
 
 
 # Common-mode sweep
@@ -601,8 +601,8 @@ def test_no_sweep_unless_asked():
 def test_checked_codes_give_the_found_mid_code_back():
     print("mid code after the checks")
     lines = trim_search.search_control(3.3, check_codes=[20, 40], temperatures=(0,), sweep=True)
-    sweep = lines.index("* Sweep the trimmed buffer over the common mode")
-    assert lines[sweep - 13:sweep - 1] == trim_search.apply_code_lines("found_mid")
+    ramp = lines.index("* Ramp the trimmed buffer over the common mode")
+    assert lines[ramp - 13:ramp - 1] == trim_search.apply_code_lines("found_mid")
     assert lines.count('echo "sar check $&check offset_uv $&offset_uv plots $curplot"') == 2
 
 
@@ -636,8 +636,8 @@ def drift_log(cold, hot):
 def test_drift_sample_known_answer():
     print("drift of tt_sample_1")
     values = trim.drift_figures(trim_search.parse_search(sample()))
-    assert values == {"offset_0c_mv": pytest.approx(-0.0642586), "offset_110c_mv": pytest.approx(0.00330309),
-                      "drift_mv": pytest.approx(0.0664869, rel=1e-5)}
+    assert values == {"offset_0c_mv": pytest.approx(-0.0540844), "offset_110c_mv": pytest.approx(-0.0610938),
+                      "drift_mv": pytest.approx(0.0203275, rel=1e-5)}
 
 
 @pytest.mark.parametrize("cold, hot, worst", [
@@ -688,8 +688,10 @@ def test_sample_log_and_notes_pass():
 
 def test_transient_op_count():
     print("transient op fallbacks")
-    assert trim_search.transient_op_count(SAMPLE_NOTES.read_text()) == 1
+    # No fallback in the ramp run
+    assert trim_search.transient_op_count(SAMPLE_NOTES.read_text()) == 0
     assert trim_search.transient_op_count(sample()) == 0
+    assert trim_search.transient_op_count("Note: Transient op started\nNote: Transient op finished successfully\n") == 1
     assert trim_search.transient_op_count("Note: Starting dynamic gmin stepping\n") == 0
 
 
