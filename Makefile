@@ -67,11 +67,15 @@ test: install
 	$(PYTHON) -m pytest -q tests
 
 # everything CI runs: set-up, build, both sign-offs, the pending list and the tests
+# The input stage's own sign-off is short, so it runs beside the macro's and its report is printed after.
 check: install build
 	@status=0; \
 	echo "== sign-off"; \
-	$(SIGNOFF) run signoff/nanrail_input.toml || status=1; \
+	mkdir -p build; \
+	$(SIGNOFF) run signoff/nanrail_input.toml > build/signoff_input.log 2>&1 & input=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$input || status=1; \
+	cat build/signoff_input.log; \
 	echo "== pending"; \
 	cat signoff/pending; \
 	echo "== tests"; \

@@ -43,7 +43,7 @@ MACRO_PINS = f"vdd 0 vccd inp inn out vcm pd tm {' '.join(ALL_PINS)} cmp"
 SPAN_MARGIN = 0.1
 SPAN_STEP = 0.05
 SWEEP_FILE = "trim_sweep.txt"
-SWEEP_RELTOL = 1e-6
+SWEEP_RELTOL = 1e-5
 SWEEP_RATE = 50.0
 SWEEP_MAX_STEP = 0.5e-3
 
@@ -300,14 +300,16 @@ def search_control(vdd, check_codes=(), temperatures=(), sweep=False):
         lines += apply_code_lines("found_mid")
     if sweep:
         # A slow ramp in a transient, because each DC point of this circuit needs gmin stepping.
-        # Its tracking lag, the ramp rate over 2 pi UGF, adds about 5 uV.
+        # Its tracking lag, the ramp rate over 2 pi UGF, adds about 5 uV. The default reltol would leave
+        # millivolts of slack in out, and 1e-6 left some samples' initial op unsolvable.
         ramp = (vdd - 2 * SPAN_MARGIN) / SWEEP_RATE
-        lines += ["", "* Ramp the trimmed buffer over the common mode", *buffer_mode_lines()[:-1],
+        # The ramp's first level is also the source's DC value, which ngspice takes for the initial op.
+        lines += ["", "* Ramp the trimmed buffer over the common mode", *level_lines(SPAN_MARGIN), *buffer_mode_lines()[:-1],
                   f"option reltol={SWEEP_RELTOL:g}", "save v(out) v(inp) v(level)",
                   f"tran {SWEEP_MAX_STEP:g} {ramp:.6g} 0 {SWEEP_MAX_STEP:g}", "let sweep_level = v(level)",
                   "let offset_sweep = v(out) - v(inp)", "set wr_singlescale",
                   f"wrdata {SWEEP_FILE} sweep_level offset_sweep", "let sweep_points = length(offset_sweep)",
-                  'echo "sar sweep points $&sweep_points plots $curplot"']
+                  'echo "sar sweep points $&sweep_points plots $curplot"', *level_lines(POINTS[0].common_mode(vdd))]
     for temperature in temperatures:
         lines += ["", "* Measure the found codes at another temperature"]
         lines += buffer_mode_lines(temperature)

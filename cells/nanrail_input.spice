@@ -49,8 +49,8 @@ xns2 snd inn csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd
 * P sense pair, a twentieth of the P monitor's gate area at a shorter L, wells on the common source
 * At ss, 3.0 V the P monitor is already leaving its plateau at mid-supply, so the sense pair runs at
 * a lower density and holds its tail about 0.1 V longer, which keeps the high gate shut there.
-xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=4.32 l=5 ad=1.25 as=1.25 pd=9.22 ps=9.22 $ 0.7 uA, W/L 0.86 against a twentieth of the monitor's 0.6
-xps2 spd inn csp csp sky130_fd_pr__pfet_g5v0d10v5 w=4.32 l=5 ad=1.25 as=1.25 pd=9.22 ps=9.22
+xps1 spd inp csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.93 l=5.5 ad=1.14 as=1.14 pd=8.44 ps=8.44 $ 0.7 uA, W/L 0.71 against a twentieth of the monitor's 0.6
+xps2 spd inn csp csp sky130_fd_pr__pfet_g5v0d10v5 w=3.93 l=5.5 ad=1.14 as=1.14 pd=8.44 ps=8.44
 
 * N sense tail, 11 units of the trim reference's N line, 1.4 uA
 * The units run below the monitor tail's density, so the sense tail stays saturated to the monitor's edge.

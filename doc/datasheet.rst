@@ -254,61 +254,62 @@ When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-curren
 Production trim
 ---------------
 
-The trim code is two's complement on ``trim[5:0]``. Code 0 gives no correction, and each step moves the input offset by about 0.25 mV at 27 C, from about -8 mV at -32 to +7.75 mV at +31. The code is found once at 3.3 V and 27 C with the amplifier run open loop as a comparator. The search works on the offset-binary code (the sign bit inverted), starts at mid-code and keeps a bit while ``cmp`` is low.
-
-The tester sequence, with ``rtl/nanrail_trim_sar.sv`` or the tester itself running the search:
-
-1. Apply ``vdd`` = 3.3 V and ``vccd`` = 1.8 V with ``pd`` high, then take ``pd`` low and wait 10 us for the bias and the output to settle.
-2. Drive ``vcm`` to 1.65 V through at most 1 kohm. ``inp`` and ``inn`` may stay where they are, because trim mode disconnects them.
-3. Assert ``tm``. Both internal inputs then connect to ``vcm``, the compensation capacitors are switched out, and ``cmp`` shows whether ``out`` is above ``vdd``/2.
-4. For each of the six bits from the sign bit down, set the bit under test on ``trim[5:0]`` over the bits already kept, wait 10 ms, and read ``cmp``. Keep the bit if ``cmp`` is low. With the logic, this is 100 cycles of a 10 kHz clock a bit, and ``cmp`` is taken through two flip-flops at the end of each bit.
-5. Apply the final code, release ``tm`` and write the code into the fuse or register that holds ``trim[5:0]`` in the application.
-6. Optionally measure the offset once in a buffer connection to confirm it, at most 0.5 mV.
-
-The search takes 6 x 10 ms, so the whole trim with power-up takes about 61 ms of tester time, plus the time to write the fuse or register. A 10 ms bit is needed because, with the compensation out, ``out`` is moved only through the drivers' gate-drain capacitance, and a residual of a few microvolts takes milliseconds to carry it past ``vdd``/2. In trim mode the DAC adds half a step against the code, so that the buffer offset after the search lies within half a step of zero on either side.
-
-The search logic is checked by a self-checking testbench around the model's trim transfer, 6951 cases over offsets beyond both ends of the range with DAC bit errors up to 5% and steps of 217 to 358 uV, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in 1,645 um2 (158 cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, 0.77 ns at the slow corner and 0.16 ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``). The tester's 10 kHz clock leaves far more room.
-
-Trim against temperature
-------------------------
-
-The DAC step follows the bias current, I/gm, while the offset that it cancels is mostly threshold mismatch and barely moves with temperature. A trimmed part therefore drifts by a fraction of its correction.
-
-The three samples of largest untrimmed offset were trimmed at 27 C and measured again at the found code (``make trimdrift``, 30 samples at tt, extracted input stage). The model moves the trimmed offset by the code times the change of its step, 230.0 uV at 0 C, 250.0 uV at 27 C and 316.6 uV at 110 C (``model`` bench at tt).
+Three codes are trimmed, each in two's complement. Code 0 gives no correction, and each step moves the input offset by about 0.25 mV.
 
 .. list-table::
    :header-rows: 1
 
-   * - Sample
-     - Untrimmed
-     - Code
-     - Move to 0 C, transistors
-     - Move to 0 C, model
-     - Move to 110 C, transistors
-     - Move to 110 C, model
-   * - 18
-     - +3.29 mV
-     - -12
-     - 0.22 mV
-     - 0.24 mV
-     - 0.68 mV
-     - 0.80 mV
-   * - 30
-     - +3.08 mV
-     - -11
-     - 0.15 mV
-     - 0.22 mV
-     - 0.51 mV
-     - 0.73 mV
-   * - 6
-     - -3.08 mV
-     - +12
-     - 0.21 mV
-     - 0.24 mV
-     - 0.76 mV
-     - 0.80 mV
+   * - Code
+     - Trimmed at (3.3 V, 27 C)
+     - Acts
+     - Range
+   * - ``trim[5:0]``
+     - ``vcm`` = ``vdd``/2
+     - at every common mode
+     - -8 to +7.75 mV
+   * - ``trim_high[4:0]``
+     - ``vcm`` = ``vdd`` - 0.3 V, ``trim`` held
+     - where the P pair is off, near ``vdd``
+     - -4 to +3.75 mV
+   * - ``trim_low[4:0]``
+     - ``vcm`` = 0.3 V, ``trim`` and ``trim_high`` held
+     - where the N pair is off, near ground
+     - -4 to +3.75 mV
 
-The model's drift over 0 to 110 C for a part trimmed with the full 8 mV of correction is 2.13 mV, over the stretch goal of 1 mV. A part with 3 mV of correction moves by about 0.8 mV. The range also covers the untrimmed spread at the process crossings: no sample of 30 ended at an end code with ff transistors and high resistors, or with ss transistors and low resistors (``make trimrange``).
+Near ``vdd`` only the N pair works and near ground only the P pair, so the offset there differs from the mid-supply offset by about half the difference of the two pairs' offsets. Each rail DAC is fed from a gate in the trim reference: a small copy of the monitor pair of the other rail carries its whole tail wherever that pair conducts, and a copy of it, 1.1 times the rail reference, holds the gate shut. The gate opens as the pair of the other rail turns off, so the rail code comes in across the hand-over region and acts fully at its trim point. At mid-supply both gates are shut, and the mid-supply trim is as before.
+
+Each code is found with the amplifier run open loop as a comparator. The search works on the offset-binary code (the sign bit inverted), starts at mid-code and keeps a bit while ``cmp`` is low. The tester sequence, with ``rtl/nanrail_trim_sar.sv`` or the tester itself running the search:
+
+1. Apply ``vdd`` = 3.3 V and ``vccd`` = 1.8 V with ``pd`` high, then take ``pd`` low and wait 0.4 ms for the bias, the reference and the output to settle.
+2. Drive ``vcm`` to 1.65 V through at most 1 kohm. ``inp`` and ``inn`` may stay where they are, because trim mode disconnects them.
+3. Search ``trim[5:0]``: assert ``tm``, and for each of the six bits from the sign bit down set the bit under test over the bits already kept, wait 1 ms, and read ``cmp``. Keep the bit if ``cmp`` is low. Release ``tm``.
+4. Move ``vcm`` to ``vdd`` - 0.3 V, wait 0.25 ms, and search the five bits of ``trim_high[4:0]`` in the same way, with ``trim[5:0]`` held.
+5. Move ``vcm`` to 0.3 V, wait 0.25 ms, and search ``trim_low[4:0]``, with the other two codes held.
+6. Write the three codes into the fuses or registers that hold them in the application.
+7. Optionally measure the offset in a buffer connection at each of the three points to confirm it, at most 0.5 mV.
+
+With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of a 10 kHz clock, and ``cmp`` is taken through two flip-flops at the end of each bit. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes @@trim_time@@ ms (row ``trim_time``, tt). With the compensation out, ``out`` moves only through the drivers' gate-drain capacitance, and a residual of 25 uV (a tenth of a step) carries it past ``vdd``/2 in about 0.1 ms, so the 1 ms bit leaves a margin of ten. In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
+
+The search logic is checked by a self-checking testbench around the model's trim transfer at all three points, @@sar_cases@@ cases over offsets beyond both ends of each range with DAC bit errors up to 5%, steps of 250 to 300 uV and the model bench's steps at ss and ff, held codes, reserved points and whole tester sequences, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in @@flow_area@@ um2 (@@flow_cells@@ cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, @@slack_slow@@ ns at the slow corner and @@slack_fast@@ ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``).
+
+.. image:: trimmed_offset_vs_cm.png
+
+Over the 30 mismatch samples the trimmed offset stays within @@span@@ mV from 0.1 V to ``vdd`` - 0.1 V (row ``offset_span``). It is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail about 0.1 V longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
+
+Trim against temperature
+------------------------
+
+The DAC reference of all three DACs comes from the block ``nanrail_trimref``. It sums a current set by a gate-source voltage over a high-resistance poly resistor, which falls with temperature, and a copy of the beta-multiplier current, which rises. The weights make the step referred to the input, one DAC unit over the input gm, follow the input gm over temperature, so a trimmed part moves only by the offset's own drift.
+
+.. image:: trim_step_vs_temperature.png
+
+@@step_table@@
+
+Each of the 30 samples was trimmed at 27 C, and its mid-supply offset at the found codes measured again at 0 C and at 110 C (``trim`` bench, tt). The largest move is @@drift@@ mV (row ``trim_drift_transistors``). The model moves a trimmed offset by the correction times the change of its step. For a part trimmed with the full 8 mV of correction it gives @@drift_model@@ mV over 0 to 110 C (row ``trim_drift_model``, goal 1 mV). For the three samples of largest untrimmed offset:
+
+@@drift_table@@
+
+The model leaves out the drift of the untrimmed offset itself, which is most of what the transistors show. The range also covers the untrimmed spread at the process crossings (``make trimrange``).
 
 Model
 -----

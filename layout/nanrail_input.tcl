@@ -204,7 +204,7 @@ group npair nfet 5 8 DABBAD {A {inp dnp cmn} B {inn dnn cmn}} vss
 group ppair pfet 12 6 DABBAD {A {inp dpp cmp} B {inn dpn cmp}} cmp
 group pmon  pfet 18 6 DABBAABBAD {A {inp cmn smp} B {inn cmn smp}} smp
 group ptail pfet 20 4 DABABABAD {A {pb cmp vdd} B {pb smp vdd}} vdd
-group psense pfet 2.16 5 DABBAD {A {inp spd csp} B {inn spd csp}} csp
+group psense pfet 1.965 5.5 DABBAD {A {inp spd csp} B {inn spd csp}} csp
 group pstail pfet 2 16 {DAAAD DAAAD DAAAD DAAD} {A {psl csp vdd}} vdd
 
 # draw trunks and label ports

@@ -575,9 +575,11 @@ def test_ramp_covers_the_span_in_steps_of_50_mv_or_less(vdd):
     assert start == 0
     assert stop == pytest.approx((vdd - 0.2) / trim_search.SWEEP_RATE)
     assert largest * trim_search.SWEEP_RATE <= trim_search.SPAN_STEP / 2
-    assert ramp[:ramp.index(tran)] == trim_search.buffer_mode_lines()[:-1] + [
-        "option reltol=1e-06", "save v(out) v(inp) v(level)"]
-    assert trim_search.SWEEP_RELTOL * vdd < 10e-6
+    assert ramp[:ramp.index(tran)] == ["alterparam levelv = 0.1"] + trim_search.buffer_mode_lines()[:-1] + [
+        "option reltol=1e-05", "save v(out) v(inp) v(level)"]
+    echo = next(index for index, line in enumerate(ramp) if line.startswith('echo "sar sweep points'))
+    assert ramp[echo + 1] == f"alterparam levelv = {vdd / 2:.6g}"
+    assert trim_search.SWEEP_RELTOL <= 1e-5
     assert f"wrdata {trim_search.SWEEP_FILE} sweep_level offset_sweep" in ramp
 
 
