@@ -9,6 +9,7 @@ SETTLE_CYCLES = 10
 CLOCK_PERIOD = 100e-6
 CLOCK_DELAY = 50e-6
 EDGE = 100e-9
+SAMPLE_LEAD = 1e-6
 
 # Tester sequence: power up, reset, then each point's search with vcm moved between them
 PD_RELEASE = 100e-6
@@ -142,11 +143,12 @@ def cosim_control():
               f"meas tran done_last when v(done)=$&half_vccd rise={len(POINTS)}",
               f"let trim_time_ms = 1e3 * (done_last - {PD_RELEASE:g})", 'echo "cosim time $&trim_time_ms"',
               "", "* Read cmp where each bit samples it"]
-    # The synchroniser passes cmp on two clock edges after it is taken.
+    # The synchroniser passes cmp on two clock edges after it is taken, so cmp is read just before
+    # the edge that takes it. A small residual can still be moving cmp half a period earlier.
     for point, _, decisions in schedule():
         for bit, time in enumerate(decisions):
             name = f"cmp_{point.name}_{bit}"
-            lines += [f"meas tran {name} find v(cmp) at={time - 2.5 * CLOCK_PERIOD:g}",
+            lines += [f"meas tran {name} find v(cmp) at={time - 2 * CLOCK_PERIOD - SAMPLE_LEAD:g}",
                       f"let cmp_level = {name} / vccd_end", f'echo "cosim decision {point.name} {bit} cmp $&cmp_level"']
     lines += [".endc"]
     return lines

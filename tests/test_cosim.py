@@ -149,9 +149,11 @@ def test_decisions_read_cmp_before_the_synchroniser_takes_it():
         if line.startswith("meas tran cmp_"):
             words = line.split()
             samples[words[2]] = float(words[-1].removeprefix("at="))
-    expected = {f"cmp_{point.name}_{bit}": time - 2.5 * cosim.CLOCK_PERIOD
+    # The first synchroniser flop takes cmp on the clock edge two periods before each decision.
+    expected = {f"cmp_{point.name}_{bit}": time - 2 * cosim.CLOCK_PERIOD - 1e-6
                 for point, _, decisions in cosim.schedule() for bit, time in enumerate(decisions)}
-    assert samples == pytest.approx(expected, rel=1e-5)
+    assert samples == pytest.approx(expected, rel=1e-7)
+    assert samples["cmp_high_0"] == pytest.approx(7.849e-3, rel=1e-7)
     assert f"meas tran done_last when v(done)=$&half_vccd rise={len(POINTS)}" in lines
 
 

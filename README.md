@@ -1,6 +1,6 @@
 # Nanrail
 
-Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered as a hard macro for SKY130 on the 5 V devices (`g5v0d10v5`). It runs from a 3.0 to 3.6 V analog supply over 0 to 110 C, drives up to 100 pF alone or in parallel with 300 ohm to mid-supply, and is power-gated between uses. Its unity-gain frequency stays nearly constant from ground to the supply because the input stage uses the 4I/I constant-transconductance scheme of Knee and Moore ("General-Purpose 3V CMOS Operational Amplifier with a New Constant-Transconductance Input Stage", section "Constant-Transconductance Differential Input Stage"). The offset is trimmed once on the tester by a 6-bit current DAC, and the trim code is found by a successive-approximation search with the amplifier run open loop as a comparator.
+Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered as a hard macro for SKY130 on the 5 V devices (`g5v0d10v5`). It runs from a 3.0 to 3.6 V analog supply over 0 to 110 C, drives up to 100 pF alone or in parallel with 300 ohm to mid-supply, and is power-gated between uses. Its unity-gain frequency stays nearly constant from ground to the supply because the input stage uses the 4I/I constant-transconductance scheme of Knee and Moore ("General-Purpose 3V CMOS Operational Amplifier with a New Constant-Transconductance Input Stage", section "Constant-Transconductance Differential Input Stage"). The offset is trimmed once on the tester by a 6-bit current DAC at mid-supply and by two 5-bit DACs near the rails, each passed by a gate only where the pair of the other rail is off. The DAC reference follows the input gm over temperature, so the trim step holds from 0 to 110 C. The three codes are found by a successive-approximation search with the amplifier run open loop as a comparator.
 
 ```
               tm        vcm
@@ -10,9 +10,11 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
                                      |     N and P pairs      folded,           class-AB,
                                      |     1:3 monitors       wide-swing        Miller caps
  nanrail_bias ---------------------->+     tail mirrors       cascodes          (switched out in tm)
-  beta multiplier, start-up                                      ^
-                                                  trim[5:0] --> nanrail_trimdac
- pd, tm, trim[5:0] --> nanrail_ctrl: vccd-to-vdd shifters, pd clamps, cmp path --> cmp
+  beta multiplier, start-up          |     sense pairs           ^
+                                     v                           |
+ nanrail_trimref: DAC reference, rail gates   trim[5:0] --> nanrail_trimdac
+                                   trim_high, trim_low --> nanrail_raildac x 2
+ pd, tm, trim codes --> nanrail_ctrl: vccd-to-vdd shifters, pd clamps, cmp path --> cmp
 ```
 
 ## Results
