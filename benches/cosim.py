@@ -5,21 +5,25 @@ import re
 import trim_search
 from trim_search import ALL_PINS, POINTS, BenchError, logic_level, number, pin_code, progress, successive_approximation
 
+# A bit is 10 cycles of a 1 kHz tester clock, 10 ms, the time that out needs to carry a residual of
+# about 1 uV past vdd/2 with the compensation out. The transient's cost follows the clock edges.
 SETTLE_CYCLES = 10
-CLOCK_PERIOD = 100e-6
-CLOCK_DELAY = 50e-6
+CLOCK_PERIOD = 1e-3
+CLOCK_DELAY = 0.5e-3
 EDGE = 100e-9
 SAMPLE_LEAD = 1e-6
+MAX_STEP = 200e-6
 
 # Tester sequence: power up, reset, then each point's search with vcm moved between them
+# Starts and level steps fall between clock edges.
 PD_RELEASE = 100e-6
-RESET_END = 300e-6
-FIRST_START = 500e-6
-START_LENGTH = 300e-6
-POINT_SETUP = 200e-6
-LEVEL_AFTER_DONE = 200e-6
-START_AFTER_DONE = 450e-6
-SETTLE_AFTER_DONE = 1e-3
+RESET_END = 1.2e-3
+FIRST_START = 2e-3
+START_LENGTH = 1.5e-3
+POINT_SETUP = 1e-3
+LEVEL_AFTER_DONE = 0.5e-3
+START_AFTER_DONE = 3.5e-3
+SETTLE_AFTER_DONE = 2e-3
 
 # Same-sample check between the two sessions
 OFFSET_AGREEMENT_UV = 20.0
@@ -57,7 +61,7 @@ def pwl(points):
     """A PWL source text from (time, value) steps with real edges."""
     words = []
     for time, value in points:
-        words += [f"{time:g}", value] if not words else [f"{time:g}", words[-1], f"{time + EDGE:g}", value]
+        words += [f"{time:.10g}", value] if not words else [f"{time:.10g}", words[-1], f"{time + EDGE:.10g}", value]
     return "pwl(" + " ".join(words) + ")"
 
 
@@ -131,7 +135,7 @@ def cosim_circuit(where, image):
 def cosim_control():
     levels = ALL_PINS + ["tm", "done"]
     lines = [".control", "set num_threads=1", f"save v(cmp) v(out) v(inp) v(vccd) {' '.join(f'v({name})' for name in levels)}",
-             f"tran 10u {stop_time():g} 0 50u", "", "* Read the pins at the end", "let last = length(time) - 1",
+             f"tran 20u {stop_time():g} 0 {MAX_STEP:g}", "", "* Read the pins at the end", "let last = length(time) - 1",
              "let vccd_end = v(vccd)[last]"]
     words = []
     for name in levels:

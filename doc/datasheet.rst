@@ -116,17 +116,17 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
      - extracted input stage
    * - Phase margin
      - 10 pF or 100 pF, common mode at either rail
-     - 70.2 deg (ff, 100 pF, ground)
+     - 70.1 deg (ff, 100 pF, ground)
      - at least 50 deg
      - extracted input stage
    * - Phase margin
      - 100 pF with 300 ohm to mid-supply
-     - 70.8 deg
+     - 70.7 deg
      - at least 50 deg
      - extracted input stage
    * - Phase margin under load current
      - 100 pF with 300 ohm, 3 mA sourced or sunk
-     - 70.7 deg
+     - 70.6 deg
      - at least 50 deg
      - extracted input stage
    * - Unity-gain frequency shift under load current
@@ -134,19 +134,69 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
      - 13.4% (ss, sinking)
      - at most 20%
      - extracted input stage
-   * - Offset after trim
-     - 3.3 V, 27 C, mid-supply, 30 mismatch samples
-     - 0.23 mV
+   * - Offset after trim, mid-supply
+     - 3.3 V, 27 C, 30 mismatch samples
+     - 0.13 mV
+     - at most 0.5 mV
+     - extracted input stage
+   * - Offset after trim, ``vdd`` - 0.3 V
+     - same, all three codes set
+     - 0.14 mV
+     - at most 0.5 mV
+     - extracted input stage
+   * - Offset after trim, 0.3 V
+     - same
+     - 0.24 mV
+     - at most 0.5 mV
+     - extracted input stage
+   * - Offset after trim, anywhere
+     - common mode from 0.1 V to ``vdd`` - 0.1 V, same samples
+     - 0.89 mV (at 2.0 V)
+     - at most 1.0 mV
+     - extracted input stage
+   * - Move of the trimmed offset
+     - from 27 C to 0 C and to 110 C at the codes found at 27 C, same samples
+     - 0.28 mV
      - at most 0.5 mV
      - extracted input stage
    * - Untrimmed offset, sigma
-     - same
-     - 1.59 mV
+     - 30 mismatch samples
+     - 1.98 mV
      -
      - extracted input stage
+   * - Trim step change over temperature
+     - 0 C and 110 C against 27 C
+     - 2.5% (tt)
+     - at most 5%
+     - model, from block runs at each corner
+   * - Rail gate, mid-supply
+     - current passed against the gate's reference
+     - 0.38% (ff)
+     - at most 1%
+     - extracted input stage
+   * - Rail gate, at its trim point
+     - same
+     - 99.98% (ff)
+     - at least 98%
+     - extracted input stage
+   * - Rail gates, 10 mismatch samples
+     - tt, mid-supply and trim points
+     - 0.006% and 99.999%
+     - at most 1%, at least 98%
+     - extracted input stage
+   * - Trim sequence
+     - ``pd`` release to the last ``done``, three searches, d_cosim
+     - 17.45 ms (tt)
+     - at most 25 ms
+     - extracted input stage and RTL
+   * - Trim codes, d_cosim against operating points
+     - 30 mismatch samples at tt, three codes each
+     - @@cosim_code@@
+     - 0
+     - extracted input stage and RTL
    * - Wake-up time
-     - 3.0 V, buffer at 1.65 V into a discharged 100 pF, settled to 5 mV, codes -32 and +31
-     - 0.96 us (ss)
+     - 3.0 V, buffer at 1.65 V into a discharged 100 pF, settled to 5 mV, every code at either end
+     - 3.36 us (ss)
      - at most 5 us
      - extracted input stage
    * - Output headroom
@@ -161,22 +211,22 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
      - extracted input stage
    * - Buffer tracking error
      - ramp from 0.1 V to ``vdd`` - 0.1 V in 1 ms, 100 pF
-     - 0.30 mV (tt), 0.52 mV (ff)
+     - 0.30 mV (tt), 0.55 mV (ff)
      - at most 3 mV (tt), 5 mV
      - extracted input stage
    * - Quiescent current
-     - tt, trim code 0
-     - 0.427 mA
+     - tt, every code 0
+     - 0.441 mA
      - at most 0.8 mA
      - extracted input stage
    * - Power-down current
      - ff, 3.6 V, 110 C, both supplies
-     - 0.0098 uA
+     - 0.017 uA
      - at most 1 uA
      - extracted input stage
    * - Supply current with ``vccd`` absent
      - ``pd`` low, ``vdd`` ramped up, 3.0 and 3.6 V
-     - 0.012 uA (ff, 3.6 V)
+     - 0.017 uA (ff, 3.6 V)
      - at most 1 uA
      - extracted input stage
    * - Output leakage with ``vccd`` absent
@@ -206,24 +256,19 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
      - model against extracted input stage
    * - Bias error after a supply ramp
      - supply ramped over 100 us with ``pd`` low
-     - 0.00004%
+     - 0.0003%
      - at most 5%
      - extracted input stage
    * - Summing-stage margin out of triode
      - every device, input 0.1 V to ``vdd`` - 0.1 V, 3.0 and 3.6 V
-     - 64.7 mV (ff, 3.6 V)
+     - 63.2 mV (ss, 3.0 V)
      - at least 50 mV
      - extracted input stage
    * - Level-shifted control lines
      - distance from the rail that the pin asks for
-     - 9 uV
+     - 6 uV
      - at most 0.1 V
      - extracted input stage
-   * - Trim code, d_cosim against operating points
-     - 30 mismatch samples at tt, Icarus in ngspice
-     - 0 codes differ
-     - 0
-     - extracted input stage and RTL
 
 Typical curves
 --------------
@@ -280,21 +325,21 @@ Near ``vdd`` only the N pair works and near ground only the P pair, so the offse
 
 Each code is found with the amplifier run open loop as a comparator. The search works on the offset-binary code (the sign bit inverted), starts at mid-code and keeps a bit while ``cmp`` is low. The tester sequence, with ``rtl/nanrail_trim_sar.sv`` or the tester itself running the search:
 
-1. Apply ``vdd`` = 3.3 V and ``vccd`` = 1.8 V with ``pd`` high, then take ``pd`` low and wait 0.4 ms for the bias, the reference and the output to settle.
+1. Apply ``vdd`` = 3.3 V and ``vccd`` = 1.8 V with ``pd`` high, then take ``pd`` low and wait at least 0.1 ms for the bias, the reference and the output to settle.
 2. Drive ``vcm`` to 1.65 V through at most 1 kohm. ``inp`` and ``inn`` may stay where they are, because trim mode disconnects them.
-3. Search ``trim[5:0]``: assert ``tm``, and for each of the six bits from the sign bit down set the bit under test over the bits already kept, wait 1 ms, and read ``cmp``. Keep the bit if ``cmp`` is low. Release ``tm``.
-4. Move ``vcm`` to ``vdd`` - 0.3 V, wait 0.25 ms, and search the five bits of ``trim_high[4:0]`` in the same way, with ``trim[5:0]`` held.
-5. Move ``vcm`` to 0.3 V, wait 0.25 ms, and search ``trim_low[4:0]``, with the other two codes held.
+3. Search ``trim[5:0]``: assert ``tm``, and for each of the six bits from the sign bit down set the bit under test over the bits already kept, wait 10 ms, and read ``cmp``. Keep the bit if ``cmp`` is low. Release ``tm``.
+4. Move ``vcm`` to ``vdd`` - 0.3 V, wait 3 ms, and search the five bits of ``trim_high[4:0]`` in the same way, with ``trim[5:0]`` held.
+5. Move ``vcm`` to 0.3 V, wait 3 ms, and search ``trim_low[4:0]``, with the other two codes held.
 6. Write the three codes into the fuses or registers that hold them in the application.
 7. Optionally measure the offset in a buffer connection at each of the three points to confirm it, at most 0.5 mV.
 
-With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of a 10 kHz clock, and ``cmp`` is taken through two flip-flops at the end of each bit. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes @@trim_time@@ ms (row ``trim_time``, tt). With the compensation out, ``out`` moves only through the drivers' gate-drain capacitance, and a residual of 25 uV (a tenth of a step) carries it past ``vdd``/2 in about 0.1 ms, so the 1 ms bit leaves a margin of ten. In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
+With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so a 1 kHz clock gives the 10 ms bit. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes @@trim_time@@ ms (tt). This is over the 25 ms that the project set itself for the sequence (row ``trim_time``, listed in ``signoff/pending``). With the compensation out, ``out`` is carried across ``vdd``/2 only through the drivers' gate-drain capacitance, and a residual of 18 uV takes about 0.75 ms to flip ``cmp`` from the far rail. A 1 ms bit therefore left a residual of about 1 uV on one of the 30 samples decided differently from its operating point, which the specification does not allow. In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
 
-The search logic is checked by a self-checking testbench around the model's trim transfer at all three points, @@sar_cases@@ cases over offsets beyond both ends of each range with DAC bit errors up to 5%, steps of 250 to 300 uV and the model bench's steps at ss and ff, held codes, reserved points and whole tester sequences, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in @@flow_area@@ um2 (@@flow_cells@@ cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, @@slack_slow@@ ns at the slow corner and @@slack_fast@@ ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``).
+The search logic is checked by a self-checking testbench around the model's trim transfer at all three points, 16576 cases over offsets beyond both ends of each range with DAC bit errors up to 5%, steps of 250 to 300 uV and the model bench's steps at ss and ff, held codes, reserved points and whole tester sequences, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in 2,066 um2 (199 cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, 0.79 ns at the slow corner and 0.17 ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``).
 
 .. image:: trimmed_offset_vs_cm.png
 
-Over the 30 mismatch samples the trimmed offset stays within @@span@@ mV from 0.1 V to ``vdd`` - 0.1 V (row ``offset_span``). It is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail about 0.1 V longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
+Over the 30 mismatch samples the trimmed offset stays within 0.89 mV from 0.1 V to ``vdd`` - 0.1 V (row ``offset_span``). It is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail about 0.1 V longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
 
 Trim against temperature
 ------------------------
@@ -303,13 +348,67 @@ The DAC reference of all three DACs comes from the block ``nanrail_trimref``. It
 
 .. image:: trim_step_vs_temperature.png
 
-@@step_table@@
+.. list-table::
+   :header-rows: 1
 
-Each of the 30 samples was trimmed at 27 C, and its mid-supply offset at the found codes measured again at 0 C and at 110 C (``trim`` bench, tt). The largest move is @@drift@@ mV (row ``trim_drift_transistors``). The model moves a trimmed offset by the correction times the change of its step. For a part trimmed with the full 8 mV of correction it gives @@drift_model@@ mV over 0 to 110 C (row ``trim_drift_model``, goal 1 mV). For the three samples of largest untrimmed offset:
+   * - Corner (process and supply)
+     - Step at 0 C
+     - Step at 27 C
+     - Step at 110 C
+     - Largest change
+   * - tt, 3.3 V
+     - 266.8 uV
+     - 263.6 uV
+     - 256.9 uV
+     - 2.5%
+   * - ss, 3.0 V, high R and C
+     - 270.2 uV
+     - 267.0 uV
+     - 260.5 uV
+     - 2.4%
+   * - ff, 3.6 V, low R and C
+     - 268.8 uV
+     - 266.7 uV
+     - 263.2 uV
+     - 1.3%
 
-@@drift_table@@
+The steps come from the ``model`` bench, one DAC unit of the reference current measured on the macro's transistors over the model's input gm at mid-supply, at each temperature (row ``trim_step_tc``, at most 5%).
 
-The model leaves out the drift of the untrimmed offset itself, which is most of what the transistors show. The range also covers the untrimmed spread at the process crossings (``make trimrange``).
+Each of the 30 samples was trimmed at 27 C, and its mid-supply offset at the found codes measured again at 0 C and at 110 C (``trim`` bench, tt). The largest move is 0.28 mV (row ``trim_drift_transistors``). The model moves a trimmed offset by the correction times the change of its step. For a part trimmed with the full 8 mV of correction it gives 0.20 mV over 0 to 110 C (row ``trim_drift_model``, goal 1 mV). For the three samples of largest untrimmed offset:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Untrimmed
+     - Code
+     - Move to 0 C, transistors
+     - Move to 0 C, model
+     - Move to 110 C, transistors
+     - Move to 110 C, model
+   * - 16
+     - +4.83 mV
+     - -18
+     - -0.067 mV
+     - -0.058 mV
+     - +0.223 mV
+     - +0.120 mV
+   * - 25
+     - +3.81 mV
+     - -15
+     - -0.050 mV
+     - -0.048 mV
+     - +0.186 mV
+     - +0.100 mV
+   * - 14
+     - +3.65 mV
+     - -12
+     - -0.070 mV
+     - -0.039 mV
+     - +0.242 mV
+     - +0.080 mV
+
+The model leaves out the drift of the untrimmed offset itself, which is most of what the transistors show at 110 C.
 
 Model
 -----
