@@ -2,6 +2,7 @@
 # Nanrail table of corner crossings
 
 import csv
+import sys
 import tomllib
 from pathlib import Path
 
@@ -36,13 +37,15 @@ def rows_of_the_configuration():
     return rows
 
 
-def read_values():
-    """Values by row and crossing, in the order of the run."""
-    if not VALUES.exists():
-        raise SystemExit(f"no values at {VALUES}: run make crossings first")
+def read_values(paths):
+    """Values by row and crossing, in the order of the runs."""
     values = {}
-    with VALUES.open() as handle:
-        for record in csv.DictReader(handle):
+    for path in paths:
+        if not path.exists():
+            raise SystemExit(f"no values at {path}: run make crossings first")
+        with path.open() as handle:
+            records = list(csv.DictReader(handle))
+        for record in records:
             crossing = record["where"].split()[0]
             if crossing not in CROSSINGS:
                 raise SystemExit(f"value at an unknown corner: {record['where']}")
@@ -52,7 +55,7 @@ def read_values():
                 raise SystemExit(f"not a number for {record['row']} at {record['where']}: {record['value']!r}")
             values.setdefault(record["row"], {}).setdefault(crossing, []).append(number)
     if not values:
-        raise SystemExit(f"no values in {VALUES}")
+        raise SystemExit(f"no values in {' '.join(str(path) for path in paths)}")
     return values
 
 
@@ -151,14 +154,22 @@ def mismatch_section():
 
 
 def main():
-    print(f"reading {VALUES}")
+    # Runs of single benches made again after the whole run, named on the command line, add their rows
+    paths = [VALUES] + [Path(argument) for argument in sys.argv[1:]]
+    print(f"reading {' '.join(str(path) for path in paths)}")
     rows = rows_of_the_configuration()
-    values = read_values()
+    values = read_values(paths)
     missed = sorted({name for name, by_crossing in values.items() if not rows[name].get("stretch")
                      for numbers in by_crossing.values() if verdict(rows[name], worst(rows[name], numbers))})
-    text = HEAD + "\n".join(table(rows, values)) + "\n\n"
+    text = HEAD
+    if len(paths) > 1:
+        again = ", ".join(f"``{path.relative_to(ROOT).parent.parent}``" for path in paths[1:])
+        text += (f"Rows that the whole run could not measure come from a run of their bench alone, made again after "
+                 f"it with the same corners ({again}).\n\n")
+    text += "\n".join(table(rows, values)) + "\n\n"
     text += "Rows missed at a crossing: " + (", ".join(f"``{name}``" for name in missed) or "none") + ". "
-    text += "A row missed here is either mended or listed in ``signoff/pending`` with its figure.\n\n"
+    text += ("A row missed here is mended, listed in ``signoff/pending`` with its figure, or, where the row is met at "
+             "every locked corner, left with its cause in the notes under ``doc/notes/``.\n\n")
     text += ("The trim and d_cosim rows are bound to tt, 3.3 V and 27 C, so the two benches ran here without "
              "mismatch and their figures are read from the bench logs. The three searches ran at the crossing's own "
              "supply and temperature. The offsets are the circuit's own, with no mismatch, ``drift_mv`` is the move "

@@ -185,13 +185,13 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
      - at most 1%, at least 98%
      - extracted input stage
    * - Trim sequence
-     - ``pd`` release to the last ``done``, three searches, d_cosim
-     - 17.45 ms (tt)
-     - at most 25 ms
+     - ``pd`` release to the last ``done``, three searches of 10 ms bits, d_cosim
+     - 170.4 ms (tt)
+     - goal 25 ms (not met)
      - extracted input stage and RTL
    * - Trim codes, d_cosim against operating points
      - 30 mismatch samples at tt, three codes each
-     - @@cosim_code@@
+     - 0 codes differ
      - 0
      - extracted input stage and RTL
    * - Wake-up time
@@ -292,7 +292,7 @@ Power-down and wake-up
 
 While ``pd`` is high every mirror line is clamped to its rail, the beta multiplier and its start-up are stopped, both driver gates are pulled off, and ``out`` is high impedance. The macro also stays powered down while ``vccd`` is absent, because a weak pull-up on ``vdd`` holds the power-down state until a device driven from ``vccd`` releases it.
 
-When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the mirror lines and the DAC line charge, and the buffer slews and settles. A buffer at 1.65 V settles within 5 mV of its final value in under 1 us into a discharged 100 pF.
+When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the trim reference's own start-up follows, the mirror lines and the DAC lines charge, and the buffer slews and settles. The buffer reaches 1.65 V within about 1 us, and the last millivolts follow the mid DAC's line, which charges from the trim reference about 2 to 3 us after the release at ss. A buffer at 1.65 V into a discharged 100 pF settles within 5 mV of its final value in 3.4 us at ss, 3.0 V, with every code at either end of its range.
 
 .. image:: wake.png
 
@@ -333,7 +333,7 @@ Each code is found with the amplifier run open loop as a comparator. The search 
 6. Write the three codes into the fuses or registers that hold them in the application.
 7. Optionally measure the offset in a buffer connection at each of the three points to confirm it, at most 0.5 mV.
 
-With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so a 1 kHz clock gives the 10 ms bit. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes @@trim_time@@ ms (tt). This is over the 25 ms that the project set itself for the sequence (row ``trim_time``, listed in ``signoff/pending``). With the compensation out, ``out`` is carried across ``vdd``/2 only through the drivers' gate-drain capacitance, and a residual of 18 uV takes about 0.75 ms to flip ``cmp`` from the far rail. A 1 ms bit therefore left a residual of about 1 uV on one of the 30 samples decided differently from its operating point, which the specification does not allow. In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
+With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so a 1 kHz clock gives the 10 ms bit. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes 170.4 ms (tt). This is over the 25 ms that the project set itself for the sequence (row ``trim_time``, listed in ``signoff/pending``). With the compensation out, ``out`` is carried across ``vdd``/2 only through the drivers' gate-drain capacitance, and a residual of 18 uV takes about 0.75 ms to flip ``cmp`` from the far rail. A 1 ms bit therefore left a residual of about 1 uV on one of the 30 samples decided differently from its operating point, which the specification does not allow. In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
 
 The search logic is checked by a self-checking testbench around the model's trim transfer at all three points, 16576 cases over offsets beyond both ends of each range with DAC bit errors up to 5%, steps of 250 to 300 uV and the model bench's steps at ss and ff, held codes, reserved points and whole tester sequences, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in 2,066 um2 (199 cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, 0.79 ns at the slow corner and 0.17 ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``).
 
@@ -413,7 +413,7 @@ The model leaves out the drift of the untrimmed offset itself, which is most of 
 Model
 -----
 
-The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the white input noise, the slew rate and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner: single devices of each geometry at three currents, the bias currents and driver operating point of the macro, and one compensation capacitor.
+The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the rail gates against common mode, the rail DACs' correction through their gates, the white input noise, the slew rate and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner, and at 0, 27 and 110 C: single devices of each geometry at three currents, the bias currents, the DAC reference and driver operating point of the macro, and one compensation capacitor. The model's rail gates take each sense pair as a copy of its monitor pair, so they read shut at mid-supply and open at the trim points at every corner, where the transistors read at most 0.38% and at least 99.98%.
 
 .. image:: model_vs_transistors.png
 
@@ -428,14 +428,17 @@ The Python model in ``model/nanrail.py`` gives the input gm against common mode 
      - 1.66 MHz (extracted input stage)
    * - Untrimmed offset sigma
      - 1.32 mV (threshold terms only)
-     - 1.59 mV (30 samples)
+     - 1.98 mV (30 samples)
    * - Input noise density at 200 kHz
      - 55 nV/rtHz (thermal terms only)
      - 70 nV/rtHz (``.noise``, an estimate)
+   * - Move of a trimmed offset to 110 C, sample 16 (code -18)
+     - +0.12 mV (step change alone)
+     - +0.22 mV
    * - Wake-up time
      - 1.14 us
-     - 0.96 us at ss, 3.0 V
+     - 3.36 us at ss, 3.0 V
 
-The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low.
+The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low. Its wake-up time leaves out the trim reference's start-up and the DAC line.
 
 The plots are made by ``doc/plots.py`` (``make plots``) from the output of ``make signoff``, and from extra ``signoff sim`` runs of the ``loop``, ``swing`` and ``wake`` benches into ``build/plots``.

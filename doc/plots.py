@@ -140,7 +140,7 @@ def plot_trimmed_span():
         rows = []
         for line in need(folder / "trim_sweep.txt").read_text().splitlines():
             if line.split():
-                level, offset = (float(word) for word in line.split())
+                _, level, offset = (float(word) for word in line.split())
                 rows.append((level, offset * 1e3))
         axes.plot([level for level, _ in rows], [offset for _, offset in rows], color="tab:blue", alpha=0.4, lw=0.8)
     for limit in (-1.0, 1.0):
@@ -156,9 +156,9 @@ def plot_step_temperature():
     for corner, label in CORNERS.items():
         text = need(SIGNOFF / "model" / corner / "command.log").read_text()
         axes.plot(temperatures, [printed(text, f"trim_step_{temperature}c_uv") for temperature in temperatures], "o-",
-                  label=corner + label[2:].split(",")[0])
+                  label=", ".join(label.split(", ")[:2]))
     finish(figure, axes, "temperature (C)", "trim step (uV)",
-           "Input-referred trim step, model bench at each process and supply (signoff run)",
+           "Trim step against temperature (signoff run, model bench)",
            "doc/trim_step_vs_temperature.png")
 
 

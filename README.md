@@ -19,47 +19,55 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
 
 ## Results
 
-Every figure below is the worst over the corners and samples of one whole `signoff run signoff/nanrail.toml` of this revision, which ended SIGNOFF PASS (and `signoff run signoff/nanrail_input.toml`, also SIGNOFF PASS, for the gm row). The input stage `nanrail_input` is simulated from its drawn layout, extracted with capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
+Every figure below is the worst over the corners and samples of one whole `signoff run signoff/nanrail.toml` of this revision, which ended SIGNOFF OPEN with only the row `trim_time` open and listed in `signoff/pending` (and `signoff run signoff/nanrail_input.toml`, which ended SIGNOFF PASS, for the gm row). The input stage `nanrail_input` is simulated from its drawn layout, extracted with capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
 | Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.30 MHz | ss | extracted input stage |
 | Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 14.7% | ff | extracted input stage |
 | Input gm deviation, input stage alone | at most 20% | 13.7% | ff | extracted input stage |
-| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 70.2 deg | ff, 100 pF, ground | extracted input stage |
-| Phase margin, 100 pF and 300 ohm | at least 50 deg | 70.8 deg | ff, ground | extracted input stage |
-| Trimmed offset, 30 samples | at most 0.5 mV | 0.23 mV | tt, sample 17 | extracted input stage |
+| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 70.1 deg | ff, 100 pF, ground | extracted input stage |
+| Phase margin, 100 pF and 300 ohm | at least 50 deg | 70.7 deg | ff, ground | extracted input stage |
+| Trimmed offset at mid-supply, 30 samples | at most 0.5 mV | 0.13 mV | tt | extracted input stage |
 | Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | extracted input stage and Icarus |
-| Wake from power-down, codes -32 and +31 | at most 5 us | 0.96 us | ss | extracted input stage |
+| Wake from power-down, every code at either end | at most 5 us | 3.36 us | ss | extracted input stage |
 | Headroom sourcing 3 mA | at most 0.3 V | 0.226 V | ss, 110 C | extracted input stage |
 | Headroom sinking 3 mA | at most 0.3 V | 0.173 V | ss, 110 C | extracted input stage |
-| Quiescent current | at most 0.8 mA at tt | 0.427 mA | tt | extracted input stage |
-| Power-down current, both supplies | at most 1 uA at ff | 0.0098 uA | ff | extracted input stage |
-| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.30 mV at tt, 0.52 mV at ff | ff | extracted input stage |
-| Bias error after a 100 us supply ramp | at most 5% | 0.00004% | ff | extracted input stage |
+| Quiescent current | at most 0.8 mA at tt | 0.441 mA | tt | extracted input stage |
+| Power-down current, both supplies | at most 1 uA at ff | 0.017 uA | ff | extracted input stage |
+| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.30 mV at tt, 0.55 mV at ff | ff | extracted input stage |
+| Bias error after a 100 us supply ramp | at most 5% | 0.0003% | tt | extracted input stage |
 | Model against transistors, UGF over common mode | at most 10% | 8.3% | ff | model and extracted input stage |
-| Failed checks of the trim logic's bench | 0 | 0 of 6951 cases | | Icarus |
-| Unknown outputs after reset | 0 | 0 | | Icarus |
+| Failed checks of the trim logic's bench | 0 | 0 of 16576 cases | | Icarus |
+| Unknown outputs after reset | 0 | 0 of 4050 checks | | Icarus |
 | Routing and DRC violations of the trim logic | 0 | 0 | | stock flow |
-| Worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.77 and 0.16 ns | hold | stock flow |
+| Worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.79 and 0.17 ns | hold | stock flow |
 
-The drawn input stage passes DRC and LVS with an area of 12,300 um2. The project adds rows of its own to the same run:
+The drawn input stage, with its common-mode sense pairs, passes DRC and LVS with an area of 24,400 um2. The project adds rows of its own to the same run:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 64.7 mV | ff, 3.6 V |
-| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 70.7 deg | ff, sourcing |
+| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 63.2 mV | ss, 3.0 V |
+| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 70.6 deg | ff, sourcing |
 | UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 13.4% | ss, sinking |
-| Supply current with vccd at 0 V | at most 1 uA | 0.012 uA | ff, 3.6 V |
+| Supply current with vccd at 0 V | at most 1 uA | 0.017 uA | ff, 3.6 V |
 | Output leakage with vccd at 0 V | at most 0.1 uA | 0.004 uA | ff, 3.6 V |
-| Shifted control lines from their rails | at most 0.1 V | 9 uV | ff |
+| Shifted control lines from their rails | at most 0.1 V | 6 uV | tt |
 | `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
+| Trimmed offset at vdd - 0.3 V, 30 samples | at most 0.5 mV | 0.14 mV | tt |
+| Trimmed offset at 0.3 V, 30 samples | at most 0.5 mV | 0.24 mV | tt |
+| Trimmed offset from 0.1 V to vdd - 0.1 V, 30 samples | at most 1.0 mV | 0.89 mV | tt, at 2.0 V |
+| Move of the trimmed offset to 0 C and 110 C, 30 samples | at most 0.5 mV | 0.28 mV | tt |
+| Rail gate at mid-supply, against its reference | at most 1% | 0.38% (0.006% over 10 samples at tt) | ff |
+| Rail gate at its trim point, against its reference | at least 98% | 99.98% (99.999% over 10 samples at tt) | ff |
+| Trim step change from 27 C to 0 C and 110 C, model | at most 5% | 2.5% | tt |
+| Tester sequence, pd release to the last done | at most 25 ms | 170.4 ms, open | tt |
 
-Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 2.13 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.59 mV (mean plus three sigma 4.60 mV, mean minus three sigma -4.93 mV). Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic) is caught, and `signoff/pending` is empty. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 158 cells in 1,645 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
+Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 0.20 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.98 mV over the 30 samples. Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic, the rail gate's sense drains swapped, and the layout's tail unit) is caught. `signoff/pending` holds the one open row, `trim_time`: a 1 ms bit decided a residual of about 1 uV differently from its operating point, which the locked row `cosim_code` does not allow, so the bit stays 10 ms. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
-The sign-off of `signoff/nanrail.toml` spends about 9 minutes on 8 cores in its rows and 2 minutes in its faults, and `.ci/run` took 13.5 minutes from a clean clone with an empty HOME.
+@@citime@@
 
-Runs outside CI (`make crossings`, `make mismatch`, `make trimdrift`, `make trimrange`) are recorded in `doc/crossings.rst` and in the notes under `doc/notes/`. The datasheet is `doc/datasheet.rst`.
+Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 

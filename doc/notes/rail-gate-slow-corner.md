@@ -22,3 +22,7 @@ At 4.32/5 the whole sign-off on the extracted input stage read 1.044 mV for `off
 
 ## Fix
 The P sense pair keeps the gate area of a twentieth of the monitor (21.6 um2 a side) at 3.93/5.5, so it runs at 1.2 times the monitor's W/L of a twentieth and holds its tail a little past the monitor's edge. The tail units are wide (2/16 P, 1/20 N), so their saturation voltage stays below the monitor tails'. The remaining lag of the high gate in the upper hand-over at tt is what `offset_span` measures.
+
+## Left at a crossing
+At the crossing of ss transistors with low R and C at 3.0 V and 0 C (`ss_low_rc` of `make crossings`), the high gate passes 2.73% of its reference at mid-supply, over the row's 1%. The low resistors raise the trim reference's current, and with it the sense pairs' density, so the P sense pair leaves its plateau nearer mid-supply there. The locked corners do not reach this case, and it is left as found, because a later sense edge costs `offset_span` at tt, which already reads 0.89 mV of its 1.0 mV. The gate open there moves the mid-supply offset by its share of the high code's correction, at most about 0.1 mV.
+
