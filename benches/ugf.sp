@@ -15,6 +15,9 @@ cl out 0 100p
 
 .control
 let vsupply = @vvdd[dc]
+
+* keep out alone, 80 ac sweeps of every node fill gigabytes
+save v(out)
 let steps = ceil(vsupply/0.04)
 let k = 0
 
