@@ -155,7 +155,7 @@ def mismatch_section():
 
 def main():
     # Runs of single benches made again after the whole run, named on the command line, add their rows
-    paths = [VALUES] + [Path(argument) for argument in sys.argv[1:]]
+    paths = [VALUES] + [Path(argument).resolve() for argument in sys.argv[1:]]
     print(f"reading {' '.join(str(path) for path in paths)}")
     rows = rows_of_the_configuration()
     values = read_values(paths)

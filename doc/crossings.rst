@@ -5,6 +5,8 @@ The locked corners hold process, temperature, supply and passives together: ss i
 
 This file is written by ``doc/crossings.py`` from the run's ``values.csv``. Run ``make crossings`` and then ``python3 doc/crossings.py`` to remake it.
 
+Rows that the whole run could not measure come from a run of their bench alone, made again after it with the same corners (``build/signoff/crossings_model``, ``build/signoff/crossings_ugf``).
+
 .. list-table::
    :header-rows: 1
 
@@ -14,42 +16,24 @@ This file is written by ``doc/crossings.py`` from the run's ``values.csv``. Run 
      - ff, 110 C, 3.0 V, low R and C
      - ss, 0 C, 3.0 V, low R and C
      - ff, 110 C, 3.6 V, high R and C
-   * - ``ugf_mid_slow``
-     - at least 1 MHz
-     - 1.358 MHz
-     - 1.957 MHz
-     - 2.018 MHz
-     - 1.313 MHz
-   * - ``ugf_flat``
-     - at most 20 %
-     - 9.931 %
-     - 13.07 %
-     - 8.185 %
-     - 14.21 %
-   * - ``ugf_mid_slow_stretch``
-     - at least 2 MHz
-     - 1.358 MHz, missed (stretch goal)
-     - 1.957 MHz, missed (stretch goal)
-     - 2.018 MHz
-     - 1.313 MHz, missed (stretch goal)
    * - ``pm_c``
      - at least 50 deg
      - 73.55 deg
-     - 70.42 deg
-     - 70.1 deg
-     - 74.6 deg
+     - 70.29 deg
+     - 70.03 deg
+     - 74.54 deg
    * - ``pm_rc``
      - at least 50 deg
-     - 73.23 deg
-     - 70.96 deg
-     - 70.5 deg
-     - 74.31 deg
+     - 73.24 deg
+     - 70.85 deg
+     - 70.44 deg
+     - 74.25 deg
    * - ``wake``
      - at most 5 us
-     - 0.963 us
-     - 0.7554 us
-     - 0.7716 us
-     - 1.195 us
+     - 3.361 us
+     - 2.443 us
+     - 2.962 us
+     - 2.855 us
    * - ``swing_high``
      - at most 0.3 V
      - 0.18 V
@@ -58,92 +42,134 @@ This file is written by ``doc/crossings.py`` from the run's ``values.csv``. Run 
      - 0.168 V
    * - ``swing_low``
      - at most 0.3 V
-     - 0.1416 V
+     - 0.1417 V
      - 0.1661 V
      - 0.178 V
-     - 0.1338 V
+     - 0.1339 V
    * - ``iq``
      - at most 0.8 mA
-     - 0.3206 mA
-     - 0.7251 mA
-     - 0.4943 mA
-     - 0.4529 mA
+     - 0.333 mA
+     - 0.7382 mA
+     - 0.5107 mA
+     - 0.4626 mA
    * - ``ipd``
      - at most 1 uA
-     - 0.001043 uA
-     - 0.00855 uA
-     - 0.001002 uA
-     - 0.009805 uA
+     - 0.001719 uA
+     - 0.01445 uA
+     - 0.001536 uA
+     - 0.01656 uA
    * - ``function_typ``
      - at most 3 mV
-     - 0.4065 mV
-     - 0.5666 mV
-     - 0.2137 mV
-     - 0.3433 mV
+     - 0.4057 mV
+     - 0.5929 mV
+     - 0.2127 mV
+     - 0.3042 mV
    * - ``function``
      - at most 5 mV
-     - 0.4065 mV
-     - 0.5666 mV
-     - 0.2137 mV
-     - 0.3433 mV
+     - 0.4057 mV
+     - 0.5929 mV
+     - 0.2127 mV
+     - 0.3042 mV
    * - ``startup``
      - at most 5 %
-     - 9.084e-05 %
-     - 4.91e-05 %
-     - 9.245e-05 %
-     - 1.81e-05 %
-   * - ``model_ugf``
-     - at most 10 %
-     - 4.859 %
-     - 8.403 %
-     - 8.686 %
-     - 4.515 %
+     - 0.0002788 %
+     - 0.0002279 %
+     - 0.0001468 %
+     - 0.0003292 %
    * - ``pm_iload``
      - at least 50 deg
-     - 76.05 deg
-     - 65.67 deg
-     - 66.12 deg
-     - 76.39 deg
+     - 75.97 deg
+     - 65.5 deg
+     - 65.95 deg
+     - 76.3 deg
    * - ``ugf_iload``
      - at most 20 %
-     - 12.77 %
-     - 11.32 %
-     - 11.05 %
+     - 12.78 %
+     - 11.33 %
+     - 11.06 %
      - 12.68 %
    * - ``sum_margin``
      - at least 50 mV
-     - 64.79 mV
+     - 63.2 mV
      - 64.7 mV
-     - 76.72 mV
-     - 81.29 mV
+     - 75.21 mV
+     - 80.7 mV
    * - ``vccd_off_current``
      - at most 1 uA
-     - 0.001805 uA
-     - 0.0122 uA
-     - 0.001817 uA
-     - 0.0122 uA
+     - 0.002441 uA
+     - 0.01735 uA
+     - 0.002399 uA
+     - 0.01719 uA
    * - ``vccd_off_output``
      - at most 0.1 uA
      - 0.00026 uA
-     - 0.00403 uA
-     - 0.00027 uA
-     - 0.00404 uA
+     - 0.0041 uA
+     - 0.00028 uA
+     - 0.00416 uA
    * - ``shifters``
      - at most 0.1 V
-     - 6e-06 V
-     - 9e-06 V
-     - 6e-06 V
+     - 3.121e-08 V
      - 5.01e-06 V
+     - 7e-06 V
+     - 1.3e-05 V
    * - ``cmp_trip``
      - at most 100 mV
      - 45.01 mV
      - 54.02 mV
      - 45.01 mV
      - 54.02 mV
+   * - ``rail_gate_closed``
+     - at most 1 %
+     - 2.16e-07 %
+     - 0.3683 %
+     - 2.734 %, missed
+     - 0.3556 %
+   * - ``rail_gate_open``
+     - at least 98 %
+     - 100 %
+     - 99.98 %
+     - 100 %
+     - 99.97 %
+   * - ``trim_time``
+     - at most 25 ms
+     - 170.4 ms, missed
+     - 170.4 ms, missed
+     - 170.4 ms, missed
+     - 170.4 ms, missed
+   * - ``model_ugf``
+     - at most 10 %
+     - 4.8 %
+     - 8.403 %
+     - 8.642 %
+     - 4.517 %
+   * - ``trim_step_tc``
+     - at most 5 %
+     - 3.554 %
+     - 1.003 %
+     - 2.897 %
+     - 3.652 %
+   * - ``ugf_mid_slow``
+     - at least 1 MHz
+     - 1.358 MHz
+     - 1.958 MHz
+     - 2.019 MHz
+     - 1.313 MHz
+   * - ``ugf_flat``
+     - at most 20 %
+     - 9.884 %
+     - 13.07 %
+     - 8.176 %
+     - 14.2 %
+   * - ``ugf_mid_slow_stretch``
+     - at least 2 MHz
+     - 1.358 MHz, missed (stretch goal)
+     - 1.958 MHz, missed (stretch goal)
+     - 2.019 MHz
+     - 1.313 MHz, missed (stretch goal)
 
-Rows missed at a crossing: none. A row missed here is either mended or listed in ``signoff/pending`` with its figure.
+Rows missed at a crossing: ``rail_gate_closed``, ``trim_time``. A row missed here is mended, listed in ``signoff/pending`` with its figure, or, where the row is met at every locked corner, left with its cause in the notes under ``doc/notes/``.
 
-The trim and d_cosim rows are bound to tt, 3.3 V and 27 C, so the two benches ran here without mismatch and their figures are read from the bench logs. The offset is the circuit's own, with no mismatch, and ``code_error`` counts the codes where d_cosim and the operating points differ.
+The trim and d_cosim rows are bound to tt, 3.3 V and 27 C, so the two benches ran here without mismatch and their figures are read from the bench logs. The three searches ran at the crossing's own supply and temperature. The offsets are the circuit's own, with no mismatch, ``drift_mv`` is the move of the trimmed mid-supply offset to 0 C and to 110 C, and ``code_error`` counts the codes where d_cosim and the operating points differ.
 
 .. list-table::
    :header-rows: 1
@@ -154,27 +180,62 @@ The trim and d_cosim rows are bound to tt, 3.3 V and 27 C, so the two benches ra
      - ss, 0 C, 3.0 V, low R and C
      - ff, 110 C, 3.6 V, high R and C
    * - ``trim.offset_untrimmed_mv``
-     - 0.04048 mV
-     - 0.2617 mV
-     - 0.06294 mV
-     - 0.1661 mV
+     - 0.04126 mV
+     - 0.2694 mV
+     - 0.06355 mV
+     - 0.1752 mV
    * - ``trim.code``
      - 0
      - -1
      - 0
      - -1
    * - ``trim.offset_trimmed_mv``
-     - 0.04048 mV
-     - 0.1339 mV
-     - 0.06294 mV
-     - 0.1751 mV
+     - 0.04136 mV
+     - 0.03123 mV
+     - 0.05559 mV
+     - 0.1121 mV
+   * - ``trim.offset_high_before_mv``
+     - 0.152 mV
+     - 0.4974 mV
+     - 0.2036 mV
+     - 0.2166 mV
+   * - ``trim.offset_high_mv``
+     - 0.1111 mV
+     - 0.09873 mV
+     - 0.07324 mV
+     - 0.07914 mV
+   * - ``trim.offset_low_before_mv``
+     - 0.01128 mV
+     - -0.1491 mV
+     - 0.01388 mV
+     - -0.1573 mV
+   * - ``trim.offset_low_mv``
+     - 0.01128 mV
+     - 0.1246 mV
+     - 0.01388 mV
+     - 0.0895 mV
+   * - ``trim.offset_span_mv``
+     - 0.1284 mV
+     - 0.3417 mV
+     - 0.1004 mV
+     - 0.17 mV
+   * - ``trim.drift_mv``
+     - 0.06261 mV
+     - 0.1824 mV
+     - 0.1413 mV
+     - 0.1039 mV
    * - ``cosim.code_error``
      - 0 LSB
      - 0 LSB
      - 0 LSB
      - 0 LSB
+   * - ``cosim.trim_time_ms``
+     - 170.4 ms
+     - 170.4 ms
+     - 170.4 ms
+     - 170.4 ms
 
 Mismatch
 --------
 
-``make mismatch`` ran the ``ugf`` bench on 10 fixed-seed mismatch samples at tt (the stretch row ``ugf_flat_mismatch`` of ``benches/crossings.toml``), outside CI, with the input stage extracted. The deviation of the UGF from its mid-supply value lies between 9.61% and 11.00% (tt sample 5), against at most 20%.
+``make mismatch`` ran the ``ugf`` bench on 10 fixed-seed mismatch samples at tt (the stretch row ``ugf_flat_mismatch`` of ``benches/crossings.toml``), outside CI, with the input stage extracted. The deviation of the UGF from its mid-supply value lies between 9.14% and 11.19% (tt sample 9), against at most 20%.
