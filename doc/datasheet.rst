@@ -339,7 +339,7 @@ The search logic is checked by a self-checking testbench around the model's trim
 
 .. image:: trimmed_offset_vs_cm.png
 
-Over the 30 mismatch samples the trimmed offset stays within 0.89 mV from 0.1 V to ``vdd`` - 0.1 V (row ``offset_span``). It is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail about 0.1 V longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
+Over the 30 mismatch samples the trimmed offset stays within 0.89 mV from 0.1 V to ``vdd`` - 0.1 V (row ``offset_span``). It is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail a little longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
 
 Trim against temperature
 ------------------------
