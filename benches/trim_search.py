@@ -190,7 +190,6 @@ def macro_lines(where):
         f"xdut {MACRO_PINS} nanrail",
         "vsupply vdd 0 {vdd}",
         "vlogic vccd 0 {vccd}",
-        "vmid mid 0 {vdd/2}",
         f"vlevel level 0 dc {{levelv}} pwl(0 {SPAN_MARGIN:g} {{(vdd - {2 * SPAN_MARGIN:g}) / {SWEEP_RATE:g}}} {{vdd - {SPAN_MARGIN:g}}})",
         ".param levelv={vdd/2}",
         "",
