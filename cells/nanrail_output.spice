@@ -1,9 +1,10 @@
 * Nanrail output stage
 .subckt nanrail_output vdd vss pdrv ndrv out pdh enh tmh tmh_b ftb fbb
 
-* PMOS driver, ten fingers of 30 um
-* 3 mA within 0.25 V of vdd at ss, 110 C needs about 300 um with the gate 0.7 V from vss
-xpdr0 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ 330 uA quiescent from the abp loop, 30/11 per finger
+* PMOS driver, thirteen fingers of 30 um
+* 3 mA within 0.25 V of vdd at ss, 110 C needs about 300 um with the gate 0.7 V from vss.
+* The drivers are 30% wider than that, so the quiescent current and gm,out rise with the input gm.
+xpdr0 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ 425 uA quiescent from the abp loop, 390/11 of the copy
 xpdr1 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xpdr2 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xpdr3 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
@@ -13,32 +14,37 @@ xpdr6 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=
 xpdr7 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xpdr8 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xpdr9 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
+xpdr10 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
+xpdr11 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
+xpdr12 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 
-* NMOS driver, six fingers of 20 um
+* NMOS driver, eight fingers of 19.5 um, 2.5 times less than the PMOS like the copies
 * 3 mA within 0.25 V of vss at ss, 110 C with the gate 0.7 V from vdd
-xndr0 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20.29 ps=20.29 $ 330 uA quiescent from the abn loop, 20/4.4 per finger
-xndr1 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xndr2 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xndr3 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xndr4 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xndr5 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xndr0 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79 $ 425 uA quiescent from the abn loop, 156/4.4 of the copy
+xndr1 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
+xndr2 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
+xndr3 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
+xndr4 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
+xndr5 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
+xndr6 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
+xndr7 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
 
 * Miller capacitors to the cascode sources
 * Each capacitor returns its current through the source of a summing-stage cascode (ftb above, fbb below),
 * so the output-stage gain A2, only 1.3 to 2.9 into 300 ohm, no longer sets the UGF.
-* UGF = gm,in / (2 pi 6 pF), and the 56 uS of both pairs at ss give 1.5 MHz.
+* UGF = gm,in / (2 pi 4.4 pF), and the 70 uS of both pairs at ss give 2.5 MHz before the second pole.
 * No nulling resistor is needed, because the cascode passes no signal back from its drain and leaves no right-half-plane zero.
 * Its 1/gm of 1.5 to 2.7 kohm and the switch in series put a left-half-plane zero near 15 MHz.
 * The switches sit on the out side. A plate left floating on ftb or fbb would follow out past the rails in trim mode.
 * A transmission gate of 20/0.5 P with 10/0.5 N is enough, because it only has to stay near or below the cascode's 1/gm.
-xcc1 ftb cp sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, bottom plate on the switched side
+xcc1 ftb cp sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, bottom plate on the switched side
 xsw1p cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ open in trim mode, with xsw1n at most 1.2 kohm at ss (out at 1.75 V), 680 ohm at tt, 560 ohm at ff
 xsw1n cp tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open in trim mode, carries the lower half of the range
-xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
+xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF
 xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * power-down, both drivers off
-xcpd pdrv enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 300 um driver off within 50 ns
-xcnd ndrv pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 120 um driver off within 50 ns
+xcpd pdrv enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 390 um driver off within 50 ns
+xcnd ndrv pdh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 156 um driver off within 50 ns
 .ends nanrail_output

@@ -21,11 +21,12 @@ xspu ksu pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 xsi ksu vx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four xm1 at its own Vgs, holds ksu low once running
 xsk vp ksu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ kick, about 10 uA
 
-* weighted sum on the N line nsl, 11 units of 0.13 uA
-xwv nsl vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.49 l=4 ad=0.43 as=0.43 pd=3.56 ps=3.56 $ about three quarters of the sum, from the loop
-xwb nsl pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=8 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ the rest from the beta multiplier, weights set for a flat step from 0 to 110 C
+* weighted sum on the N line nsl, 11 units of 0.16 uA
+* Both weights follow the input pairs' 1.25x current, so every DAC step stays 0.25 mV at the input.
+xwv nsl vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.86 l=4 ad=0.539 as=0.539 pd=4.3 ps=4.3 $ about three quarters of the sum, from the loop
+xwb nsl pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.56 l=8 ad=0.452 as=0.452 pd=3.7 ps=3.7 $ the rest from the beta multiplier, weights set for a flat step from 0 to 110 C
 
-xnd1 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit, 0.13 uA, the sense tail's unit
+xnd1 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit, 0.16 uA, the sense tail's unit
 xnd2 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd3 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd4 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,7 +63,7 @@ xpd10 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4
 xpd11 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mid DAC reference, 4 units into its 32-unit diode
-xdm1 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.51 uA in all, 32 LSB of 0.25 mV x 64 uS
+xdm1 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.64 uA in all, 32 LSB of 0.25 mV x 80 uS
 xdm2 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdm3 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdm4 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,7 +71,7 @@ xdm4 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4
 * high gate, the high DAC diode less a copy of the P sense current
 * The sense tail is 11 units against 2 of the reference, and the copy 1 of 5, so the copy is
 * 1.1 times the reference and the gate shuts wherever the P sense pair carries its tail.
-xhr1 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.255 uA, 16 LSB
+xhr1 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.32 uA, 16 LSB
 xhr2 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhs1 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ P sense drains, strong inversion for the copy's matching
 xhs2 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
@@ -80,7 +81,7 @@ xhs5 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 
 xhc1 irh spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ copy, a fifth of the sense current
 
 * low gate, a PMOS diode at gl takes the reference less a copy of the N sense current
-xlr1 gl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.255 uA
+xlr1 gl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.32 uA
 xlr2 gl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xls1 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ N sense drains, strong inversion for the copy's matching
 xls2 snd snd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
