@@ -8,8 +8,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout yosys openroad sta
+BLOCKS := nanrail_input nanrail_trimdac nanrail_raildac
 
-.PHONY: all install build rtl layout layout_plot plots test check signoff gm sar $(BENCHES) flow crossings trimrange mismatch clean
+.PHONY: all install build rtl layout layout_plot plots test check signoff gm step sar $(BENCHES) flow crossings trimrange mismatch clean
 
 all: build buffer
 
@@ -27,12 +28,13 @@ rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/nanrail_trim_sar.vvp rtl/nanrail_trim_sar.sv
 
-# the drawn input stage
-# Magic exits with 0 even when its script stops on an error, so the GDS is removed first and checked after.
+# the drawn blocks, the trim DAC script draws both DACs
+# Magic exits with 0 even when its script stops on an error, so the GDS files are removed first and checked after.
 layout:
-	@rm -f build/layout/nanrail_input.gds
+	@rm -f $(BLOCKS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_input.tcl < /dev/null
-	@test -s build/layout/nanrail_input.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_trimdac.tcl < /dev/null
+	@for cell in $(BLOCKS); do test -s build/layout/$$cell.gds || { echo "missing build/layout/$$cell.gds" >&2; exit 1; }; done
 
 # the layout picture in doc/
 layout_plot: layout
@@ -50,6 +52,11 @@ $(BENCHES): layout
 gm: layout
 	$(SIGNOFF) sim signoff/nanrail_input.toml gm --corner $(CORNER)
 
+# the steps of both trim DACs from their layouts
+step: layout
+	$(SIGNOFF) sim signoff/nanrail_trimdac.toml step --corner $(CORNER)
+	$(SIGNOFF) sim signoff/nanrail_raildac.toml step --corner $(CORNER)
+
 # the trim logic through the stock flow, into build/flow
 flow:
 	$(PYTHON) benches/flow.py
@@ -58,24 +65,27 @@ flow:
 sar:
 	$(SIGNOFF) sim $(CONFIG) sar --corner tt
 
-# the whole sign-off of both configurations
+# the whole sign-off of every configuration
 signoff: build
-	$(SIGNOFF) run signoff/nanrail_input.toml
+	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 test: install
 	$(PYTHON) -m pytest -q tests
 
-# everything CI runs: set-up, build, both sign-offs, the pending list and the tests
-# The input stage's own sign-off is short, so it runs beside the macro's and its report is printed after.
+# everything CI runs: set-up, build, every sign-off, the pending list and the tests
+# The drawn blocks' own sign-offs are short, so they run beside the macro's and their reports are printed after.
 check: install build
 	@status=0; \
 	echo "== sign-off"; \
 	mkdir -p build; \
-	$(SIGNOFF) run signoff/nanrail_input.toml > build/signoff_input.log 2>&1 & input=$$!; \
+	blocks=""; \
+	for block in $(BLOCKS); do \
+	    $(SIGNOFF) run signoff/$$block.toml > build/signoff_$$block.log 2>&1 & blocks="$$blocks $$!"; \
+	done; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	wait $$input || status=1; \
-	cat build/signoff_input.log; \
+	for job in $$blocks; do wait $$job || status=1; done; \
+	for block in $(BLOCKS); do cat build/signoff_$$block.log; done; \
 	echo "== pending"; \
 	cat signoff/pending; \
 	echo "== tests"; \
