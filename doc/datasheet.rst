@@ -410,6 +410,34 @@ Each of the 30 samples was trimmed at 27 C, and its mid-supply offset at the fou
 
 The model leaves out the drift of the untrimmed offset itself, which is most of what the transistors show at 110 C.
 
+Layout
+------
+
+The input stage and the three trim DACs are drawn by Magic scripts from the PDK's device generators (``make layout``), and each drawn block has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (550 nA for the mid-supply DAC, 275 nA for a rail DAC). The smallest step is printed beside it, and as it stays well above zero every transfer is monotonic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Largest step
+     - Smallest step
+     - Limit on the largest
+   * - ``nanrail_trimdac``
+     - 31,622 um2
+     - 1.56 (ss)
+     - 0.56 (ss)
+     - at most 2
+   * - ``nanrail_raildac``
+     - 16,319 um2
+     - 1.39 (ff)
+     - 0.69 (ss)
+     - at most 2
+
+Steps are in units of the mean step. They come from ``signoff run signoff/nanrail_trimdac.toml`` and ``signoff run signoff/nanrail_raildac.toml`` (row ``dac_step`` of the ``step`` bench) on the extracted layouts, and both runs ended SIGNOFF PASS.
+
+.. image:: nanrail_trimdac_layout.png
+
 Model
 -----
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Nanrail input stage layout plot
+# Nanrail layout plots
 
 import sys
 from pathlib import Path
@@ -8,8 +8,6 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build/layout/nanrail_input.gds"
-PNG = ROOT / "doc/nanrail_input_layout.png"
 WIDTH = 720
 
 # GDS layer, datatype, colour and dither pattern, drawn bottom first
@@ -21,29 +19,39 @@ LAYERS = [
     ("metal1", 68, 20, 0x4060e0, 5),
     ("metal2", 69, 20, 0xc080e0, 9),
     ("metal3", 70, 20, 0xe0a020, 0),
+    ("mim", 89, 44, 0x20a0a0, 0),
 ]
 
-# the layout script's groups, bottom to top
-GROUPS = [
-    "N sense tail",
-    "N sense pair",
-    "N tails, 4I and 3I",
-    "N monitor pair",
-    "N pair",
-    "P pair",
-    "P monitor pair",
-    "P tails, 4I and 3I",
-    "P sense pair",
-    "P sense tail",
-]
+# each drawn block, the room for its captions in um and its groups, bottom to top
+BLOCKS = {
+    "nanrail_input": (40.0, [
+        "N sense tail",
+        "N sense pair",
+        "N tails, 4I and 3I",
+        "N monitor pair",
+        "N pair",
+        "P pair",
+        "P monitor pair",
+        "P tails, 4I and 3I",
+        "P sense pair",
+        "P sense tail",
+    ]),
+    "nanrail_trimdac": (90.0, [
+        "switches and kick capacitor",
+        "P sign inverter and kick",
+        "unit array",
+    ]),
+}
 
 
-def main():
-    if not GDS.exists():
-        sys.exit(f"missing {GDS.relative_to(ROOT)}, run make layout first")
-    print(f"reading {GDS.relative_to(ROOT)}")
+def plot(cell, room, groups):
+    gds = ROOT / f"build/layout/{cell}.gds"
+    png = ROOT / f"doc/{cell}_layout.png"
+    if not gds.exists():
+        sys.exit(f"missing {gds.relative_to(ROOT)}, run make layout first")
+    print(f"reading {gds.relative_to(ROOT)}")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), False)
+    view.load_layout(str(gds), False)
     view.clear_layers()
     for name, layer, datatype, colour, dither in LAYERS:
         props = lay.LayerPropertiesNode()
@@ -66,10 +74,10 @@ def main():
     top = layout.top_cell()
     rings = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).merged()
     boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in rings.each()), key=lambda b: b.bottom)
-    if len(boxes) != len(GROUPS):
-        sys.exit(f"found {len(boxes)} tap rings, expected {len(GROUPS)}")
+    if len(boxes) != len(groups):
+        sys.exit(f"{cell}: found {len(boxes)} tap rings, expected {len(groups)}")
     right = top.dbbox().right
-    for ring, caption in zip(boxes, GROUPS):
+    for ring, caption in zip(boxes, groups):
         note = lay.Annotation()
         note.p1 = db.DPoint(ring.right + 2.0, ring.center().y)
         note.p2 = db.DPoint(right + 10.0, ring.center().y)
@@ -82,10 +90,15 @@ def main():
 
     # size the picture to the block and its captions
     box = top.dbbox().enlarged(2.0, 2.0)
-    box.right += 40.0
+    box.right += room
     height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(str(PNG), WIDTH, height, 0, 1, 0, box, False)
-    print(f"wrote {PNG.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um, {PNG.stat().st_size // 1024} KB")
+    view.save_image_with_options(str(png), WIDTH, height, 0, 1, 0, box, False)
+    print(f"wrote {png.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um, {png.stat().st_size // 1024} KB")
+
+
+def main():
+    for cell, (room, groups) in BLOCKS.items():
+        plot(cell, room, groups)
 
 
 if __name__ == "__main__":

@@ -65,7 +65,9 @@ The drawn input stage, with its common-mode sense pairs, passes DRC and LVS with
 
 Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 0.20 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.98 mV over the 30 samples. Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic, the rail gate's sense drains swapped, and the layout's tail unit) is caught. `signoff/pending` holds the one open row, `trim_time`: a 1 ms bit decided a residual of about 1 uV differently from its operating point, which the locked row `cosim_code` does not allow, so the bit stays 10 ms. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
-The sign-off of `signoff/nanrail.toml` spends about 15.5 minutes on 8 cores in its rows and 8.6 minutes in its faults when it runs alone. In `make check` `signoff/nanrail_input.toml` runs beside it. `.ci/run` took 26.2 minutes from a clean clone with an empty HOME.
+The trim DACs are drawn as well, in 31,622 um2 (mid-supply) and 16,319 um2 (each rail). `signoff/nanrail_trimdac.toml` and `signoff/nanrail_raildac.toml` hold each DAC alone to a largest step between adjacent codes of at most 2 mean steps, over 10 mismatch samples at every corner, and both ended SIGNOFF PASS, at 1.56 and 1.39. The macro's run still simulates both DACs from their schematics.
+
+The sign-off of `signoff/nanrail.toml` spends about 15.5 minutes on 8 cores in its rows and 8.6 minutes in its faults when it runs alone. In `make check` the drawn blocks' own configurations (`signoff/nanrail_input.toml`, `signoff/nanrail_trimdac.toml` and `signoff/nanrail_raildac.toml`) run beside it. `.ci/run` took 26.2 minutes from a clean clone with an empty HOME.
 
 Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
 
@@ -95,7 +97,7 @@ Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossin
 | `benches/` | ngspice testbenches, the two command benches of the trim search, the Icarus testbenches of the trim logic with their command bench `sar.py`, and the flow script of the trim logic |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `layout/` | the Magic script that draws the input stage from the PDK's device generators |
+| `layout/` | the Magic scripts that draw the input stage and the trim DACs from the PDK's device generators, and the row procedures that they share |
 | `flow/` | the stock OpenROAD flow's configuration and constraints of the trim logic, run by `benches/flow.py` |
 | `doc/` | the datasheet, the design review table, the table of corner crossings, notes on design failures and the plots with their scripts |
 
@@ -107,8 +109,8 @@ Run the main job, the unit-gain buffer at the typical corner:
 
     make buffer
 
-Run the tests, which install the Python packages, build the RTL and the layout, run both sign-off configurations, print the pending list and run the unit tests:
+Run the tests, which install the Python packages, build the RTL and the layouts, run every sign-off configuration, print the pending list and run the unit tests:
 
     make check
 
-Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage into `build/layout/`, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
+Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage and the trim DACs into `build/layout/`, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
