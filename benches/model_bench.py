@@ -18,20 +18,23 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 # Fitted geometries: name, polarity, W, L, unit line, weak and two working currents in units, source-bulk voltages
 FITS = [
-    ("npair", "n", 10, 8, "n", (0.01, 0.5, 2.0), (0.0, 1.0, 2.0)),
-    ("ppair", "p", 24, 6, "p", (0.01, 0.5, 2.0), (0.0,)),
-    ("ntail", "n", 8, 4, "n", (0.02, 1.0, 4.0), (0.0,)),
-    ("ptail", "p", 20, 4, "p", (0.02, 1.0, 4.0), (0.0,)),
-    ("nfold", "n", 15, 15, "n", (0.02, 1.0, 4.0), (0.0,)),
-    ("pmirror", "p", 33, 11, "p", (0.03, 1.5, 6.0), (0.0,)),
+    ("npair", "n", 12.5, 8, "n", (0.0125, 0.625, 2.5), (0.0, 1.0, 2.0)),
+    ("ppair", "p", 30, 6, "p", (0.0125, 0.625, 2.5), (0.0,)),
+    ("ntail", "n", 10, 4, "n", (0.025, 1.25, 5.0), (0.0,)),
+    ("ptail", "p", 25, 4, "p", (0.025, 1.25, 5.0), (0.0,)),
+    ("nfold", "n", 18.75, 15, "n", (0.025, 1.25, 5.0), (0.0,)),
+    ("pmirror", "p", 30, 8, "p", (0.0375, 1.875, 7.5), (0.0,)),
 ]
 
+# Tail, fold and mirror units are 1.25 times as wide as the bias units that set their gates
+UNIT_SCALE = 1.25
+
 # Miller capacitors as drawn, two of them
-MILLER_SIDE = 38.5
+MILLER_SIDE = 33
 MILLER_COUNT = 2
 LOAD = 100e-12
 # Both driver gates move together through the class-AB pair, so their gate capacitances add up at the stage input
-DRIVERS = [f"xdut.xout.xpdr{index}" for index in range(10)] + [f"xdut.xout.xndr{index}" for index in range(6)]
+DRIVERS = [f"xdut.xout.xpdr{index}" for index in range(13)] + [f"xdut.xout.xndr{index}" for index in range(8)]
 
 # The correction of a part trimmed at the end of the range, for the drift figure
 FULL_CORRECTION = 8e-3
@@ -165,7 +168,8 @@ def fitted_devices(points, temperature):
 
 def input_stage(devices, macro, vdd):
     return model.InputStage(n_pair=devices["npair"], p_pair=devices["ppair"], n_tail=devices["ntail"],
-                            p_tail=devices["ptail"], unit_n=macro["unit_n"], unit_p=macro["unit_p"], vdd=vdd)
+                            p_tail=devices["ptail"], unit_n=UNIT_SCALE * macro["unit_n"],
+                            unit_p=UNIT_SCALE * macro["unit_p"], vdd=vdd)
 
 
 def model_ugf(stage, output, points):
@@ -278,8 +282,8 @@ def run():
     gm_n = devices["npair"].gm(n_current / 2, vcmn)
     gm_p = devices["ppair"].gm(p_current / 2)
     gm_in = gm_n + gm_p
-    fold_current = 4 * macro["unit_n"]
-    mirror_current = 1.5 * 4 * macro["unit_p"]
+    fold_current = 4 * UNIT_SCALE * macro["unit_n"]
+    mirror_current = 1.5 * 4 * UNIT_SCALE * macro["unit_p"]
     gm_fold = devices["nfold"].gm(fold_current, scale=4)
     gm_mirror = devices["pmirror"].gm(mirror_current, scale=4)
     sigma = model.offset_sigma(gm_n, gm_p, gm_fold, gm_mirror)

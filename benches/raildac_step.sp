@@ -4,8 +4,8 @@
 vvdd vdd 0 {vdd}
 vpdh pdh 0 0
 
-* reference line, 16 units of 17.2 nA as its gate passes it at its trim point at tt
-iref vdd iref 275n
+* reference line, 16 units of 20.5 nA as its gate passes it at its trim point at tt
+iref vdd iref 328n
 
 * outputs held at the fold nodes, whose sources read the currents
 * The macro holds them 0.42 to 0.79 V below vdd over the corners.

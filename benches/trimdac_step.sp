@@ -5,8 +5,8 @@ vvdd vdd 0 {vdd}
 vpdh pdh 0 0
 vtmh tmh 0 0
 
-* reference line, 32 units of 17.2 nA as the trim reference feeds it at tt
-iref vdd iref 550n
+* reference line, 32 units of 20.5 nA as the trim reference feeds it at tt
+iref vdd iref 655n
 
 * outputs held at the fold nodes, whose sources read the currents
 * The macro holds them 0.42 to 0.79 V below vdd over the corners.

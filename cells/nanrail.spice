@@ -30,7 +30,8 @@ xdach vdd vss pdh irh h4 h3 h2 h1 h0 ftb fta nanrail_raildac
 xdacl vdd vss pdh irl l4 l3 l2 l1 l0 ftb fta nanrail_raildac
 
 * estimated wire loads between the blocks, 0.1 fF/um of metal 1 and 2
-* The input gates' own wiring is in the extraction of the drawn input stage.
+* The input gates' own wiring is in the extraction of the drawn input stage, and the DAC gate
+* lines (idac, irh, irl) run inside the drawn DAC arrays, so they have no estimate here.
 cw_fta fta vss 40f
 cw_ftb ftb vss 90f $ also runs to the Miller capacitor in the output stage
 cw_fba fba vss 40f
@@ -45,9 +46,6 @@ cw_casn casn vss 30f
 cw_casp casp vss 30f
 cw_abp abp vss 30f
 cw_abn abn vss 30f
-cw_idac idac vss 30f
-cw_irh irh vss 30f
-cw_irl irl vss 30f
 cw_nsl nsl vss 40f
 cw_psl psl vss 40f
 cw_snd snd vss 40f

@@ -35,14 +35,16 @@ xndr7 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828
 * UGF = gm,in / (2 pi 4.4 pF), and the 70 uS of both pairs at ss give 2.5 MHz before the second pole.
 * No nulling resistor is needed, because the cascode passes no signal back from its drain and leaves no right-half-plane zero.
 * Its 1/gm of 1.5 to 2.7 kohm and the switch in series put a left-half-plane zero near 15 MHz.
+* Each capacitor also closes an inner loop through its cascode, driver and load. Above the corner of the
+* switch resistance and Cc that path turns resistive, and with a driver carrying 3 mA into 10 pF the
+* inner loop peaked near 100 MHz (8 dB of gain margin at ss), so the switches are sized for about 400 ohm.
 * The switches sit on the out side. A plate left floating on ftb or fbb would follow out past the rails in trim mode.
-* A transmission gate of 20/0.5 P with 10/0.5 N is enough, because it only has to stay near or below the cascode's 1/gm.
 xcc1 ftb cp sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, bottom plate on the switched side
-xsw1p cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ open in trim mode, with xsw1n at most 1.2 kohm at ss (out at 1.75 V), 680 ohm at tt, 560 ohm at ff
-xsw1n cp tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open in trim mode, carries the lower half of the range
+xsw1p cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ open in trim mode, with xsw1n about 400 ohm at ss (out at 1.75 V), corner with Cc near 180 MHz
+xsw1n cp tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ open in trim mode, carries the lower half of the range
 xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF
-xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * power-down, both drivers off
 xcpd pdrv enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 390 um driver off within 50 ns
