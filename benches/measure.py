@@ -122,6 +122,72 @@ def wake_figures(folder, release=1e-6, target=1.65):
     return figures
 
 
+def device_tables(text, point_key):
+    """Vds, Vdsat and Id of every MOSFET listed by ngspice's show at each swept level.
+
+    show prints a few devices at a time: a row of names, a row of models, then one row for
+    each parameter, so every block is matched to the level printed before it.
+    """
+    tables = []
+    names = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == point_key:
+            if len(words) != 2:
+                raise MeasureError(f"{point_key}: expected one level in {line!r}")
+            try:
+                tables.append((float(words[1]), {}))
+            except ValueError as error:
+                raise MeasureError(f"{point_key}: unreadable level in {line!r}") from error
+            names = None
+        elif words[0] == "device":
+            if not tables:
+                raise MeasureError(f"device table before any {point_key} line")
+            names = words[1:]
+            for name in names:
+                tables[-1][1].setdefault(name, {})
+        elif words[0] in ("vds", "vdsat", "id") and names is not None:
+            if len(words) != len(names) + 1:
+                raise MeasureError(f"{words[0]}: expected {len(names)} values in {line!r}")
+            for name, word in zip(names, words[1:]):
+                try:
+                    value = float(word)
+                except ValueError as error:
+                    raise MeasureError(f"{words[0]}: unreadable value in {line!r}") from error
+                if not math.isfinite(value):
+                    raise MeasureError(f"{words[0]}: non-finite value in {line!r}")
+                tables[-1][1][name][words[0]] = value
+    if not tables:
+        raise MeasureError(f"no {point_key} lines")
+    return tables
+
+
+def triode_margin(tables, prefix, conducting=1e-7):
+    """Smallest |Vds| - |Vdsat| of the conducting devices under prefix, with its level and device.
+
+    Devices carrying under 100 nA are the layout's dummies and are left out.
+    """
+    worst = None
+    for level, devices in tables:
+        seen = 0
+        for name, values in devices.items():
+            if not name.startswith(prefix):
+                continue
+            if set(values) != {"vds", "vdsat", "id"}:
+                raise MeasureError(f"{name} at {level:g} V: missing one of vds, vdsat, id")
+            if abs(values["id"]) < conducting:
+                continue
+            seen += 1
+            margin = abs(values["vds"]) - abs(values["vdsat"])
+            if worst is None or margin < worst[0]:
+                worst = (margin, level, name)
+        if seen == 0:
+            raise MeasureError(f"no conducting device under {prefix} at {level:g} V")
+    return worst
+
+
 def main(argv):
     kind = argv[1] if len(argv) > 1 else ""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -135,6 +201,11 @@ def main(argv):
                                          "gm", ("us", 1e6)).items())
         elif kind == "wake":
             figures = wake_figures(folder)
+        elif kind == "opmargin":
+            margin, level, device = triode_margin(device_tables(log.read_text(), "margin_point"),
+                                                  "m.xdut.xsum.")
+            print(f"worst device {device} at {level:.4g} V", file=sys.stderr)
+            figures = [("min_margin_mv", margin * 1e3), ("min_margin_input_v", level)]
         else:
             raise MeasureError(f"unknown measurement {kind!r}")
     except (MeasureError, OSError) as error:

@@ -1,7 +1,7 @@
 * Nanrail summing stage: room out of triode over the input common mode
-* Unit-gain buffer at DC, input from 0.1 V to vdd - 0.1 V. For each summing-stage
-* device the margin is |Vds| - |Vdsat|; the bench prints the smallest over the sweep
-* and the device and input level where it falls.
+* Unit-gain buffer at DC, input from 0.1 V to vdd - 0.1 V. At each input level every MOSFET's
+* Vds, Vdsat and Id are listed, and benches/measure.py takes the smallest |Vds| - |Vdsat| of the
+* summing stage's conducting devices, so the bench reads a drawn stage whatever its device names.
 .include benches/pins.inc
 
 vvdd vdd 0 {vdd}
@@ -10,35 +10,24 @@ vvcm vcm 0 {vdd/2}
 rfb out inn 1
 
 .control
-let vlo = 0.1
+* keep running values in variables, each op opens a new plot
 let vhi = @vvdd[dc] - 0.1
-* the step gives 25 points over the range at any supply
-let vst = (vhi - vlo)/24
-dc vin $&vlo $&vhi $&vst
-let vin_v = v(inp)
-* fold sinks, bottom cascodes, top mirror, top cascodes, level shift, class-AB pair
-let m_mna = v(xdut.fba) - abs(@m.xdut.xsum.xmna1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let m_mnb = v(xdut.fbb) - abs(@m.xdut.xsum.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let m_mnca = v(xdut.xsum.nma) - v(xdut.fba) - abs(@m.xdut.xsum.xmnca.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let m_mncb = v(xdut.ndrv) - v(xdut.fbb) - abs(@m.xdut.xsum.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let m_mpa = v(vdd) - v(xdut.fta) - abs(@m.xdut.xsum.xmpa1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let m_mpb = v(vdd) - v(xdut.ftb) - abs(@m.xdut.xsum.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let m_mpca = v(xdut.fta) - v(xdut.xsum.pma) - abs(@m.xdut.xsum.xmpca.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let m_mpcb = v(xdut.ftb) - v(xdut.pdrv) - abs(@m.xdut.xsum.xmpcb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let m_mnfc = v(xdut.xsum.pma) - v(xdut.xsum.nma) - abs(@m.xdut.xsum.xmnfc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let m_mpab = v(xdut.pdrv) - v(xdut.ndrv) - abs(@m.xdut.xsum.xmpab.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let m_mnab = v(xdut.pdrv) - v(xdut.ndrv) - abs(@m.xdut.xsum.xmnab.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let worst = 10
-foreach d mna mnb mnca mncb mpa mpb mpca mpcb mnfc mpab mnab
-  let mmin = minimum(m_$d)
-  echo "margin_$d = $&mmin"
-  if mmin < worst
-    let worst = mmin
+set vlo = 0.1
+set vhi = "$&vhi"
+set track = 0
+
+* step 25 levels over the range at any supply
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+  let level = $vlo + $k*($vhi - $vlo)/24
+  alter vin dc = level
+  echo "margin_point $&level"
+  op
+  show m : vds vdsat id
+  let error = abs(v(out) - v(inp))*1000
+  if error > $track
+    set track = "$&error"
   end
 end
-let min_margin_mv = worst*1000
-let track = maximum(abs(v(out) - v(inp)))*1000
-echo "min_margin_mv = $&min_margin_mv"
-echo "dc_track_error_mv = $&track"
+echo "dc_track_error_mv = $track"
 .endc
 .end

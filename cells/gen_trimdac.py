@@ -39,9 +39,11 @@ def netlist():
         "* The line charges from iref alone in about 1.5 us, so a capacitor driven by the",
         "* inverted pdh lifts it close to its final level first. The kick is sized to stay",
         "* below that level at every corner, because the diode is slow to pull an overshoot back.",
+        "* The drawn array adds about 1.4 pF of wiring to the line's 2 pF of gates, so the kick",
+        "* is sized against the extracted line.",
         device("kick_p", "kick", "pdh", "vdd", "vdd", PFET, 1, 0.5, "fast rising edge at release"),
         device("kick_n", "kick", "pdh", "vss", "vss", NFET, 0.42, 4, "slow fall, so the clamp absorbs it"),
-        "xkick_cap kick iref sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, lands below the final level",
+        "xkick_cap kick iref sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, lands below the final level",
     ]
     lines += reference(32)
     lines += fixed_side(32)

@@ -106,7 +106,7 @@ set beside [group switches nfet 0.42 0.5 D543210FHDSCK [dict merge [switch_nets 
     H {tmh ib half_drain} C {pdh iref vss 1 0.5} K {pdh kick vss 0.42 4}
 }] vss]
 group pfets pfet 0.84 0.5 SK {S {t5 t5_b vdd} K {pdh kick vdd 1 0.5}} vdd
-capacitor kick_cap kick iref 12 12 $beside
+capacitor kick_cap kick iref 17 17 $beside
 
 # unit array, rows from the top
 # Every set is point-symmetric about bit 0 in the centre, so the sign bit,
