@@ -8,9 +8,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout yosys openroad sta
-BLOCKS := nanrail_input nanrail_trimdac nanrail_raildac
+BLOCKS := nanrail_input nanrail_sum nanrail_trimdac nanrail_raildac
 
-.PHONY: all install build rtl layout layout_plot plots test check signoff gm step sar $(BENCHES) flow crossings trimrange mismatch clean
+.PHONY: all install build rtl layout layout_plot plots test check signoff gm sumfold step sar $(BENCHES) flow crossings trimrange mismatch clean
 
 all: build buffer
 
@@ -33,6 +33,7 @@ rtl:
 layout:
 	@rm -f $(BLOCKS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_input.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_sum.tcl < /dev/null
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_trimdac.tcl < /dev/null
 	@for cell in $(BLOCKS); do test -s build/layout/$$cell.gds || { echo "missing build/layout/$$cell.gds" >&2; exit 1; }; done
 
@@ -51,6 +52,10 @@ $(BENCHES): layout
 
 gm: layout
 	$(SIGNOFF) sim signoff/nanrail_input.toml gm --corner $(CORNER)
+
+# the summing stage's mirror and fold units from its layout, 10 mismatch samples
+sumfold: layout
+	$(SIGNOFF) sim signoff/nanrail_sum.toml sumfold --corner $(CORNER)
 
 # the steps of both trim DACs from their layouts
 step: layout
