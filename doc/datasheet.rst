@@ -413,7 +413,7 @@ The model leaves out the drift of the untrimmed offset itself, which is most of 
 Layout
 ------
 
-The input stage and the three trim DACs are drawn by Magic scripts from the PDK's device generators (``make layout``), and each drawn block has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (550 nA for the mid-supply DAC, 275 nA for a rail DAC). The smallest step is printed beside it, and as it stays well above zero every transfer is monotonic.
+The input stage, the summing stage and the three trim DACs are drawn by Magic scripts from the PDK's device generators (``make layout``), and each drawn block has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (550 nA for the mid-supply DAC, 275 nA for a rail DAC). The smallest step is printed beside it, and as it stays well above zero every transfer is monotonic.
 
 .. list-table::
    :header-rows: 1
@@ -437,6 +437,10 @@ The input stage and the three trim DACs are drawn by Magic scripts from the PDK'
 Steps are in units of the mean step. They come from ``signoff run signoff/nanrail_trimdac.toml`` and ``signoff run signoff/nanrail_raildac.toml`` (row ``dac_step`` of the ``step`` bench) on the extracted layouts, and both runs ended SIGNOFF PASS.
 
 .. image:: nanrail_trimdac_layout.png
+
+The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devices, half units, in two rows (ABBAABBA over BAABBAAB) with dummies at the row ends and a tap strip between the rows, so the output group and the mirror-branch group share one centroid. The fold units (18.75/15) lie in two rows (ABBA over BAAB) inside a P-tap guard ring. The two N cascodes sit side by side in one row, each P cascode has its own well on its source (``fta`` or ``ftb``), and the level shift is interleaved with the class-AB NMOS that it copies. ``signoff/nanrail_sum.toml`` holds the stage alone to the current error of its top mirror. The ``sumfold`` bench turns every cascode off, holds the fold nodes, the driver gates and the mirror gate at the levels of the whole macro as a buffer at mid-supply, and compares the output group's current with the mirror-branch group's. On the extracted layout the error is at most 0.51% (ss) over 10 mismatch samples at each corner against a limit of 1%, and 0.014% or less without mismatch. The figures come from ``signoff run signoff/nanrail_sum.toml`` (row ``fold_match``), which ended SIGNOFF PASS.
+
+.. image:: nanrail_sum_layout.png
 
 Model
 -----

@@ -36,6 +36,15 @@ BLOCKS = {
         "P sense pair",
         "P sense tail",
     ]),
+    "nanrail_sum": (70.0, [
+        "fold units, common centroid",
+        "N cascodes, a and b side",
+        "level shift and class-AB N",
+        "top mirror, common centroid",
+        "P cascode, mirror branch",
+        "P cascode, output branch",
+        "class-AB P",
+    ]),
     "nanrail_trimdac": (90.0, [
         "switches and kick capacitor",
         "P sign inverter and kick",

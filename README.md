@@ -67,7 +67,9 @@ Stretch figures from the same run, which gate nothing: the unity-gain frequency 
 
 The trim DACs are drawn as well, in 31,622 um2 (mid-supply) and 16,319 um2 (each rail). `signoff/nanrail_trimdac.toml` and `signoff/nanrail_raildac.toml` hold each DAC alone to a largest step between adjacent codes of at most 2 mean steps, over 10 mismatch samples at every corner, and both ended SIGNOFF PASS, at 1.56 and 1.39. The macro's run still simulates both DACs from their schematics.
 
-The sign-off of `signoff/nanrail.toml` spends about 15.5 minutes on 8 cores in its rows and 8.6 minutes in its faults when it runs alone. In `make check` the drawn blocks' own configurations (`signoff/nanrail_input.toml`, `signoff/nanrail_trimdac.toml` and `signoff/nanrail_raildac.toml`) run beside it. `.ci/run` took 26.2 minutes from a clean clone with an empty HOME.
+The summing stage is drawn in 27,558 um2. `signoff/nanrail_sum.toml` holds it alone to the current error between the two unit groups of its top mirror, at most 1% over 10 mismatch samples at every corner, and ended SIGNOFF PASS at 0.51% (ss). The macro's run still simulates the summing stage from its schematic.
+
+The sign-off of `signoff/nanrail.toml` spends about 15.5 minutes on 8 cores in its rows and 8.6 minutes in its faults when it runs alone. In `make check` the drawn blocks' own configurations (`signoff/nanrail_input.toml`, `signoff/nanrail_sum.toml`, `signoff/nanrail_trimdac.toml` and `signoff/nanrail_raildac.toml`) run beside it. `.ci/run` took 26.2 minutes from a clean clone with an empty HOME.
 
 Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
 
@@ -97,7 +99,7 @@ Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossin
 | `benches/` | ngspice testbenches, the two command benches of the trim search, the Icarus testbenches of the trim logic with their command bench `sar.py`, and the flow script of the trim logic |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `layout/` | the Magic scripts that draw the input stage and the trim DACs from the PDK's device generators, and the row procedures that they share |
+| `layout/` | the Magic scripts that draw the input stage, the summing stage and the trim DACs from the PDK's device generators, and the row procedures that they share |
 | `flow/` | the stock OpenROAD flow's configuration and constraints of the trim logic, run by `benches/flow.py` |
 | `doc/` | the datasheet, the design review table, the table of corner crossings, notes on design failures and the plots with their scripts |
 
@@ -113,4 +115,4 @@ Run the tests, which install the Python packages, build the RTL and the layouts,
 
     make check
 
-Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage and the trim DACs into `build/layout/`, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
+Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage, the summing stage and the trim DACs into `build/layout/`, `make sumfold` runs the summing stage's mirror bench, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
