@@ -30,11 +30,10 @@ xdach vdd vss pdh irh h4 h3 h2 h1 h0 ftb fta nanrail_raildac
 xdacl vdd vss pdh irl l4 l3 l2 l1 l0 ftb fta nanrail_raildac
 
 * estimated wire loads between the blocks, 0.1 fF/um of metal 1 and 2
-* The input gates' own wiring is in the extraction of the drawn input stage, and the DAC gate
-* lines (idac, irh, irl) run inside the drawn DAC arrays, so they have no estimate here.
-cw_fta fta vss 40f
+* The drawn blocks' own wiring is in their extractions. Only routes with an end in a block
+* still simulated from its schematic keep an estimate, so fta and fba, which join the drawn
+* input stage, summing stage and DACs alone, have none.
 cw_ftb ftb vss 90f $ also runs to the Miller capacitor in the output stage
-cw_fba fba vss 40f
 cw_fbb fbb vss 90f $ also runs to the Miller capacitor in the output stage
 cw_pdrv pdrv vss 50f
 cw_ndrv ndrv vss 50f
@@ -46,6 +45,9 @@ cw_casn casn vss 30f
 cw_casp casp vss 30f
 cw_abp abp vss 30f
 cw_abn abn vss 30f
+cw_idac idac vss 30f
+cw_irh irh vss 30f
+cw_irl irl vss 30f
 cw_nsl nsl vss 40f
 cw_psl psl vss 40f
 cw_snd snd vss 40f

@@ -121,3 +121,64 @@ def test_main_fails_without_a_log(tmp_path, monkeypatch):
     print("no run.log in the run folder")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "ugf"]) == 1
+
+
+def device_listing(levels):
+    """A log in the layout of ngspice's show, three devices a block, one block per level."""
+    lines = []
+    for level, devices in levels:
+        lines.append(f"margin_point {level}")
+        lines.append(" BSIM4v5: Berkeley Short Channel IGFET Model-4")
+        names = [name for name, _ in devices]
+        lines.append("     device " + " ".join(names))
+        lines.append("      model " + " ".join("nhv_model.8" for _ in names))
+        for index, parameter in enumerate(("vds", "vdsat", "id")):
+            lines.append(f"        {parameter} " + " ".join(f"{values[index]:g}" for _, values in devices))
+    return "\n".join(lines) + "\n"
+
+
+def test_triode_margin_known_answer():
+    print("two levels, the worst summing-stage device at the second")
+    text = device_listing([
+        (0.1, [("m.xdut.xsum.x1.msky1", (0.5, 0.2, 1e-5)), ("m.xdut.xsum.x2.msky1", (-0.4, -0.3, -2e-5)),
+               ("m.xdut.xout.x3.msky1", (0.01, 0.3, 1e-3))]),
+        (3.2, [("m.xdut.xsum.x1.msky1", (0.35, 0.28, 1e-5)), ("m.xdut.xsum.x2.msky1", (-0.9, -0.3, -2e-5)),
+               ("m.xdut.xsum.x9.msky1", (0.0, 0.04, 1e-19))]),
+    ])
+    margin, level, device = measure.triode_margin(measure.device_tables(text, "margin_point"), "m.xdut.xsum.")
+    assert margin == pytest.approx(0.07)
+    assert level == pytest.approx(3.2)
+    assert device == "m.xdut.xsum.x1.msky1"
+
+
+def test_triode_margin_picks_the_worst_in_either_order():
+    print("the worst device listed first, then last")
+    low = ("m.xdut.xsum.x1.msky1", (0.3, 0.25, 1e-5))
+    high = ("m.xdut.xsum.x2.msky1", (0.9, 0.2, 1e-5))
+    for devices in ([low, high], [high, low]):
+        margin, _, device = measure.triode_margin(
+            measure.device_tables(device_listing([(1.0, devices)]), "margin_point"), "m.xdut.xsum.")
+        assert margin == pytest.approx(0.05)
+        assert device == "m.xdut.xsum.x1.msky1"
+
+
+def test_triode_margin_without_a_conducting_device_fails():
+    print("only dummies and other blocks at a level")
+    text = device_listing([(1.0, [("m.xdut.xsum.x9.msky1", (0.0, 0.04, 1e-19)),
+                                  ("m.xdut.xout.x1.msky1", (0.5, 0.1, 1e-3))])])
+    with pytest.raises(measure.MeasureError):
+        measure.triode_margin(measure.device_tables(text, "margin_point"), "m.xdut.xsum.")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "margin_point 1.0\n     device m.xdut.xsum.x1.msky1\n        vds 0.5\n        vdsat abc\n        id 1e-5\n",
+    "margin_point 1.0\n     device m.xdut.xsum.x1.msky1 m.xdut.xsum.x2.msky1\n        vds 0.5\n",
+    "     device m.xdut.xsum.x1.msky1\n        vds 0.5\n",
+    "margin_point\n",
+    "margin_point 1.0\n     device m.xdut.xsum.x1.msky1\n        vds 0.5\n        id 1e-5\n",
+])
+def test_triode_margin_garbled_input_fails(text):
+    print("garbled device listing:", text.replace("\n", " | "))
+    with pytest.raises(measure.MeasureError):
+        measure.triode_margin(measure.device_tables(text, "margin_point"), "m.xdut.xsum.")
