@@ -3,13 +3,15 @@ SIGNOFF ?= signoff
 CONFIG := signoff/nanrail.toml
 CROSSINGS := benches/crossings.toml
 CORNER ?= tt
-BENCHES := buffer startup ugf loop wake opmargin swing supply ctrl railgate trim cosim model
+# more signoff sim options for the longer runs, for example -j 2
+SIMFLAGS ?=
+BENCHES := buffer startup ugf loop wake slew opmargin swing supply ctrl railgate trim cosim model
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout yosys openroad sta
 
-.PHONY: all install build rtl layout layout_plot plots test check signoff gm sar $(BENCHES) flow crossings trimrange mismatch clean
+.PHONY: all install build rtl layout layout_plot plots test check signoff gm sar $(BENCHES) flow crossings trimrange mismatch ringing clean
 
 all: build buffer
 
@@ -91,6 +93,12 @@ trimrange: layout
 
 mismatch: layout
 	$(SIGNOFF) sim $(CROSSINGS) ugf --corner tt --out build/signoff/mismatch
+
+# ringing at the start of a fast step, recorded in doc/datasheet.rst
+# The source resistance and the edge time are each swept alone, at ss and ff, into 10 pF and 100 pF.
+ringing: layout
+	$(SIGNOFF) sim $(CONFIG) slew --corner ss,ff --at cl=1e-11,1e-10 --at rsrc=1000,20000,50000 $(SIMFLAGS) --out build/signoff/ringing_source
+	$(SIGNOFF) sim $(CONFIG) slew --corner ss,ff --at cl=1e-11,1e-10 --at tedge=3e-8,1e-7 $(SIMFLAGS) --out build/signoff/ringing_edge
 
 clean:
 	rm -rf build

@@ -26,6 +26,10 @@ FITS = [
     ("pmirror", "p", 33, 11, "p", (0.03, 1.5, 6.0), (0.0,)),
 ]
 
+# Off devices of the P pair and P monitor, whose gates rise above their sources and wells while out slews
+OFF_DEVICES = [("ppair", 24, 6), ("pmonitor", 72, 6)]
+GATE_VOLTAGES = (-0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
+
 # Miller capacitors as drawn, two of them
 MILLER_SIDE = 38.5
 MILLER_COUNT = 2
@@ -45,10 +49,16 @@ NOISE_FREQUENCY = 2e5
 POINT_LINE = re.compile(r"^model point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 MACRO_LINE = re.compile(r"^model macro (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 CAP_LINE = re.compile(r"^model miller (\S+)\s*$", re.M)
+GATE_LINE = re.compile(r"^model gate (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 # Figures go to a file of their own, because ngspice's notes on stderr can break a line of the log
 RESULTS = "model_results.txt"
 
 NOISE_LINE = re.compile(r"^model noise (\S+)\s*$", re.M)
+
+# The slew bench's own step, 0.2 V to vdd - 0.2 V, and the figures that its deck echoes
+SLEW_REST = 0.2
+SLEW_STEP_TOLERANCE = 0.01
+SLEW_FIGURES = ("slew_rise_vus", "slew_fall_vus", "slew_step_v")
 
 
 def instance(name, polarity, width, length, drain, gate, source, bulk):
@@ -82,12 +92,24 @@ def fit_lines():
     return lines
 
 
+def gate_lines():
+    """Off copies of the P pair and monitor devices, each gate a set voltage above its source and well."""
+    lines = ["", "* Off P devices, gates above source and well", "vgated gated 0 {vdd-1}"]
+    for name, width, length in OFF_DEVICES:
+        for index, voltage in enumerate(GATE_VOLTAGES):
+            tag = f"{name}_off_{index}"
+            lines += [f"vg_{tag} g_{tag} fitp dc {voltage:g}",
+                      instance(tag, "p", width, length, "gated", f"g_{tag}", "fitp", "fitp")]
+    return lines
+
+
 def deck_lines(where, temperatures):
     """Macro at mid-supply, the fitted devices and a Miller capacitor, at each temperature."""
     lines = trim_search.macro_lines(where)
     lines += ["", "* Buffer at mid-supply, untrimmed", "rfeedback inn out 1m", "vtm tm 0 0"]
     lines += [f"v{pin} {pin} 0 0" for pin in trim_search.ALL_PINS]
     lines += fit_lines()
+    lines += gate_lines()
     lines += ["", "* One Miller capacitor as drawn",
               f"xmiller mill 0 sky130_fd_pr__cap_mim_m3_1 w={MILLER_SIDE} l={MILLER_SIDE}", "vmill mill 0 dc 0 ac 1"]
 
@@ -116,6 +138,11 @@ def deck_lines(where, temperatures):
             lines += [f"let vgs = {vgs}", f"let gm = abs({device}[gm])", f"let id = abs({device}[id])",
                       f"let vdsat = abs({device}[vdsat])",
                       f'echo "model point {temperature:g} {name} {vsb:g} $&id $&gm $&vgs $&vdsat" >> {RESULTS}']
+        for name, _, _ in OFF_DEVICES:
+            for index, voltage in enumerate(GATE_VOLTAGES):
+                device = f"@m.x{name}_off_{index}.m{PFET}"
+                lines += [f"let cgate = abs({device}[cgs] + {device}[cgb])",
+                          f'echo "model gate {temperature:g} {name} {voltage:g} $&cgate" >> {RESULTS}']
     lines += [".endc"]
     return lines
 
@@ -137,6 +164,28 @@ def parse_points(text):
     if len(caps) != 1:
         raise BenchError(f"the deck printed {len(caps)} Miller capacitances, not 1")
     return points, macros, number(caps[0], "Miller capacitance")
+
+
+def parse_gates(text, temperature):
+    """Gate curves of the off P pair and P monitor devices at one temperature."""
+    found = {name: [] for name, _, _ in OFF_DEVICES}
+    for line_temperature, name, voltage, capacitance in GATE_LINE.findall(text):
+        if name not in found:
+            raise BenchError(f"gate line of an unknown device {name!r}")
+        if number(line_temperature, "temperature") == temperature:
+            found[name].append((number(voltage, f"{name} gate voltage"),
+                                number(capacitance, f"{name} gate capacitance")))
+    curves = {}
+    for name, points in found.items():
+        voltages = sorted(voltage for voltage, _ in points)
+        if voltages != sorted(GATE_VOLTAGES):
+            raise BenchError(f"{name} has gate points at {voltages} V at {temperature:g} C, "
+                             f"not at {list(GATE_VOLTAGES)} V")
+        try:
+            curves[name] = model.GateCurve(sorted(points))
+        except ValueError as error:
+            raise BenchError(f"{name} gate curve: {error}") from None
+    return curves
 
 
 def fitted_devices(points, temperature):
@@ -192,10 +241,10 @@ def ugf_error(model_points, transistor_points):
         raise BenchError(f"model UGF: {error}") from None
 
 
-def ugf_deck_lines(where):
-    """The ugf bench's own deck, with its includes made absolute for this run folder."""
+def bench_deck_lines(where, deck):
+    """Another bench's own deck, with its includes made absolute for this run folder."""
     lines = [f".include {where.header}", f".include {where.netlist}"]
-    for line in (where.root / "benches/ugf.sp").read_text().splitlines()[1:]:
+    for line in (where.root / "benches" / deck).read_text().splitlines()[1:]:
         if line.strip().lower() == ".include benches/pins.inc":
             pins = (where.root / "benches/pins.inc").read_text().splitlines()
             lines += [f".include {where.top}" if text.strip() == ".include cells/nanrail.spice" else text
@@ -205,6 +254,25 @@ def ugf_deck_lines(where):
         elif line.strip().lower() != ".end":
             lines.append(line)
     return lines
+
+
+def parse_slew(text):
+    """Rising and falling slew in V/us and the step in V, each printed once by the slew deck."""
+    figures = {}
+    for name in SLEW_FIGURES:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the slew deck printed {len(found)} values of {name}, not 1")
+        figures[name] = number(found[0], name)
+    for name in SLEW_FIGURES[:2]:
+        if figures[name] <= 0:
+            raise BenchError(f"{name} = {figures[name]:.4g} is not positive")
+    return figures
+
+
+def slew_error(model_slews, transistor_slews):
+    """Relative error of the model's slower edge against the transistors' slower edge, in percent."""
+    return 100 * abs(min(model_slews) / min(transistor_slews) - 1)
 
 
 def noise_deck_lines(where):
@@ -246,12 +314,15 @@ def run():
     temperatures = [temp] + [t for t in (TRIM_TEMPERATURE, *DRIFT_TEMPERATURES) if t != temp]
 
     # Block runs at this corner
-    points, macros, miller_one = parse_points(simulate(where, "model_ops", deck_lines(where, temperatures)))
+    ops = simulate(where, "model_ops", deck_lines(where, temperatures))
+    points, macros, miller_one = parse_points(ops)
+    curves = parse_gates(ops, temp)
     missing = [t for t in temperatures if t not in macros]
     if missing:
         raise BenchError(f"no macro operating point at {missing} C")
     try:
-        transistor = sorted(measure.read_points(simulate(where, "model_ugf", ugf_deck_lines(where)), "ugf_point", 2))
+        transistor = sorted(measure.read_points(simulate(where, "model_ugf", bench_deck_lines(where, "ugf.sp")),
+                                                "ugf_point", 2))
     except measure.MeasureError as error:
         raise BenchError(f"transistor sweep: {error}") from None
     noise_text = simulate(where, "model_noise", noise_deck_lines(where))
@@ -259,6 +330,9 @@ def run():
     if len(noise) != 1:
         raise BenchError(f"the noise deck printed {len(noise)} densities, not 1")
     noise_sim = number(noise[0], "input noise density")
+    slew_sim = parse_slew(simulate(where, "model_slew", bench_deck_lines(where, "slew.sp")))
+    if abs(slew_sim["slew_step_v"] - (vdd - 2 * SLEW_REST)) > SLEW_STEP_TOLERANCE:
+        raise BenchError(f"the slew deck stepped {slew_sim['slew_step_v']:.4g} V, not vdd - {2 * SLEW_REST:g} V")
 
     # Model at the corner's own temperature
     devices = fitted_devices(points, temp)
@@ -272,7 +346,7 @@ def run():
     for (cm, ugf), (_, measured) in zip(predicted, transistor):
         print(f"model ugf_point {cm:.4f} {ugf:.6g} {measured:.6g}", flush=True)
 
-    # Offset, noise, slew and wake at mid-supply
+    # Offset, noise and wake at mid-supply
     mid = vdd / 2
     n_current, p_current, vcmn = stage.operating_point(mid)
     gm_n = devices["npair"].gm(n_current / 2, vcmn)
@@ -289,8 +363,14 @@ def run():
     noisy += [(gm_mirror, devices["pmirror"].slope(), mirror_current / 4 / devices["pmirror"].ispec)] * 2
     noise_model = model.thermal_noise_density(noisy, gm_in, temp)
     ugf_mid = output.unity_gain_frequency(gm_in)
-    slew = model.slew_rate(n_current + p_current, output.miller)
-    wake = model.wake_time(vdd / 2, slew, ugf_mid, 5e-3)
+    wake_slew = model.edge_slew(stage, output.miller, 0.0, mid, curves["ppair"], curves["pmonitor"])
+    wake = model.wake_time(vdd / 2, wake_slew, ugf_mid, 5e-3)
+
+    # Slew of the slew bench's step, both edges
+    low, high = SLEW_REST, vdd - SLEW_REST
+    slew_rise = model.edge_slew(stage, output.miller, low, high, curves["ppair"], curves["pmonitor"])
+    slew_fall = model.edge_slew(stage, output.miller, high, low, curves["ppair"], curves["pmonitor"])
+    transistor_slews = (slew_sim["slew_rise_vus"], slew_sim["slew_fall_vus"])
 
     values = {
         "ugf_error_pct": error, "ugf_error_cm_v": where_cm,
@@ -300,7 +380,11 @@ def run():
         "n_gamma": devices["npair"].gamma, "unit_n_ua": macro["unit_n"] * 1e6,
         "miller_pf": output.miller * 1e12, "second_pole_mhz": output.second_pole() / (2 * math.pi) / 1e6,
         "offset_sigma_mv": sigma * 1e3, "noise_model_nv": noise_model * 1e9, "noise_sim_nv": noise_sim * 1e9,
-        "slew_v_per_us": slew / 1e6, "wake_model_us": wake * 1e6,
+        "wake_model_us": wake * 1e6,
+        "slew_rise_model_vus": slew_rise / 1e6, "slew_fall_model_vus": slew_fall / 1e6,
+        "slew_model_vus": min(slew_rise, slew_fall) / 1e6, "slew_rise_vus": transistor_slews[0],
+        "slew_fall_vus": transistor_slews[1], "slew_vus": min(transistor_slews),
+        "slew_error_pct": slew_error((slew_rise / 1e6, slew_fall / 1e6), transistor_slews),
     }
 
     # Trim step against temperature, and the drift of a part trimmed at 27 C at the drift corner

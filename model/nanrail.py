@@ -29,6 +29,13 @@ RAIL_DAC_FIXED = 16
 GATE_RATIO = 1.1
 RAIL_DISTANCE = 0.3
 
+# Slew taken between 20% and 80% of the step, as the slew bench does, over this many output levels
+SLEW_WINDOW = (0.2, 0.8)
+SLEW_LEVELS = 60
+SLEW_PASSES = 30
+# Cut of the P monitor's current, in P units, that measures how much of it the N pair makes up
+MONITOR_CUT = 0.01
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
@@ -253,6 +260,24 @@ def tail_current(device, unit_current, units, vds):
 
 
 @dataclass
+class Steering:
+    """Input stage with its gates apart.
+
+    The pair currents are the differences of each pair's two sides, which is what reaches the fold nodes.
+    The P side's off devices have their gates at off_gate and their sources and wells at p_source (pair)
+    and p_monitor_source (monitor). take_up is the share of a cut in the P monitor's current that the N
+    pair makes up, 1 while the N tail is saturated and 0 once the N pair is off.
+    """
+    n_pair: float
+    p_pair: float
+    p_monitor: float
+    p_source: float
+    p_monitor_source: float
+    off_gate: float
+    take_up: float = 1.0
+
+
+@dataclass
 class InputStage:
     n_pair: Device
     p_pair: Device
@@ -262,42 +287,74 @@ class InputStage:
     unit_p: float
     vdd: float
 
-    def monitor_currents(self, cm):
-        """Currents of the N and P monitor pairs, each limited by its 3I tail leaving saturation."""
+    def monitor_sources(self, inp, inn=None):
+        """Common sources of the N and P monitor pairs, each pair limited by its 3I tail leaving saturation.
+
+        The inn gates sit at inp unless given, and with the gates apart the N monitor follows the higher
+        gate and the P monitor the lower one.
+        """
+        gates = (inp, inp if inn is None else inn)
+
         def n_balance(vsmn):
-            pair = 2 * self.n_pair.saturated_current(cm - vsmn, vsmn, MONITOR_WIDTH_RATIO)
+            pair = sum(self.n_pair.saturated_current(gate - vsmn, vsmn, MONITOR_WIDTH_RATIO) for gate in gates)
             return tail_current(self.n_tail, self.unit_n, MONITOR_TAIL_UNITS, vsmn) - pair
 
         def p_balance(vsmp):
-            pair = 2 * self.p_pair.saturated_current(vsmp - cm, 0.0, MONITOR_WIDTH_RATIO)
+            pair = sum(self.p_pair.saturated_current(vsmp - gate, 0.0, MONITOR_WIDTH_RATIO) for gate in gates)
             return pair - tail_current(self.p_tail, self.unit_p, MONITOR_TAIL_UNITS, self.vdd - vsmp)
 
-        vsmn = solve_node(n_balance, 0.0, self.vdd)
-        vsmp = solve_node(p_balance, 0.0, self.vdd)
+        return solve_node(n_balance, 0.0, self.vdd), solve_node(p_balance, 0.0, self.vdd)
+
+    def monitor_tails(self, vsmn, vsmp):
+        """Monitor tail currents at their common sources."""
         return (tail_current(self.n_tail, self.unit_n, MONITOR_TAIL_UNITS, vsmn),
                 tail_current(self.p_tail, self.unit_p, MONITOR_TAIL_UNITS, self.vdd - vsmp))
 
-    def operating_point(self, cm):
-        """Pair currents and the N pair's source voltage at one common mode.
+    def monitor_currents(self, inp, inn=None):
+        """Currents of the N and P monitor pairs."""
+        return self.monitor_tails(*self.monitor_sources(inp, inn))
+
+    def pair_sources(self, inp, inn=None, monitors=None):
+        """Common sources of the N and P pairs.
 
         The P monitor feeds its current into the N tail and the N monitor draws its current
         from the P tail, so each pair gets 4I less the other side's monitor current.
         """
-        n_monitor, p_monitor = self.monitor_currents(cm)
+        gates = (inp, inp if inn is None else inn)
+        n_monitor, p_monitor = monitors or self.monitor_currents(*gates)
 
         def n_balance(vcmn):
-            pair = 2 * self.n_pair.saturated_current(cm - vcmn, vcmn)
+            pair = sum(self.n_pair.saturated_current(gate - vcmn, vcmn) for gate in gates)
             return tail_current(self.n_tail, self.unit_n, PAIR_TAIL_UNITS, vcmn) - p_monitor - pair
 
         def p_balance(vcmp):
-            pair = 2 * self.p_pair.saturated_current(vcmp - cm)
+            pair = sum(self.p_pair.saturated_current(vcmp - gate) for gate in gates)
             return pair + n_monitor - tail_current(self.p_tail, self.unit_p, PAIR_TAIL_UNITS, self.vdd - vcmp)
 
-        vcmn = solve_node(n_balance, 0.0, self.vdd)
-        vcmp = solve_node(p_balance, 0.0, self.vdd)
-        n_current = 2 * self.n_pair.saturated_current(cm - vcmn, vcmn)
-        p_current = 2 * self.p_pair.saturated_current(vcmp - cm)
-        return n_current, p_current, vcmn
+        return solve_node(n_balance, 0.0, self.vdd), solve_node(p_balance, 0.0, self.vdd)
+
+    def operating_point(self, cm):
+        """Pair currents and the N pair's source voltage at one common mode."""
+        vcmn, vcmp = self.pair_sources(cm)
+        return 2 * self.n_pair.saturated_current(cm - vcmn, vcmn), 2 * self.p_pair.saturated_current(vcmp - cm), vcmn
+
+    def steering(self, inp, inn):
+        """The stage with its gates apart: what each pair passes to the fold nodes, and the P side's sources."""
+        vsmn, vsmp = self.monitor_sources(inp, inn)
+        n_monitor, p_monitor = self.monitor_tails(vsmn, vsmp)
+        vcmn, vcmp = self.pair_sources(inp, inn, (n_monitor, p_monitor))
+        p_sides = [self.p_pair.saturated_current(vcmp - gate) for gate in (inp, inn)]
+
+        def n_pair_at(vcmn):
+            sides = [self.n_pair.saturated_current(gate - vcmn, vcmn) for gate in (inp, inn)]
+            return abs(sides[0] - sides[1])
+
+        # Cut the P monitor's current by a little and see how much of it the N pair makes up
+        cut = MONITOR_CUT * self.unit_p
+        vcmn_cut, _ = self.pair_sources(inp, inn, (n_monitor, p_monitor - cut))
+        take_up = min(1.0, max(0.0, (n_pair_at(vcmn_cut) - n_pair_at(vcmn)) / cut))
+        return Steering(n_pair=n_pair_at(vcmn), p_pair=abs(p_sides[0] - p_sides[1]), p_monitor=p_monitor,
+                        p_source=vcmp, p_monitor_source=vsmp, off_gate=max(inp, inn), take_up=take_up)
 
     def transconductance(self, cm):
         """Input gm, both pairs at balance, each device at half its pair's current."""
@@ -394,9 +451,75 @@ def thermal_noise_density(devices, gm_in, temp_c):
     return math.sqrt(total) / gm_in
 
 
-def slew_rate(tail_current_total, miller):
-    """Large-signal slew, the current the input stage can steer over the Miller capacitance, in V/s."""
-    return tail_current_total / miller
+@dataclass
+class GateCurve:
+    """Capacitance from the gate of an off P device to its source and well, against the gate's rise above them.
+
+    Between the points it is interpolated, and beyond the ends it is held at the end values.
+    """
+    points: list
+
+    def __post_init__(self):
+        voltages = [voltage for voltage, _ in self.points]
+        if len(self.points) < 2 or voltages != sorted(set(voltages)):
+            raise ValueError(f"gate curve voltages {voltages} do not rise")
+        if any(not capacitance > 0 for _, capacitance in self.points):
+            raise ValueError("gate curve capacitances must be positive")
+
+    def at(self, voltage):
+        points = self.points
+        if voltage <= points[0][0]:
+            return points[0][1]
+        for (low, low_value), (high, high_value) in zip(points, points[1:]):
+            if voltage <= high:
+                return low_value + (high_value - low_value) * (voltage - low) / (high - low)
+        return points[-1][1]
+
+
+def slew_rate(n_pair, p_pair, miller, p_monitor=0.0, returned=0.0, taken=0.0, take_up=1.0, passes=SLEW_PASSES):
+    """Slew at one output level, in V/s.
+
+    The pair currents are the only net charge into the cascode sources, so they alone charge the Miller
+    capacitors, while the fold sources and the class-AB branch carry the same current in and out and the
+    driver gates stand still. As out moves, the off device of the P monitor takes returned x slew from the
+    monitor's share (at most all of it), of which the N pair makes up take_up from its tail, and the off
+    device of the P pair takes taken x slew from the P pair. Both follow the slew, so the sum is solved
+    by passes.
+    """
+    if miller <= 0:
+        raise ValueError(f"Miller capacitance {miller:.4g} F is not positive")
+    if min(n_pair, p_pair, p_monitor, returned, taken) < 0 or n_pair + p_pair <= 0:
+        raise ValueError(f"pair currents {n_pair:.4g} and {p_pair:.4g} A steer no current")
+    if not 0 <= take_up <= 1:
+        raise ValueError(f"take-up {take_up:.4g} lies outside 0 to 1")
+    slew = (n_pair + p_pair) / miller
+    for _ in range(passes):
+        handed = take_up * min(returned * slew, p_monitor)
+        lost = min(taken * slew, p_pair)
+        slew = (n_pair + handed + p_pair - lost) / miller
+    return slew
+
+
+def edge_slew(stage, miller, start, end, pair_gate=None, monitor_gate=None, window=SLEW_WINDOW, levels=SLEW_LEVELS):
+    """Mean slew of a buffer step from start to end across a window of the step, in V/s.
+
+    inp has jumped to end while inn follows out, so each pair and monitor is steered by its own gates as
+    out crosses the window. Where out enters the dead zone of one pair, that pair's monitor turns off too,
+    and the other pair carries its whole 4I tail. The time across the window adds up the level steps over
+    the slew at each level. Without gate curves the off devices take no current.
+    """
+    first, last = (start + fraction * (end - start) for fraction in window)
+    if first == last:
+        raise ValueError(f"the window from {first:.4g} to {last:.4g} V is empty")
+    width = (last - first) / levels
+    time = 0.0
+    for index in range(levels):
+        steered = stage.steering(end, first + (index + 0.5) * width)
+        taken = pair_gate.at(steered.off_gate - steered.p_source) if pair_gate else 0.0
+        returned = monitor_gate.at(steered.off_gate - steered.p_monitor_source) if monitor_gate else 0.0
+        time += abs(width) / slew_rate(steered.n_pair, steered.p_pair, miller, steered.p_monitor, returned, taken,
+                                       steered.take_up)
+    return abs(last - first) / time
 
 
 def wake_time(step, slew, ugf, settle):

@@ -151,6 +151,142 @@ def test_both_pairs_carry_one_unit_at_mid_supply():
     assert p_current == pytest.approx(10e-6, rel=3e-2)
 
 
+# Slew, on a stage in moderate inversion that steers fully within a few hundred millivolts
+def moderate_stage():
+    n_dev = device(ispec=1e-5, vt0=0.8, drain_factor=1.5)
+    p_dev = device(ispec=1e-5, vt0=0.9, drain_factor=1.5)
+    return nanrail.InputStage(n_pair=n_dev, p_pair=p_dev, n_tail=n_dev, p_tail=p_dev,
+                              unit_n=10e-6, unit_p=10e-6, vdd=5.0)
+
+
+def test_steered_pairs_carry_one_unit_each_with_both_monitors_on():
+    print("steering with the gates 4 V apart")
+    steered = moderate_stage().steering(5.0, 1.0)
+    assert steered.n_pair == pytest.approx(10e-6, rel=1e-3)
+    assert steered.p_pair == pytest.approx(10e-6, rel=1e-3)
+    assert steered.p_monitor == pytest.approx(30e-6, rel=1e-3)
+    assert steered.off_gate == 5.0
+
+
+@pytest.mark.parametrize("inp, inn, n_pair, p_pair", [(5.0, 4.5, 40e-6, 0.0), (0.0, 0.5, 0.0, 40e-6)])
+def test_steered_pair_takes_the_whole_tail_where_the_other_monitor_is_off(inp, inn, n_pair, p_pair):
+    print(f"steering with inp at {inp} V and inn at {inn} V")
+    steered = moderate_stage().steering(inp, inn)
+    assert steered.n_pair == pytest.approx(n_pair, abs=0.1e-6)
+    assert steered.p_pair == pytest.approx(p_pair, abs=0.1e-6)
+
+
+@pytest.mark.parametrize("inp, inn, take_up", [(5.0, 1.0, 1.0), (0.0, 4.0, 1.0), (0.0, 0.5, 0.0)])
+def test_n_pair_makes_up_a_cut_in_the_p_monitor_only_while_it_conducts(inp, inn, take_up):
+    print(f"take-up with inp at {inp} V and inn at {inn} V")
+    assert moderate_stage().steering(inp, inn).take_up == pytest.approx(take_up, abs=0.02)
+
+
+def test_steering_with_the_gates_together_passes_nothing():
+    print("steering at balance")
+    steered = moderate_stage().steering(2.5, 2.5)
+    assert steered.n_pair == pytest.approx(0.0, abs=1e-15)
+    assert steered.p_pair == pytest.approx(0.0, abs=1e-15)
+
+
+def test_slew_rate_is_the_pair_currents_over_the_miller_capacitance():
+    print("slew of 12 uA into 6 pF")
+    assert nanrail.slew_rate(6e-6, 6e-6, 6e-12) == pytest.approx(2e6, rel=1e-12)
+
+
+def test_slew_rate_with_returned_and_taken_currents():
+    print("slew with 1 pF returned by the monitor and 0.5 pF taken from the P pair")
+    slew = nanrail.slew_rate(6e-6, 6e-6, 6e-12, p_monitor=18e-6, returned=1e-12, taken=0.5e-12)
+    assert slew == pytest.approx(12e-6 / 5.5e-12, rel=1e-9)
+
+
+def test_slew_rate_hands_the_n_pair_only_its_take_up():
+    print("slew with half the returned current made up by the N pair")
+    slew = nanrail.slew_rate(6e-6, 6e-6, 6e-12, p_monitor=18e-6, returned=1e-12, take_up=0.5)
+    assert slew == pytest.approx(12e-6 / 5.5e-12, rel=1e-9)
+
+
+def test_slew_rate_returns_no_more_than_the_monitor_carries():
+    print("slew with a nearly off monitor")
+    slew = nanrail.slew_rate(6e-6, 6e-6, 6e-12, p_monitor=1e-6, returned=3e-12)
+    assert slew == pytest.approx(13e-6 / 6e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, miller", [((6e-6, 6e-6), 0.0), ((6e-6, 6e-6), -6e-12), ((0.0, 0.0), 6e-12),
+                                              ((-1e-6, 6e-6), 6e-12)])
+def test_slew_rate_rejects_bad_inputs(currents, miller):
+    print(f"slew of {currents} A into {miller} F")
+    with pytest.raises(ValueError):
+        nanrail.slew_rate(*currents, miller)
+
+
+@pytest.mark.parametrize("take_up", [-0.1, 1.5, float("nan")])
+def test_slew_rate_rejects_a_take_up_outside_zero_to_one(take_up):
+    print(f"slew with take-up {take_up}")
+    with pytest.raises(ValueError):
+        nanrail.slew_rate(6e-6, 6e-6, 6e-12, p_monitor=18e-6, returned=1e-12, take_up=take_up)
+
+
+class LevelStage:
+    """A stage whose N pair carries 10 uA below 2.5 V of inn and 40 uA above, recording its gates."""
+
+    def __init__(self):
+        self.gates = []
+
+    def steering(self, inp, inn):
+        self.gates.append((inp, inn))
+        return nanrail.Steering(n_pair=10e-6 if inn < 2.5 else 40e-6, p_pair=0.0, p_monitor=30e-6,
+                                p_source=inn + 1.0, p_monitor_source=inn + 1.0, off_gate=max(inp, inn))
+
+
+@pytest.mark.parametrize("start, end", [(0.0, 5.0), (5.0, 0.0)])
+def test_edge_slew_adds_the_time_of_each_part_of_the_window(start, end):
+    print(f"edge from {start} to {end} V")
+    stage = LevelStage()
+    slew = nanrail.edge_slew(stage, 6e-12, start, end)
+    # 1.5 V at 10 uA and 1.5 V at 40 uA, both into 6 pF
+    assert slew == pytest.approx(3.0 / (1.5 * 6e-12 / 10e-6 + 1.5 * 6e-12 / 40e-6), rel=1e-9)
+    assert len(stage.gates) == nanrail.SLEW_LEVELS
+    assert {inp for inp, _ in stage.gates} == {end}
+    assert min(inn for _, inn in stage.gates) > 1.0 and max(inn for _, inn in stage.gates) < 4.0
+
+
+def test_edge_slew_with_gate_curves():
+    print("edge with flat gate curves")
+    flat_monitor = nanrail.GateCurve([(0.0, 1e-12), (1.0, 1e-12)])
+    flat_pair = nanrail.GateCurve([(0.0, 0.5e-12), (1.0, 0.5e-12)])
+
+    class SteadyStage:
+        def steering(self, inp, inn):
+            return nanrail.Steering(n_pair=6e-6, p_pair=6e-6, p_monitor=18e-6, p_source=inn + 1.0,
+                                    p_monitor_source=inn + 1.0, off_gate=max(inp, inn))
+
+    slew = nanrail.edge_slew(SteadyStage(), 6e-12, 0.0, 3.0, flat_pair, flat_monitor)
+    assert slew == pytest.approx(12e-6 / 5.5e-12, rel=1e-9)
+
+
+def test_edge_slew_of_an_empty_window_fails():
+    print("edge of no step")
+    with pytest.raises(ValueError, match="empty"):
+        nanrail.edge_slew(LevelStage(), 6e-12, 1.0, 1.0)
+
+
+def test_gate_curve_interpolates_and_holds_its_ends():
+    print("gate curve between and beyond its points")
+    curve = nanrail.GateCurve([(-0.5, 0.4e-12), (0.0, 0.6e-12), (0.5, 1.2e-12)])
+    assert curve.at(0.25) == pytest.approx(0.9e-12, rel=1e-12)
+    assert curve.at(-2.0) == pytest.approx(0.4e-12, rel=1e-12)
+    assert curve.at(3.0) == pytest.approx(1.2e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [[(0.0, 1e-12)], [(0.5, 1e-12), (0.0, 1e-12)], [(0.0, 1e-12), (0.0, 2e-12)],
+                                    [(0.0, 1e-12), (0.5, 0.0)], [(0.0, 1e-12), (0.5, float("nan"))]])
+def test_gate_curve_rejects_bad_points(points):
+    print(f"gate curve of {points}")
+    with pytest.raises(ValueError):
+        nanrail.GateCurve(points)
+
+
 # UGF and trim
 def test_ugf_is_gm_over_cc_with_a_far_second_pole():
     print("UGF with a far second pole")
@@ -371,3 +507,86 @@ def test_noise_source_drives_the_input(tmp_path):
     lines = model_bench.noise_deck_lines(bench_where(tmp_path))
     assert "rinp inp mid_ac 1k" in lines
     assert not any(line.startswith("rinp inp level ") for line in lines)
+
+
+# Slew figures of the bench
+SLEW_LOG = """slew_rise_vus = 2.2804
+slew_fall_vus = 2.2073
+slew_vus = 2.2073
+slew_step_v = 2.6001
+"""
+
+
+def test_parse_slew_known_answer():
+    print("slew deck lines")
+    figures = model_bench.parse_slew(SLEW_LOG)
+    assert figures == {"slew_rise_vus": pytest.approx(2.2804), "slew_fall_vus": pytest.approx(2.2073),
+                       "slew_step_v": pytest.approx(2.6001)}
+
+
+@pytest.mark.parametrize("log", [SLEW_LOG.replace("slew_fall_vus = 2.2073\n", ""),
+                                 SLEW_LOG + "slew_rise_vus = 2.3\n",
+                                 SLEW_LOG.replace("2.2804", "nan"),
+                                 SLEW_LOG.replace("2.2804", "2.28.04"),
+                                 SLEW_LOG.replace("2.2804", "-2.2804"),
+                                 ""])
+def test_parse_slew_missing_or_garbled_fails(log):
+    print(f"slew deck lines {log!r}")
+    with pytest.raises(BenchError):
+        model_bench.parse_slew(log)
+
+
+@pytest.mark.parametrize("model_slews, transistor_slews, error", [
+    ((2.0, 2.4), (2.2, 2.1), 100 * (1 - 2.0 / 2.1)),
+    ((2.4, 2.0), (2.1, 2.2), 100 * (1 - 2.0 / 2.1)),
+    ((4.2, 4.4), (2.2, 2.1), 100.0),
+])
+def test_slew_error_compares_the_slower_edges(model_slews, transistor_slews, error):
+    print(f"slew error of {model_slews} against {transistor_slews}")
+    assert model_bench.slew_error(model_slews, transistor_slews) == pytest.approx(error, rel=1e-9)
+
+
+def gate_log(temperature=0, drop=None, garble=None):
+    lines = []
+    for name, _, _ in model_bench.OFF_DEVICES:
+        for voltage in model_bench.GATE_VOLTAGES:
+            if (name, voltage) == drop:
+                continue
+            value = "x1e-12" if (name, voltage) == garble else f"{(1 + voltage + 2) * 1e-13:.6g}"
+            lines.append(f"model gate {temperature} {name} {voltage:g} {value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_gates_known_answer():
+    print("gate lines at 0 C")
+    curves = model_bench.parse_gates(gate_log() + gate_log(27), 0.0)
+    assert sorted(curves) == ["pmonitor", "ppair"]
+    assert curves["ppair"].at(0.15) == pytest.approx(3.15e-13, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [gate_log(drop=("pmonitor", 0.3)), gate_log(garble=("ppair", 0.6)), gate_log(27),
+                                  gate_log() + "model gate 0 nmonitor 0.3 1e-13\n"])
+def test_parse_gates_missing_or_garbled_fails(text):
+    print("gate lines with a point missing, garbled, at another temperature or of another device")
+    with pytest.raises(BenchError):
+        model_bench.parse_gates(text, 0.0)
+
+
+def test_model_deck_prints_the_gate_curves_at_each_temperature(tmp_path):
+    print("gate lines of the model deck")
+    lines = model_bench.deck_lines(bench_where(tmp_path), [27.0, 0.0])
+    echoes = [line for line in lines if line.startswith('echo "model gate ')]
+    assert len(echoes) == 2 * len(model_bench.OFF_DEVICES) * len(model_bench.GATE_VOLTAGES)
+    devices = [line for line in lines if line.startswith("xpmonitor_off_") or line.startswith("xppair_off_")]
+    assert len(devices) == len(model_bench.OFF_DEVICES) * len(model_bench.GATE_VOLTAGES)
+    assert all(" gated g_" in line and " fitp fitp " in line for line in devices)
+
+
+def test_slew_deck_runs_from_the_run_folder(tmp_path):
+    print("slew deck with its includes made absolute")
+    where = bench_where(tmp_path)
+    lines = model_bench.bench_deck_lines(where, "slew.sp")
+    assert lines[:2] == [f".include {where.header}", f".include {where.netlist}"]
+    assert f".include {where.top}" in lines
+    assert not any(line.strip().lower() in (".include benches/pins.inc", ".end") for line in lines)
+    assert any(line.startswith('echo "slew_rise_vus = ') for line in lines)
