@@ -245,13 +245,18 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
      -
      - extracted input stage, an estimate from ``.noise``
    * - Slew rate
-     - from the model, both pairs' currents over the compensation
-     - 2.8, 1.8 and 5.6 V/us (tt, ss, ff)
-     -
-     - model
+     - buffer into 100 pF, step from 0.2 V to ``vdd`` - 0.2 V and back through 1 kohm, 20% to 80%, slower edge, ``signoff sim signoff/nanrail.toml slew``
+     - 3.38, 2.21 and 6.42 V/us (tt, ss, ff)
+     - at least 2.0 V/us
+     - extracted input stage
    * - Model against transistors
      - unity-gain frequency over the common-mode sweep
      - 8.3% (ff)
+     - at most 10%
+     - model against extracted input stage
+   * - Model against transistors
+     - slew rate of the slower edge, same step, ``signoff sim signoff/nanrail.toml model``
+     - 2.6% (ff)
      - at most 10%
      - model against extracted input stage
    * - Bias error after a supply ramp
@@ -286,6 +291,13 @@ The phase margin at mid-supply common mode stays above 67 degrees up to 100 pF, 
 .. image:: swing_vs_current.png
 
 .. image:: offset_histogram.png
+
+Dynamic response
+----------------
+
+A large step slews at the current of the steered input pairs over the two Miller capacitors. Where ``out`` enters the range near a rail in which one pair is off, that pair's monitor is off as well and the other pair carries its whole tail, so the second half of a large step slews faster than the first. At ss a rising step from 0.2 V slews at 1.9 V/us up to about 1.6 V and at 3.3 V/us above (plain ngspice on a copy of the generated ``slew`` deck, schematic input stage). The slew rate in the table is the mean between 20% and 80% of the step.
+
+A 2 ns input edge from 0.2 V to ``vdd`` - 0.2 V through 1 kohm makes a rising step ring at its start at ss: ``out`` first moves 55 mV with the step and then swings back 40 mV below its start level about 50 ns after the edge (79 mV and 38 mV into 10 pF), while it swings back 11.5 mV at tt and not at all at ff or on falling steps. A source resistance of 50 kohm against the input capacitance of the pairs, or an input edge of 100 ns, removes the swing back at ss, while 20 kohm still leaves 10 mV (21 mV into 10 pF) and a 30 ns edge 15 mV (9 mV). The figures at ss and ff come from ``make ringing``, which runs the ``slew`` bench there into 10 pF and 100 pF with each source resistance and edge and failed no row, and the figure at tt from the ``slew`` bench's run in the table above.
 
 Power-down and wake-up
 ----------------------
@@ -413,7 +425,7 @@ The model leaves out the drift of the untrimmed offset itself, which is most of 
 Model
 -----
 
-The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the rail gates against common mode, the rail DACs' correction through their gates, the white input noise, the slew rate and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner, and at 0, 27 and 110 C: single devices of each geometry at three currents, the bias currents, the DAC reference and driver operating point of the macro, and one compensation capacitor. The model's rail gates take each sense pair as a copy of its monitor pair, so they read shut at mid-supply and open at the trim points at every corner, where the transistors read at most 0.38% and at least 99.98%.
+The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the rail gates against common mode, the rail DACs' correction through their gates, the white input noise, the slew rate of each edge of a large step and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner, and at 0, 27 and 110 C: single devices of each geometry at three currents, off copies of the P pair and P monitor devices for their gate capacitance, the bias currents, the DAC reference and driver operating point of the macro, and one compensation capacitor. The model's rail gates take each sense pair as a copy of its monitor pair, so they read shut at mid-supply and open at the trim points at every corner, where the transistors read at most 0.38% and at least 99.98%.
 
 .. image:: model_vs_transistors.png
 
@@ -435,10 +447,13 @@ The Python model in ``model/nanrail.py`` gives the input gm against common mode 
    * - Move of a trimmed offset to 110 C, sample 16 (code -18)
      - +0.12 mV (step change alone)
      - +0.22 mV
+   * - Slew rate, slower edge
+     - 3.34 V/us
+     - 3.38 V/us (extracted input stage)
    * - Wake-up time
-     - 1.14 us
+     - 1.12 us
      - 3.36 us at ss, 3.0 V
 
-The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low. Its wake-up time leaves out the trim reference's start-up and the DAC line.
+The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low. Its slew takes each pair and monitor at its own gates across the step, with the current that the off P devices' gates take as ``out`` moves. It leaves out the droop of the bias lines while the tails' drains swing near a rail, so it reads the rising edge about 8% fast at every corner (``doc/notes/slew-model-balanced-pairs.md``). Its wake-up time leaves out the trim reference's start-up and the DAC line.
 
 The plots are made by ``doc/plots.py`` (``make plots``) from the output of ``make signoff``, and from extra ``signoff sim`` runs of the ``loop``, ``swing`` and ``wake`` benches into ``build/plots``.

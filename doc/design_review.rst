@@ -150,13 +150,13 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 28
      - The datasheet's slew rate is the model's, 15 to 20% under the transistors (2.2 against 1.8 V/us at ss).
      - minor
-     - A slew bench on transistors, with the model compared against it, is later work with the faster loop.
-     - Not yet run.
+     - The ``slew`` bench steps the buffer on transistors. The model's slew takes each pair and monitor at its own gates across the step, where the pair of one rail carries its whole tail once the other pair and its monitor are off, with the current that the off P devices' gates take as ``out`` moves. Note: model slew from the pairs at balance.
+     - Rows ``slew`` (2.21 V/us worst, ss) and ``slew_model`` (2.6% worst, ff). Unit tests of ``slew_rate``, ``edge_slew`` and the model bench's slew and gate parsers.
    * - 29
      - A 2.6 V input edge of 2 ns rings at the start of the step with a 35 ns period, the inner-loop resonance of the indirect compensation. Gain margin 16.9 to 33.6 dB with no row.
      - minor
-     - A gain-margin row at every corner and load, and the ringing in the datasheet, are later work with the faster loop.
-     - Not yet run.
+     - The ``slew`` bench prints the swing with the step and the swing back past the start of each edge. At ss ``out`` swings back 40 mV below its start about 50 ns after a 2 ns edge, and an edge of 100 ns or a source resistance of 50 kohm removes it, as the datasheet records. A gain-margin row at every corner and load is later work with the faster loop.
+     - ``make ringing`` (outside CI). The gain-margin row is not yet run.
    * - 30
      - The worst phase margin is at mid-supply common mode (67.7 deg at ff, 100 pF), where no row looks.
      - minor

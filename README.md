@@ -63,11 +63,13 @@ The drawn input stage, with its common-mode sense pairs, passes DRC and LVS with
 | Trim step change from 27 C to 0 C and 110 C, model | at most 5% | 2.5% | tt |
 | Tester sequence, pd release to the last done | at most 25 ms | 170.4 ms, open | tt |
 
+The rows `slew` (the slower edge of a buffer step from 0.2 V to vdd - 0.2 V into 100 pF, at least 2.0 V/us) and `slew_model` (the model's slower edge against it, at most 10%) came after that run. `signoff sim signoff/nanrail.toml slew` reads 2.21 V/us at worst (ss), and `signoff sim signoff/nanrail.toml model` reads 2.6% at worst (ff).
+
 Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 0.20 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.98 mV over the 30 samples. Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic, the rail gate's sense drains swapped, and the layout's tail unit) is caught. `signoff/pending` holds the one open row, `trim_time`: a 1 ms bit decided a residual of about 1 uV differently from its operating point, which the locked row `cosim_code` does not allow, so the bit stays 10 ms. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
 The sign-off of `signoff/nanrail.toml` spends about 15.5 minutes on 8 cores in its rows and 8.6 minutes in its faults when it runs alone. In `make check` `signoff/nanrail_input.toml` runs beside it. `.ci/run` took 26.2 minutes from a clean clone with an empty HOME.
 
-Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
+Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
