@@ -27,7 +27,8 @@ FITS = [
 ]
 
 # Off devices of the P pair and P monitor, whose gates rise above their sources and wells while out slews
-OFF_DEVICES = [("ppair", 24, 6), ("pmonitor", 72, 6)]
+_, _, P_WIDTH, P_LENGTH, *_ = next(fit for fit in FITS if fit[0] == "ppair")
+OFF_DEVICES = [("ppair", P_WIDTH, P_LENGTH), ("pmonitor", P_WIDTH * model.MONITOR_WIDTH_RATIO, P_LENGTH)]
 GATE_VOLTAGES = (-0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 
 # Miller capacitors as drawn, two of them
