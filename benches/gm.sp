@@ -46,10 +46,10 @@ xstage vdd 0 inp_t inn_t nb pb ftb fta fbb fba nsl psl snd spd nanrail_input
 
 .control
 let vsupply = @vvdd[dc]
-let steps = ceil(vsupply/0.04)
+let steps = ceil(vsupply/0.05)
 let k = -1
 
-* mid-supply first, then ground to supply in 40 mV steps or less
+* mid-supply first, then ground to supply in 50 mV steps or less
 while k <= steps
   if k < 0
     let cmv = vsupply/2

@@ -27,7 +27,7 @@ if load_setting = 0
 else
   alter iload dc = 0
   op
-  ac dec 200 1k 1g
+  ac dec 150 100k 1g
   let gain = -v(out)/v(inr)
   meas ac ugf_ref when vdb(gain)=0 fall=1
   set ugf_ref = "$&ugf_ref"
@@ -38,7 +38,7 @@ alter iload dc = load_setting
 op
 let load_current_ma = (load_setting + (v(out) - v(mid))/@rl[resistance])*1e3
 set load_current = "$&load_current_ma"
-ac dec 200 1k 1g
+ac dec 150 100k 1g
 let gain = -v(out)/v(inr)
 meas ac ugf when vdb(gain)=0 fall=1
 let phase = 180*cph(gain)/pi

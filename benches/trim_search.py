@@ -208,22 +208,20 @@ def macro_lines(where):
 
 
 def operating_point_circuit(where):
-    """Netlist whose mode, feedback and trim pins follow parameters, for alterparam."""
+    """Netlist whose mode, feedback and trim pins are sources and resistors that the control block alters."""
     lines = macro_lines(where)
     lines += [
         "",
         "* Feedback and inn, set by mode",
-        "rfeedback inn out {rfeedback}",
-        "rinn inn level {rinn}",
+        f"rfeedback inn out {TIED_OHMS}",
+        f"rinn inn level {OPEN_OHMS}",
         "",
         "* Trim mode and code pins",
-        "vtm tm_source 0 {vccd*tmode}",
+        "vtm tm_source 0 dc 0",
         "rtm tm tm_source 1k",
     ]
     for pin in ALL_PINS:
-        lines += [f"v{pin} {pin}_source 0 {{vccd*{pin}_bit}}", f"r{pin} {pin} {pin}_source 1k"]
-    defaults = " ".join(f"{pin}_bit=0" for pin in ALL_PINS)
-    lines += ["", f".param tmode=0 rfeedback={TIED_OHMS} rinn={OPEN_OHMS} {defaults}"]
+        lines += [f"v{pin} {pin}_source 0 dc 0", f"r{pin} {pin} {pin}_source 1k"]
     return lines
 
 
@@ -231,25 +229,23 @@ def apply_code_lines(code_vector, point=POINTS[0]):
     lines = []
     for bit in reversed(range(point.bits)):
         lines += [f"let code_bit = {bit_expression(code_vector, bit, point.bits)}",
-                  f"alterparam {point.prefix}{bit}_bit = $&code_bit"]
+                  f"alter v{point.prefix}{bit} dc = logic * code_bit"]
     return lines
 
 
 def trim_mode_lines():
-    return ["alterparam tmode = 1", f"alterparam rfeedback = {OPEN_OHMS}", "alterparam rinn = 1k", "reset", "op"]
+    return ["alter vtm dc = logic", f"alter rfeedback = {OPEN_OHMS}", "alter rinn = 1k", "op"]
 
 
 def buffer_mode_lines(temperature=None):
-    # reset puts the deck's own temperature back, so another one is set after it
-    lines = ["alterparam tmode = 0", f"alterparam rfeedback = {TIED_OHMS}", f"alterparam rinn = {OPEN_OHMS}", "reset"]
+    lines = ["alter vtm dc = 0", f"alter rfeedback = {TIED_OHMS}", f"alter rinn = {OPEN_OHMS}"]
     if temperature is not None:
         lines.append(f"option temp={temperature:g}")
     return lines + ["op"]
 
 
 def level_lines(level):
-    # alterparam, because reset undoes an alter
-    return [f"alterparam levelv = {level:.6g}"]
+    return [f"alter vlevel dc = {level:.6g}"]
 
 
 def point_search_lines(point, vdd):
@@ -275,10 +271,13 @@ def search_control(vdd, check_codes=(), temperatures=(), sweep=False):
     # Vectors are made before the first analysis, so they live in the const plot and keep their values
     # from one op to the next. Each line names the plots that its values came from, so that a failed op
     # can't pass off an older plot's values.
+    # The pins are altered rather than re-parsed, because a reset expands the kit's models again,
+    # which takes several seconds for every op.
     names = ["kept", "trial", "check", "code_bit", "cmp_level", "offset_uv", "weight"]
     names += [f"found_{point.name}" for point in POINTS]
     lines = [".control", "set num_threads=1", "", "* Make the search vectors"]
     lines += [f"let {name} = 0" for name in names]
+    lines += ["let logic = @vlogic[dc]"]
     for point in POINTS:
         lines += point_search_lines(point, vdd)
 

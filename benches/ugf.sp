@@ -18,7 +18,7 @@ let vsupply = @vvdd[dc]
 
 * keep out alone, 80 ac sweeps of every node fill gigabytes
 save v(out)
-let steps = ceil(vsupply/0.04)
+let steps = ceil(vsupply/0.05)
 let k = 0
 
 * mid-supply first
@@ -28,7 +28,7 @@ ac dec 40 10k 100meg
 meas ac ugf when vdb(out)=0 fall=1
 echo "ugf_mid_point $&ugf"
 
-* sweep ground to supply in 40 mV steps or less
+* sweep ground to supply in 50 mV steps or less
 while k <= steps
   let cmv = k*vsupply/steps
   set cmv = "$&cmv"

@@ -513,7 +513,8 @@ def block(lines, title, end=None):
 
 
 def altered_pins(lines):
-    return {re.match(r"alterparam (\w+)_bit ", line)[1] for line in lines if re.match(r"alterparam \w+_bit ", line)}
+    pins = set(trim_search.ALL_PINS)
+    return {match[1] for line in lines if (match := re.match(r"alter v(\w+) dc = ", line)) and match[1] in pins}
 
 
 def test_each_search_alters_only_its_own_pins():
@@ -534,15 +535,14 @@ def test_later_searches_hold_the_codes_found_before():
 
 
 def test_unsearched_rail_codes_sit_at_mid_code(tmp_path):
-    print("default pin bits of the circuit")
+    print("default pin levels of the circuit")
     lines = trim_search.operating_point_circuit(where(tmp_path))
-    defaults = dict(re.findall(r"(\w+)_bit=(\d)", lines[-1]))
-    assert sorted(defaults) == sorted(trim_search.ALL_PINS)
-    assert set(defaults.values()) == {"0"}
     for point in POINTS:
         assert pin_bits(point.mid_code, point.bits) == [0] * point.bits
     for pin in trim_search.ALL_PINS:
-        assert f"v{pin} {pin}_source 0 {{vccd*{pin}_bit}}" in lines
+        assert f"v{pin} {pin}_source 0 dc 0" in lines
+    assert "vtm tm_source 0 dc 0" in lines
+    assert "rfeedback inn out 1m" in lines and "rinn inn level 1e12" in lines
 
 
 def test_each_search_starts_at_its_top_weight():
@@ -557,12 +557,12 @@ def test_each_point_searched_and_measured_at_its_common_mode(vdd):
     print(f"levels at {vdd} V")
     lines = trim_search.search_control(vdd, sweep=True, temperatures=(0,))
     for point in POINTS:
-        level = f"alterparam levelv = {point.common_mode(vdd):.6g}"
+        level = f"alter vlevel dc = {point.common_mode(vdd):.6g}"
         assert block(lines, f"* Search the {point.name} code")[0] == level
         assert block(lines, f"* Measure the {point.name} point")[0] == level
     # Back at mid-supply for the sweep setup and the drift
-    last_level = [line for line in block(lines, "* Measure the low point") if line.startswith("alterparam levelv")][-1]
-    assert last_level == f"alterparam levelv = {vdd / 2:.6g}"
+    last_level = [line for line in block(lines, "* Measure the low point") if line.startswith("alter vlevel")][-1]
+    assert last_level == f"alter vlevel dc = {vdd / 2:.6g}"
 
 
 @pytest.mark.parametrize("vdd", [1.8, 3.3, 5.0])
@@ -575,10 +575,10 @@ def test_ramp_covers_the_span_in_steps_of_50_mv_or_less(vdd):
     assert start == 0
     assert stop == pytest.approx((vdd - 0.2) / trim_search.SWEEP_RATE)
     assert largest * trim_search.SWEEP_RATE <= trim_search.SPAN_STEP / 2
-    assert ramp[:ramp.index(tran)] == ["alterparam levelv = 0.1"] + trim_search.buffer_mode_lines()[:-1] + [
+    assert ramp[:ramp.index(tran)] == ["alter vlevel dc = 0.1"] + trim_search.buffer_mode_lines()[:-1] + [
         "option reltol=1e-05", "save v(out) v(inp) v(level)"]
     echo = next(index for index, line in enumerate(ramp) if line.startswith('echo "sar sweep points'))
-    assert ramp[echo + 1] == f"alterparam levelv = {vdd / 2:.6g}"
+    assert ramp[echo + 1] == f"alter vlevel dc = {vdd / 2:.6g}"
     assert trim_search.SWEEP_RELTOL <= 1e-5
     assert f"wrdata {trim_search.SWEEP_FILE} sweep_level offset_sweep" in ramp
 
@@ -609,13 +609,13 @@ def test_checked_codes_give_the_found_mid_code_back():
 
 
 @pytest.mark.parametrize("temperature", [0, 110])
-def test_drift_temperature_set_after_reset(temperature):
-    # reset restores the deck's temperature, so the option must follow it and precede the op
+def test_drift_temperature_set_before_its_op(temperature):
     print(f"drift at {temperature} C")
     lines = trim_search.search_control(3.3, temperatures=(0, 110))
     option = lines.index(f"option temp={temperature}")
-    assert lines[option - 1] == "reset"
+    assert lines[option - 1] == f"alter rinn = {trim_search.OPEN_OHMS}"
     assert lines[option + 1] == "op"
+    assert "reset" not in lines
     assert f'echo "sar drift {temperature} offset_uv $&offset_uv plots $curplot"' in lines
 
 
@@ -624,7 +624,7 @@ def test_drift_keeps_the_found_codes():
     lines = trim_search.search_control(3.3, temperatures=(0, 110))
     first = lines.index("* Measure the found codes at another temperature")
     assert not altered_pins(lines[first:])
-    assert not any(line.startswith("alterparam levelv") for line in lines[first:])
+    assert not any(line.startswith("alter vlevel") for line in lines[first:])
 
 
 # Drift figures

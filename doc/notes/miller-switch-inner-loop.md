@@ -1,7 +1,7 @@
 # Gain margin with 3 mA into 10 pF
 
 ## Symptom
-The new `gain_margin` row of the `loop` bench read 9.9 dB at ss into 10 pF while the buffer sank 3 mA, with the gain peaking near 106 MHz. The same point on the landed circuit before the UGF change read 2.2 dB. With 200 points a decade in place of 40 the new circuit read 7.9 dB, because the peak is sharp enough to fall between the coarser points.
+The new `gain_margin` row of the `loop` bench read 9.9 dB at ss into 10 pF while the buffer sank 3 mA, with the gain peaking near 106 MHz. The same point on the landed circuit before the UGF change read 2.2 dB. With 200 points a decade in place of 40 the new circuit read 7.9 dB, because the peak is sharp enough to fall between the coarser points. The `loop` bench now samples 150 points a decade from 100 kHz.
 
 ## Cause
 Each Miller capacitor closes an inner loop: out, the trim-mode switch, the capacitor, the cascode source, the cascode, the driver gate and the driver back to out. While the capacitor's path stays capacitive, that loop has one integrator and the cascode's pole, and it is well damped. Above the corner of the switch resistance and the capacitor (about 60 MHz at ss with 1.2 kohm and 2.2 pF) the path turns resistive and the loop has two integrators. A driver carrying 3 mA raises gm,out about tenfold, which pushes the inner crossover past that corner and lets the loop ring.
