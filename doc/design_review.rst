@@ -21,7 +21,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - gm and UGF against common mode. At IC 4 to 5 a lone pair at 4I gives 1.12 to 1.15 times the mid-supply gm, and at ss the overlap window centres near 1.40 V.
      - serious
      - Pairs near IC 6 (N at 4.8 uA/sq, P at 1.5 uA/sq), P pair about 8% stronger than N. Both pairs measured on in the ``gm`` sweep at ss.
-     - ``gm`` and ``ugf`` at tt, ss and ff in 40 mV steps.
+     - ``gm`` and ``ugf`` at tt, ss and ff in 50 mV steps.
    * - 3
      - A square-law model misses the transistors by 11 to 15% at the rails.
      - serious
@@ -70,7 +70,7 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 12
      - Common-mode steps of 0.15 V can miss the hand-over ripple.
      - minor
-     - Steps of 40 mV or less.
+     - Steps of 50 mV or less.
      - ``ugf`` and ``gm``.
    * - 13
      - Clock and reset were outside the one input vector of d_cosim.
