@@ -22,8 +22,8 @@ let steps = ceil(vsupply/0.05)
 let k = 0
 
 * mid-supply first
+* each ac finds its own operating point first
 alter vin dc = vsupply/2
-op
 ac dec 40 10k 100meg
 meas ac ugf when vdb(out)=0 fall=1
 echo "ugf_mid_point $&ugf"
@@ -33,7 +33,6 @@ while k <= steps
   let cmv = k*vsupply/steps
   set cmv = "$&cmv"
   alter vin dc = $cmv
-  op
   ac dec 40 10k 100meg
   meas ac ugfk when vdb(out)=0 fall=1
   echo "ugf_point $cmv $&ugfk"
