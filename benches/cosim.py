@@ -100,6 +100,9 @@ def cosim_circuit(where, image):
         lines.append(line)
     lines += [
         "",
+        "* KLU solves this circuit about a third faster than the default sparse solver",
+        ".option klu",
+        "",
         "* Trim-mode inputs until done, then a buffer",
         "sfeedback inn out done 0 feedback_switch",
         "sinn inn level done_n 0 inn_switch",

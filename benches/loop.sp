@@ -44,51 +44,15 @@ meas ac ugf when vdb(gain)=0 fall=1
 let phase = 180*cph(gain)/pi
 meas ac phase_ugf find phase at=ugf
 
-* find the largest loop gain above the UGF
-* Past the UGF the gain falls to a first minimum, and a resonance of the cascode
-* sources can lift it again there without the phase crossing -180 deg. The margin is
-* taken from the highest point after that minimum, or from the -180 deg crossing
-* or the end of the sweep where the gain keeps falling.
+* write the loop gain for the margin
+* benches/measure.py loop takes the gain margin from this curve (see there).
 let magnitude = vdb(gain)
-let freq = real(frequency)
-let points = length(magnitude)
-let k = 1
-let worst = -1000
-let fallen = 0
-let peak_mhz = 0
-while k < points - 1
-  if freq[k] > ugf
-    if fallen = 0
-      if magnitude[k] < magnitude[k-1]
-        if magnitude[k] <= magnitude[k+1]
-          let fallen = 1
-        end
-      end
-    end
-    if fallen = 1
-      if magnitude[k] > worst
-        let worst = magnitude[k]
-        let peak_mhz = freq[k]/1e6
-      end
-    end
-    if phase[k] <= -180
-      if magnitude[k] > worst
-        let worst = magnitude[k]
-        let peak_mhz = freq[k]/1e6
-      end
-      let fallen = 1
-    end
-  end
-  let k = k + 1
-end
-if worst < -999
-  let worst = magnitude[points-1]
-  let peak_mhz = freq[points-1]/1e6
-end
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt magnitude phase
 
 * print figures
 let pm_deg = 180 + phase_ugf
-let gain_margin_db = -worst
 let ugf_mhz = ugf/1e6
 if load_setting = 0
   let ugf_shift_pct = 0
@@ -98,8 +62,6 @@ end
 let load_cl_pf = @cl[capacitance]*1e12
 let load_rl_ohm = @rl[resistance]
 echo "pm_deg = $&pm_deg"
-echo "gain_margin_db = $&gain_margin_db"
-echo "gain_peak_mhz = $&peak_mhz"
 echo "ugf_mhz = $&ugf_mhz"
 echo "ugf_shift_pct = $&ugf_shift_pct"
 echo "load_cl_pf = $&load_cl_pf"

@@ -188,6 +188,65 @@ def triode_margin(tables, prefix, conducting=1e-7):
     return worst
 
 
+def read_columns(path, names):
+    """Named columns of a file that ngspice wrdata wrote with wr_vecnames and wr_singlescale."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0][1:] != names:
+        raise MeasureError(f"{path}: expected the columns {names}, found {lines[0] if lines else 'nothing'}")
+    columns = [[] for _ in lines[0]]
+    for words in lines[1:]:
+        if len(words) != len(columns):
+            raise MeasureError(f"{path}: expected {len(columns)} columns in {' '.join(words)!r}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable number in {' '.join(words)!r}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}: non-finite value in {' '.join(words)!r}")
+        for column, value in zip(columns, row):
+            column.append(value)
+    if len(columns[0]) < 10:
+        raise MeasureError(f"{path}: only {len(columns[0])} points")
+    return columns
+
+
+def printed_value(text, name):
+    """The number that a deck printed as `name = number`, exactly once."""
+    found = [line.split("=", 1)[1] for line in text.splitlines()
+             if "=" in line and line.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise MeasureError(f"{name} printed {len(found)} times, not once")
+    try:
+        value = float(found[0].split()[0])
+    except (ValueError, IndexError) as error:
+        raise MeasureError(f"{name}: unreadable number {found[0]!r}") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def gain_margin(freqs, magnitudes, phases, ugf):
+    """Distance below 0 dB of the loop gain's highest point past the UGF, and where it lies.
+
+    Past the UGF the gain falls to a first minimum, and a resonance of the cascode sources can lift it
+    again there without the phase crossing -180 deg. The margin is taken from the highest point after
+    that minimum, or at the -180 deg crossing, or at the end of the sweep where the gain keeps falling.
+    """
+    worst, where, fallen = None, None, False
+    for k in range(1, len(freqs) - 1):
+        if freqs[k] <= ugf:
+            continue
+        if not fallen and magnitudes[k] < magnitudes[k - 1] and magnitudes[k] <= magnitudes[k + 1]:
+            fallen = True
+        if phases[k] <= -180:
+            fallen = True
+        if fallen and (worst is None or magnitudes[k] > worst):
+            worst, where = magnitudes[k], freqs[k]
+    if worst is None:
+        worst, where = magnitudes[-1], freqs[-1]
+    return -worst, where
+
+
 def main(argv):
     kind = argv[1] if len(argv) > 1 else ""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -201,6 +260,11 @@ def main(argv):
                                          "gm", ("us", 1e6)).items())
         elif kind == "wake":
             figures = wake_figures(folder)
+        elif kind == "loop":
+            freqs, magnitudes, phases = read_columns(folder / "loop_gain.txt", ["magnitude", "phase"])
+            ugf = printed_value(log.read_text(), "ugf_mhz") * 1e6
+            margin, where = gain_margin(freqs, magnitudes, phases, ugf)
+            figures = [("gain_margin_db", margin), ("gain_peak_mhz", where * 1e-6)]
         elif kind == "opmargin":
             margin, level, device = triode_margin(device_tables(log.read_text(), "margin_point"),
                                                   "m.xdut.xsum.")

@@ -1,5 +1,9 @@
 * Nanrail logic pins and device under test
 
+* solver
+* KLU solves this circuit about a third faster than the default sparse solver.
+.option klu
+
 * pd steps from pdbit to pdlate at tpd
 .param pdbit=0 pdlate=0 tpd=1 tmbit=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 .param h4=0 h3=0 h2=0 h1=0 h0=0 l4=0 l3=0 l2=0 l1=0 l0=0

@@ -182,3 +182,69 @@ def test_triode_margin_garbled_input_fails(text):
     print("garbled device listing:", text.replace("\n", " | "))
     with pytest.raises(measure.MeasureError):
         measure.triode_margin(measure.device_tables(text, "margin_point"), "m.xdut.xsum.")
+
+
+def loop_curve(peak_db=None, phase_end=-150.0):
+    """A loop gain falling 20 dB a decade through 0 dB at 2 MHz, 50 points a decade, with an optional
+    resonance on the point nearest 30 MHz."""
+    freqs = [1e5 * 10 ** (k / 50) for k in range(201)]
+    resonance = freqs[124]
+    magnitudes, phases = [], []
+    for freq in freqs:
+        magnitude = -20 * math.log10(freq / 2e6)
+        if peak_db is not None:
+            magnitude = max(magnitude, peak_db - 40 * abs(math.log10(freq / resonance)))
+        magnitudes.append(magnitude)
+        phases.append(-90 + (phase_end + 90) * math.log10(freq / 1e5) / 4)
+    return freqs, magnitudes, phases
+
+
+def test_gain_margin_takes_a_resonance_past_the_first_dip():
+    print("20 dB/decade through 0 dB at 2 MHz, resonance reaching -12 dB at 30 MHz, phase above -180 deg")
+    freqs, magnitudes, phases = loop_curve(peak_db=-12.0)
+    margin, where = measure.gain_margin(freqs, magnitudes, phases, 2e6)
+    assert margin == pytest.approx(12.0, abs=0.1)
+    assert where == pytest.approx(3e7, rel=0.05)
+
+
+def test_gain_margin_at_the_phase_crossing():
+    print("no resonance, the phase reaches -180 deg at 1e8 Hz of a sweep to 1e9 Hz")
+    freqs, magnitudes, phases = loop_curve(phase_end=-225.0)
+    margin, where = measure.gain_margin(freqs, magnitudes, phases, 2e6)
+    crossing = 1e5 * 10 ** (4 * 90 / 135)
+    assert where == pytest.approx(crossing, rel=0.05)
+    # the first point at or past the crossing is up to 1/50 decade later, 0.4 dB lower
+    assert margin == pytest.approx(20 * math.log10(crossing / 2e6), abs=0.5)
+
+
+def test_gain_margin_at_the_end_of_a_falling_sweep():
+    print("no resonance and no -180 deg crossing: the last point")
+    freqs, magnitudes, phases = loop_curve()
+    margin, where = measure.gain_margin(freqs, magnitudes, phases, 2e6)
+    assert where == freqs[-1]
+    assert margin == pytest.approx(-magnitudes[-1])
+
+
+def test_loop_main_reads_the_curve_and_the_ugf(tmp_path, monkeypatch):
+    print("the loop post reads loop_gain.txt and ugf_mhz from run.log")
+    freqs, magnitudes, phases = loop_curve(peak_db=-15.0)
+    rows = [" frequency magnitude phase"] + [f" {f:.8e} {m:.8e} {p:.8e}" for f, m, p in zip(freqs, magnitudes, phases)]
+    (tmp_path / "loop_gain.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("ugf                 =  2.000000e+06\nugf_mhz = 2\npm_deg = 60\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "loop"]) == 0
+
+
+@pytest.mark.parametrize("text", ["", " frequency magnitude\n 1 2\n", " frequency magnitude phase\n 1 nan 3\n"])
+def test_loop_curve_garbled_input_fails(tmp_path, text):
+    print(f"garbled loop curve {text!r}")
+    path = tmp_path / "loop_gain.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, ["magnitude", "phase"])
+
+
+def test_loop_ugf_printed_twice_fails():
+    print("ugf_mhz printed twice")
+    with pytest.raises(measure.MeasureError):
+        measure.printed_value("ugf_mhz = 2\nugf_mhz = 3\n", "ugf_mhz")
