@@ -3,7 +3,7 @@
 import re
 
 import trim_search
-from trim_search import ALL_PINS, POINTS, BenchError, logic_level, number, pin_code, progress, successive_approximation
+from trim_search import ALL_PINS, MID_CODE, POINTS, BenchError, logic_level, number, pin_code, progress, successive_approximation
 
 # A bit is 10 cycles of a 1 kHz tester clock, 10 ms, the time that out needs to carry a residual of
 # about 1 uV past vdd/2 with the compensation out. The transient's cost follows the clock edges.
@@ -225,10 +225,14 @@ def run():
     progress(f"cosim: offset {offset_uv:.2f} uV at mid-supply after the sequence of {trim_time:.3f} ms")
 
     # Search on operating points in a second session
+    # Its trials read cmp alone: the buffer is measured only at the code that d_cosim found, to show that
+    # both sessions simulate one sample, and at mid-code, the untrimmed offset. The trim bench measures
+    # every trial of the same seed, and prints the smallest residual that a decision met.
     mid = codes["mid"]
-    search = trim_search.operating_point_search(where, check_codes=[mid])
-    if mid not in search.checks:
-        raise BenchError(f"the operating-point session printed no offset at code {pin_code(mid)}")
+    search = trim_search.operating_point_search(where, check_codes=sorted({mid, MID_CODE}), trial_offsets=False)
+    for code in (mid, MID_CODE):
+        if code not in search.checks:
+            raise BenchError(f"the operating-point session printed no offset at code {pin_code(code)}")
     agreement = abs(search.checks[mid] - offset_uv)
     progress(f"cosim: offset at {pin_code(mid):+d} differs by {agreement:.2f} uV between the sessions")
     if agreement > OFFSET_AGREEMENT_UV:
@@ -240,12 +244,10 @@ def run():
     for name in differing:
         progress(f"cosim: the {name} code differs, {pin_code(codes[name], point_bits(name)):+d} in d_cosim "
                  f"against {pin_code(found[name], point_bits(name)):+d} on operating points")
-    values = trim_search.figures(search)
     trim_search.report({
         "code_error": len(differing),
         "trim_time_ms": trim_time,
-        "offset_untrimmed_mv": values["offset_untrimmed_mv"],
-        "residual_min_uv": values["residual_min_uv"],
+        "offset_untrimmed_mv": search.checks[MID_CODE] / 1000,
     })
 
 

@@ -110,7 +110,9 @@ def gate_lines():
 def deck_lines(where, temperatures):
     """Macro at mid-supply, the fitted devices and a Miller capacitor, at each temperature."""
     lines = trim_search.macro_lines(where)
-    lines += ["", "* KLU solves this circuit about a third faster than the default sparse solver", ".option klu"]
+    lines += ["", "* KLU solves this circuit about a third faster than the default sparse solver, and each",
+              "* operating point starts at gmin stepping, as plain Newton iteration has not converged on the macro",
+              ".option klu noopiter"]
     lines += ["", "* Buffer at mid-supply, untrimmed", "rfeedback inn out 1m", "vtm tm 0 0"]
     lines += [f"v{pin} {pin} 0 0" for pin in trim_search.ALL_PINS]
     lines += fit_lines()

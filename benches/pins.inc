@@ -1,8 +1,10 @@
 * Nanrail logic pins and device under test
 
 * solver
-* KLU solves this circuit about a third faster than the default sparse solver.
-.option klu
+* KLU solves this circuit about a third faster than the default sparse solver. A lone operating
+* point of the macro has not converged by plain Newton iteration in any run looked at, so noopiter
+* starts it at gmin stepping and saves the hundred failed iterations.
+.option klu noopiter
 
 * pd steps from pdbit to pdlate at tpd
 .param pdbit=0 pdlate=0 tpd=1 tmbit=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0

@@ -69,6 +69,7 @@ NGSPICE_ERROR = re.compile(
 )
 
 TRIAL_LINE = re.compile(r"^sar trial (\S+) (\S+) cmp (\S+) offset_uv (\S+) plots (\S+) (\S+)\s*$", re.M)
+TRIAL_CMP_LINE = re.compile(r"^sar trial (\S+) (\S+) cmp (\S+) plots (\S+)\s*$", re.M)
 FINAL_LINE = re.compile(r"^sar final (\S+) (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
 CHECK_LINE = re.compile(r"^sar check (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
 DRIFT_LINE = re.compile(r"^sar drift (\S+) offset_uv (\S+) plots (\S+)\s*$", re.M)
@@ -92,7 +93,7 @@ class Conditions:
 class Trial:
     code: int
     cmp_level: float
-    offset_uv: float
+    offset_uv: float | None
 
     @property
     def cmp_high(self):
@@ -212,8 +213,9 @@ def operating_point_circuit(where):
     lines = macro_lines(where)
     lines += [
         "",
-        "* KLU solves this circuit about a third faster than the default sparse solver",
-        ".option klu",
+        "* KLU solves this circuit about a third faster than the default sparse solver, and each trial's",
+        "* operating point starts at gmin stepping, as plain Newton iteration has not converged on the macro",
+        ".option klu noopiter",
         "",
         "* Feedback and inn, set by mode",
         f"rfeedback inn out {TIED_OHMS}",
@@ -251,26 +253,30 @@ def level_lines(level):
     return [f"alter vlevel dc = {level:.6g}"]
 
 
-def point_search_lines(point, vdd):
-    """Search one point's code with the codes of the points before it held, from its own mid-code."""
+def point_search_lines(point, vdd, trial_offsets=True):
+    """Search one point's code with the codes of the points before it held, from its own mid-code, and
+    measure the buffer offset at each trial unless trial_offsets is false."""
     lines = ["", f"* Search the {point.name} code", *level_lines(point.common_mode(vdd)), "let kept = 0",
              f"let weight = {point.mid_code}", "while weight >= 1", "let trial = kept + weight"]
     lines += apply_code_lines("trial", point)
     lines += trim_mode_lines()
     lines += ["let cmp_level = v(cmp) / v(vccd)", "set trim_plot = $curplot"]
-    lines += buffer_mode_lines()
-    lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
-              f'echo "sar trial {point.name} $&trial cmp $&cmp_level offset_uv $&offset_uv plots $trim_plot $curplot"',
-              "if cmp_level < 0.5", "let kept = trial", "end", "let weight = weight / 2", "end"]
+    if trial_offsets:
+        lines += buffer_mode_lines()
+        lines += ["let offset_uv = 1e6 * (v(out) - v(inp))",
+                  f'echo "sar trial {point.name} $&trial cmp $&cmp_level offset_uv $&offset_uv plots $trim_plot $curplot"']
+    else:
+        lines += [f'echo "sar trial {point.name} $&trial cmp $&cmp_level plots $trim_plot"']
+    lines += ["if cmp_level < 0.5", "let kept = trial", "end", "let weight = weight / 2", "end"]
     lines += apply_code_lines("kept", point)
     lines += [f"let found_{point.name} = kept"]
     return lines
 
 
-def search_control(vdd, check_codes=(), temperatures=(), sweep=False):
+def search_control(vdd, check_codes=(), temperatures=(), sweep=False, trial_offsets=True):
     """Control block of the operating-point search of the three points, with extra mid codes whose offset
     is measured afterwards, temperatures at which the found codes are measured again, and a common-mode
-    sweep of the trimmed buffer."""
+    sweep of the trimmed buffer. Without trial_offsets, the trials print cmp alone."""
     # Vectors are made before the first analysis, so they live in the const plot and keep their values
     # from one op to the next. Each line names the plots that its values came from, so that a failed op
     # can't pass off an older plot's values.
@@ -282,7 +288,7 @@ def search_control(vdd, check_codes=(), temperatures=(), sweep=False):
     lines += [f"let {name} = 0" for name in names]
     lines += ["let logic = @vlogic[dc]"]
     for point in POINTS:
-        lines += point_search_lines(point, vdd)
+        lines += point_search_lines(point, vdd, trial_offsets)
 
     # Measure every point with every code set
     for point in POINTS:
@@ -393,15 +399,23 @@ def parse_search(text):
     """The trials, found codes and extra measurements that the search control block printed."""
     plots = []
     trials = {point.name: [] for point in POINTS}
-    for match in TRIAL_LINE.finditer(text):
+    with_offsets = list(TRIAL_LINE.finditer(text))
+    cmp_alone = list(TRIAL_CMP_LINE.finditer(text))
+    if with_offsets and cmp_alone:
+        raise BenchError("the search printed trials both with and without their offsets")
+    for match in with_offsets or cmp_alone:
         if match[1] not in trials:
             raise BenchError(f"trial of an unknown point {match[1]!r}")
         point = point_named(match[1])
         code = code_number(match[2], f"{point.name} trial code", point.bits)
         level = number(match[3], f"cmp at {point.name} trial {code}")
         logic_level(level, f"cmp at {point.name} trial code {pin_code(code, point.bits)}")
-        trials[point.name].append(Trial(code, level, number(match[4], f"offset at {point.name} trial {code}")))
-        plots += [match[5], match[6]]
+        if with_offsets:
+            trials[point.name].append(Trial(code, level, number(match[4], f"offset at {point.name} trial {code}")))
+            plots += [match[5], match[6]]
+        else:
+            trials[point.name].append(Trial(code, level, None))
+            plots.append(match[4])
 
     finals = {}
     for name, code, offset, plot in FINAL_LINE.findall(text):
@@ -470,6 +484,8 @@ def read_sweep(path, points):
 
 
 def figures(search):
+    if any(trial.offset_uv is None for found in search.points.values() for trial in found.trials):
+        raise BenchError("the search measured no offsets at its trials, so it has no untrimmed offset or residual")
     mid = search.points["mid"]
     untrimmed = [trial for trial in mid.trials if trial.code == MID_CODE]
     if not untrimmed:
@@ -504,10 +520,11 @@ def supply_voltage(environ=os.environ):
     return number(environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
 
 
-def operating_point_search(where, check_codes=(), temperatures=(), sweep=False):
+def operating_point_search(where, check_codes=(), temperatures=(), sweep=False, trial_offsets=True):
     deck = where.folder / "trim_search.sp"
     log = where.folder / "trim_search.log"
-    lines = operating_point_circuit(where) + [""] + search_control(supply_voltage(), check_codes, temperatures, sweep)
+    lines = operating_point_circuit(where) + [""] + search_control(supply_voltage(), check_codes, temperatures, sweep,
+                                                                   trial_offsets)
     write_deck(deck, "Nanrail trim search on operating points", lines)
     (where.folder / SWEEP_FILE).unlink(missing_ok=True)
     progress(f"trim: operating-point search in {deck}")
@@ -521,8 +538,9 @@ def operating_point_search(where, check_codes=(), temperatures=(), sweep=False):
     for point in POINTS:
         found = search.points[point.name]
         for trial in found.trials:
+            offset = "" if trial.offset_uv is None else f" offset {trial.offset_uv:.2f} uV"
             progress(f"trim: {point.name} trial {pin_code(trial.code, point.bits):+d} cmp {'high' if trial.cmp_high else 'low'}"
-                     f" offset {trial.offset_uv:.2f} uV")
+                     f"{offset}")
         progress(f"trim: {point.name} found {pin_code(found.final_code, point.bits):+d} offset {found.final_offset_uv:.2f} uV")
     return search
 

@@ -31,7 +31,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - With the Miller capacitors out, a residual under about 2 uV can be decided differently in a transient with a 1 ms bit than at an operating point.
      - serious
      - 10 ms bit (100 cycles of 10 kHz in the first circuit, 10 cycles of a 1 kHz tester clock since the trim near each rail), ``cmp`` trips near vdd/2, smallest buffer residual printed. A 1 ms bit was tried for the three searches and decided a residual of about 1 uV differently. Note: trim decisions with a 1 ms bit.
-     - ``cosim`` and ``trim`` print ``residual_min_uv`` beside each code.
+     - ``trim`` prints ``residual_min_uv`` beside each sample's codes, and ``cosim`` prints its code difference on the same seeds (its own search reads ``cmp`` alone at the trials since CI's time grew, note: CI time with four blocks extracted).
    * - 5
      - 6 mS of output transconductance does not fit in 300 uA, and the driver gate capacitance was left out of the second pole.
      - minor

@@ -749,3 +749,47 @@ def test_run_ngspice_exit_code_fails(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, "Circuit: x\n", "", returncode=1)
     with pytest.raises(BenchError, match="exited with 1"):
         trim_search.run_ngspice(*deck_in(tmp_path))
+
+
+# Trials that read cmp alone (the cosim bench's session)
+
+def cmp_alone(text):
+    """The search log with each trial's offset and buffer plot left out, as without trial offsets."""
+    return re.sub(r"^(sar trial \S+ \S+ cmp \S+) offset_uv \S+ plots (\S+) \S+$", r"\1 plots \2", text, flags=re.M)
+
+
+def test_trials_without_offsets_give_the_same_codes():
+    print("model search, trials printing cmp alone")
+    search = trim_search.parse_search(cmp_alone(search_log(three_points())))
+    assert search.codes() == trim_search.parse_search(search_log(three_points())).codes()
+    assert all(trial.offset_uv is None for found in search.points.values() for trial in found.trials)
+
+
+def test_figures_without_trial_offsets_fail():
+    print("untrimmed offset and residual asked of a search without trial offsets")
+    search = trim_search.parse_search(cmp_alone(search_log(three_points())))
+    with pytest.raises(BenchError, match="no offsets at its trials"):
+        trim_search.figures(search)
+
+
+def test_trials_with_and_without_offsets_fail():
+    print("one trial printed without its offset among trials with theirs")
+    text = search_log(three_points())
+    first = next(line for line in text.splitlines() if line.startswith("sar trial"))
+    with pytest.raises(BenchError, match="both with and without"):
+        trim_search.parse_search(text.replace(first, cmp_alone(first)))
+
+
+def test_repeated_plot_without_offsets_fails():
+    print("two trials printing cmp alone on one plot")
+    text = cmp_alone(search_log(three_points(), plots={("mid", 1): ("op1", "op9")}))
+    with pytest.raises(BenchError, match="no plot of its own"):
+        trim_search.parse_search(text)
+
+
+def test_trials_without_offsets_run_no_buffer_op_in_the_search():
+    print("control block without trial offsets: one op a trial, buffer ops only for the finals and checks")
+    lines = trim_search.search_control(3.3, check_codes=[20], trial_offsets=False)
+    with_offsets = trim_search.search_control(3.3, check_codes=[20])
+    assert lines.count("op") == with_offsets.count("op") - len(POINTS)
+    assert not any("offset_uv" in line for line in lines if line.startswith('echo "sar trial'))

@@ -1,0 +1,21 @@
+# CI time with four blocks extracted
+
+## Symptom
+With the summing stage and both trim DAC cells extracted beside the input stage, `make check` from a clean clone ran for about 45 minutes, and a run with the first savings below still needed more than 50 minutes on 8 cores, against the 30 minutes that CI aims at. The sum of the runs' times, not one long run, sets it: 8 workers are busy to the end.
+
+## Cause
+Measured on single runs at tt, each with its own ngspice session:
+- Every lone operating point of the macro fails plain Newton iteration and is found by gmin stepping, 400 to 700 iterations at 3 to 4.5 ms each with about 1,000 MOSFETs, so 2 to 3 s an op. Neither a looser `abstol` or `vntol`, an `rshunt` of 1e9 to 1e12 ohm, nor a DC sweep in 1 uV steps let the next point converge without gmin stepping. Extraction added about 35% more MOSFET instances (dummies and fingers).
+- The `trim` bench makes 39 such ops a sample and a common-mode ramp, about 90 s; the `cosim` bench made 37 more after its transient.
+- The `cosim` transient costs about 61 timepoints in each quiet millisecond, 24 to 37 after each edge of the 1 kHz tester clock as the step grows back from about 1 ns, so the 172 ms sequence takes 200 to 240 s a sample, 31 samples.
+- The `gm` bench of the input stage made three ops for each of 67 common-mode points, 11 to 15 minutes a corner.
+- The `loop` bench took its gain margin in a control-block loop over 600 points, 9 to 11 s of each of its 45 runs.
+
+## Fixes
+- KLU as the solver, and `noopiter`, so that each op starts at gmin stepping rather than after 100 failed iterations (15% fewer iterations).
+- The loop's gain margin is taken in the bench's post from the curve that the deck writes (`benches/measure.py loop`), with the same rule; a run at tt gave the same figures to the last digit.
+- The `gm` bench holds two copies of the stage, at +0.1 mV and -0.1 mV, and sweeps the common mode in one DC analysis, one op a point: 4 minutes a corner at tt, with the same gm figures. The copies are alike only without mismatch, so a mismatch run prints no mid-supply point and fails.
+- The `cosim` bench's operating-point search reads `cmp` alone at its trials and measures the buffer only at the code that d_cosim found and at mid-code: 21 ops in place of 37, 36 s in place of 78 s at tt. The smallest residual of each sample is printed by the `trim` bench, on the same seed.
+
+## What is left
+The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` transient alone is about 100 CPU-minutes of the whole. The time that CI took after these fixes is in the README. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides.
