@@ -84,7 +84,7 @@ The macro was simulated only inside these ranges. No stress beyond them was simu
 Electrical characteristics
 --------------------------
 
-Unless another run is named, every figure comes from one ``signoff run signoff/nanrail.toml`` of this revision, which ended SIGNOFF PASS. The input stage is simulated from its drawn layout, extracted with capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. The "source" column says which. The worst value over the tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C) corners is given unless a corner is named.
+Unless another run is named, every figure comes from the whole ``signoff run signoff/nanrail.toml`` of this revision named in the README. The input stage, the summing stage and both trim DAC cells are simulated from their drawn layouts, extracted with capacitance only, which the "source" column calls extracted. The bias, the trim reference, the output stage and the control block are simulated from their schematics with junction areas and estimated wire loads on the routes that reach them. The worst value over the tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C) corners is given unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -96,195 +96,195 @@ Unless another run is named, every figure comes from one ``signoff run signoff/n
      - Source
    * - Unity-gain frequency
      - 100 pF, output held at mid-supply, mid-supply common mode, ss
-     - 1.30 MHz
-     - at least 1 MHz, goal 2 MHz (not reached)
-     - extracted input stage
+     - 2.18 MHz
+     - at least 1 MHz, goal 2 MHz (met)
+     - extracted
    * - Unity-gain frequency
      - same, tt and ff
-     - 1.66 and 2.10 MHz
+     - 2.80 and 3.54 MHz
      -
-     - extracted input stage
+     - extracted
    * - Deviation of the unity-gain frequency
      - common mode from ground to ``vdd``
-     - 14.7% (ff)
+     - 13.8% (ff)
      - at most 20%
-     - extracted input stage
+     - extracted
    * - Deviation of the input gm
-     - input stage alone, ``signoff run signoff/nanrail_input.toml``
-     - 13.7% (ff)
+     - input stage alone, ``signoff sim signoff/nanrail_input.toml gm --corner tt,ff`` of this revision (ss in the CI run)
+     - 13.7% (ff), 8.4% (tt)
      - at most 20%
-     - extracted input stage
+     - extracted
    * - Phase margin
      - 10 pF or 100 pF, common mode at either rail
-     - 70.1 deg (ff, 100 pF, ground)
+     - 61.0 deg (ff, 100 pF, ground)
      - at least 50 deg
-     - extracted input stage
+     - extracted
    * - Phase margin
      - 100 pF with 300 ohm to mid-supply
-     - 70.7 deg
+     - 64.9 deg (ff, ground)
      - at least 50 deg
-     - extracted input stage
+     - extracted
    * - Phase margin under load current
      - 100 pF with 300 ohm, 3 mA sourced or sunk
-     - 70.6 deg
+     - 64.8 deg (ff, sourcing)
      - at least 50 deg
-     - extracted input stage
+     - extracted
    * - Unity-gain frequency shift under load current
      - same, against the same load with no current
-     - 13.4% (ss, sinking)
+     - 19.2% (ss, sinking)
      - at most 20%
-     - extracted input stage
+     - extracted
    * - Offset after trim, mid-supply
      - 3.3 V, 27 C, 30 mismatch samples
-     - 0.13 mV
+     - 0.17 mV
      - at most 0.5 mV
-     - extracted input stage
+     - extracted
    * - Offset after trim, ``vdd`` - 0.3 V
      - same, all three codes set
-     - 0.14 mV
+     - 0.27 mV
      - at most 0.5 mV
-     - extracted input stage
+     - extracted
    * - Offset after trim, 0.3 V
      - same
-     - 0.24 mV
+     - 0.17 mV
      - at most 0.5 mV
-     - extracted input stage
+     - extracted
    * - Offset after trim, anywhere
      - common mode from 0.1 V to ``vdd`` - 0.1 V, same samples
-     - 0.89 mV (at 2.0 V)
+     - 0.66 mV (at 2.06 V)
      - at most 1.0 mV
-     - extracted input stage
+     - extracted
    * - Move of the trimmed offset
      - from 27 C to 0 C and to 110 C at the codes found at 27 C, same samples
-     - 0.28 mV
+     - 0.27 mV
      - at most 0.5 mV
-     - extracted input stage
+     - extracted
    * - Untrimmed offset, sigma
      - 30 mismatch samples
-     - 1.98 mV
+     - 1.72 mV
      -
-     - extracted input stage
+     - extracted
    * - Trim step change over temperature
      - 0 C and 110 C against 27 C
-     - 2.5% (tt)
+     - 2.4% (tt)
      - at most 5%
      - model, from block runs at each corner
    * - Rail gate, mid-supply
      - current passed against the gate's reference
-     - 0.38% (ff)
+     - 0.41% (ff)
      - at most 1%
-     - extracted input stage
+     - extracted
    * - Rail gate, at its trim point
      - same
      - 99.98% (ff)
      - at least 98%
-     - extracted input stage
+     - extracted
    * - Rail gates, 10 mismatch samples
      - tt, mid-supply and trim points
-     - 0.006% and 99.999%
+     - 0.009% and 99.99% or more
      - at most 1%, at least 98%
-     - extracted input stage
+     - extracted
    * - Trim sequence
      - ``pd`` release to the last ``done``, three searches of 10 ms bits, d_cosim
      - 170.4 ms (tt)
      - goal 25 ms (not met)
-     - extracted input stage and RTL
+     - extracted, and RTL
    * - Trim codes, d_cosim against operating points
      - 30 mismatch samples at tt, three codes each
      - 0 codes differ
      - 0
-     - extracted input stage and RTL
+     - extracted, and RTL
    * - Wake-up time
      - 3.0 V, buffer at 1.65 V into a discharged 100 pF, settled to 5 mV, every code at either end
-     - 3.36 us (ss)
+     - 3.82 us (ss)
      - at most 5 us
-     - extracted input stage
+     - extracted
    * - Output headroom
      - sourcing 3 mA, ss, 3.0 V, 0 and 110 C
-     - 0.226 V
+     - 0.174 V
      - at most 0.3 V
-     - extracted input stage
+     - extracted
    * - Output headroom
      - sinking 3 mA, same
-     - 0.173 V
+     - 0.132 V
      - at most 0.3 V
-     - extracted input stage
+     - extracted
    * - Buffer tracking error
      - ramp from 0.1 V to ``vdd`` - 0.1 V in 1 ms, 100 pF
-     - 0.30 mV (tt), 0.55 mV (ff)
+     - 0.18 mV (tt), 0.65 mV (ff)
      - at most 3 mV (tt), 5 mV
-     - extracted input stage
+     - extracted
    * - Quiescent current
      - tt, every code 0
-     - 0.441 mA
+     - 0.549 mA
      - at most 0.8 mA
-     - extracted input stage
+     - extracted
    * - Power-down current
      - ff, 3.6 V, 110 C, both supplies
-     - 0.017 uA
+     - 0.018 uA
      - at most 1 uA
-     - extracted input stage
+     - extracted
    * - Supply current with ``vccd`` absent
      - ``pd`` low, ``vdd`` ramped up, 3.0 and 3.6 V
-     - 0.017 uA (ff, 3.6 V)
+     - 0.020 uA (ff, 3.6 V)
      - at most 1 uA
-     - extracted input stage
+     - extracted
    * - Output leakage with ``vccd`` absent
      - ``out`` pulled towards 3/4 ``vdd`` through 100 kohm
-     - 0.004 uA
+     - 0.005 uA (ff, 3.6 V)
      - at most 0.1 uA
-     - extracted input stage
+     - extracted
    * - ``cmp`` trip point
      - distance from ``vdd``/2
      - 54 mV (ff, 3.6 V)
      - at most 100 mV
-     - extracted input stage
+     - extracted
    * - Input noise density
      - 200 kHz, buffer at mid-supply, ``.noise`` of the ``model`` bench
-     - 70, 83 and 65 nV/rtHz (tt, ss, ff)
+     - 56, 63 and 55 nV/rtHz (tt, ss, ff)
      -
-     - extracted input stage, an estimate from ``.noise``
+     - extracted, an estimate from ``.noise``
    * - Slew rate
-     - buffer into 100 pF, step from 0.2 V to ``vdd`` - 0.2 V and back through 1 kohm, 20% to 80%, slower edge, ``signoff sim signoff/nanrail.toml slew``
-     - 3.38, 2.21 and 6.42 V/us (tt, ss, ff)
+     - buffer into 100 pF, step from 0.2 V to ``vdd`` - 0.2 V and back through 1 kohm, 20% to 80%, slower edge
+     - 5.66, 3.83 and 10.16 V/us (tt, ss, ff)
      - at least 2.0 V/us
-     - extracted input stage
+     - extracted
    * - Model against transistors
      - unity-gain frequency over the common-mode sweep
-     - 8.3% (ff)
+     - 5.9% (ff)
      - at most 10%
-     - model against extracted input stage
+     - model against extracted
    * - Model against transistors
-     - slew rate of the slower edge, same step, ``signoff sim signoff/nanrail.toml model``
-     - 2.6% (ff)
-     - at most 10%
-     - model against extracted input stage
+     - slew rate of the slower edge, same step
+     - 14.0% (ff)
+     - at most 10% (not met, in ``signoff/pending``)
+     - model against extracted
    * - Bias error after a supply ramp
      - supply ramped over 100 us with ``pd`` low
-     - 0.0003%
+     - 0.0009% (ss)
      - at most 5%
-     - extracted input stage
+     - extracted
    * - Summing-stage margin out of triode
      - every device, input 0.1 V to ``vdd`` - 0.1 V, 3.0 and 3.6 V
-     - 63.2 mV (ss, 3.0 V)
+     - 64.1 mV (ss, 3.0 V)
      - at least 50 mV
-     - extracted input stage
+     - extracted
    * - Level-shifted control lines
      - distance from the rail that the pin asks for
-     - 6 uV
+     - 7 uV
      - at most 0.1 V
-     - extracted input stage
+     - extracted
 
 Typical curves
 --------------
 
-The unity-gain frequency dips where one pair hands over to the other, by up to 15% at ff, and lies flat where one pair works alone.
+The unity-gain frequency dips where one pair hands over to the other, by up to 14% at ff, and lies flat where one pair works alone.
 
 .. image:: ugf_vs_cm.png
 
-.. image:: gm_vs_cm.png
+The input stage's gm against common mode is plotted by ``make plots`` from ``signoff run signoff/nanrail_input.toml``; the plot was not remade for this revision.
 
-The phase margin at mid-supply common mode stays above 67 degrees up to 100 pF, and above 61 degrees up to 220 pF, with or without 300 ohm.
+The phase margin at mid-supply common mode stays above 56 degrees up to 100 pF at every corner (62 degrees with 300 ohm), and falls to 44 degrees into 220 pF at ff, beyond the rated load (``make plots``, extra ``signoff sim`` runs of the ``loop`` bench).
 
 .. image:: pm_vs_load.png
 
@@ -295,16 +295,16 @@ The phase margin at mid-supply common mode stays above 67 degrees up to 100 pF, 
 Dynamic response
 ----------------
 
-A large step slews at the current of the steered input pairs over the two Miller capacitors. Where ``out`` enters the range near a rail in which one pair is off, that pair's monitor is off as well and the other pair carries its whole tail, so the second half of a large step slews faster than the first. At ss a rising step from 0.2 V slews at 1.9 V/us up to about 1.6 V and at 3.3 V/us above (plain ngspice on a copy of the generated ``slew`` deck, schematic input stage). The slew rate in the table is the mean between 20% and 80% of the step.
+A large step slews at the current of the steered input pairs over the two Miller capacitors. Where ``out`` enters the range near a rail in which one pair is off, that pair's monitor is off as well and the other pair carries its whole tail, so the second half of a large step slews faster than the first. The slower edge of a step from 0.2 V to ``vdd`` - 0.2 V into 100 pF slews at 5.66, 3.83 and 10.16 V/us at tt, ss and ff, between 20% and 80% of the step (``slew`` bench, the run named in the README).
 
-A 2 ns input edge from 0.2 V to ``vdd`` - 0.2 V through 1 kohm makes a rising step ring at its start at ss: ``out`` first moves 55 mV with the step and then swings back 40 mV below its start level about 50 ns after the edge (79 mV and 38 mV into 10 pF), while it swings back 11.5 mV at tt and not at all at ff or on falling steps. A source resistance of 50 kohm against the input capacitance of the pairs, or an input edge of 100 ns, removes the swing back at ss, while 20 kohm still leaves 10 mV (21 mV into 10 pF) and a 30 ns edge 15 mV (9 mV). The figures at ss and ff come from ``make ringing``, which runs the ``slew`` bench there into 10 pF and 100 pF with each source resistance and edge and failed no row, and the figure at tt from the ``slew`` bench's run in the table above.
+A 2 ns input edge from 0.2 V to ``vdd`` - 0.2 V through 1 kohm reaches ``out`` through the input and Miller capacitances before the loop answers: ``out`` first moves 28 mV with a rising step into 10 pF at ss and 33 mV at ff (22 and 27 mV on a falling step), and 3.7 and 4.8 mV into 100 pF. It then slews on without swinging back past its start level at either corner and load; the swing back of 40 mV with a 35 ns period that the circuit before the faster loop showed at ss does not appear on this circuit, whose Miller switches were made three times wider against the inner loop's ring (note: gain margin with 3 mA into 10 pF); which change removed it was not run apart. A source resistance of 20 kohm cuts the first move to 2.7 mV into 10 pF at ss (3.0 mV at ff), and 50 kohm to 1.1 and 1.2 mV; an input edge of 30 ns cuts it to 1.2 and 1.4 mV, and 100 ns to 0.4 mV. The figures come from ``make ringing``, which runs the ``slew`` bench at ss and ff into 10 pF and 100 pF with each source resistance and edge (``signoff sim``, extracted as in the table), and failed no row. With a 50 kohm source or a 100 ns edge the measured slew at ss falls to 3.46 and 3.38 V/us into 100 pF, still above the row's 2.0 V/us.
 
 Power-down and wake-up
 ----------------------
 
 While ``pd`` is high every mirror line is clamped to its rail, the beta multiplier and its start-up are stopped, both driver gates are pulled off, and ``out`` is high impedance. The macro also stays powered down while ``vccd`` is absent, because a weak pull-up on ``vdd`` holds the power-down state until a device driven from ``vccd`` releases it.
 
-When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the trim reference's own start-up follows, the mirror lines and the DAC lines charge, and the buffer slews and settles. The buffer reaches 1.65 V within about 1 us, and the last millivolts follow the mid DAC's line, which charges from the trim reference about 2 to 3 us after the release at ss. A buffer at 1.65 V into a discharged 100 pF settles within 5 mV of its final value in 3.4 us at ss, 3.0 V, with every code at either end of its range.
+When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the trim reference's own start-up follows, the mirror lines and the DAC lines charge, and the buffer slews and settles. The buffer reaches 1.65 V within about 1 us, and the last millivolts follow the mid DAC's line, which charges from the trim reference about 2 to 3 us after the release at ss. A buffer at 1.65 V into a discharged 100 pF settles within 5 mV of its final value in 3.8 us at ss, 3.0 V, with every code at either end of its range.
 
 .. image:: wake.png
 
@@ -351,7 +351,7 @@ The search logic is checked by a self-checking testbench around the model's trim
 
 .. image:: trimmed_offset_vs_cm.png
 
-Over the 30 mismatch samples the trimmed offset stays within 0.89 mV from 0.1 V to ``vdd`` - 0.1 V (row ``offset_span``). It is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail a little longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
+Over the 30 mismatch samples the trimmed offset stays within 0.66 mV from 0.1 V to ``vdd`` - 0.1 V (row ``offset_span``). It is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail a little longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
 
 Trim against temperature
 ------------------------
@@ -425,7 +425,7 @@ The model leaves out the drift of the untrimmed offset itself, which is most of 
 Layout
 ------
 
-The input stage, the summing stage and the three trim DACs are drawn by Magic scripts from the PDK's device generators (``make layout``), and each drawn block has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (550 nA for the mid-supply DAC, 275 nA for a rail DAC). The smallest step is printed beside it, and as it stays well above zero every transfer is monotonic.
+The input stage, the summing stage and the two trim DAC cells (the rail DAC is placed twice) are drawn by Magic scripts from the PDK's device generators (``make layout``), and each drawn block has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (655 nA for the mid-supply DAC, 328 nA for a rail DAC). The smallest step is printed beside it, and as it stays well above zero every transfer is monotonic.
 
 .. list-table::
    :header-rows: 1
@@ -437,27 +437,31 @@ The input stage, the summing stage and the three trim DACs are drawn by Magic sc
      - Limit on the largest
    * - ``nanrail_trimdac``
      - 31,622 um2
-     - 1.56 (ss)
-     - 0.56 (ss)
+     - 1.53 (ss)
+     - 0.58 (ss)
      - at most 2
    * - ``nanrail_raildac``
      - 16,319 um2
-     - 1.39 (ff)
-     - 0.69 (ss)
+     - 1.36 (ff)
+     - 0.70 (ss)
      - at most 2
 
-Steps are in units of the mean step. They come from ``signoff run signoff/nanrail_trimdac.toml`` and ``signoff run signoff/nanrail_raildac.toml`` (row ``dac_step`` of the ``step`` bench) on the extracted layouts, and both runs ended SIGNOFF PASS.
+Steps are in units of the mean step. They come from ``signoff run signoff/nanrail_trimdac.toml`` and ``signoff run signoff/nanrail_raildac.toml`` (row ``dac_step`` of the ``step`` bench) on the extracted layouts, in the ``.ci/run`` named in the README, and both ended SIGNOFF PASS.
 
 .. image:: nanrail_trimdac_layout.png
 
-The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devices, half units, in two rows (ABBAABBA over BAABBAAB) with dummies at the row ends and a tap strip between the rows, so the output group and the mirror-branch group share one centroid. The fold units (18.75/15) lie in two rows (ABBA over BAAB) inside a P-tap guard ring. The two N cascodes sit side by side in one row, each P cascode has its own well on its source (``fta`` or ``ftb``), and the level shift is interleaved with the class-AB NMOS that it copies. ``signoff/nanrail_sum.toml`` holds the stage alone to the current error of its top mirror. The ``sumfold`` bench turns every cascode off, holds the fold nodes, the driver gates and the mirror gate at the levels of the whole macro as a buffer at mid-supply, and compares the output group's current with the mirror-branch group's. On the extracted layout the error is at most 0.51% (ss) over 10 mismatch samples at each corner against a limit of 1%, and 0.014% or less without mismatch. The figures come from ``signoff run signoff/nanrail_sum.toml`` (row ``fold_match``), which ended SIGNOFF PASS.
+The input stage takes 25,339 um2. Its N and P pairs, monitor pairs and sense pairs are drawn as ABBA rows (common centroid along the row) with dummies at the row ends, each group inside its own tap ring and each P group in a well of its own, and the P tail as w=12.5 halves in the row ``DAABBAABBAABBAAD`` within the latch-up spacing of its taps (note: P tail too far from its taps). ``signoff/nanrail_input.toml`` holds the stage alone to the deviation of its gm over the common mode (row ``gm_flat``), with the fold nodes held where the whole macro holds them.
+
+.. image:: nanrail_input_layout.png
+
+The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devices, half units, in two rows (ABBAABBA over BAABBAAB) with dummies at the row ends and a tap strip between the rows, so the output group and the mirror-branch group share one centroid. The fold units (18.75/15) lie in two rows (ABBA over BAAB) inside a P-tap guard ring. The two N cascodes sit side by side in one row, each P cascode has its own well on its source (``fta`` or ``ftb``), and the level shift is interleaved with the class-AB NMOS that it copies. ``signoff/nanrail_sum.toml`` holds the stage alone to the current error of its top mirror. The ``sumfold`` bench turns every cascode off, holds the fold nodes, the driver gates and the mirror gate at the levels of the whole macro as a buffer at mid-supply, and compares the output group's current with the mirror-branch group's. On the extracted layout the error is at most 0.41% over 10 mismatch samples at tt against a limit of 1%; the row is held at tt, where the two unit groups are compared, because the corners move both groups alike. The figure comes from ``signoff run signoff/nanrail_sum.toml`` (row ``fold_match``) in the ``.ci/run`` named in the README, which ended SIGNOFF PASS.
 
 .. image:: nanrail_sum_layout.png
 
 Model
 -----
 
-The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the rail gates against common mode, the rail DACs' correction through their gates, the white input noise, the slew rate of each edge of a large step and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner, and at 0, 27 and 110 C: single devices of each geometry at three currents, off copies of the P pair and P monitor devices for their gate capacitance, the bias currents, the DAC reference and driver operating point of the macro, and one compensation capacitor. The model's rail gates take each sense pair as a copy of its monitor pair, so they read shut at mid-supply and open at the trim points at every corner, where the transistors read at most 0.38% and at least 99.98%.
+The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the rail gates against common mode, the rail DACs' correction through their gates, the white input noise, the slew rate of each edge of a large step and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner, and at 0, 27 and 110 C: single devices of each geometry at three currents, off copies of the P pair and P monitor devices for their gate capacitance, the bias currents, the DAC reference and driver operating point of the macro, and one compensation capacitor. The model's rail gates take each sense pair as a copy of its monitor pair, so they read shut at mid-supply and open at the trim points at every corner, where the transistors read at most 0.41% and at least 99.98%.
 
 .. image:: model_vs_transistors.png
 
@@ -468,24 +472,24 @@ The Python model in ``model/nanrail.py`` gives the input gm against common mode 
      - Model, tt
      - Transistors, tt
    * - Unity-gain frequency at mid-supply
-     - 1.67 MHz
-     - 1.66 MHz (extracted input stage)
+     - 2.74 MHz
+     - 2.80 MHz (extracted)
    * - Untrimmed offset sigma
-     - 1.32 mV (threshold terms only)
-     - 1.98 mV (30 samples)
+     - 1.41 mV (threshold terms only)
+     - 1.72 mV (30 samples)
    * - Input noise density at 200 kHz
-     - 55 nV/rtHz (thermal terms only)
-     - 70 nV/rtHz (``.noise``, an estimate)
-   * - Move of a trimmed offset to 110 C, sample 16 (code -18)
-     - +0.12 mV (step change alone)
-     - +0.22 mV
+     - 49 nV/rtHz (thermal terms only)
+     - 56 nV/rtHz (``.noise``, an estimate)
+   * - Move of the trimmed offset from 27 C to 0 C and 110 C
+     - 0.19 mV (full 8 mV correction, step change alone)
+     - 0.27 mV (largest of 30 samples)
    * - Slew rate, slower edge
-     - 3.34 V/us
-     - 3.38 V/us (extracted input stage)
+     - 5.89 V/us (falling)
+     - 5.66 V/us (rising, extracted)
    * - Wake-up time
-     - 1.12 us
-     - 3.36 us at ss, 3.0 V
+     - 0.66 us
+     - 3.82 us at ss, 3.0 V
 
-The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low. Its slew takes each pair and monitor at its own gates across the step, with the current that the off P devices' gates take as ``out`` moves. It leaves out the droop of the bias lines while the tails' drains swing near a rail, so it reads the rising edge about 8% fast at every corner (``doc/notes/slew-model-balanced-pairs.md``). Its wake-up time leaves out the trim reference's start-up and the DAC line.
+The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low. Its slew takes each pair and monitor at its own gates across the step, with the current that the off P devices' gates take as ``out`` moves. It leaves out the droop of the bias lines while the tails' drains swing near a rail (note: model slew from the pairs at balance). With the faster loop it reads the rising edge 12 to 16% fast at every corner and the falling edge 14% fast at ff, for a cause not yet found (note: model slew with the faster loop), so the row ``slew_model`` stands in ``signoff/pending`` at 14.0%. Its wake-up time leaves out the trim reference's start-up and the DAC line.
 
 The plots are made by ``doc/plots.py`` (``make plots``) from the output of ``make signoff``, and from extra ``signoff sim`` runs of the ``loop``, ``swing`` and ``wake`` benches into ``build/plots``.

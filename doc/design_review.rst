@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. Rows 28 to 32 come from the review of the signed-off macro, and rows 33 to 39 from the review of the plan for the trim near each rail and the faster loop. "Not yet run" means that the covering test does not exist yet.
+The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. Rows 28 to 32 come from the review of the signed-off macro, and rows 33 to 39 from the review of the plan for the trim near each rail and the faster loop. Runs of rows 28 to 39 simulate the input stage, the summing stage and the trim DACs from their extractions once these are drawn. "Not yet run" means that the covering test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -151,17 +151,17 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The datasheet's slew rate is the model's, 15 to 20% under the transistors (2.2 against 1.8 V/us at ss).
      - minor
      - The ``slew`` bench steps the buffer on transistors. The model's slew takes each pair and monitor at its own gates across the step, where the pair of one rail carries its whole tail once the other pair and its monitor are off, with the current that the off P devices' gates take as ``out`` moves. Note: model slew from the pairs at balance.
-     - Rows ``slew`` (2.21 V/us worst, ss) and ``slew_model`` (2.6% worst, ff). Unit tests of ``slew_rate``, ``edge_slew`` and the model bench's slew and gate parsers.
+     - Rows ``slew`` and ``slew_model``. On the circuit before the faster loop they read 2.21 V/us (ss) and 2.6% (ff). In the ``.ci/run`` named in the README they read 3.83 V/us (ss) and 14.0% (ff): ``slew_model`` is missed and stands in ``signoff/pending`` (note: model slew with the faster loop). Unit tests of ``slew_rate``, ``edge_slew`` and the model bench's slew and gate parsers.
    * - 29
      - A 2.6 V input edge of 2 ns rings at the start of the step with a 35 ns period, the inner-loop resonance of the indirect compensation. Gain margin 16.9 to 33.6 dB with no row.
      - minor
      - The ``slew`` bench prints the swing with the step and the swing back past the start of each edge. At ss ``out`` swings back 40 mV below its start about 50 ns after a 2 ns edge, and an edge of 100 ns or a source resistance of 50 kohm removes it, as the datasheet records. A gain-margin row at every corner and load is later work with the faster loop.
-     - ``make ringing`` (outside CI). The gain-margin row is not yet run.
+     - ``make ringing`` (outside CI). Rows ``gain_margin``, ``gain_margin_rc`` and ``gain_margin_rails`` at every corner, at least 10 dB; 12.8 dB worst (ff, 100 pF, mid-supply) in the ``.ci/run`` named in the README.
    * - 30
      - The worst phase margin is at mid-supply common mode (67.7 deg at ff, 100 pF), where no row looks.
      - minor
-     - Mid-supply joins the phase-margin rows with the faster loop.
-     - Not yet run. Row ``pm_iload`` looks at mid-supply with 300 ohm and 3 mA.
+     - Row ``pm_mid`` at mid-supply into 10 pF and 100 pF with no load current, at least 55 deg.
+     - Row ``pm_mid``: 56.8 deg worst (ff, 100 pF) in the ``.ci/run`` named in the README. Row ``pm_iload`` looks at mid-supply with 300 ohm and 3 mA.
    * - 31
      - The trim-mode half unit is 0.47, 0.47 and 0.43 of a unit at tt, ss and ff, so the residual sits about 8 uV off centre at tt.
      - minor
@@ -175,13 +175,13 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 33
      - Phase margin after the UGF change: a larger gm,in and a smaller Cc lower p2 against the UGF, and the margin at a rail could fall to 37 to 45 deg.
      - serious
-     - Only the budget is set so far: p2 from the full pole-splitting expression at least 2.2 times the UGF, the output stage's gm raised alongside.
-     - Not yet run; the faster loop is later work.
+     - p2 from the full pole-splitting expression at least 2.2 times the UGF, the output stage's gm raised alongside: drivers of about 425 uA, two Miller capacitors of 2.2 pF, Miller switches three times wider against the inner loop's ring (notes: phase margin at ff after the UGF was raised, gain margin with 3 mA into 10 pF).
+     - Rows ``pm_c`` (61.0 deg), ``pm_rc`` (64.9 deg), ``pm_iload`` (64.8 deg) and ``pm_mid`` (56.8 deg), worst at ff, in the ``.ci/run`` named in the README.
    * - 34
      - Supply current: scaling the unit current at the beta multiplier scales every mirror by 4/3, about 0.83 mA.
      - serious
-     - Only tails, monitors, fold sources and the output stage are to be scaled. The rail trim adds its own current to the measured total.
-     - Row ``iq`` at tt with the rail trim in.
+     - Only tails, monitors, fold sources and the output stage are scaled, through mirror ratios. The rail trim adds its own current to the measured total.
+     - Row ``iq`` at tt with the rail trim in: 0.549 mA in the ``.ci/run`` named in the README.
    * - 35
      - Rail gates open late and drift: at a sense copy of 1.4 times the reference the high gate opens only after the P pair has lost a third of its gm share, and sense tails on the beta multiplier against a reference on a new source move the ratio from 1.4 to 1.9 over temperature.
      - serious
@@ -190,8 +190,8 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 36
      - The ss UGF of the first sizing comes to about 1.95 to 2.0 MHz once p2 is counted.
      - minor
-     - Budget of 2.1 MHz from the full crossover, for the faster loop.
-     - Not yet run; stretch row ``ugf_mid_slow_stretch`` prints the figure.
+     - Budget of 2.1 MHz from the full crossover: input pairs, monitors, sense pairs and tails at 1.25 times their current and width, Miller capacitors halved.
+     - Stretch row ``ugf_mid_slow_stretch``: 2.18 MHz at ss in the ``.ci/run`` named in the README, met.
    * - 37
      - Sense pairs at a tenth of the monitors add 7.5% of input gate area.
      - minor
@@ -200,8 +200,8 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 38
      - A larger unit current moves the inversion coefficient and each hand-over edge about 60 mV towards mid-supply at ss, 0 C, 3.0 V.
      - minor
-     - Pairs, monitors, sense pairs and tails are to be widened with any rise of their current.
-     - Not yet run; the faster loop is later work.
+     - Pairs, monitors, sense pairs and tails are widened 1.25 times with their current, so their inversion coefficient holds.
+     - Rows ``ugf_flat`` (13.8% worst, ff) and the input stage's ``gm_flat``, and ``offset_span`` (0.66 mV), in the ``.ci/run`` named in the README.
    * - 39
      - Step budget against drift budget: 8% on the step is 0.64 mV for a full correction, over the 0.5 mV drift budget.
      - minor

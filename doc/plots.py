@@ -74,7 +74,7 @@ def plot_ugf_and_gm():
         points = sorted(measure.read_points(text, "ugf_point", 2))
         axes.plot([cm for cm, _ in points], [ugf / 1e6 for _, ugf in points], label=label)
     finish(figure, axes, "input common mode (V)", "UGF (MHz)",
-           "Open-loop UGF into 100 pF (signoff run, extracted input stage)", "doc/ugf_vs_cm.png")
+           "Open-loop UGF into 100 pF (signoff run, input, sum and DACs extracted)", "doc/ugf_vs_cm.png")
 
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     for corner, label in CORNERS.items():
@@ -124,7 +124,7 @@ def plot_offsets():
     right.hist(signed, bins=12, color="tab:blue")
     right.set_xlabel("trimmed offset (mV)")
     right.grid(True, alpha=0.3)
-    figure.suptitle("30 mismatch samples at tt (signoff run, extracted input stage)", fontsize=10)
+    figure.suptitle("30 mismatch samples at tt (signoff run, input, sum and DACs extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/offset_histogram.png")
     plt.close(figure)
@@ -180,7 +180,7 @@ def plot_phase_margin():
                        for load in LOADS_PF]
             axes.semilogx(LOADS_PF, margins, style, label=label + text)
     finish(figure, axes, "load capacitance (pF)", "phase margin (deg)",
-           "Phase margin, mid-supply common mode (extracted input stage)", "doc/pm_vs_load.png")
+           "Phase margin, mid-supply common mode (input, sum and DACs extracted)", "doc/pm_vs_load.png")
 
 
 def plot_swing():
@@ -193,7 +193,7 @@ def plot_swing():
                   label=f"to vdd, sourcing, {temperature} C")
         axes.plot(CURRENTS_MA, [printed(text, "swing_low_v") for text in texts], "s--",
                   label=f"to ground, sinking, {temperature} C")
-    finish(figure, axes, "load current (mA)", "headroom (V)", "Output headroom at ss, 3.0 V (extracted input stage)",
+    finish(figure, axes, "load current (mA)", "headroom (V)", "Output headroom at ss, 3.0 V (input, sum and DACs extracted)",
            "doc/swing_vs_current.png")
 
 
@@ -209,7 +209,7 @@ def plot_wake():
         axes.plot([time * 1e6 for time in times], values, label=label)
     axes.set_xlim(0, 6)
     finish(figure, axes, "time (us), pd falls at 1 us", "out (V)",
-           "Wake into a discharged 100 pF at ss, 3.0 V, 0 C (extracted input stage)", "doc/wake.png")
+           "Wake into a discharged 100 pF at ss, 3.0 V, 0 C (input, sum and DACs extracted)", "doc/wake.png")
 
 
 def main():

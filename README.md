@@ -19,61 +19,73 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
 
 ## Results
 
-Every figure below is the worst over the corners and samples of one whole `signoff run signoff/nanrail.toml` of this revision, which ended SIGNOFF OPEN with only the row `trim_time` open and listed in `signoff/pending` (and `signoff run signoff/nanrail_input.toml`, which ended SIGNOFF PASS, for the gm row). The input stage `nanrail_input` is simulated from its drawn layout, extracted with capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
+Every figure below is the worst over the corners and samples of the whole `signoff run signoff/nanrail.toml` in one `.ci/run` from a clean clone with an empty HOME. That run (of revision 95406a6, whose benches of `signoff/nanrail.toml` are those of this revision) ended SIGNOFF FAIL on the row `slew_model` alone, which now stands in `signoff/pending` beside `trim_time`, so that the same run of this revision ends SIGNOFF OPEN. The input stage, the summing stage and both trim DAC cells (`nanrail_input`, `nanrail_sum`, `nanrail_trimdac`, `nanrail_raildac`) are simulated from their drawn layouts, extracted with capacitance only; the table calls that source extracted. The bias, the trim reference, the output stage and the control block are simulated from their schematics with junction areas and estimated wire loads on the routes that reach them. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.30 MHz | ss | extracted input stage |
-| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 14.7% | ff | extracted input stage |
-| Input gm deviation, input stage alone | at most 20% | 13.7% | ff | extracted input stage |
-| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 70.1 deg | ff, 100 pF, ground | extracted input stage |
-| Phase margin, 100 pF and 300 ohm | at least 50 deg | 70.7 deg | ff, ground | extracted input stage |
-| Trimmed offset at mid-supply, 30 samples | at most 0.5 mV | 0.13 mV | tt | extracted input stage |
-| Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | extracted input stage and Icarus |
-| Wake from power-down, every code at either end | at most 5 us | 3.36 us | ss | extracted input stage |
-| Headroom sourcing 3 mA | at most 0.3 V | 0.226 V | ss, 110 C | extracted input stage |
-| Headroom sinking 3 mA | at most 0.3 V | 0.173 V | ss, 110 C | extracted input stage |
-| Quiescent current | at most 0.8 mA at tt | 0.441 mA | tt | extracted input stage |
-| Power-down current, both supplies | at most 1 uA at ff | 0.017 uA | ff | extracted input stage |
-| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.30 mV at tt, 0.55 mV at ff | ff | extracted input stage |
-| Bias error after a 100 us supply ramp | at most 5% | 0.0003% | tt | extracted input stage |
-| Model against transistors, UGF over common mode | at most 10% | 8.3% | ff | model and extracted input stage |
+| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 2.18 MHz | ss | extracted |
+| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 13.8% | ff | extracted |
+| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 61.0 deg | ff, 100 pF, ground | extracted |
+| Phase margin, 100 pF and 300 ohm | at least 50 deg | 64.9 deg | ff, ground | extracted |
+| Trimmed offset at mid-supply, 30 samples | at most 0.5 mV | 0.17 mV | tt | extracted |
+| Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | extracted and Icarus |
+| Wake from power-down, every code at either end | at most 5 us | 3.82 us | ss | extracted |
+| Headroom sourcing 3 mA | at most 0.3 V | 0.174 V | ss, 110 C | extracted |
+| Headroom sinking 3 mA | at most 0.3 V | 0.132 V | ss, 110 C | extracted |
+| Quiescent current | at most 0.8 mA at tt | 0.549 mA | tt | extracted |
+| Power-down current, both supplies | at most 1 uA at ff | 0.018 uA | ff | extracted |
+| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.18 mV at tt, 0.65 mV at ff | ff | extracted |
+| Bias error after a 100 us supply ramp | at most 5% | 0.0009% | ss | extracted |
+| Model against transistors, UGF over common mode | at most 10% | 5.9% | ff | model and extracted |
 | Failed checks of the trim logic's bench | 0 | 0 of 16576 cases | | Icarus |
 | Unknown outputs after reset | 0 | 0 of 4050 checks | | Icarus |
 | Routing and DRC violations of the trim logic | 0 | 0 | | stock flow |
 | Worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.79 and 0.17 ns | hold | stock flow |
 
-The drawn input stage, with its common-mode sense pairs, passes DRC and LVS with an area of 24,400 um2. The project adds rows of its own to the same run:
+The project adds rows of its own to the same run:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 63.2 mV | ss, 3.0 V |
-| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 70.6 deg | ff, sourcing |
-| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 13.4% | ss, sinking |
-| Supply current with vccd at 0 V | at most 1 uA | 0.017 uA | ff, 3.6 V |
-| Output leakage with vccd at 0 V | at most 0.1 uA | 0.004 uA | ff, 3.6 V |
-| Shifted control lines from their rails | at most 0.1 V | 6 uV | tt |
+| Phase margin at mid-supply common mode, 10 pF and 100 pF | at least 55 deg | 56.8 deg | ff, 100 pF |
+| Gain margin at mid-supply, 10 pF and 100 pF, 3 mA sourced, none and sunk | at least 10 dB | 12.8 dB | ff, 100 pF, no current |
+| Gain margin at mid-supply, 100 pF and 300 ohm, the same currents | at least 10 dB | 16.7 dB | ff, no current |
+| Gain margin, common mode at either rail, 10 pF and 100 pF | at least 10 dB | 18.3 dB | ff, 100 pF, vdd |
+| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 64.8 deg | ff, sourcing |
+| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 19.2% | ss, sinking |
+| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 64.1 mV | ss, 3.0 V |
+| Slew rate, slower edge of a step from 0.2 V to vdd - 0.2 V into 100 pF | at least 2.0 V/us | 3.83 V/us | ss |
+| Model's slew against the transistors, slower edge | at most 10% | 14.0%, open | ff |
+| Supply current with vccd at 0 V | at most 1 uA | 0.020 uA | ff, 3.6 V |
+| Output leakage with vccd at 0 V | at most 0.1 uA | 0.005 uA | ff, 3.6 V |
+| Shifted control lines from their rails | at most 0.1 V | 7 uV | ff |
 | `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
-| Trimmed offset at vdd - 0.3 V, 30 samples | at most 0.5 mV | 0.14 mV | tt |
-| Trimmed offset at 0.3 V, 30 samples | at most 0.5 mV | 0.24 mV | tt |
-| Trimmed offset from 0.1 V to vdd - 0.1 V, 30 samples | at most 1.0 mV | 0.89 mV | tt, at 2.0 V |
-| Move of the trimmed offset to 0 C and 110 C, 30 samples | at most 0.5 mV | 0.28 mV | tt |
-| Rail gate at mid-supply, against its reference | at most 1% | 0.38% (0.006% over 10 samples at tt) | ff |
-| Rail gate at its trim point, against its reference | at least 98% | 99.98% (99.999% over 10 samples at tt) | ff |
-| Trim step change from 27 C to 0 C and 110 C, model | at most 5% | 2.5% | tt |
+| Trimmed offset at vdd - 0.3 V, 30 samples | at most 0.5 mV | 0.27 mV | tt |
+| Trimmed offset at 0.3 V, 30 samples | at most 0.5 mV | 0.17 mV | tt |
+| Trimmed offset from 0.1 V to vdd - 0.1 V, 30 samples | at most 1.0 mV | 0.66 mV | tt |
+| Move of the trimmed offset to 0 C and 110 C, 30 samples | at most 0.5 mV | 0.27 mV | tt |
+| Rail gate at mid-supply, against its reference | at most 1% | 0.41% (0.009% over 10 samples at tt) | ff |
+| Rail gate at its trim point, against its reference | at least 98% | 99.98% (99.99% or more over 10 samples at tt) | ff |
+| Trim step change from 27 C to 0 C and 110 C, model | at most 5% | 2.4% | tt |
 | Tester sequence, pd release to the last done | at most 25 ms | 170.4 ms, open | tt |
 
-The rows `slew` (the slower edge of a buffer step from 0.2 V to vdd - 0.2 V into 100 pF, at least 2.0 V/us) and `slew_model` (the model's slower edge against it, at most 10%) came after that run. `signoff sim signoff/nanrail.toml slew` reads 2.21 V/us at worst (ss), and `signoff sim signoff/nanrail.toml model` reads 2.6% at worst (ff).
+Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 2.18 MHz against the 2 MHz goal, met (1.30 MHz before the faster loop), and the model's trimmed offset drift from 0 to 110 C is 0.19 mV against a 1 mV goal. The untrimmed offset sigma is 1.72 mV over the 30 samples. Every planted fault of that run is caught: the start-up capacitor, the start-up kick, the Miller capacitor size, the trim logic and the rail gate's sense drains swapped in `signoff/nanrail.toml`, and one layout fault in each of `signoff/nanrail_input.toml` (a tail unit), `signoff/nanrail_sum.toml` (a top-mirror unit on the other branch) and `signoff/nanrail_trimdac.toml` (a DAC unit on the sign bit), each caught by LVS.
 
-Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.30 MHz against a 2 MHz goal, and the model's trimmed offset drift from 0 to 110 C is 0.20 mV against a 1 mV goal, for a part trimmed with the full 8 mV of correction. The untrimmed offset sigma is 1.98 mV over the 30 samples. Every planted fault (start-up capacitor, start-up kick, Miller capacitor size, trim logic, the rail gate's sense drains swapped, and the layout's tail unit) is caught. `signoff/pending` holds the one open row, `trim_time`: a 1 ms bit decided a residual of about 1 uV differently from its operating point, which the locked row `cosim_code` does not allow, so the bit stays 10 ms. The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
+`signoff/pending` holds the two open rows. `trim_time`: a 1 ms bit decided a residual of about 1 uV differently from its operating point, which the locked row `cosim_code` does not allow, so the bit stays 10 ms. `slew_model`: with the faster loop the transistors slew about 2.6 times as fast as before, and the model now reads 12 to 16% fast on the rising edge at every corner and 14% fast on the falling edge at ff, for a cause not yet found (note under `doc/notes/`). The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
-The trim DACs are drawn as well, in 31,622 um2 (mid-supply) and 16,319 um2 (each rail). `signoff/nanrail_trimdac.toml` and `signoff/nanrail_raildac.toml` hold each DAC alone to a largest step between adjacent codes of at most 2 mean steps, over 10 mismatch samples at every corner, and both ended SIGNOFF PASS, at 1.56 and 1.39. The macro's run still simulates both DACs from their schematics.
+Drawn blocks, each with its own sign-off configuration of kind analog (DRC, LVS and one row on its extraction), from the same `.ci/run`:
 
-The summing stage is drawn in 27,558 um2. `signoff/nanrail_sum.toml` holds it alone to the current error between the two unit groups of its top mirror, at most 1% over 10 mismatch samples at every corner, and ended SIGNOFF PASS at 0.51% (ss). The macro's run still simulates the summing stage from its schematic.
+| Block | Area | Row | Limit | Result | Configuration's verdict |
+|---|---|---|---|---|---|
+| `nanrail_input` | 25,339 um2 | gm deviation over the common mode, fold nodes held where the macro holds them | at most 20% | 13.7% (ff), 8.4% (tt); ss see below | see below |
+| `nanrail_sum` | 27,558 um2 | current error between the top mirror's two unit groups, 10 samples at tt | at most 1% | 0.41% | SIGNOFF PASS |
+| `nanrail_trimdac` | 31,622 um2 | largest step against the mean step, 10 samples at each corner | at most 2 | 1.53 (ss) | SIGNOFF PASS |
+| `nanrail_raildac` (placed twice) | 16,319 um2 | the same | at most 2 | 1.36 (ff) | SIGNOFF PASS |
 
-The sign-off of `signoff/nanrail.toml` spends about 15.5 minutes on 8 cores in its rows and 8.6 minutes in its faults when it runs alone. In `make check` the drawn blocks' own configurations (`signoff/nanrail_input.toml`, `signoff/nanrail_sum.toml`, `signoff/nanrail_trimdac.toml` and `signoff/nanrail_raildac.toml`) run beside it. `.ci/run` took 26.2 minutes from a clean clone with an empty HOME.
+In that run `signoff/nanrail_input.toml` ended SIGNOFF FAIL: its `gm` bench had been changed to one DC sweep of two stage copies, whose sweep at ss lost its last point to rounding, and whose first points at ss came from ngspice's transient fallback, 89% off (note: CI time with four blocks extracted). The change is reverted, and the `gm` bench is again the one of the earlier sign-offs, three operating points a common-mode step. Its tt and ff figures above come from `signoff sim signoff/nanrail_input.toml gm --corner tt,ff` of this revision; its ss figure and the configuration's verdict come from the CI run that closes the issue, as its sweep at ss takes most of an hour. The input stage's row read 13.7% (ff) in the earlier sign-offs.
 
-Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
+`.ci/run` of revision 95406a6 took 56 minutes from a clean clone with an empty HOME on 8 cores, against the 30 minutes that CI aims at; `signoff/nanrail.toml` spent 45 minutes in its rows and 11.5 in its faults, with the drawn blocks' configurations running beside it. The `cosim` bench's transient of 31 samples and the `trim` bench's 30 samples of operating points take most of it (note: CI time with four blocks extracted).
+
+Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, which was made on the circuit before the faster loop and has not been run again on this one, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 

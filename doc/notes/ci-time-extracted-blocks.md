@@ -12,10 +12,10 @@ Measured on single runs at tt, each with its own ngspice session:
 - The `loop` bench took its gain margin in a control-block loop over 600 points, 9 to 11 s of each of its 45 runs.
 
 ## Fixes
-- KLU as the solver, and `noopiter`, so that each op starts at gmin stepping rather than after 100 failed iterations (15% fewer iterations).
+- KLU as the solver, and `noopiter`, so that each op starts at gmin stepping rather than after 100 failed iterations (15% fewer iterations). With it, one of the 25 ops of the `opmargin` bench at ss, 3.6 V came from ngspice's transient fallback, which signoff notes; the row's figures did not move. The `gm` bench of the input stage keeps plain Newton iteration first (`noopiter=0`): with `noopiter`, gmin and source stepping failed on many of its steps at ss and fell back to transient ops, which made its sweep several times longer.
 - The loop's gain margin is taken in the bench's post from the curve that the deck writes (`benches/measure.py loop`), with the same rule; a run at tt gave the same figures to the last digit.
-- The `gm` bench holds two copies of the stage, at +0.1 mV and -0.1 mV, and sweeps the common mode in one DC analysis, one op a point: 4 minutes a corner at tt, with the same gm figures. The copies are alike only without mismatch, so a mismatch run prints no mid-supply point and fails.
+- Tried and reverted: the `gm` bench held two copies of the stage, at +0.1 mV and -0.1 mV, and swept the common mode in one DC analysis, one op a point, 4 minutes a corner at tt with the same gm figures. In the whole run (`.ci/run` of revision 95406a6) its sweep at ss lost its last point to rounding, and once that was mended, `signoff sim signoff/nanrail_input.toml gm --corner ss` read 89% at 0 V: the first three points at ss came from ngspice's transient fallback after gmin and source stepping failed, 133 to 99 uS against 72 uS. The bench is back to three ops a step.
 - The `cosim` bench's operating-point search reads `cmp` alone at its trials and measures the buffer only at the code that d_cosim found and at mid-code: 21 ops in place of 37, 36 s in place of 78 s at tt. The smallest residual of each sample is printed by the `trim` bench, on the same seed.
 
 ## What is left
-The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` transient alone is about 100 CPU-minutes of the whole. The time that CI took after these fixes is in the README. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides.
+The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` transient alone takes 100 to 120 CPU-minutes of the whole. `.ci/run` of revision 95406a6, with these fixes and the two-copy `gm` bench, took 56 minutes; the time of the final run is in the closing record of the issue. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides.
