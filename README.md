@@ -81,7 +81,7 @@ Drawn blocks, each with its own sign-off configuration of kind analog (DRC, LVS 
 | `nanrail_trimdac` | 31,622 um2 | largest step against the mean step, 10 samples at each corner | at most 2 | 1.53 (ss) | SIGNOFF PASS |
 | `nanrail_raildac` (placed twice) | 16,319 um2 | the same | at most 2 | 1.36 (ff) | SIGNOFF PASS |
 
-In that run `signoff/nanrail_input.toml` ended SIGNOFF FAIL: its `gm` bench had been changed to one DC sweep of two stage copies, whose sweep at ss lost its last point to rounding, and whose first points at ss came from ngspice's transient fallback, 89% off (note: CI time with four blocks extracted). The change is reverted, and the `gm` bench is again the one of the earlier sign-offs, three operating points a common-mode step. Its tt and ff figures above come from `signoff sim signoff/nanrail_input.toml gm --corner tt,ff` of this revision; its ss figure and the configuration's verdict come from the CI run that closes the issue, as its sweep at ss takes most of an hour. The input stage's row read 13.7% (ff) in the earlier sign-offs.
+In that run `signoff/nanrail_input.toml` ended SIGNOFF FAIL: its `gm` bench had been changed to one DC sweep of two stage copies, whose sweep at ss lost its last point to rounding, and whose first points at ss came from ngspice's transient fallback, 89% off (note: CI time with four blocks extracted). The change is reverted, and the `gm` bench is again the one of the earlier sign-offs, three operating points a common-mode step. Its tt and ff figures above come from `signoff sim signoff/nanrail_input.toml gm --corner tt,ff` of this revision; at ss its sweep ran past the 30-minute default of a run in a `.ci/run` of revision 233fe23 (some of its operating points fall back to a transient op there), so the bench is given 75 minutes (`minutes = 75` in `signoff/nanrail_input.toml`), and its ss figure and the configuration's verdict are in the closing record of the issue's session, from the `.ci/run` of this revision. The input stage's row read 13.7% (ff) in the earlier sign-offs.
 
 `.ci/run` of revision 95406a6 took 56 minutes from a clean clone with an empty HOME on 8 cores, against the 30 minutes that CI aims at; `signoff/nanrail.toml` spent 45 minutes in its rows and 11.5 in its faults, with the drawn blocks' configurations running beside it. The `cosim` bench's transient of 31 samples and the `trim` bench's 30 samples of operating points take most of it (note: CI time with four blocks extracted).
 
