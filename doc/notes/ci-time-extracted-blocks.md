@@ -15,6 +15,7 @@ Measured on single runs at tt, each with its own ngspice session:
 - KLU as the solver, and `noopiter`, so that each op starts at gmin stepping rather than after 100 failed iterations (15% fewer iterations). With it, one of the 25 ops of the `opmargin` bench at ss, 3.6 V came from ngspice's transient fallback, which signoff notes; the row's figures did not move. The `gm` bench of the input stage keeps plain Newton iteration first (`noopiter=0`): with `noopiter`, gmin and source stepping failed on many of its steps at ss and fell back to transient ops, which made its sweep several times longer.
 - The loop's gain margin is taken in the bench's post from the curve that the deck writes (`benches/measure.py loop`), with the same rule; a run at tt gave the same figures to the last digit.
 - Tried and reverted: the `gm` bench held two copies of the stage, at +0.1 mV and -0.1 mV, and swept the common mode in one DC analysis, one op a point, 4 minutes a corner at tt with the same gm figures. In the whole run (`.ci/run` of revision 95406a6) its sweep at ss lost its last point to rounding, and once that was mended, `signoff sim signoff/nanrail_input.toml gm --corner ss` read 89% at 0 V: the first three points at ss came from ngspice's transient fallback after gmin and source stepping failed, 133 to 99 uS against 72 uS. The bench is back to three ops a step.
+- The `gm` bench back at three ops a step ran past the 30-minute default of a run at ss in the `.ci/run` of revision 233fe23, so `signoff/nanrail_input.toml` ended SIGNOFF FAIL there: at ss its operating points at low common mode fall back to a transient op even without `noopiter`. The bench now has `minutes = 75`; in the `.ci/run` of revision a12e451 its ss run took 33.5 minutes and the configuration ended SIGNOFF PASS.
 - The `cosim` bench's operating-point search reads `cmp` alone at its trials and measures the buffer only at the code that d_cosim found and at mid-code: 21 ops in place of 37, 36 s in place of 78 s at tt. The smallest residual of each sample is printed by the `trim` bench, on the same seed.
 
 ## What is left
