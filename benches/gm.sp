@@ -36,17 +36,22 @@ virl irl 0 0.7
 
 * inputs, 1 kohm from a differential source around the common mode
 vcm cm 0 {vdd/2}
-vdiff diff 0 0
+vdiff diff 0 dc 0 ac 1
 ep inps cm diff 0 0.5
 en inns cm diff 0 -0.5
 rinp inps inp_t 1k
 rinn inns inn_t 1k
 
-* fold nodes, copied from the macro at each common mode
-vfta fta 0 {vdd-0.65}
-vftb ftb 0 {vdd-0.65}
-vfba fba 0 0.5
-vfbb fbb 0 0.5
+* fold nodes, held by controlled sources at the macro's own fold nodes at every common mode
+* They pass no signal in the ac run, which excites only the stage under test.
+efta fta_h 0 xdut.fta 0 1
+eftb ftb_h 0 xdut.ftb 0 1
+efba fba_h 0 xdut.fba 0 1
+efbb fbb_h 0 xdut.fbb 0 1
+vfta fta fta_h 0
+vftb ftb ftb_h 0
+vfba fba fba_h 0
+vfbb fbb fbb_h 0
 xstage vdd 0 inp_t inn_t nb pb ftb fta fbb fba nsl psl snd spd nanrail_input
 
 .control
@@ -62,36 +67,27 @@ while k <= steps
     let cmv = k*vsupply/steps
   end
   set cmv = "$&cmv"
-
-  * hold the fold nodes where the summing stage holds them
   alter vin dc = $cmv
   alter vcm dc = $cmv
-  op
-  let hold = v(xdut.fta)
-  set hold_fta = "$&hold"
-  let hold = v(xdut.ftb)
-  set hold_ftb = "$&hold"
-  let hold = v(xdut.fba)
-  set hold_fba = "$&hold"
-  let hold = v(xdut.fbb)
-  set hold_fbb = "$&hold"
-  alter vfta dc = $hold_fta
-  alter vftb dc = $hold_ftb
-  alter vfba dc = $hold_fba
-  alter vfbb dc = $hold_fbb
 
-  * gm from a 0.2 mV differential step
-  alter vdiff dc = -1e-4
-  op
-  let i0 = i(vftb) - i(vfta) + i(vfbb) - i(vfba)
-  set i0 = "$&i0"
-  alter vdiff dc = 1e-4
-  op
-  let gk = abs(i(vftb) - i(vfta) + i(vfbb) - i(vfba) - $i0)/2e-4
-  alter vdiff dc = 0
+  if k < 0
+    op
+    let hold = v(xdut.fta)
+    set hold_fta = "$&hold"
+    let hold = v(xdut.ftb)
+    set hold_ftb = "$&hold"
+    let hold = v(xdut.fba)
+    set hold_fba = "$&hold"
+    let hold = v(xdut.fbb)
+    set hold_fbb = "$&hold"
+    echo "fold_nodes_mid $hold_fta $hold_ftb $hold_fba $hold_fbb"
+  end
+
+  * gm at 1 Hz, the current into the held fold nodes for each volt between the inputs
+  ac lin 1 1 1
+  let gk = abs(real(i(vftb) - i(vfta) + i(vfbb) - i(vfba)))
   if k < 0
     echo "gm_mid_point $&gk"
-    echo "fold_nodes_mid $hold_fta $hold_ftb $hold_fba $hold_fbb"
   else
     echo "gm_point $cmv $&gk"
   end

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
@@ -54,8 +55,12 @@ POINT_LINE = re.compile(r"^model point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)
 MACRO_LINE = re.compile(r"^model macro (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 CAP_LINE = re.compile(r"^model miller (\S+)\s*$", re.M)
 GATE_LINE = re.compile(r"^model gate (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
-# Figures go to a file of their own, because ngspice's notes on stderr can break a line of the log
-RESULTS = "model_results.txt"
+# Figures go to a file of each deck's own, because ngspice's notes on stderr can break a line of the log
+OPS_RESULTS = "model_ops_results.txt"
+NOISE_RESULTS = "model_noise_results.txt"
+
+# The transistor UGF sweep runs in this many parts side by side with the other decks, one ngspice each
+UGF_PARTS = 2
 
 NOISE_LINE = re.compile(r"^model noise (\S+)\s*$", re.M)
 
@@ -107,7 +112,7 @@ def gate_lines():
     return lines
 
 
-def deck_lines(where, temperatures):
+def deck_lines(where, temperatures, results=OPS_RESULTS):
     """Macro at mid-supply, the fitted devices and a Miller capacitor, at each temperature."""
     lines = trim_search.macro_lines(where)
     lines += ["", "* KLU solves this circuit about a third faster than the default sparse solver, and each",
@@ -122,7 +127,7 @@ def deck_lines(where, temperatures):
 
     lines += [".control", "set num_threads=1"]
     lines += ["ac lin 1 1meg 1meg", "let cmill = abs(imag(i(vmill))) / (2 * pi * 1e6)",
-              f'echo "model miller $&cmill" >> {RESULTS}']
+              f'echo "model miller $&cmill" >> {results}']
     for temperature in temperatures:
         lines += ["", "* Bias units at this temperature", f"option temp={temperature:g}", "op"]
         lines += [f"let unit_n = abs(@m.xdut.xbias.xm1.m{NFET}[id])",
@@ -134,7 +139,7 @@ def deck_lines(where, temperatures):
                                              for name in DRIVERS),
                   "let overlap = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[cgdo])"
                                                 for name in DRIVERS),
-                  f'echo "model macro {temperature:g} $&unit_n $&unit_p $&dac $&gm_out $&gate $&overlap" >> {RESULTS}']
+                  f'echo "model macro {temperature:g} $&unit_n $&unit_p $&dac $&gm_out $&gate $&overlap" >> {results}']
         lines += ["", "* Fitted devices at their currents"]
         for tag, _, _, _, _, unit, units, _ in fitted_instances():
             lines += [f"let fit_current = {units} * unit_{unit}", f"alter i_{tag} dc = $&fit_current"]
@@ -144,12 +149,12 @@ def deck_lines(where, temperatures):
             vgs = f"v(d_{tag}) - {vsb}" if polarity == "n" else f"v(fitp) - v(d_{tag})"
             lines += [f"let vgs = {vgs}", f"let gm = abs({device}[gm])", f"let id = abs({device}[id])",
                       f"let vdsat = abs({device}[vdsat])",
-                      f'echo "model point {temperature:g} {name} {vsb:g} $&id $&gm $&vgs $&vdsat" >> {RESULTS}']
+                      f'echo "model point {temperature:g} {name} {vsb:g} $&id $&gm $&vgs $&vdsat" >> {results}']
         for name, _, _ in OFF_DEVICES:
             for index, voltage in enumerate(GATE_VOLTAGES):
                 device = f"@m.x{name}_off_{index}.m{PFET}"
                 lines += [f"let cgate = abs({device}[cgs] + {device}[cgb])",
-                          f'echo "model gate {temperature:g} {name} {voltage:g} $&cgate" >> {RESULTS}']
+                          f'echo "model gate {temperature:g} {name} {voltage:g} $&cgate" >> {results}']
     lines += [".endc"]
     return lines
 
@@ -283,7 +288,7 @@ def slew_error(model_slews, transistor_slews):
     return 100 * abs(min(model_slews) / min(transistor_slews) - 1)
 
 
-def noise_deck_lines(where):
+def noise_deck_lines(where, results=NOISE_RESULTS):
     """Buffer at mid-supply with its input noise from .noise, on the sparse solver."""
     lines = trim_search.macro_lines(where)
     lines += ["rfeedback inn out 1m", "vtm tm 0 0", "vin mid_ac level dc 0 ac 1"]
@@ -293,25 +298,40 @@ def noise_deck_lines(where):
     lines += [f"v{pin} {pin} 0 0" for pin in trim_search.ALL_PINS]
     lines += [".options sparse", ".control", "set num_threads=1",
               f"noise v(out) vin lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}", "setplot noise1",
-              "let density = abs(inoise_spectrum)", f'echo "model noise $&density" >> {RESULTS}', ".endc"]
+              "let density = abs(inoise_spectrum)", f'echo "model noise $&density" >> {results}', ".endc"]
     return lines
 
 
-def simulate(where, name, lines):
-    """Run one deck and return what it wrote to the results file, or its log for a deck that writes none."""
+def simulate(where, name, lines, results=None):
+    """Run one deck and return what it wrote to its results file, or its log for a deck that writes none."""
     deck = where.folder / f"{name}.sp"
-    results = where.folder / RESULTS
-    results.unlink(missing_ok=True)
+    if results:
+        (where.folder / results).unlink(missing_ok=True)
     trim_search.write_deck(deck, f"Nanrail model bench, {name}", lines)
     progress(f"model: running {deck.name}")
     log = trim_search.run_ngspice(deck, where.folder / f"{name}.log")
-    if any(RESULTS in line for line in lines):
-        if not results.exists():
-            raise BenchError(f"{name} wrote no {RESULTS}")
-        text = results.read_text()
-        results.rename(where.folder / f"{name}_results.txt")
-        return text
-    return log
+    progress(f"model: {deck.name} done")
+    if not results:
+        return log
+    if not (where.folder / results).exists():
+        raise BenchError(f"{name} wrote no {results}")
+    return (where.folder / results).read_text()
+
+
+def simulate_all(where, decks):
+    """Run the decks side by side, one ngspice each, and return their texts by name."""
+    # Every run reads the same start-up file, so it is written once before they start
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (where.folder / ".spiceinit").write_text(trim_search.SPICEINIT)
+        os.environ["SPICE_USERINIT_DIR"] = str(where.folder)
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {name: pool.submit(simulate, where, name, lines, results) for name, (lines, results) in decks.items()}
+        return {name: run.result() for name, run in runs.items()}
+
+
+def ugf_part_lines(where, part):
+    """The ugf bench's deck, taking every UGF_PARTS-th point of its sweep from this part."""
+    return bench_deck_lines(where, "ugf.sp") + [f".param part={part} parts={UGF_PARTS}"]
 
 
 def run():
@@ -321,24 +341,29 @@ def run():
     vdd = number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
     temperatures = [temp] + [t for t in (TRIM_TEMPERATURE, *DRIFT_TEMPERATURES) if t != temp]
 
-    # Block runs at this corner
-    ops = simulate(where, "model_ops", deck_lines(where, temperatures))
+    # Block runs at this corner, side by side
+    decks = {"model_ops": (deck_lines(where, temperatures), OPS_RESULTS),
+             "model_noise": (noise_deck_lines(where), NOISE_RESULTS),
+             "model_slew": (bench_deck_lines(where, "slew.sp"), None)}
+    decks.update({f"model_ugf_{part}": (ugf_part_lines(where, part), None) for part in range(UGF_PARTS)})
+    texts = simulate_all(where, decks)
+
+    ops = texts["model_ops"]
     points, macros, miller_one = parse_points(ops)
     curves = parse_gates(ops, temp)
     missing = [t for t in temperatures if t not in macros]
     if missing:
         raise BenchError(f"no macro operating point at {missing} C")
     try:
-        transistor = sorted(measure.read_points(simulate(where, "model_ugf", bench_deck_lines(where, "ugf.sp")),
-                                                "ugf_point", 2))
+        transistor = sorted(point for part in range(UGF_PARTS)
+                            for point in measure.read_points(texts[f"model_ugf_{part}"], "ugf_point", 2))
     except measure.MeasureError as error:
         raise BenchError(f"transistor sweep: {error}") from None
-    noise_text = simulate(where, "model_noise", noise_deck_lines(where))
-    noise = NOISE_LINE.findall(noise_text)
+    noise = NOISE_LINE.findall(texts["model_noise"])
     if len(noise) != 1:
         raise BenchError(f"the noise deck printed {len(noise)} densities, not 1")
     noise_sim = number(noise[0], "input noise density")
-    slew_sim = parse_slew(simulate(where, "model_slew", bench_deck_lines(where, "slew.sp")))
+    slew_sim = parse_slew(texts["model_slew"])
     if abs(slew_sim["slew_step_v"] - (vdd - 2 * SLEW_REST)) > SLEW_STEP_TOLERANCE:
         raise BenchError(f"the slew deck stepped {slew_sim['slew_step_v']:.4g} V, not vdd - {2 * SLEW_REST:g} V")
 

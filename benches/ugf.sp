@@ -1,5 +1,8 @@
 * Nanrail unit-gain frequency against common mode
 .param cm=0
+
+* sweep split for runs side by side, every parts-th point from part
+.param part=0 parts=1
 .include benches/pins.inc
 
 * supply and common mode
@@ -13,13 +16,18 @@ vvcm vcm 0 {vdd/2}
 * 100 pF
 cl out 0 100p
 
+* split of the sweep, read by the control block
+vpart part 0 {part}
+vparts parts 0 {parts}
+
 .control
 let vsupply = @vvdd[dc]
 
 * keep out alone, 80 ac sweeps of every node fill gigabytes
 save v(out)
 let steps = ceil(vsupply/0.05)
-let k = 0
+let parts = @vparts[dc]
+let k = @vpart[dc]
 
 * mid-supply first
 * each ac finds its own operating point first
@@ -36,7 +44,7 @@ while k <= steps
   ac dec 40 10k 100meg
   meas ac ugfk when vdb(out)=0 fall=1
   echo "ugf_point $cmv $&ugfk"
-  let k = k + 1
+  let k = k + parts
 end
 .endc
 .end
