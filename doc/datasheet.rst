@@ -110,8 +110,8 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - at most 20%
      - extracted
    * - Deviation of the input gm
-     - input stage alone, ``signoff sim signoff/nanrail_input.toml gm --corner tt,ff`` of this revision (ss in the CI run)
-     - 13.7% (ff), 8.4% (tt)
+     - input stage alone, ``signoff run signoff/nanrail_input.toml`` in the run named in the README
+     - 13.7% (ff), 8.4% (tt), 6.0% (ss)
      - at most 20%
      - extracted
    * - Phase margin
@@ -282,7 +282,9 @@ The unity-gain frequency dips where one pair hands over to the other, by up to 1
 
 .. image:: ugf_vs_cm.png
 
-The input stage's gm against common mode is plotted by ``make plots`` from ``signoff run signoff/nanrail_input.toml``; the plot was not remade for this revision.
+The input stage's gm, taken alone with its fold nodes held where the macro holds them, dips by up to 14% at ff in the same hand-overs (``signoff run signoff/nanrail_input.toml`` in the run named in the README, extracted).
+
+.. image:: gm_vs_cm.png
 
 The phase margin at mid-supply common mode stays above 56 degrees up to 100 pF at every corner (62 degrees with 300 ohm), and falls to 44 degrees into 220 pF at ff, beyond the rated load (``make plots``, extra ``signoff sim`` runs of the ``loop`` bench).
 
@@ -490,6 +492,6 @@ The Python model in ``model/nanrail.py`` gives the input gm against common mode 
      - 0.66 us
      - 3.82 us at ss, 3.0 V
 
-The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low. Its slew takes each pair and monitor at its own gates across the step, with the current that the off P devices' gates take as ``out`` moves. It leaves out the droop of the bias lines while the tails' drains swing near a rail (note: model slew from the pairs at balance). With the faster loop it reads the rising edge 12 to 16% fast at every corner and the falling edge 14% fast at ff, for a cause not yet found (note: model slew with the faster loop), so the row ``slew_model`` stands in ``signoff/pending`` at 14.0%. Its wake-up time leaves out the trim reference's start-up and the DAC line.
+The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low. Its slew takes each pair and monitor at its own gates across the step, with the current that the off P devices' gates take as ``out`` moves. It leaves out the droop of the bias lines while the tails' drains swing near a rail (note: model slew from the pairs at balance). With the faster loop it reads the rising edge 12 to 16% fast at every corner, mostly from that droop, and the falling edge 14% fast at ff. There the slew window opens 55 ns after the step, while the N pair still conducts nothing because its tail is draining the charge that the P monitor's common source dumped into it at the step, and a slew against the output level cannot tell whether that charge falls inside the window. The row ``slew_model`` stands in ``signoff/pending`` at 14.0% after three recorded attempts (note: model slew with the faster loop). Its wake-up time leaves out the trim reference's start-up and the DAC line.
 
 The plots are made by ``doc/plots.py`` (``make plots``) from the output of ``make signoff``, and from extra ``signoff sim`` runs of the ``loop``, ``swing`` and ``wake`` benches into ``build/plots``.

@@ -151,7 +151,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The datasheet's slew rate is the model's, 15 to 20% under the transistors (2.2 against 1.8 V/us at ss).
      - minor
      - The ``slew`` bench steps the buffer on transistors. The model's slew takes each pair and monitor at its own gates across the step, where the pair of one rail carries its whole tail once the other pair and its monitor are off, with the current that the off P devices' gates take as ``out`` moves. Note: model slew from the pairs at balance.
-     - Rows ``slew`` and ``slew_model``. On the circuit before the faster loop they read 2.21 V/us (ss) and 2.6% (ff). In the ``.ci/run`` named in the README they read 3.83 V/us (ss) and 14.0% (ff): ``slew_model`` is missed and stands in ``signoff/pending`` (note: model slew with the faster loop). Unit tests of ``slew_rate``, ``edge_slew`` and the model bench's slew and gate parsers.
+     - Rows ``slew`` and ``slew_model``. On the circuit before the faster loop they read 2.21 V/us (ss) and 2.6% (ff). In the ``.ci/run`` named in the README they read 3.83 V/us (ss) and 14.0% (ff): ``slew_model`` is missed, and after three recorded attempts stands in ``signoff/pending`` as out of reach for a model of slew against output level, because at ff the charge that the P monitor dumps at the step falls inside the slew window (note: model slew with the faster loop). Unit tests of ``slew_rate``, ``edge_slew`` and the model bench's slew and gate parsers.
    * - 29
      - A 2.6 V input edge of 2 ns rings at the start of the step with a 35 ns period, the inner-loop resonance of the indirect compensation. Gain margin 16.9 to 33.6 dB with no row.
      - minor

@@ -19,7 +19,7 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
 
 ## Results
 
-Every figure below is the worst over the corners and samples of the whole `signoff run signoff/nanrail.toml` in one `.ci/run` from a clean clone with an empty HOME. That run (of revision 95406a6, whose benches of `signoff/nanrail.toml` are those of this revision) ended SIGNOFF FAIL on the row `slew_model` alone, which now stands in `signoff/pending` beside `trim_time`, so that the same run of this revision ends SIGNOFF OPEN. The input stage, the summing stage and both trim DAC cells (`nanrail_input`, `nanrail_sum`, `nanrail_trimdac`, `nanrail_raildac`) are simulated from their drawn layouts, extracted with capacitance only; the table calls that source extracted. The bias, the trim reference, the output stage and the control block are simulated from their schematics with junction areas and estimated wire loads on the routes that reach them. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
+Every figure below is the worst over the corners and samples of the whole `signoff run signoff/nanrail.toml` in one `.ci/run` from a clean clone with an empty HOME, of revision 008d858, whose circuits and benches are those of this revision. That run ended SIGNOFF OPEN, with the rows `trim_time` and `slew_model` open and listed in `signoff/pending`. Its 381 figures equal, value for value, those of a run of revision 9d237dd, which this README quoted before. The input stage, the summing stage and both trim DAC cells (`nanrail_input`, `nanrail_sum`, `nanrail_trimdac`, `nanrail_raildac`) are simulated from their drawn layouts, extracted with capacitance only; the table calls that source extracted. The bias, the trim reference, the output stage and the control block are simulated from their schematics with junction areas and estimated wire loads on the routes that reach them. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -70,20 +70,18 @@ The project adds rows of its own to the same run:
 
 Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 2.18 MHz against the 2 MHz goal, met (1.30 MHz before the faster loop), and the model's trimmed offset drift from 0 to 110 C is 0.19 mV against a 1 mV goal. The untrimmed offset sigma is 1.72 mV over the 30 samples. Every planted fault of that run is caught: the start-up capacitor, the start-up kick, the Miller capacitor size, the trim logic and the rail gate's sense drains swapped in `signoff/nanrail.toml`, and one layout fault in each of `signoff/nanrail_input.toml` (a tail unit), `signoff/nanrail_sum.toml` (a top-mirror unit on the other branch) and `signoff/nanrail_trimdac.toml` (a DAC unit on the sign bit), each caught by LVS.
 
-`signoff/pending` holds the two open rows. `trim_time`: a 1 ms bit decided a residual of about 1 uV differently from its operating point, which the locked row `cosim_code` does not allow, so the bit stays 10 ms. `slew_model`: with the faster loop the transistors slew about 2.6 times as fast as before, and the model now reads 12 to 16% fast on the rising edge at every corner and 14% fast on the falling edge at ff, for a cause not yet found (note under `doc/notes/`). The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
+`signoff/pending` holds the two open rows. `trim_time`: a 1 ms bit decided a residual of about 1 uV differently from its operating point, which the locked row `cosim_code` does not allow, so the bit stays 10 ms. `slew_model`: 14.0% at ff, out of reach for the model after three recorded attempts. The model gives the slew against the output level, and at ff the slew window opens 55 ns after the step, while the N pair is still off, draining the charge that the P monitor's common source dumps into its tail at the step. At tt and ss that charge is drained before the window opens (note: model slew with the faster loop). The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
 Drawn blocks, each with its own sign-off configuration of kind analog (DRC, LVS and one row on its extraction), from the same `.ci/run`:
 
 | Block | Area | Row | Limit | Result | Configuration's verdict |
 |---|---|---|---|---|---|
-| `nanrail_input` | 25,339 um2 | gm deviation over the common mode, fold nodes held where the macro holds them | at most 20% | 13.7% (ff), 8.4% (tt); ss see below | see below |
+| `nanrail_input` | 25,339 um2 | gm deviation over the common mode, fold nodes held where the macro holds them | at most 20% | 13.7% (ff), 8.4% (tt), 6.0% (ss) | SIGNOFF PASS |
 | `nanrail_sum` | 27,558 um2 | current error between the top mirror's two unit groups, 10 samples at tt | at most 1% | 0.41% | SIGNOFF PASS |
 | `nanrail_trimdac` | 31,622 um2 | largest step against the mean step, 10 samples at each corner | at most 2 | 1.53 (ss) | SIGNOFF PASS |
 | `nanrail_raildac` (placed twice) | 16,319 um2 | the same | at most 2 | 1.36 (ff) | SIGNOFF PASS |
 
-In that run `signoff/nanrail_input.toml` ended SIGNOFF FAIL: its `gm` bench had been changed to one DC sweep of two stage copies, whose sweep at ss lost its last point to rounding, and whose first points at ss came from ngspice's transient fallback, 89% off (note: CI time with four blocks extracted). The change is reverted, and the `gm` bench is again the one of the earlier sign-offs, three operating points a common-mode step. Its tt and ff figures above come from `signoff sim signoff/nanrail_input.toml gm --corner tt,ff` of this revision; at ss its sweep ran past the 30-minute default of a run in a `.ci/run` of revision 233fe23 (some of its operating points fall back to a transient op there), so the bench is given 75 minutes (`minutes = 75` in `signoff/nanrail_input.toml`), and its ss figure and the configuration's verdict are in the closing record of the issue's session, from the `.ci/run` of this revision. The input stage's row read 13.7% (ff) in the earlier sign-offs.
-
-`.ci/run` of revision 95406a6 took 56 minutes from a clean clone with an empty HOME on 8 cores, against the 30 minutes that CI aims at; `signoff/nanrail.toml` spent 45 minutes in its rows and 11.5 in its faults, with the drawn blocks' configurations running beside it. The `cosim` bench's transient of 31 samples and the `trim` bench's 30 samples of operating points take most of it (note: CI time with four blocks extracted).
+The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, within the 30 minutes that CI aims at. `signoff/nanrail.toml` spent 24.3 minutes in its rows and 2.5 in its faults, with the drawn blocks' configurations running beside it, of which the input stage's `gm` bench took the longest, 6.7 minutes. The `cosim` bench's transient of 31 samples and the `trim` bench's 30 samples of operating points take most of it (note: CI time with four blocks extracted).
 
 Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, which was made on the circuit before the faster loop and has not been run again on this one, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
 

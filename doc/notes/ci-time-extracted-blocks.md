@@ -15,8 +15,10 @@ Measured on single runs at tt, each with its own ngspice session:
 - KLU as the solver, and `noopiter`, so that each op starts at gmin stepping rather than after 100 failed iterations (15% fewer iterations). With it, one of the 25 ops of the `opmargin` bench at ss, 3.6 V came from ngspice's transient fallback, which signoff notes; the row's figures did not move. The `gm` bench of the input stage keeps plain Newton iteration first (`noopiter=0`): with `noopiter`, gmin and source stepping failed on many of its steps at ss and fell back to transient ops, which made its sweep several times longer.
 - The loop's gain margin is taken in the bench's post from the curve that the deck writes (`benches/measure.py loop`), with the same rule; a run at tt gave the same figures to the last digit.
 - Tried and reverted: the `gm` bench held two copies of the stage, at +0.1 mV and -0.1 mV, and swept the common mode in one DC analysis, one op a point, 4 minutes a corner at tt with the same gm figures. In the whole run (`.ci/run` of revision 95406a6) its sweep at ss lost its last point to rounding, and once that was mended, `signoff sim signoff/nanrail_input.toml gm --corner ss` read 89% at 0 V: the first three points at ss came from ngspice's transient fallback after gmin and source stepping failed, 133 to 99 uS against 72 uS. The bench is back to three ops a step.
-- The `gm` bench back at three ops a step ran past the 30-minute default of a run at ss in the `.ci/run` of revision 233fe23, so `signoff/nanrail_input.toml` ended SIGNOFF FAIL there: at ss its operating points at low common mode fall back to a transient op even without `noopiter`. The bench now has `minutes = 75`; in the `.ci/run` of revision a12e451 its ss run took 33.5 minutes and the configuration ended SIGNOFF PASS.
+- The `gm` bench back at three ops a step ran past the 30-minute default of a run at ss in the `.ci/run` of revision 233fe23, so `signoff/nanrail_input.toml` ended SIGNOFF FAIL there: at ss its operating points at low common mode fall back to a transient op even without `noopiter`. Given 75 minutes, its ss run took 33.5 minutes in the `.ci/run` of revision a12e451.
+- The `gm` bench now holds the stage's fold nodes by controlled sources at the macro's own fold nodes, so one operating point serves both, and takes the gm from an ac run at 1 Hz in place of two operating points 0.2 mV apart: one op a common-mode step in place of three. `signoff sim signoff/nanrail_input.toml gm` read 8.41631%, 6.04751% and 13.716% at tt, ss and ff against 8.41618%, 6.04766% and 13.716% before, in 151 s at tt and 242 s for ss and ff side by side, with the machine busy. The 75 minutes are gone.
+- The `model` bench runs its five decks side by side, one ngspice each, with the transistor UGF sweep of the `ugf` deck split into two parts by its `part` and `parts` parameters: 72 s at tt in place of about 3.5 minutes, with the same figures to the last digit. The planted Miller capacitor fault reruns this bench at all three corners one after another, so the faults of `signoff/nanrail.toml` took 2.5 minutes in place of about 8.
 - The `cosim` bench's operating-point search reads `cmp` alone at its trials and measures the buffer only at the code that d_cosim found and at mid-code: 21 ops in place of 37, 36 s in place of 78 s at tt. The smallest residual of each sample is printed by the `trim` bench, on the same seed.
 
 ## What is left
-The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` transient alone takes 100 to 120 CPU-minutes of the whole. `.ci/run` of revision 95406a6, with these fixes and the two-copy `gm` bench, took 56 minutes; the time of the final run is in the closing record of the issue. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides.
+The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, with 24.3 minutes in the rows of `signoff/nanrail.toml` and 2.5 in its faults. The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` bench, about 3 minutes a sample with every core busy, is still most of it. Its cost follows the tester clock's edges: after each edge the time step grows back from about 1 ns, about 25 time points an edge, 344 edges in all. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides. On a machine with fewer cores the run takes longer in proportion.
