@@ -509,6 +509,26 @@ def test_noise_source_drives_the_input(tmp_path):
     assert not any(line.startswith("rinp inp level ") for line in lines)
 
 
+def test_ugf_parts_take_every_point_once(tmp_path):
+    print("ugf sweep split into parts")
+    where = bench_where(tmp_path)
+    parts = [model_bench.ugf_part_lines(where, part) for part in range(model_bench.UGF_PARTS)]
+    assert [lines[-1] for lines in parts] == [f".param part={part} parts={model_bench.UGF_PARTS}"
+                                              for part in range(model_bench.UGF_PARTS)]
+    body = [line.strip() for line in parts[0]]
+    assert "let k = @vpart[dc]" in body and "let k = k + parts" in body and "let k = k + 1" not in body
+
+
+def test_decks_side_by_side_write_files_of_their_own(tmp_path):
+    print("results files of the ops and noise decks")
+    where = bench_where(tmp_path)
+    ops = [line for line in model_bench.deck_lines(where, [27.0]) if ">>" in line]
+    noise = [line for line in model_bench.noise_deck_lines(where) if ">>" in line]
+    assert ops and noise and model_bench.OPS_RESULTS != model_bench.NOISE_RESULTS
+    assert all(line.endswith(f">> {model_bench.OPS_RESULTS}") for line in ops)
+    assert all(line.endswith(f">> {model_bench.NOISE_RESULTS}") for line in noise)
+
+
 # Slew figures of the bench
 SLEW_LOG = """slew_rise_vus = 2.2804
 slew_fall_vus = 2.2073
