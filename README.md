@@ -81,7 +81,7 @@ Drawn blocks, each with its own sign-off configuration of kind analog (DRC, LVS 
 | `nanrail_trimdac` | 31,622 um2 | largest step against the mean step, 10 samples at each corner | at most 2 | 1.53 (ss) | SIGNOFF PASS |
 | `nanrail_raildac` (placed twice) | 16,319 um2 | the same | at most 2 | 1.36 (ff) | SIGNOFF PASS |
 
-The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, within the 30 minutes that CI aims at. `signoff/nanrail.toml` spent 24.3 minutes in its rows and 2.5 in its faults, with the drawn blocks' configurations running beside it, of which the input stage's `gm` bench took the longest, 6.7 minutes. The `cosim` bench's transient of 31 samples and the `trim` bench's 30 samples of operating points take most of it (note: CI time with four blocks extracted).
+The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, within the 30 minutes that CI aims at, and a second one of revision a79fb05, which adds two unit tests to it, took 29.9 minutes on the same idle machine, so the margin is small. `signoff/nanrail.toml` spent 24.3 minutes in its rows and 2.5 in its faults, with the drawn blocks' configurations running beside it, of which the input stage's `gm` bench took the longest, 6.7 minutes. The `cosim` bench's transient of 31 samples and the `trim` bench's 30 samples of operating points take most of it (note: CI time with four blocks extracted).
 
 Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, which was made on the circuit before the faster loop and has not been run again on this one, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
 

@@ -21,4 +21,4 @@ Measured on single runs at tt, each with its own ngspice session:
 - The `cosim` bench's operating-point search reads `cmp` alone at its trials and measures the buffer only at the code that d_cosim found and at mid-code: 21 ops in place of 37, 36 s in place of 78 s at tt. The smallest residual of each sample is printed by the `trim` bench, on the same seed.
 
 ## What is left
-The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, with 24.3 minutes in the rows of `signoff/nanrail.toml` and 2.5 in its faults. The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` bench, about 3 minutes a sample with every core busy, is still most of it. Its cost follows the tester clock's edges: after each edge the time step grows back from about 1 ns, about 25 time points an edge, 344 edges in all. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides. On a machine with fewer cores the run takes longer in proportion.
+The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, with 24.3 minutes in the rows of `signoff/nanrail.toml` and 2.5 in its faults, and that of revision a79fb05, with the same benches, 29.9 minutes (27.4 in the rows), because every run was about 10% slower on the same machine. The rows are bound by the sum of the runs' times: about 214 run-minutes with every core busy, of which the `cosim` bench takes 110 and the `trim` bench 45. The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` bench, about 3 minutes a sample with every core busy, is still most of it. Its cost follows the tester clock's edges: after each edge the time step grows back from about 1 ns, about 25 time points an edge, 344 edges in all. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides. On a machine with fewer cores the run takes longer in proportion.
