@@ -112,7 +112,7 @@ def gate_lines():
     return lines
 
 
-def deck_lines(where, temperatures, results=OPS_RESULTS):
+def deck_lines(where, temperatures):
     """Macro at mid-supply, the fitted devices and a Miller capacitor, at each temperature."""
     lines = trim_search.macro_lines(where)
     lines += ["", "* KLU solves this circuit about a third faster than the default sparse solver, and each",
@@ -127,7 +127,7 @@ def deck_lines(where, temperatures, results=OPS_RESULTS):
 
     lines += [".control", "set num_threads=1"]
     lines += ["ac lin 1 1meg 1meg", "let cmill = abs(imag(i(vmill))) / (2 * pi * 1e6)",
-              f'echo "model miller $&cmill" >> {results}']
+              f'echo "model miller $&cmill" >> {OPS_RESULTS}']
     for temperature in temperatures:
         lines += ["", "* Bias units at this temperature", f"option temp={temperature:g}", "op"]
         lines += [f"let unit_n = abs(@m.xdut.xbias.xm1.m{NFET}[id])",
@@ -139,7 +139,7 @@ def deck_lines(where, temperatures, results=OPS_RESULTS):
                                              for name in DRIVERS),
                   "let overlap = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[cgdo])"
                                                 for name in DRIVERS),
-                  f'echo "model macro {temperature:g} $&unit_n $&unit_p $&dac $&gm_out $&gate $&overlap" >> {results}']
+                  f'echo "model macro {temperature:g} $&unit_n $&unit_p $&dac $&gm_out $&gate $&overlap" >> {OPS_RESULTS}']
         lines += ["", "* Fitted devices at their currents"]
         for tag, _, _, _, _, unit, units, _ in fitted_instances():
             lines += [f"let fit_current = {units} * unit_{unit}", f"alter i_{tag} dc = $&fit_current"]
@@ -149,12 +149,12 @@ def deck_lines(where, temperatures, results=OPS_RESULTS):
             vgs = f"v(d_{tag}) - {vsb}" if polarity == "n" else f"v(fitp) - v(d_{tag})"
             lines += [f"let vgs = {vgs}", f"let gm = abs({device}[gm])", f"let id = abs({device}[id])",
                       f"let vdsat = abs({device}[vdsat])",
-                      f'echo "model point {temperature:g} {name} {vsb:g} $&id $&gm $&vgs $&vdsat" >> {results}']
+                      f'echo "model point {temperature:g} {name} {vsb:g} $&id $&gm $&vgs $&vdsat" >> {OPS_RESULTS}']
         for name, _, _ in OFF_DEVICES:
             for index, voltage in enumerate(GATE_VOLTAGES):
                 device = f"@m.x{name}_off_{index}.m{PFET}"
                 lines += [f"let cgate = abs({device}[cgs] + {device}[cgb])",
-                          f'echo "model gate {temperature:g} {name} {voltage:g} $&cgate" >> {results}']
+                          f'echo "model gate {temperature:g} {name} {voltage:g} $&cgate" >> {OPS_RESULTS}']
     lines += [".endc"]
     return lines
 
@@ -288,7 +288,7 @@ def slew_error(model_slews, transistor_slews):
     return 100 * abs(min(model_slews) / min(transistor_slews) - 1)
 
 
-def noise_deck_lines(where, results=NOISE_RESULTS):
+def noise_deck_lines(where):
     """Buffer at mid-supply with its input noise from .noise, on the sparse solver."""
     lines = trim_search.macro_lines(where)
     lines += ["rfeedback inn out 1m", "vtm tm 0 0", "vin mid_ac level dc 0 ac 1"]
@@ -298,7 +298,7 @@ def noise_deck_lines(where, results=NOISE_RESULTS):
     lines += [f"v{pin} {pin} 0 0" for pin in trim_search.ALL_PINS]
     lines += [".options sparse", ".control", "set num_threads=1",
               f"noise v(out) vin lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}", "setplot noise1",
-              "let density = abs(inoise_spectrum)", f'echo "model noise $&density" >> {results}', ".endc"]
+              "let density = abs(inoise_spectrum)", f'echo "model noise $&density" >> {NOISE_RESULTS}', ".endc"]
     return lines
 
 
@@ -321,9 +321,7 @@ def simulate(where, name, lines, results=None):
 def simulate_all(where, decks):
     """Run the decks side by side, one ngspice each, and return their texts by name."""
     # Every run reads the same start-up file, so it is written once before they start
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        (where.folder / ".spiceinit").write_text(trim_search.SPICEINIT)
-        os.environ["SPICE_USERINIT_DIR"] = str(where.folder)
+    trim_search.user_init(os.environ, where.folder)
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         runs = {name: pool.submit(simulate, where, name, lines, results) for name, (lines, results) in decks.items()}
         return {name: run.result() for name, run in runs.items()}

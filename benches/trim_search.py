@@ -330,15 +330,20 @@ def write_deck(path, title, lines):
     path.write_text("\n".join([title, *lines, ".end", ""]))
 
 
+def user_init(environment, folder):
+    """Point ngspice at the start-up file, written into the folder unless signoff gave one."""
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    return environment
+
+
 def run_ngspice(deck, log):
     """Run one ngspice session in the deck's folder and return its log, or raise on any failure.
 
     Its notes on stderr go to a file of their own, because they can break a line that the control block echoes.
     """
-    environment = dict(os.environ)
-    if not environment.get("SPICE_USERINIT_DIR"):
-        (deck.parent / ".spiceinit").write_text(SPICEINIT)
-        environment["SPICE_USERINIT_DIR"] = str(deck.parent)
+    environment = user_init(dict(os.environ), deck.parent)
     notes = Path(log).with_suffix(".err")
     with open(log, "w") as stream, open(notes, "w") as errors:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=errors,
