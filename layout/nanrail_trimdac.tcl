@@ -103,7 +103,7 @@ block nanrail_trimdac {
 # H switches the half unit onto ib in trim mode, S is the sign inverter's
 # pull-down, C the clamp and K the kick's pull-down.
 set beside [group switches nfet 0.42 0.5 D543210FHDSCK [dict merge [switch_nets 6] {
-    H {tmh ib half_drain} C {pdh iref vss 1 0.5} K {pdh kick vss 0.42 4}
+    H {tmh ib half_drain} C {pdh iref vss 1 0.5} K {pdh kick vss 0.42 1}
 }] vss]
 group pfets pfet 0.84 0.5 SK {S {t5 t5_b vdd} K {pdh kick vdd 1 0.5}} vdd
 capacitor kick_cap kick iref 17 17 $beside
