@@ -108,17 +108,38 @@ def sweep_figures(text, point_key, mid_key, name, scale):
             f"{name}_dev_cm_v": where}
 
 
-def wake_figures(folder, release=1e-6, target=1.65):
-    """Wake time and final value for each code the wake deck recorded."""
+def wake_figures(folder, release=1e-6, pulse=31e-6, width=100e-9, target=1.65, limit=5e-6):
+    """Wake figures for each code the wake deck recorded.
+
+    Each record holds a wake from a long power-down released at `release` and, after a pd
+    pulse of `width` at `pulse`, a second wake. The first part ends at the pulse and the
+    second starts there, so each part has a final window of its own. The drift is the
+    largest distance of the first wake from its final value after the limit.
+    """
     files = sorted(Path(folder).glob("wake_code_*"))
     if len(files) != 2:
         raise MeasureError(f"expected two wake records in {folder}, found {len(files)}")
     figures = []
     for path in files:
         times, values = read_waveform(path)
-        time, final = settling(times, values, release, target)
+        first = [(time, value) for time, value in zip(times, values) if time < pulse]
+        second = [(time, value) for time, value in zip(times, values) if time >= pulse]
+        if len(first) < 10 or len(second) < 10:
+            raise MeasureError(f"{path}: the record does not span both wakes")
+
+        # long power-down, then the drift after the limit
+        time, final = settling(*zip(*first), release, target)
+        late = [abs(value - final) for moment, value in first if moment >= release + limit]
+        if not late:
+            raise MeasureError(f"{path}: nothing recorded after the wake limit")
         figures.append(("wake_us", time * 1e6))
         figures.append(("wake_final_v", final))
+        figures.append(("wake_drift_mv", max(late) * 1e3))
+
+        # short pd pulse
+        time, final = settling(*zip(*second), pulse + width, target)
+        figures.append(("wake_short_pd_us", time * 1e6))
+        figures.append(("wake_short_pd_final_v", final))
     return figures
 
 

@@ -6,15 +6,16 @@
 * starts it at gmin stepping and saves the hundred failed iterations.
 .option klu noopiter
 
-* pd steps from pdbit to pdlate at tpd
-.param pdbit=0 pdlate=0 tpd=1 tmbit=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+* pd steps from pdbit to pdlate at tpd, and returns to pdbit for wpulse at tpulse
+.param pdbit=0 pdlate=0 tpd=1 tpulse=2 wpulse=100n tmbit=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 .param h4=0 h3=0 h2=0 h1=0 h0=0 l4=0 l3=0 l2=0 l1=0 l0=0
 
 * logic supply, the deck supplies vdd
 vvccd vccd 0 {vccd}
 
 * logic pins
-vpd pd_s 0 pwl(0 {vccd*pdbit} {tpd} {vccd*pdbit} {tpd+1n} {vccd*pdlate})
+vpd pd_s 0 pwl(0 {vccd*pdbit} {tpd} {vccd*pdbit} {tpd+1n} {vccd*pdlate}
++ {tpulse} {vccd*pdlate} {tpulse+1n} {vccd*pdbit} {tpulse+wpulse} {vccd*pdbit} {tpulse+wpulse+1n} {vccd*pdlate})
 rpd pd_s pd 1k
 vtm tm_s 0 {vccd*tmbit}
 rtm tm_s tm 1k

@@ -1,6 +1,8 @@
 * Nanrail wake from power-down into a discharged 100 pF
 .include benches/pins.inc
-.param pdbit=1 pdlate=0 tpd=1u
+
+* pd released at 1 us, then raised for 100 ns at 31 us, the shortest power-down
+.param pdbit=1 pdlate=0 tpd=1u tpulse=31u wpulse=100n
 
 * supply, buffer at 1.65 V
 vvdd vdd 0 {vdd}
@@ -54,7 +56,7 @@ foreach code -32 31
   reset
   tran 10n 61u 0 20n
 
-  * settling is taken from the record by benches/measure.py
+  * both wakes are taken from the record by benches/measure.py
   wrdata wake_code_$code v(out)
 end
 .endc

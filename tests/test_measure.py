@@ -117,6 +117,49 @@ def test_wake_needs_both_codes(tmp_path):
         measure.wake_figures(tmp_path)
 
 
+def two_wakes(tau_long, tau_short, drift=0.0, pulse=31e-6, width=100e-9):
+    """A wake record: first-order wake at 1 us, a slow drift of `drift` volts, and a second
+    first-order wake from 20 mV below the target after the pd pulse."""
+    times, values = exponential(tau_long)
+    for index, time in enumerate(times):
+        if time <= pulse:
+            values[index] -= drift * (1 - math.exp(-max(time - 1e-6, 0.0) / 5e-6))
+        elif time >= pulse + width:
+            values[index] = 1.65 - 20e-3 * math.exp(-(time - pulse - width) / tau_short)
+        else:
+            values[index] = 1.65 - 20e-3
+    return times, values
+
+
+def write_record(path, times, values):
+    path.write_text("".join(f"{time:.9e} {value:.9e}\n" for time, value in zip(times, values)))
+
+
+def test_wake_figures_known_answer(tmp_path):
+    print("two codes, each a long wake with a drift and a short-pd wake")
+    times, values = two_wakes(0.5e-6, 1e-6, drift=3e-3)
+    for code in ("-32", "31"):
+        write_record(tmp_path / f"wake_code_{code}", times, values)
+    figures = measure.wake_figures(tmp_path)
+    names = [name for name, _ in figures]
+    assert names.count("wake_us") == 2 and names.count("wake_short_pd_us") == 2
+    values_of = dict(figures)
+    assert values_of["wake_short_pd_us"] == pytest.approx(math.log(20e-3 / 5e-3), rel=1e-2)
+    assert values_of["wake_final_v"] == pytest.approx(1.65 - 3e-3, abs=1e-4)
+    # 5 us after release, the drift left to its final value less the wake's own tail
+    expected = 3 * (math.exp(-1) - math.exp(-6)) - 1650 * math.exp(-10)
+    assert values_of["wake_drift_mv"] == pytest.approx(expected, abs=0.01)
+
+
+def test_wake_without_the_pulse_fails(tmp_path):
+    print("records that end before the pd pulse")
+    times, values = exponential(0.5e-6, end=30e-6)
+    for code in ("-32", "31"):
+        write_record(tmp_path / f"wake_code_{code}", times, values)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(tmp_path)
+
+
 def test_main_fails_without_a_log(tmp_path, monkeypatch):
     print("no run.log in the run folder")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
