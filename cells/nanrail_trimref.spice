@@ -69,8 +69,10 @@ xdm3 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4
 xdm4 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * high gate, the high DAC diode less a copy of the P sense current
-* The sense tail is 11 units against 2 of the reference, and the copy 1 of 5, so the copy is
-* 1.1 times the reference and the gate shuts wherever the P sense pair carries its tail.
+* The sense tail is 11 units against 2 of the reference, and the copy 1.05 of the 5 drain units,
+* so the copy is 1.15 times the reference and the gate stays shut while the P sense pair carries
+* more than 87% of its tail. At ss with low R and C, 3.0 V, the pair carries 88% of it at
+* mid-supply, where a copy of 1.1 times the reference left the gate 4.8% open.
 xhr1 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.32 uA, 16 LSB
 xhr2 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhs1 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ P sense drains, strong inversion for the copy's matching
@@ -78,7 +80,7 @@ xhs2 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 
 xhs3 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
 xhs4 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
 xhs5 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
-xhc1 irh spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ copy, a fifth of the sense current
+xhc1 irh spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=20 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ copy, 1.05 drain units, 0.21 of the sense current
 
 * low gate, a PMOS diode at gl takes the reference less a copy of the N sense current
 xlr1 gl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.32 uA

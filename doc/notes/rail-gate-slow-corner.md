@@ -23,6 +23,19 @@ At 4.32/5 the whole sign-off on the extracted input stage read 1.044 mV for `off
 ## Fix
 The P sense pair keeps the gate area of a twentieth of the monitor (21.6 um2 a side) at 3.93/5.5, so it runs at 1.2 times the monitor's W/L of a twentieth and holds its tail a little past the monitor's edge. The tail units are wide (2/16 P, 1/20 N), so their saturation voltage stays below the monitor tails'. The remaining lag of the high gate in the upper hand-over at tt is what `offset_span` measures.
 
-## Left at a crossing
-At the crossing of ss transistors with low R and C at 3.0 V and 0 C (`ss_low_rc` of `make crossings`), the high gate passes 2.73% of its reference at mid-supply, over the row's 1%. The low resistors raise the trim reference's current, and with it the sense pairs' density, so the P sense pair leaves its plateau nearer mid-supply there. The locked corners do not reach this case, and it is left as found, because a later sense edge costs `offset_span` at tt, which already reads 0.89 mV of its 1.0 mV. The gate open there moves the mid-supply offset by its share of the high code's correction, at most about 0.1 mV.
+## At the crossings
+At the crossing of ss transistors with low R and C at 3.0 V and 0 C (`ss_low_rc` of `make crossings`), the high gate passed 4.83% of its reference at mid-supply, over the row's 1%, and 2.50 to 6.12% over 10 mismatch samples (`signoff sim benches/crossings.toml railgate --corner ss_low_rc -j 1`, input stage extracted, 1.5 minutes). That moves the mid-supply offset by up to 0.19 mV at a full high code. The low resistors raise the bias current by about 64% and the trim reference's by about 36% against ss with high R and C (P tail 4I 48.9 against 29.7 uA, sense tail 2.16 against 1.59 uA), so the P side and its sense pair leave their plateau nearer mid-supply. In a common-mode sweep of the whole macro at `ss_low_rc` (hand deck of the `railgate` run), the P sense pair carried 88% of its tail at 1.5 V on the extracted input stage, and 85% on its schematic, against the 1/1.1 at which the gate shut. The other crossings read at most 0.41% (`ff_hot_lv`, where the rail DAC's units conduct a little with the gate's line near ground).
 
+A later sense edge in the drawn input stage moves the gate at tt by the same amount, where the row `offset_span` looks, so the gate's threshold in the trim reference was moved instead. The copy of the P sense current was raised from 1 to 1.05 of the five drain units (w 1.33 to 1.4), which makes it 1.15 times the reference, so the gate shuts while the sense pair carries more than 87% of its tail. At tt the gate's open fraction in the hand-over falls by about 0.05 times the sense fraction, which costs a sample the same fraction of its high code's correction there. Hand op sweeps at `ss_low_rc` on the extracted input stage read 0.018%, 0 and 0 at mid-supply for a copy of w 1.4, 1.43 and 1.47, and the smallest was taken.
+
+| Run (`signoff sim`, input stage extracted) | Copy 1.1 times | Copy 1.15 times |
+|---|---|---|
+| `rail_gate_closed` at tt, ss, ff | 0.0019, 0.010, 0.41% | 0.00002, 0.0000007, 0.17% |
+| `rail_gate_closed` at `ss_low_rc`, `ss_cold_hv`, `ff_hot_lv`, `ff_high_rc` | 4.83, 0.0000003, 0.41, 0.36% | 0.018, 0.0000003, 0.17, 0.15% |
+| `rail_gate_closed_mismatch`, 10 samples at tt | 0.0092% | 0.00003% |
+| The same 10 samples at `ss_low_rc` | 6.12% | 0.45% |
+| `rail_gate_open` at tt, ss, ff and the four crossings, worst | 99.97% | 99.97% |
+| `rail_gate_open_mismatch`, 10 samples at tt | 99.999% | 99.999% |
+| `offset_span`, 30 samples at tt | 0.66 mV (README run) | 0.712 mV (sample 4, 2.03 V) |
+
+The runs were `signoff sim signoff/nanrail.toml railgate -j 1` (2.1 minutes), `signoff sim benches/crossings.toml railgate --corner ss_low_rc,ss_cold_hv,ff_hot_lv,ff_high_rc -j 2` (2.8 minutes) and `signoff sim signoff/nanrail.toml trim --corner tt -j 2 --out build/signoff/wake_trim_hc140` (19.5 minutes). The copy of 1.1 times was not rerun in the `trim` bench on this revision, so its span is that of the whole run named in the README. The other rows of that `trim` run were met: `offset_trimmed` 0.170 mV, `offset_trimmed_high` 0.275 mV, `offset_trimmed_low` 0.165 mV and `trim_drift_transistors` 0.267 mV. The margin of the sense fraction at `ss_low_rc` is small (88% against 87%), and the mismatch samples there stay under the row's 1%.
