@@ -308,6 +308,10 @@ While ``pd`` is high every mirror line is clamped to its rail, the beta multipli
 
 When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the trim reference's own start-up follows, the mirror lines and the DAC lines charge, and the buffer slews and settles. The buffer reaches 1.65 V within about 1 us, and the last millivolts follow the mid DAC's line, which charges from the trim reference about 2 to 3 us after the release at ss. A buffer at 1.65 V into a discharged 100 pF settles within 5 mV of its final value in 3.8 us at ss, 3.0 V, with every code at either end of its range.
 
+At 3.0 V a common mode of 1.65 V lies in the upper hand-over, where the high rail DAC's gate passes part of its reference, so that DAC's line charges from that part alone and its last 0.9 mV of correction arrives 10 to 20 us after the release at ss. After the first 5 us ``out`` stays within 2.4 mV of its final value at ss (row ``wake_drift``, at most 3 mV at every corner).
+
+A ``pd`` pulse as short as 100 ns is followed by a wake no slower than the first. The mid DAC's kick capacitor is emptied while the pulse lasts, so the next release kicks the DAC line as far as the first one, and the buffer settles within 5 mV in 3.4 us at ss (row ``wake_short_pd``, every code at either end). These figures come from ``signoff sim`` runs of the ``wake`` bench with the input stage, the summing stage and the DACs extracted.
+
 .. image:: wake.png
 
 Production trim

@@ -90,7 +90,7 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 16
      - The wake bench passes when the amplifier never wakes. With the bias stuck in its zero-current state, ``out`` stays near 0 V, is within 5 mV of that final value from the start, and ``wake_us`` reads near 0.
      - serious
-     - The record runs 60 us after release. ``wake_us`` is taken as the whole record unless the final value lies within 20 mV of 1.65 V and is flat to 1 mV over the last 5 us.
+     - The record runs 30 us after release and 30 us after a 100 ns ``pd`` pulse. Each wake is taken as its whole part of the record unless its final value lies within 20 mV of 1.65 V and is flat to 1 mV over the last 5 us of that part.
      - ``wake`` at every corner and both end codes.
    * - 17
      - Cascodes near triode at ff, 110 C, low R. ``xmpcb`` had 0.08 to 0.14 V across it, and the buffer tracked within 2.75 mV against 0.38 mV at tt. The ``opmargin`` bench read -284 mV of margin on ``xmpcb`` and -122 mV on ``xmpca`` at ff.
