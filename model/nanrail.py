@@ -25,8 +25,10 @@ DAC_UNITS = 32
 NODE_STEPS = 60
 
 # Rail trim: codes of 5 bits against a fixed 16 units, and gates whose sense copy is 1.1 times the reference
+# The high gate's copy is 1.15 times, so that it stays shut at mid-supply at ss with low R and C.
 RAIL_DAC_FIXED = 16
 GATE_RATIO = 1.1
+HIGH_GATE_RATIO = 1.15
 RAIL_DISTANCE = 0.3
 
 # Slew taken between 20% and 80% of the step, as the slew bench does, over this many output levels
@@ -422,7 +424,7 @@ def rail_gates(stage, vdd, levels=None):
     gates = {"high": {}, "low": {}}
     for level in levels:
         n_monitor, p_monitor = stage.monitor_currents(level)
-        gates["high"][level] = rail_gate(p_monitor / p_full)
+        gates["high"][level] = rail_gate(p_monitor / p_full, HIGH_GATE_RATIO)
         gates["low"][level] = rail_gate(n_monitor / n_full)
     return gates
 

@@ -365,7 +365,7 @@ def test_rail_gates_follow_their_monitors():
     high, low = 3.3 - nanrail.RAIL_DISTANCE, nanrail.RAIL_DISTANCE
     assert gates["high"][3.3 / 2] == pytest.approx(0.0, abs=1e-12)
     assert gates["low"][3.3 / 2] == pytest.approx(1 - 1.1 * 0.8)
-    assert gates["high"][high] == pytest.approx(1 - 1.1 * 0.2)
+    assert gates["high"][high] == pytest.approx(1 - 1.15 * 0.2)
     assert gates["low"][high] == pytest.approx(0.0, abs=1e-12)
     assert gates["high"][low] == pytest.approx(0.0, abs=1e-12)
     assert gates["low"][low] == pytest.approx(1 - 1.1 * 0.1)
@@ -374,7 +374,7 @@ def test_rail_gates_follow_their_monitors():
 def test_rail_gates_at_given_levels():
     print("rail gates at 1 V and 2 V")
     gates = nanrail.rail_gates(MonitorStage({1.0: (15e-6, 30e-6), 2.0: (30e-6, 6e-6)}), 3.3, levels=(1.0, 2.0))
-    assert gates == {"high": {1.0: pytest.approx(0.45), 2.0: pytest.approx(0.89)},
+    assert gates == {"high": {1.0: pytest.approx(0.425), 2.0: pytest.approx(0.885)},
                      "low": {1.0: pytest.approx(0.45), 2.0: pytest.approx(0.0, abs=1e-12)}}
 
 
