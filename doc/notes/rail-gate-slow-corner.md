@@ -26,7 +26,7 @@ The P sense pair keeps the gate area of a twentieth of the monitor (21.6 um2 a s
 ## At the crossings
 At the crossing of ss transistors with low R and C at 3.0 V and 0 C (`ss_low_rc` of `make crossings`), the high gate passed 4.83% of its reference at mid-supply, over the row's 1%, and 2.50 to 6.12% over 10 mismatch samples (`signoff sim benches/crossings.toml railgate --corner ss_low_rc -j 1`, input stage extracted, 1.5 minutes). That moves the mid-supply offset by up to 0.19 mV at a full high code. The low resistors raise the bias current by about 64% and the trim reference's by about 36% against ss with high R and C (P tail 4I 48.9 against 29.7 uA, sense tail 2.16 against 1.59 uA), so the P side and its sense pair leave their plateau nearer mid-supply. In a common-mode sweep of the whole macro at `ss_low_rc` (hand deck of the `railgate` run), the P sense pair carried 88% of its tail at 1.5 V on the extracted input stage, and 85% on its schematic, against the 1/1.1 at which the gate shut. The other crossings read at most 0.41% (`ff_hot_lv`, where the rail DAC's units conduct a little with the gate's line near ground).
 
-A later sense edge in the drawn input stage moves the gate at tt by the same amount, where the row `offset_span` looks, so the gate's threshold in the trim reference was moved instead. The copy of the P sense current was raised from 1 to 1.05 of the five drain units (w 1.33 to 1.4), which makes it 1.15 times the reference, so the gate shuts while the sense pair carries more than 87% of its tail. At tt the gate's open fraction in the hand-over falls by about 0.05 times the sense fraction, which costs a sample the same fraction of its high code's correction there. Hand op sweeps at `ss_low_rc` on the extracted input stage read 0.018%, 0 and 0 at mid-supply for a copy of w 1.4, 1.43 and 1.47, and the smallest was taken.
+The sense pairs are drawn, so the gate's threshold was moved in the trim reference instead, which is not drawn. The copy of the P sense current was raised from 1 to 1.05 of the five drain units (w 1.33 to 1.4), which makes it 1.15 times the reference, so the gate shuts while the sense pair carries more than 87% of its tail. This also opens the gate later at tt: its open fraction in the upper hand-over falls by about 0.05 times the sense fraction, which by hand moves the offset of sample 4 (high code +5, sense fraction about 0.6 at 2.03 V) by about 0.04 mV there. Hand op sweeps at `ss_low_rc` on the extracted input stage read 0.018%, 0 and 0 at mid-supply for a copy of w 1.4, 1.43 and 1.47, and the smallest was taken.
 
 | Run (`signoff sim`, input stage extracted) | Copy 1.1 times | Copy 1.15 times |
 |---|---|---|
