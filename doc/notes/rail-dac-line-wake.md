@@ -1,7 +1,7 @@
 # Late drift after wake from the rail DAC line
 
 ## Symptom
-At ss, 3.0 V, code -32, with the buffer at 1.65 V, the high rail DAC's line `irh` climbed from 0.03 V at 3 us to 0.84 V at 20 us after the power-down release, and `out` kept moving for about 3.8 mV after the 3.82 us that the `wake` bench reported. The drift stayed inside the 5 mV band, but the comment of the rail DAC said that its line needs no kick at wake.
+At ss, 3.0 V, code -32, with the buffer at 1.65 V, the high rail DAC's line `irh` climbed from 0.03 V at 3 us to 0.84 V at 20 us after the power-down release, and `out` kept moving for about 3.8 mV after the 3.82 us that the `wake` bench reported. The drift stayed inside the 5 mV band, but the comment of the rail DAC said that its line needs no kick at wake. A hand deck copied from the `wake` run at ss before any change (`signoff sim signoff/nanrail.toml wake --corner ss`, 3.82 us) read `irh` at 0.03 V 3 us into the run and 0.81 V at 15 us.
 
 ## Cause
 At 3.0 V the common mode of 1.65 V lies in the upper hand-over, where the high gate passes part of its reference (about 30% on the schematic at ss). The rail DAC's line then charges from that part alone, 0.1 uA or less into its units and wiring, and its correction arrives 10 to 20 us after the release. The comment held only where the gate is shut.
