@@ -247,6 +247,34 @@ def gain_margin(freqs, magnitudes, phases, ugf):
     return -worst, where
 
 
+HELD_LIMIT_UA = 1.0
+
+
+def deadband_figures(text, points=("mid", "high", "low")):
+    """Charge that a decision from the far rail moves into the driver gates at the worst trim point and
+    direction, and the residual that this charge leaves undecided within the settling time of a bit."""
+    from cosim import CLOCK_PERIOD, SETTLE_CYCLES
+
+    # The logic takes cmp two cycles before the end of a trial, through its synchroniser.
+    settle_ms = (SETTLE_CYCLES - 2) * CLOCK_PERIOD * 1e3
+    residual_uv = printed_value(text, "residual_uv")
+    charges = []
+    for point in points:
+        # The residual is set against the balance that the held out's current gives, so that must be found.
+        held_ua = printed_value(text, f"held_{point}_ua")
+        if abs(held_ua) > HELD_LIMIT_UA:
+            raise MeasureError(f"out held at vdd/2 still carries {held_ua} uA at the {point} point's balance")
+        gm_us = printed_value(text, f"gm_{point}_us")
+        for direction in ("up", "down"):
+            flip_ms = printed_value(text, f"flip_{direction}_{point}_ms")
+            if gm_us <= 0 or flip_ms <= 0:
+                raise MeasureError(f"gm {gm_us} uS and flip time {flip_ms} ms at {point} must be positive")
+            charges.append((gm_us * residual_uv * flip_ms * 1e-3, residual_uv * flip_ms / settle_ms, point, direction))
+    charge_pc, deadband_uv, point, direction = max(charges)
+    print(f"largest charge {charge_pc:.4g} pC at the {point} point, {direction} from the far rail", file=sys.stderr)
+    return [("charge_pc", charge_pc), ("settle_ms", settle_ms), ("deadband_uv", deadband_uv)]
+
+
 def main(argv):
     kind = argv[1] if len(argv) > 1 else ""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -265,6 +293,8 @@ def main(argv):
             ugf = printed_value(log.read_text(), "ugf_mhz") * 1e6
             margin, where = gain_margin(freqs, magnitudes, phases, ugf)
             figures = [("gain_margin_db", margin), ("gain_peak_mhz", where * 1e-6)]
+        elif kind == "deadband":
+            figures = deadband_figures(log.read_text())
         elif kind == "opmargin":
             margin, level, device = triode_margin(device_tables(log.read_text(), "margin_point"),
                                                   "m.xdut.xsum.")

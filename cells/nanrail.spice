@@ -20,7 +20,7 @@ xinput vdd vss inp_i inn_i nb pb ftb fta fbb fba nsl psl snd spd nanrail_input
 xsum vdd vss nf casn casp abp abn fta ftb fba fbb pdrv ndrv nanrail_sum
 
 * drivers, Miller capacitors to the cascode sources
-xout vdd vss pdrv ndrv out pdh enh tmh tmh_b ftb fbb nanrail_output
+xout vdd vss pdrv ndrv out pdh enh tmh tmh_b ftb fbb nb pb nanrail_output
 
 * trim DAC, a rising code pulls the output branch like a rising inp
 xdac vdd vss pdh tmh idac t5 t4 t3 t2 t1 t0 ftb fta nanrail_trimdac
