@@ -13,3 +13,6 @@ At the low point's trial -3 the buffer offset was 126.2 uV, and in trim mode the
 
 ## Fix
 The logic keeps 10 cycles a bit, and the tester clock is 1 kHz, so a bit is 10 ms, as in the first circuit, whose 30 samples agreed with a smallest buffer residual of 1.8 uV. The transient's cost follows its clock edges, so a sample of the `cosim` bench still takes about 70 s of transient. The sequence of three searches then takes about 170 ms, over the 25 ms of the row `trim_time`, which stays in `signoff/pending`. A trim-mode reset of `out` to mid-supply at each trial, so that the comparator starts near its trip point, would let a bit of about 1 ms decide these residuals. It is a circuit change of its own.
+
+## Later
+The trim-mode clamp of `out` (note: trim decisions from the far rail) brought the charge of a decision from the far rail down from about 1 pC to 0.025 pC, so the bit is now 1.25 ms (ten cycles of an 8 kHz clock) and the sequence takes about 21.5 ms.
