@@ -10,16 +10,10 @@ from trim_search import ALL_PINS, MID_CODE, POINTS, BenchError, logic_level, num
 # (the deadband bench). The transient's cost follows the clock edges.
 SETTLE_CYCLES = 10
 CLOCK_PERIOD = 125e-6
-# d_osc at phase 0 rises half a period in
-CLOCK_DELAY = CLOCK_PERIOD / 2
+CLOCK_DELAY = 62.5e-6
 EDGE = 100e-9
-# The oscillator's first rising edge falls at CLOCK_DELAY, and the lag puts it where an analog edge of
-# length EDGE would cross vccd/2 through its 10 ns bridge.
-CLOCK_LAG = EDGE / 2 + 10e-9
 SAMPLE_LEAD = 1e-6
-# A step of at most 5 us keeps the buffer offset at the end within a few uV of its operating point,
-# where 25 us left it 32 uV away, as the event-domain clock no longer cuts the steps.
-MAX_STEP = 5e-6
+MAX_STEP = 25e-6
 
 # Tester sequence: power up, reset, then each point's search with vcm moved between them
 # Starts and level steps fall between clock edges.
@@ -116,25 +110,19 @@ def cosim_circuit(where, image):
         ".model feedback_switch sw vt={vccd/2} ron=1m roff=1e12",
         ".model inn_switch sw vt={vccd/2} ron=1k roff=1e12",
         "",
-        "* Clock in the event domain",
-        "* An analog clock put about 40 time points on each of its edges, which the circuit never sees.",
-        "vclock clock_control 0 0",
-        "aclock clock_control clock_d tester_clock",
-        f".model tester_clock d_osc cntl_array=[-1 1] freq_array=[{1 / CLOCK_PERIOD:g} {1 / CLOCK_PERIOD:g}] duty_cycle=0.5 "
-        f"init_phase=0 rise_delay={CLOCK_LAG:g} fall_delay={CLOCK_LAG:g}",
-        "",
-        "* Reset, start and point at vccd levels",
+        "* Clock, reset, start and point at vccd levels",
+        f"vclock clock_source 0 pulse(0 {{vccd}} {CLOCK_DELAY:g} {EDGE:g} {EDGE:g} {CLOCK_PERIOD / 2 - EDGE:g} {CLOCK_PERIOD:g})",
         f"vreset reset_source 0 pwl(0 {{vccd}} {RESET_END:g} {{vccd}} {RESET_END + EDGE:g} 0)",
         f"vstart start_source 0 {sources['start']}",
         f"vpoint1 point1_source 0 {sources['point1']}",
         f"vpoint0 point0_source 0 {sources['point0']}",
     ]
-    for name in ("reset", "start", "point1", "point0"):
+    for name in ("clock", "reset", "start", "point1", "point0"):
         lines += [f"r{name} {name} {name}_source 1k", f"c{name} {name} 0 1p"]
     lines += [
         "",
         "* Logic through bridges",
-        "ainput [reset start point1 point0 cmp] [reset_d start_d point1_d point0_d cmp_d] input_bridge",
+        "ainput [clock reset start point1 point0 cmp] [clock_d reset_d start_d point1_d point0_d cmp_d] input_bridge",
         ".model input_bridge adc_bridge in_low={vccd/2} in_high={vccd/2} rise_delay=10n fall_delay=10n",
         f"asar [clock_d reset_d start_d point1_d point0_d cmp_d] [{' '.join(digital)}] trim_sar",
         f'.model trim_sar d_cosim simulation="ivlng" sim_args=["{image}"] delay=10n',

@@ -21,6 +21,7 @@ Measured on single runs at tt, each with its own ngspice session:
 - The `cosim` bench's operating-point search reads `cmp` alone at its trials and measures the buffer only at the code that d_cosim found and at mid-code: 21 ops in place of 37, 36 s in place of 78 s at tt. The smallest residual of each sample is printed by the `trim` bench, on the same seed.
 
 - Tried and reverted: the tester clock of the `cosim` bench as a behavioural source with smooth 100 ns edges, which sets no breakpoints. On the first 22 ms of sample 1 it took 822 time points in place of 1,845 and 12.0 s in place of 14.0 s. In `signoff sim signoff/nanrail.toml cosim --corner tt` the 12 samples that ran through agreed on their codes, but 17 samples failed because the end offsets of the two sessions disagreed by 21 to 40 uV, and 2 runs, the nominal one among them, stopped in Icarus on a time reversal where ngspice rejected a time point after a clock event.
+- Tried and reverted: the 8 kHz tester clock of the `cosim` bench in the event domain (a `d_osc` feeding the logic alone), which puts no analog edges in the transient. The nominal run's transient took 98 s in place of 223 s, but its end offset was 32 uV from the operating-point session's. With a largest step of 5 us it took 136 s, and the two sessions of six samples agreed within 0.35 to 26.4 uV, over the 20 uV of the bench on sample 6. With `reltol` at 1e-4 sample 6 agreed within 1 uV, but the transient took 196 s against 181 s with the analog clock in the same conditions, whose six samples agreed within 1.5 uV.
 
 ## What is left
 The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, with 24.3 minutes in the rows of `signoff/nanrail.toml` and 2.5 in its faults, and that of revision a79fb05, with the same benches, 29.9 minutes (27.4 in the rows), because every run was about 10% slower on the same machine. The rows are bound by the sum of the runs' times: about 214 run-minutes with every core busy, of which the `cosim` bench takes 110 and the `trim` bench 45. The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` bench, about 3 minutes a sample with every core busy, is still most of it. Its cost follows the tester clock's edges: after each edge the time step grows back from about 1 ns, about 25 time points an edge, 344 edges in all. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides. On a machine with fewer cores the run takes longer in proportion.
