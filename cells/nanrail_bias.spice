@@ -26,22 +26,30 @@ xmf1 nf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 xmf2 nf nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fold unit diode, 0.4 V overdrive
 
 * NMOS cascode gate
-* A fold unit replica on nf carries 0.95 of a unit, so it sits just below saturation (0.35 V at tt, 0.51 V at ff).
-* Its cascode replica runs at 4.75x the density of xmnca at 4I, so each fold node sits about 0.1 V above
-* the fold unit's Vdsat, which leaves ndrv about 0.1 V over the cascode's own Vdsat at ff, 110 C.
-xmcn1 casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=19 l=4 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 0.95 of a PMOS unit
-xmcn2 casn casn rcn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica, 0.1 V more Vgs than xmnca
-xmcn3 rcn nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fold unit replica
+* A replica of two fold units on nf carries 0.9 of their current, so it sits in triode at about
+* 1 - sqrt(0.1) = 0.68 of its overdrive (Vds 0.28 V at tt, 0.43 V at ff). Its Vds moves by
+* Vov/(2 sqrt(1 - r)) per unit of the current ratio r, 1.6 Vov here against 2.2 Vov at the former
+* 0.95, where the ratio's 1.3% sigma brought a few samples to saturation and casn up to 160 mV high.
+* Saturation now lies 10% away, eight sigma of the 1.2% left. The cascode replica runs at twice
+* the former current, which gives back most of the Vgs that the lower ratio took: the fold sinks
+* keep 88 mV at ss and the bottom cascodes 91 mV at ff, 3.6 V.
+xmcn1 casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 1.8 PMOS units, 0.9 of two fold units
+xmcn2 casn casn rcn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica; w=5 set casn 24 mV lower at ss
+xmcn3 rcn nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ two fold units
 
 * PMOS cascode gate
 * With the N pair alone the top mirror carries 6I, 1.5 unit currents in each of its units, so the replica diode pr runs at that density.
-* A second replica on pr carries 0.95 of it and sits just below saturation (0.37 V at tt, 0.56 V at ff),
-* and a cascode replica at about 6x the density of xmpcb at 4I adds 0.1 to 0.15 V above it.
-xmcp5 pr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half an NMOS unit
-xmcp4 pr pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ a third of a mirror unit at 1.5x its density
-xmcp1 casp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.8 l=4 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ 0.95 of xmcp5
-xmcp2 casp casp rcp rcp sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode replica; w=2 left xmpcb 46 mV at ff, w=2.5 left the mirror 54 mV at ss, 2.2 splits the room
-xmcp3 rcp pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ mirror replica
+* A second replica on pr carries 0.9 of it and sits in triode (Vds 0.32 V at tt, 0.48 V at ff).
+* Its two current sources are w=16 l=16, so their threshold difference is 1.0 mV sigma against
+* 4.3 mV at the former w=4 l=4, and the ratio's sigma falls from about 3% to 0.8%, which moves
+* rcp by about 4 mV. The cascode replica at l=2 adds the Vsg that the lower ratio took and follows
+* the mirror's Vdsat better over the corners than l=1 did: the mirror gains 16 mV at tt and 22 mV
+* at ss, and xmpcb keeps its room at ff.
+xmcp5 pr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half an NMOS unit's W/L
+xmcp4 pr pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ a third of a mirror unit at 1.5x its density
+xmcp1 casp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14.4 l=16 ad=4.18 as=4.18 pd=29.38 ps=29.38 $ 0.9 of xmcp5
+xmcp2 casp casp rcp rcp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica; w=3.5 set casp 32 mV lower at ff
+xmcp3 rcp pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror replica
 
 * class-AB line abp, translinear with the PMOS driver
 xmp5a p5 p5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver copy, 300/11 gives 330 uA
