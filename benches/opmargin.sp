@@ -9,6 +9,10 @@ vin inp 0 dc 1.65
 vvcm vcm 0 {vdd/2}
 rfb out inn 1
 
+* steps over the input range, fewer in the mismatch rows
+.param steps=24
+.csparam steps={steps}
+
 .control
 * keep running values in variables, each op opens a new plot
 let vhi = @vvdd[dc] - 0.1
@@ -16,9 +20,12 @@ set vlo = 0.1
 set vhi = "$&vhi"
 set track = 0
 
-* step 25 levels over the range at any supply
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  let level = $vlo + $k*($vhi - $vlo)/24
+* step evenly over the range at any supply
+set k = 0
+let count = steps + 1
+set count = "$&count"
+repeat $count
+  let level = $vlo + $k*($vhi - $vlo)/steps
   alter vin dc = level
   echo "margin_point $&level"
   op
@@ -27,6 +34,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   if error > $track
     set track = "$&error"
   end
+  let next = $k + 1
+  set k = "$&next"
 end
 echo "dc_track_error_mv = $track"
 .endc
