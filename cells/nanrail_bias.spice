@@ -30,7 +30,7 @@ xmf2 nf nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.
 * 1 - sqrt(0.1) = 0.68 of its overdrive (Vds 0.28 V at tt, 0.43 V at ff). Its Vds moves by
 * Vov/(2 sqrt(1 - r)) per unit of the current ratio r, 1.6 Vov here against 2.2 Vov at the former
 * 0.95, where the ratio's 1.3% sigma brought a few samples to saturation and casn up to 160 mV high.
-* Saturation now lies 10% away, eight sigma of the 1.2% left. The cascode replica runs at twice
+* Saturation now lies 10% away, about eight sigma of what is left. The cascode replica runs at twice
 * the former current, which gives back most of the Vgs that the lower ratio took: the fold sinks
 * keep 88 mV at ss and the bottom cascodes 91 mV at ff, 3.6 V.
 xmcn1 casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 1.8 PMOS units, 0.9 of two fold units

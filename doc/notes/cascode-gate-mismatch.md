@@ -72,7 +72,7 @@ The other benches at tt, from the same sources, before and after:
 | `offset_trimmed`, `_high`, `_low`, 30 samples | 0.17, 0.27, 0.17 mV | 0.183, 0.259, 0.154 mV |
 | `offset_span`, 30 samples | 0.66 mV | 0.677 mV |
 
-The trim rows before are those of the `.ci/run` of revision 008d858. The others are `signoff sim signoff/nanrail.toml supply`, `swing` and `loop` with `--corner tt` on each bias, and the trim rows after are `signoff sim signoff/nanrail.toml trim --corner tt` (1,004 s on 2 cores). The gain margins at mid-supply fall by 1.3 to 2.6 dB at tt while the phase margins rise by about 2 deg. At ff, where these rows are tightest, `gain_margin` reads 12.3 dB against 12.8 dB before, `gain_margin_rc` 15.3 dB against 16.7 dB, `gain_margin_rails` 20.9 dB against 18.3 dB and `pm_mid` 58.7 deg against 56.8 deg (`signoff sim signoff/nanrail.toml loop --corner ff` on each bias). At ss every row of the `loop` bench is met, the lowest gain margin 16.5 dB and `ugf_iload` 17.3%. Why the gain margins moved was not looked into.
+The trim rows before are those of the `.ci/run` of revision 008d858. The others are `signoff sim signoff/nanrail.toml supply`, `swing` and `loop` with `--corner tt` on each bias, and the trim rows after are `signoff sim signoff/nanrail.toml trim --corner tt` (1,004 s on 2 cores). The gain margins at mid-supply fall by 1.3 to 2.6 dB at tt while the phase margins rise by about 2 deg. At ff, where these rows are tightest, `gain_margin` reads 12.3 dB against 12.8 dB before, `gain_margin_rc` 15.3 dB against 16.7 dB, `gain_margin_rails` 20.9 dB against 18.3 dB and `pm_mid` 58.7 deg against 56.8 deg (`signoff sim signoff/nanrail.toml loop --corner ff` on each bias). At ss every row of the `loop` bench is met, the lowest gain margin 16.5 dB and `ugf_iload` 17.3%. The PMOS gate reference alone gives the whole move: with it and the former NMOS one, `gain_margin` read 14.0 dB and `gain_margin_rc` 17.3 dB at tt (the same `loop` run on that mix). Why `casp` moves the gain margin was not looked into further.
 
 ## Bench time
 The mismatch rows run the `opmargin` bench with `steps = 2`, three input levels (0.1 V, vdd/2 and vdd - 0.1 V), in place of 25. Each lone operating point of the macro takes about 2 to 3 s of gmin stepping. Every limiting device under mismatch sits on the plateau above about 2 V, where the N pair works alone. The 40 samples of the two rows read the same smallest margin at three levels as at five (`steps = 4`), and the first 12 samples of the second draw read at most 0.21 mV more at three levels than at 25 (`signoff sim signoff/nanrail.toml opmargin --corner tt --samples 12 --seed 2 --at steps=24`). A sample took 8.7 s on average at three levels, 12.5 s at five and 48 s at 25, so the two rows add about 6 core-minutes to CI, under a minute on 8 cores.
