@@ -185,7 +185,7 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - at most 1%, at least 98%
      - extracted
    * - Trim sequence
-     - ``pd`` release to the last ``done``, three searches of 10 ms bits, d_cosim
+     - ``pd`` release to the last ``done``, three searches of 1.25 ms bits, d_cosim
      - 170.4 ms (tt)
      - goal 25 ms (not met)
      - extracted, and RTL
@@ -339,19 +339,21 @@ Three codes are trimmed, each in two's complement. Code 0 gives no correction, a
      - where the N pair is off, near ground
      - -4 to +3.75 mV
 
-Near ``vdd`` only the N pair works and near ground only the P pair, so the offset there differs from the mid-supply offset by about half the difference of the two pairs' offsets. Each rail DAC is fed from a gate in the trim reference: a small copy of the monitor pair of the other rail carries its whole tail wherever that pair conducts, and a copy of it, 1.1 times the rail reference, holds the gate shut. The gate opens as the pair of the other rail turns off, so the rail code comes in across the hand-over region and acts fully at its trim point. At mid-supply both gates are shut, and the mid-supply trim is as before.
+Near ``vdd`` only the N pair works and near ground only the P pair, so the offset there differs from the mid-supply offset by about half the difference of the two pairs' offsets. Each rail DAC is fed from a gate in the trim reference: a small copy of the monitor pair of the other rail carries its whole tail wherever that pair conducts, and a copy of it, 1.15 times the rail reference, holds the gate shut. The gate opens as the pair of the other rail turns off, so the rail code comes in across the hand-over region and acts fully at its trim point. At mid-supply both gates are shut, and the mid-supply trim is as before.
 
 Each code is found with the amplifier run open loop as a comparator. The search works on the offset-binary code (the sign bit inverted), starts at mid-code and keeps a bit while ``cmp`` is low. The tester sequence, with ``rtl/nanrail_trim_sar.sv`` or the tester itself running the search:
 
 1. Apply ``vdd`` = 3.3 V and ``vccd`` = 1.8 V with ``pd`` high, then take ``pd`` low and wait at least 0.1 ms for the bias, the reference and the output to settle.
 2. Drive ``vcm`` to 1.65 V through at most 1 kohm. ``inp`` and ``inn`` may stay where they are, because trim mode disconnects them.
-3. Search ``trim[5:0]``: assert ``tm``, and for each of the six bits from the sign bit down set the bit under test over the bits already kept, wait 10 ms, and read ``cmp``. Keep the bit if ``cmp`` is low. Release ``tm``.
-4. Move ``vcm`` to ``vdd`` - 0.3 V, wait 3 ms, and search the five bits of ``trim_high[4:0]`` in the same way, with ``trim[5:0]`` held.
-5. Move ``vcm`` to 0.3 V, wait 3 ms, and search ``trim_low[4:0]``, with the other two codes held.
+3. Search ``trim[5:0]``: assert ``tm``, and for each of the six bits from the sign bit down set the bit under test over the bits already kept, wait at least 1 ms, and read ``cmp``. Keep the bit if ``cmp`` is low. Release ``tm``.
+4. Move ``vcm`` to ``vdd`` - 0.3 V, wait 0.25 ms, and search the five bits of ``trim_high[4:0]`` in the same way, with ``trim[5:0]`` held.
+5. Move ``vcm`` to 0.3 V, wait 0.25 ms, and search ``trim_low[4:0]``, with the other two codes held.
 6. Write the three codes into the fuses or registers that hold them in the application.
 7. Optionally measure the offset in a buffer connection at each of the three points to confirm it, at most 0.5 mV.
 
-With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so a 1 kHz clock gives the 10 ms bit. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes 170.4 ms (tt). This is over the 25 ms that the project set itself for the sequence (row ``trim_time``, listed in ``signoff/pending``). With the compensation out, ``out`` is carried across ``vdd``/2 only through the drivers' gate-drain capacitance, and a residual of 18 uV takes about 0.75 ms to flip ``cmp`` from the far rail. A 1 ms bit therefore left a residual of about 1 uV on one of the 30 samples decided differently from its operating point, which the specification does not allow. In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
+With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so an 8 kHz clock gives a 1.25 ms bit with 1 ms for the amplifier to settle. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes {trim_time} (tt). In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
+
+With the compensation out in trim mode, ``out`` would run to a rail after each trial and pull both driver gates to the far end of their range, and the next trial would have to bring them back with the residual's current alone, about 80 pA for each uV. A clamp in the output stage stops ``out`` about 0.35 V either side of ``vdd``/2 by feeding its excess into the far driver gate, so the gates stay within a few mV of balance. A decision from the far rail then moves about {charge} into the driver gates, and within the 1 ms of settling a residual as small as {deadband} is carried across the ``cmp`` trip (``deadband`` bench, row ``trim_deadband``, at most 0.5 uV). Without the clamp the same decision moved about 1 pC, which left residuals under 1.5 uV to the history of the search at a 10 ms bit. The clamp's gates are held at the rails when ``tm`` is low, so it draws no current and adds only a few fF to ``out`` and the driver gates in normal operation.
 
 The search logic is checked by a self-checking testbench around the model's trim transfer at all three points, 16576 cases over offsets beyond both ends of each range with DAC bit errors up to 5%, steps of 250 to 300 uV and the model bench's steps at ss and ff, held codes, reserved points and whole tester sequences, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in 2,066 um2 (199 cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, 0.79 ns at the slow corner and 0.17 ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``).
 
