@@ -36,7 +36,7 @@ OFF_DEVICES = [("ppair", P_WIDTH, P_LENGTH), ("pmonitor", P_WIDTH * model.MONITO
 GATE_VOLTAGES = (-0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 
 # Miller capacitors as drawn, two of them
-MILLER_SIDE = 33
+MILLER_SIDE = 34.3
 MILLER_COUNT = 2
 LOAD = 100e-12
 # Both driver gates move together through the class-AB pair, so their gate capacitances add up at the stage input

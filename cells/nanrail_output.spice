@@ -4,7 +4,9 @@
 * PMOS driver, thirteen fingers of 30 um
 * 3 mA within 0.25 V of vdd at ss, 110 C needs about 300 um with the gate 0.7 V from vss.
 * The drivers are 30% wider than that, so the quiescent current and gm,out rise with the input gm.
-xpdr0 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ 425 uA quiescent from the abp loop, 390/11 of the copy
+* The class-AB copies set 409 uA at tt, because gm,out places the second pole into 100 pF at mid-supply,
+* where the phase margin is thinnest.
+xpdr0 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ 409 uA quiescent at tt from the abp loop, 48 times the copy
 xpdr1 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xpdr2 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xpdr3 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
@@ -20,7 +22,7 @@ xpdr12 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd
 
 * NMOS driver, eight fingers of 19.5 um, 2.5 times less than the PMOS like the copies
 * 3 mA within 0.25 V of vss at ss, 110 C with the gate 0.7 V from vdd
-xndr0 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79 $ 425 uA quiescent from the abn loop, 156/4.4 of the copy
+xndr0 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79 $ 409 uA quiescent at tt from the abn loop, 49 times the copy
 xndr1 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
 xndr2 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
 xndr3 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
@@ -32,17 +34,21 @@ xndr7 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828
 * Miller capacitors to the cascode sources
 * Each capacitor returns its current through the source of a summing-stage cascode (ftb above, fbb below),
 * so the output-stage gain A2, only 1.3 to 2.9 into 300 ohm, no longer sets the UGF.
-* UGF = gm,in / (2 pi 4.4 pF), and the 70 uS of both pairs at ss give 2.5 MHz before the second pole.
+* UGF = gm,in / (2 pi Cc) with 4.7 pF in all, 5.2 pF at high C, so the 70 uS of both pairs at ss give 2.1 MHz.
 * No nulling resistor is needed, because the cascode passes no signal back from its drain and leaves no right-half-plane zero.
-* Its 1/gm of 1.5 to 2.7 kohm and the switch in series put a left-half-plane zero near 15 MHz.
+* Its 1/gm of 1.5 to 1.8 kohm at tt, mid-supply, and the switch in series put a left-half-plane zero near 35 to 40 MHz.
+* At 3.0 V the mid-supply common mode lies in the hand-over, where each pair's current moves with the
+* common mode, and the top mirror's delay turns that into a right-half-plane zero near 25 MHz at ss. Its lag
+* grows with the UGF, which follows 1/(R C), so the capacitors are sized at the low-R, low-C corners,
+* 8% larger than the UGF alone needs.
 * Each capacitor also closes an inner loop through its cascode, driver and load. Above the corner of the
 * switch resistance and Cc that path turns resistive, and with a driver carrying 3 mA into 10 pF the
 * inner loop peaked near 100 MHz (8 dB of gain margin at ss), so the switches are sized for about 400 ohm.
 * The switches sit on the out side. A plate left floating on ftb or fbb would follow out past the rails in trim mode.
-xcc1 ftb cp sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, bottom plate on the switched side
-xsw1p cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ open in trim mode, with xsw1n about 400 ohm at ss (out at 1.75 V), corner with Cc near 180 MHz
+xcc1 ftb cp sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3 $ 2.35 pF, bottom plate on the switched side
+xsw1p cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ open in trim mode, with xsw1n about 400 ohm at ss (out at 1.75 V), corner with Cc near 170 MHz
 xsw1n cp tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ open in trim mode, carries the lower half of the range
-xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF
+xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3 $ 2.35 pF
 xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
