@@ -1,7 +1,7 @@
 Nanrail datasheet
 =================
 
-Nanrail is a rail-to-rail input and output buffer amplifier, delivered as a hard macro for SKY130 on the 5 V devices (``g5v0d10v5``). It runs from 3.0 to 3.6 V on ``vdd`` with a 1.62 to 1.98 V logic supply on ``vccd``, over 0 to 110 C, and drives up to 100 pF alone or in parallel with 300 ohm returned to mid-supply. The input stage holds its transconductance nearly constant from ground to ``vdd`` with N and P monitor pairs that move the tail currents between 4I and I, so the unity-gain frequency barely changes with common mode. A folded summing stage with replica-biased cascodes adds the pair currents and drives a class-AB common-source output. Two 2.2 pF capacitors from the output to the sources of the summing-stage cascodes compensate the loop, which keeps the unity-gain frequency nearly independent of the load current. A 6-bit current DAC in the summing stage cancels the input offset in 0.25 mV steps. Two 5-bit DACs trim the offset again near each rail, each passed by a gate only where the pair of the other rail is off, so the trimmed offset holds from ground to ``vdd``. The DAC reference follows the input gm over temperature, so the step, and with it the trimmed offset, barely moves from 0 to 110 C. The three codes are found once on the production tester.
+Nanrail is a rail-to-rail input and output buffer amplifier, delivered as a hard macro for SKY130 on the 5 V devices (``g5v0d10v5``). It runs from 3.0 to 3.6 V on ``vdd`` with a 1.62 to 1.98 V logic supply on ``vccd``, over 0 to 110 C, and drives up to 100 pF alone or in parallel with 300 ohm returned to mid-supply. The input stage holds its transconductance nearly constant from ground to ``vdd`` with N and P monitor pairs that move the tail currents between 4I and I, so the unity-gain frequency barely changes with common mode. A folded summing stage with replica-biased cascodes adds the pair currents and drives a class-AB common-source output. Two 2.35 pF capacitors from the output to the sources of the summing-stage cascodes compensate the loop, which keeps the unity-gain frequency nearly independent of the load current. A 6-bit current DAC in the summing stage cancels the input offset in 0.25 mV steps. Two 5-bit DACs trim the offset again near each rail, each passed by a gate only where the pair of the other rail is off, so the trimmed offset holds from ground to ``vdd``. The DAC reference follows the input gm over temperature, so the step, and with it the trimmed offset, barely moves from 0 to 110 C. The three codes are found once on the production tester.
 
 You make a buffer by tying ``inn`` to ``out`` outside the macro. The macro is power-gated with ``pd`` between uses.
 
