@@ -1,29 +1,30 @@
 * Nanrail bias
 .subckt nanrail_bias vdd vss pdh enh nb pb nf casn casp abp abn
 
-* beta multiplier, unit current 12 uA
-* NMOS unit w=8 l=4 runs at 1.5 uA/sq, moderate inversion, so R sets the current
+* beta multiplier, unit current 8.6 uA at tt
+* The NMOS unit w=8 l=4 runs at 4.3 uA/sq (Vov 0.28 V, gm/Id 6.5), in strong inversion,
+* so its density and R set the current together. Each of the four M units runs at 1.1 uA/sq.
 xm1 nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, gate line of every tail
 xm2a pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M = 4, four repeated units
 xm2b pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2c pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2d pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr1 rs vss vss sky130_fd_pr__res_high_po w=1 l=40 $ dVgs of about 0.17 V at 12 uA
-xm3 nb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA at 0.6 uA/sq
+xr1 rs vss vss sky130_fd_pr__res_high_po w=1 l=40 $ 13.4 kohm, dVgs 0.11 V at tt
+xm3 nb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 8.6 uA at 1.7 uA/sq
 xm4 pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode, gate line of every PMOS unit
 
 * start-up, no current once running
 * su is precharged to vdd in power-down and held there by the MOS cap on a supply ramp;
 * the running bias discharges it through msd, so msu is off in normal operation
 xmpre su enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge in power-down
-xmcap vdd su vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.1 pF to vdd, ten times the msu gate
+xmcap vdd su vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 45 fF to vdd with su at vdd, 30 times the msu gate
 xmsd su nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharge, strong once nb is up
 xmsu pb su sux vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls pb down to kick the loop
 xmse sux enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series enable, open in power-down
 
 * fold sink reference, fold unit w=15 l=15 for matching
-xmf1 nf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA
-xmf2 nf nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fold unit diode, 0.4 V overdrive
+xmf1 nf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 8.6 uA
+xmf2 nf nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fold unit diode, 0.42 V overdrive
 
 * NMOS cascode gate
 * A replica of two fold units on nf carries 0.9 of their current, so it sits in triode at about
@@ -46,7 +47,7 @@ xmcn3 rcn nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=15 ad=8.7 as=8.7 pd=60.
 * the mirror's Vdsat better over the corners than l=1 did: the mirror gains 16 mV at tt and 22 mV
 * at ss, and xmpcb keeps its room at ff.
 xmcp5 pr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half an NMOS unit's W/L
-xmcp4 pr pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ a third of a mirror unit at 1.5x its density
+xmcp4 pr pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 1 against a mirror unit's 3.75, at its density with the N pair alone
 xmcp1 casp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14.4 l=16 ad=4.18 as=4.18 pd=29.38 ps=29.38 $ 0.9 of xmcp5
 xmcp2 casp casp rcp rcp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica; w=3.5 set casp 32 mV lower at ff
 xmcp3 rcp pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror replica

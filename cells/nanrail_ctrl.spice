@@ -20,7 +20,7 @@ xhold_up7 pull7 vss pull6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 
 xhold_up8 pull8 vss pull7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
 xhold_up9 pull9 vss pull8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
 xhold_up10 pd_hold vss pull9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_keep pd_hold hold_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4.5 uA, a fifteenth of the release device
+xhold_keep pd_hold hold_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4.5 uA at 3.6 V, a fifteenth of the release device
 
 * Release power-down from vccd
 xrelease pd_hold pd_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15x the keeper at 1.62 V, ss, 0 C, 3.6 V

@@ -46,26 +46,26 @@ xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF
 xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* trim-mode clamp of out, about 1.3 V to 2.0 V at 3.3 V
+* trim-mode clamp of out, about 1.3 V to 1.9 V at 3.3 V
 * With the compensation out, a decision from a rail must first bring the driver gates back from it,
 * and out then returns through the drivers' Cgd. Each clamp feeds out's excess into the far driver
 * gate, so out stops at an edge with the gates a few mV from balance. Each clamp's source is out
-* itself, so its edge sits 0.35 V from vdd/2, where it passes under 0.1 nA, and when tm is low
+* itself, so its edge sits 0.15 to 0.35 V from vdd/2, and at vdd/2 it passes under 0.1 nA. When tm is low
 * its gate is at a rail, so it passes nothing.
 xkp ndrv kgp out vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts once out is above kgp + |Vtp|
 xkn pdrv kgn out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts once out is below kgn - Vtn
 
-* clamp gate kgp, one NMOS diode at about 0.85 uA
+* clamp gate kgp, one NMOS diode at about 1 uA
 xkbp kbp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of a PMOS unit
 xkbps kgp tmh_b kbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
-xkdp kgp kgp kdp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, kgp near 0.7 V
+xkdp kgp kgp kdp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, kgp near 0.8 V
 xkdps kdp tmh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
 xkup kgp tmh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds xkp off outside trim mode
 
-* clamp gate kgn, one PMOS diode at about 1 uA
+* clamp gate kgn, one PMOS diode at about 0.9 uA
 xkbn kbn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of an NMOS unit
 xkbns kgn tmh kbn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
-xkdn kgn kgn kdn vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, kgn near 2.35 V
+xkdn kgn kgn kdn vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion, kgn near 2.25 V
 xkdns kdn tmh_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
 xkdown kgn tmh_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds xkn off outside trim mode
 

@@ -4,7 +4,7 @@
 * gate-source voltage over a resistor, about 5 uA
 * Vgs of xm1 falls with temperature, so this part of the sum falls while the
 * beta-multiplier part rises, and the input gm lies in between.
-xm1 vy vx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the loop current, Vgs about 0.95 V at tt
+xm1 vy vx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.4 uA from xm3, Vgs about 0.95 V at tt
 xm2 vp vy vx vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, carries the resistor current
 xm3 vy vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of xm4 into xm1
 xm4 vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ loop diode
@@ -63,17 +63,18 @@ xpd10 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4
 xpd11 psl psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mid DAC reference, 4 units into its 32-unit diode
-xdm1 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.64 uA in all, 32 LSB of 0.25 mV x 80 uS
+xdm1 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.65 uA in all, 32 LSB of 0.25 mV x 80 uS at tt
 xdm2 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdm3 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdm4 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * high gate, the high DAC diode less a copy of the P sense current
 * The sense tail is 11 units against 2 of the reference, and the copy 1.05 of the 5 drain units,
-* so the copy is 1.15 times the reference and the gate stays shut while the P sense pair carries
-* more than 87% of its tail. At ss with low R and C, 3.0 V, the pair carries 88% of it at
+* so the copy is 1.15 times the reference by size and the gate stays shut while the P sense pair carries
+* more than 87% of its tail. At tt, mid-supply, the copy reads 1.10 times the reference, because the
+* sense tail units sit at 0.42 V and the reference units at 3.05 V. At ss with low R and C, 3.0 V, the pair carries 88% of it at
 * mid-supply, where a copy of 1.1 times the reference left the gate 4.8% open.
-xhr1 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.32 uA, 16 LSB
+xhr1 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.33 uA, 16 LSB
 xhr2 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhs1 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ P sense drains, strong inversion for the copy's matching
 xhs2 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24
