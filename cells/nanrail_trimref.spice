@@ -70,10 +70,11 @@ xdm4 idac psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4
 
 * high gate, the high DAC diode less a copy of the P sense current
 * The sense tail is 11 units against 2 of the reference, and the copy 1.05 of the 5 drain units,
-* so the copy is 1.15 times the reference by size and the gate stays shut while the P sense pair carries
-* more than 87% of its tail. At tt, mid-supply, the copy reads 1.10 times the reference, because the
-* sense tail units sit at 0.42 V and the reference units at 3.05 V. At ss with low R and C, 3.0 V, the pair carries 88% of it at
-* mid-supply, where a copy of 1.1 times the reference left the gate 4.8% open.
+* so the copy is 1.15 times the reference by size and the gate stays shut while the P sense pair
+* carries more than 87% of its tail. At tt, mid-supply, the copy reads 1.10 times the reference
+* (shut above 91%), because the sense tail units sit at 0.42 V and the reference units at 3.05 V.
+* At ss with low R and C, 3.0 V, the pair carries 88% of it at mid-supply, where a copy of
+* 1.1 times the reference left the gate 4.8% open.
 xhr1 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.33 uA, 16 LSB
 xhr2 irh psl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhs1 spd spd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.33 l=20 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ P sense drains, strong inversion for the copy's matching
