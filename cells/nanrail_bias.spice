@@ -53,14 +53,14 @@ xmcp2 casp casp rcp rcp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=
 xmcp3 rcp pr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror replica
 
 * class-AB line abp, translinear with the PMOS driver
-xmp5a p5 p5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ driver copy, 8.6 uA at tt for 409 uA in the driver
-xmp5b abp abp p5 p5 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ AB device copy at 12 uA, weak inversion
-xmp5s abp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS unit, 12 uA
+xmp5a p5 p5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ driver copy, 8.6 uA at tt for 406 uA in the driver
+xmp5b abp abp p5 p5 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ AB device copy, 8.6 uA at tt, near weak inversion (gm/Id 16)
+xmp5s abp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS unit, 8.6 uA at tt
 
 * class-AB line abn, translinear with the NMOS driver
-xmn5s abn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 12 uA
-xmn5b abn abn n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ AB device copy at 12 uA
-xmn5a n5 n5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ driver copy, 8.4 uA at tt for 409 uA in the driver
+xmn5s abn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 8.4 uA at tt
+xmn5b abn abn n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ AB device copy, 8.4 uA at tt
+xmn5a n5 n5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ driver copy, 8.4 uA at tt for 406 uA in the driver
 
 * power-down clamps
 xcpb pb enh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short channel, only holds a gate line

@@ -4,9 +4,9 @@
 * PMOS driver, thirteen fingers of 30 um
 * 3 mA within 0.25 V of vdd at ss, 110 C needs about 300 um with the gate 0.7 V from vss.
 * The drivers are 30% wider than that, so the quiescent current and gm,out rise with the input gm.
-* The class-AB copies set 409 uA at tt, because gm,out places the second pole into 100 pF at mid-supply,
+* The class-AB copies set 406 uA at tt, because gm,out places the second pole into 100 pF at mid-supply,
 * where the phase margin is thinnest.
-xpdr0 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ 409 uA quiescent at tt from the abp loop, 48 times the copy
+xpdr0 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29 $ 406 uA quiescent at tt from the abp loop, 47 times the copy
 xpdr1 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xpdr2 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xpdr3 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
@@ -22,7 +22,7 @@ xpdr12 out pdrv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=4.35 as=4.35 pd
 
 * NMOS driver, eight fingers of 19.5 um, 2.5 times less than the PMOS like the copies
 * 3 mA within 0.25 V of vss at ss, 110 C with the gate 0.7 V from vdd
-xndr0 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79 $ 409 uA quiescent at tt from the abn loop, 49 times the copy
+xndr0 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79 $ 406 uA quiescent at tt from the abn loop, 48 times the copy
 xndr1 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
 xndr2 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79
 xndr3 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828 pd=19.79 ps=19.79

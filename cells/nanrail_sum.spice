@@ -43,8 +43,8 @@ xmpcb pdrv casp ftb ftb sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1 ad=43.5 as=43.5 p
 xmnfc pma abn nma vss sky130_fd_pr__nfet_g5v0d10v5 w=43.75 l=1 ad=12.69 as=12.69 pd=88.08 ps=88.08 $ same as the output-branch NMOS, so nma tracks ndrv
 
 * class-AB control of the output branch, near weak inversion so the branch current barely moves Iq
-* The branch's 37 uA splits into 17 uA and 20 uA at tt, and at 2.19 times the copies' width
-* the two devices run within 8% of the density of the abp and abn copies.
-xmpab ndrv abp pdrv pdrv sky130_fd_pr__pfet_g5v0d10v5 w=87.5 l=1 ad=25.38 as=25.38 pd=175.6 ps=175.6 $ 17 uA, 2.19x the abp copy, 0.92 of its density
-xmnab pdrv abn ndrv vss sky130_fd_pr__nfet_g5v0d10v5 w=43.75 l=1 ad=12.69 as=12.69 pd=88.08 ps=88.08 $ 20 uA, 2.19x the abn copy, 1.07 of its density
+* The branch's 37 uA splits into 16 uA and 21 uA at tt, and at 2.19 times the copies' width
+* the two devices run within 14% of the density of the abp and abn copies.
+xmpab ndrv abp pdrv pdrv sky130_fd_pr__pfet_g5v0d10v5 w=87.5 l=1 ad=25.38 as=25.38 pd=175.6 ps=175.6 $ 16 uA, 2.19x the abp copy, 0.86 of its density
+xmnab pdrv abn ndrv vss sky130_fd_pr__nfet_g5v0d10v5 w=43.75 l=1 ad=12.69 as=12.69 pd=88.08 ps=88.08 $ 21 uA, 2.19x the abn copy, 1.13 of its density
 .ends nanrail_sum

@@ -20,8 +20,8 @@ A block's supply current is the sum of the drain and source currents of its devi
      - 0.2 uA
      - none
    * - ``nanrail_bias`` (``xbias``)
-     - 58.8 uA
-     - ``xm3`` 8.59 uA, ``xm1`` 8.59 uA, ``xmp5s`` 8.59 uA, ``xmp5b`` 8.59 uA, ``xmp5a`` 8.59 uA, ``xmf2`` 8.57 uA, ``xmf1`` 8.57 uA, ``xm4`` 8.46 uA, ``xmn5s`` 8.44 uA, ``xmn5b`` 8.44 uA, ``xmn5a`` 8.44 uA, ``xmcn3`` 8.12 uA, ``xmcn2`` 8.12 uA, ``xmcn1`` 8.12 uA, ``xmcp5`` 4.13 uA, ``xmcp4`` 4.13 uA, ``xmcp3`` 3.91 uA, ``xmcp2`` 3.91 uA, ``xmcp1`` 3.91 uA, ``xm2d`` 2.12 uA, ``xm2c`` 2.12 uA, ``xm2b`` 2.12 uA, ``xm2a`` 2.12 uA
+     - 65.9 uA
+     - ``xmcn3`` 15.3 uA, ``xmcn2`` 15.3 uA, ``xmcn1`` 15.3 uA, ``xm3`` 8.59 uA, ``xm1`` 8.59 uA, ``xmp5s`` 8.58 uA, ``xmp5b`` 8.58 uA, ``xmp5a`` 8.58 uA, ``xmf2`` 8.57 uA, ``xmf1`` 8.57 uA, ``xm4`` 8.46 uA, ``xmn5s`` 8.43 uA, ``xmn5b`` 8.43 uA, ``xmn5a`` 8.43 uA, ``xmcp5`` 4.16 uA, ``xmcp4`` 4.16 uA, ``xmcp3`` 3.75 uA, ``xmcp1`` 3.75 uA, ``xmcp2`` 3.75 uA, ``xm2d`` 2.12 uA, ``xm2c`` 2.12 uA, ``xm2b`` 2.12 uA, ``xm2a`` 2.12 uA
    * - ``nanrail_trimref`` (``xtrimref``)
      - 13.3 uA
      - ``xm4`` 5 uA, ``xm2`` 5 uA, ``xm3`` 1.43 uA, ``xm1`` 1.43 uA, ``xwv`` 1.37 uA
@@ -29,11 +29,11 @@ A block's supply current is the sum of the drain and source currents of its devi
      - 73.6 uA
      - ``xtn1 to xtn4`` 4 x 10.5 uA, ``xtp1 to xtp4`` 4 x 10.3 uA, ``xtn5 to xtn7`` 3 x 10.5 uA, ``xtp5 to xtp7`` 3 x 10.3 uA, ``xnm2`` 15.8 uA, ``xnm1`` 15.8 uA, ``xpm1`` 15.4 uA, ``xpm2`` 15.4 uA, ``xn2`` 5.63 uA, ``xn1`` 5.63 uA, ``xp1`` 4.76 uA, ``xp2`` 4.76 uA, ``xns2`` 0.865 uA, ``xps1`` 0.865 uA, ``xns1`` 0.865 uA, ``xps2`` 0.864 uA
    * - ``nanrail_sum`` (``xsum``)
-     - 86.9 uA
-     - ``xmpa1 to xmpa4`` 4 x 10.9 uA, ``xmpb1 to xmpb4`` 4 x 10.9 uA, ``xmnb1 to xmnb4`` 4 x 10.5 uA, ``xmna1 to xmna4`` 4 x 10.5 uA, ``xmpca`` 37.1 uA, ``xmnfc`` 37.1 uA, ``xmnca`` 37.1 uA, ``xmpcb`` 37.1 uA, ``xmncb`` 37.1 uA, ``xmnab`` 19.9 uA, ``xmpab`` 17.3 uA
+     - 86.7 uA
+     - ``xmpa1 to xmpa4`` 4 x 10.8 uA, ``xmpb1 to xmpb4`` 4 x 10.8 uA, ``xmnb1 to xmnb4`` 4 x 10.5 uA, ``xmna1 to xmna4`` 4 x 10.5 uA, ``xmpca`` 37.1 uA, ``xmnfc`` 37.1 uA, ``xmnca`` 37.1 uA, ``xmpcb`` 37.1 uA, ``xmncb`` 37.1 uA, ``xmnab`` 20.9 uA, ``xmpab`` 16.2 uA
    * - ``nanrail_output`` (``xout``)
-     - 312.7 uA
-     - ``xpdr0 to xpdr12`` 13 x 24.1 uA, ``xndr0 to xndr7`` 8 x 39.1 uA
+     - 406.1 uA
+     - ``xndr0 to xndr7`` 8 x 50.8 uA, ``xpdr0 to xpdr12`` 13 x 31.2 uA
    * - ``nanrail_trimdac`` (``xdac``)
      - 0.0 uA
      - ``xib_switch`` 0.659 uA, ``xbit5_switch`` 0.659 uA
@@ -44,5 +44,5 @@ A block's supply current is the sum of the drain and source currents of its devi
      - 0.0 uA
      - none
    * - All blocks
-     - 545.4 uA
-     - the supply source reads 545.4 uA
+     - 645.7 uA
+     - the supply source reads 645.7 uA

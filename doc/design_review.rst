@@ -175,7 +175,7 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 33
      - Phase margin after the UGF change: a larger gm,in and a smaller Cc lower p2 against the UGF, and the margin at a rail could fall to 37 to 45 deg.
      - serious
-     - p2 from the full pole-splitting expression at least 2.2 times the UGF, the output stage's gm raised alongside: drivers of about 425 uA, two Miller capacitors of 2.2 pF, Miller switches three times wider against the inner loop's ring (notes: phase margin at ff after the UGF was raised, gain margin with 3 mA into 10 pF).
+     - p2 from the full pole-splitting expression at least 2.2 times the UGF, the output stage's gm raised alongside: drivers of 313 uA at tt and two Miller capacitors of 2.2 pF (raised to 406 uA and 2.35 pF for the low-RC crossings, row 40), Miller switches three times wider against the inner loop's ring (notes: phase margin at ff after the UGF was raised, gain margin with 3 mA into 10 pF).
      - Rows ``pm_c`` (61.0 deg), ``pm_rc`` (64.9 deg), ``pm_iload`` (64.8 deg) and ``pm_mid`` (56.8 deg), worst at ff, in the ``.ci/run`` named in the README.
    * - 34
      - Supply current: scaling the unit current at the beta multiplier scales every mirror by 4/3, about 0.83 mA.

@@ -16,9 +16,9 @@ Each figure is from `signoff sim signoff/nanrail.toml deadband --corner tt`, sch
 | none | rails | 0.61 ms (low point, down) | 0.96 pC | 1.53 uV | |
 | `out` into the near gates (PMOS to `pdrv`, NMOS to `ndrv`), `kgn` from a PMOS diode of W/L 0.08 | about 0.7 to 2.5 V | 0.059 ms | 0.094 pC | 0.15 uV | 3.5 uV, the NMOS passed 0.28 nA at balance |
 | the same, `kgn` diode of W/L 0.05 | about 0.6 to 2.5 V | 0.078 ms | 0.124 pC | 0.19 uV | 0.03 uV |
-| `out` into the far gates (PMOS to `ndrv`, NMOS to `pdrv`) | about 1.3 to 2.0 V | 0.016 ms | 0.025 pC | 0.039 uV | 0.2 uV |
+| `out` into the far gates (PMOS to `ndrv`, NMOS to `pdrv`) | about 1.3 to 1.9 V | 0.016 ms | 0.025 pC | 0.039 uV | 0.2 uV |
 
-With the clamps on the near gates, each clamp's conducting terminal at balance is the gate, not `out`, so its edge must keep 0.35 V from the gate's balance voltage (2.12 V and 0.97 V), and the window on `out` stays wide. Crossed to the far gates, each clamp has `out` itself for its source at balance, so the window closes to about 0.35 V either side of `vdd`/2, and the feedback keeps its sign: `out` above the window raises `ndrv`, and `out` below it lowers `pdrv`.
+With the clamps on the near gates, each clamp's conducting terminal at balance is the gate, not `out`, so its edge must keep 0.35 V from the gate's balance voltage (2.12 V and 0.97 V), and the window on `out` stays wide. Crossed to the far gates, each clamp has `out` itself for its source at balance, so the window closes to 0.25 to 0.35 V either side of `vdd`/2, and the feedback keeps its sign: `out` above the window raises `ndrv`, and `out` below it lowers `pdrv`.
 
 ## Fix
 The output stage has the crossed clamp, whose gates `kgp` and `kgn` come from one weak-inversion diode each, fed from the bias lines in trim mode and held at a rail when `tm` is low, so the clamp passes nothing and adds a few fF to `out` and the gates outside trim mode. Its balance moves 0.2 uV from the circuit without it, which the operating-point search sees in the same way.
