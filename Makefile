@@ -5,14 +5,14 @@ CROSSINGS := benches/crossings.toml
 CORNER ?= tt
 # more signoff sim options for the longer runs, for example -j 2
 SIMFLAGS ?=
-BENCHES := buffer startup ugf loop wake slew opmargin swing supply ctrl railgate trim cosim model
+BENCHES := buffer startup ugf loop wake slew opmargin swing supply ctrl railgate deadband trim cosim model
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout yosys openroad sta
 BLOCKS := nanrail_input nanrail_sum nanrail_trimdac nanrail_raildac
 
-.PHONY: all install build rtl layout layout_plot plots test check signoff gm sumfold step sar $(BENCHES) flow crossings trimrange mismatch ringing clean
+.PHONY: all install build rtl layout layout_plot plots currents test check signoff gm sumfold step sar $(BENCHES) flow crossings trimrange mismatch ringing clean
 
 all: build buffer
 
@@ -47,6 +47,11 @@ layout_plot: layout
 plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	$(PYTHON) doc/plots.py
+
+# the datasheet's table of supply and device currents, on the schematics at tt
+currents: layout
+	$(SIGNOFF) sim $(CONFIG) currents --corner tt --schematic --out build/signoff/currents
+	$(PYTHON) doc/currents.py
 
 # one bench at one corner, CORNER=ss or ff for the others
 $(BENCHES): layout

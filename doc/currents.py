@@ -17,17 +17,9 @@ OUTPUT = ROOT / "doc/currents.rst"
 # Device groups that carry less than this are switches, clamps and logic, and are left out of the table
 SHOWN_UA = 0.5
 
-HEAD = """Supply and device currents
-==========================
+HEAD = """.. Written by doc/currents.py from the currents bench, run make currents to remake it.
 
-The table gives each block's current from ``vdd`` and the currents of its biased devices, with the macro as a unit-gain buffer at mid-supply, mid-codes and no load current, at tt, 3.3 V, 27 C. It is written by ``doc/currents.py`` from the device currents that the ``currents`` bench prints on the schematics:
-
-.. code-block:: sh
-
-   signoff sim signoff/nanrail.toml currents --corner tt --schematic --out build/signoff/currents
-   python3 doc/currents.py
-
-A block's supply current is the sum of the drain and source currents of its devices on ``vdd``. Repeated units are given as their count times the current of one, which is the largest of the group. Devices that carry under {shown} uA (switches, clamps, logic and power-down devices) are left out.
+The table gives each block's current from ``vdd`` and the currents of its biased devices, with the macro as a unit-gain buffer at mid-supply, mid-codes and no load current, at tt, 3.3 V, 27 C, on the schematics (``make currents``, which runs the ``currents`` bench with ``--schematic`` and then ``doc/currents.py``). A block's supply current is the sum of the drain and source currents of its devices on ``vdd``. Repeated units are given as their count times the current of one, the largest of the group. Devices that carry under {shown} uA (switches, clamps, logic and power-down devices) are left out.
 
 """
 

@@ -1,14 +1,6 @@
-Supply and device currents
-==========================
+.. Written by doc/currents.py from the currents bench, run make currents to remake it.
 
-The table gives each block's current from ``vdd`` and the currents of its biased devices, with the macro as a unit-gain buffer at mid-supply, mid-codes and no load current, at tt, 3.3 V, 27 C. It is written by ``doc/currents.py`` from the device currents that the ``currents`` bench prints on the schematics:
-
-.. code-block:: sh
-
-   signoff sim signoff/nanrail.toml currents --corner tt --schematic --out build/signoff/currents
-   python3 doc/currents.py
-
-A block's supply current is the sum of the drain and source currents of its devices on ``vdd``. Repeated units are given as their count times the current of one, which is the largest of the group. Devices that carry under 0.5 uA (switches, clamps, logic and power-down devices) are left out.
+The table gives each block's current from ``vdd`` and the currents of its biased devices, with the macro as a unit-gain buffer at mid-supply, mid-codes and no load current, at tt, 3.3 V, 27 C, on the schematics (``make currents``, which runs the ``currents`` bench with ``--schematic`` and then ``doc/currents.py``). A block's supply current is the sum of the drain and source currents of its devices on ``vdd``. Repeated units are given as their count times the current of one, the largest of the group. Devices that carry under 0.5 uA (switches, clamps, logic and power-down devices) are left out.
 
 .. list-table::
    :header-rows: 1

@@ -275,6 +275,13 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - at most 0.1 V
      - extracted
 
+Supply current
+--------------
+
+The quiescent current is set by the beta multiplier's unit current, 8.6 uA at tt, which every tail, monitor, fold source and class-AB line mirrors, and most of it is the output stage's 406 uA. The unit current rises with temperature and falls with the poly resistance, so the supply current is highest at ff, 3.6 V, 110 C with low R: {iq_ff} there ({iq_ff_run}), against the {iq_tt} at tt that the limit holds. The limit applies at tt alone.
+
+.. include:: currents.rst
+
 Typical curves
 --------------
 
