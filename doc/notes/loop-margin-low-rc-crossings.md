@@ -44,5 +44,6 @@ The Miller capacitors are 34.3 um a side (2.35 pF each at nominal C, 8% more are
 The crossings come from `signoff sim benches/crossings.toml loop --corner CROSSING -j 2`, and the corners from `signoff sim signoff/nanrail.toml loop --corner CORNER -j 2`, with the input and summing stages extracted.
 
 The other rows that the change can touch, from `signoff sim signoff/nanrail.toml BENCH --corner CORNER -j 2` with the same blocks extracted, at their worst over tt, ss and ff: `ugf_mid_slow` 2.03 MHz at ss, `ugf_flat` 13.9% at ff, `model_ugf` 6.9% at ff, `slew` 3.54 V/us at ss, `wake` 3.86 us at ss, `swing_high` 0.174 V and `swing_low` 0.132 V at ss, `iq` 0.642 mA at tt, `sum_margin` 64.3 mV at ss, `function` 0.50 mV at ff and `function_typ` 0.20 mV at tt.
+The trim rows at tt with 30 samples (`signoff sim signoff/nanrail.toml trim --corner tt -j 2` and `cosim`) read `offset_trimmed` 0.176 mV, `offset_trimmed_high` 0.283 mV, `offset_trimmed_low` 0.168 mV, `offset_span` 0.678 mV, `trim_drift_transistors` 0.248 mV and `cosim_code` 0, and `trim_time` is unchanged at 170.4 ms.
 
 The margin at the two low-RC crossings is still under 1.1 deg. The cause itself lies in the input stage (common-mode transconductance at mid-supply at 3.0 V) and in the top mirror's pole, both in drawn blocks. A top mirror at l=7 and w=26.25 gains about 3.4 deg, for 1.14 times the mirror's threshold sigma.
