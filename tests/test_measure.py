@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import cosim  # noqa: E402
 import measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -291,3 +292,36 @@ def test_loop_ugf_printed_twice_fails():
     print("ugf_mhz printed twice")
     with pytest.raises(measure.MeasureError):
         measure.printed_value("ugf_mhz = 2\nugf_mhz = 3\n", "ugf_mhz")
+
+
+# Trim decision dead band
+
+def deadband_log(held_ua=0.002, flip_down_low_ms=0.0156):
+    lines = ["residual_uv = 20"]
+    for point in ("mid", "high", "low"):
+        lines += [f"held_{point}_ua = {held_ua}", f"gm_{point}_us = 80", f"flip_up_{point}_ms = 0.01"]
+        lines += [f"flip_down_{point}_ms = {flip_down_low_ms if point == 'low' else 0.01}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_deadband_known_answer():
+    print("dead band from the slowest flip")
+    figures = dict(measure.deadband_figures(deadband_log()))
+    settle_ms = (cosim.SETTLE_CYCLES - 2) * cosim.CLOCK_PERIOD * 1e3
+    assert figures["settle_ms"] == pytest.approx(settle_ms)
+    assert figures["charge_pc"] == pytest.approx(80 * 20 * 0.0156 * 1e-3)
+    assert figures["deadband_uv"] == pytest.approx(20 * 0.0156 / settle_ms)
+
+
+def test_deadband_without_a_balance_fails():
+    print("held out still carrying current")
+    with pytest.raises(measure.MeasureError, match="still carries"):
+        measure.deadband_figures(deadband_log(held_ua=3.0))
+
+
+def test_deadband_missing_flip_fails():
+    print("a flip time not printed")
+    text = deadband_log().replace("flip_up_high_ms = 0.01\n", "")
+    with pytest.raises(measure.MeasureError, match="flip_up_high_ms"):
+        measure.deadband_figures(text)
+
