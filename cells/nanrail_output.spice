@@ -52,27 +52,42 @@ xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3 $ 2.35 pF
 xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* trim-mode clamp of out, about 1.3 V to 1.9 V at 3.3 V
+* trim-mode clamp of out, 0.4 vdd to 0.6 vdd
 * With the compensation out, a decision from a rail must first bring the driver gates back from it,
 * and out then returns through the drivers' Cgd. Each clamp feeds out's excess into the far driver
 * gate, so out stops at an edge with the gates a few mV from balance. Each clamp's source is out
-* itself, so its edge sits 0.15 to 0.35 V from vdd/2, and at vdd/2 it passes under 0.1 nA. When tm is low
-* its gate is at a rail, so it passes nothing.
-xkp ndrv kgp out vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts once out is above kgp + |Vtp|
-xkn pdrv kgn out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts once out is below kgn - Vtn
+* itself, and its gate comes from a replica diode whose source sits on a tap of a divider, so the
+* edges follow vdd/2, where the cmp trip lies, over supply, process and temperature. When tm is low
+* the gates are at the rails and the divider is open, so the clamp passes nothing.
+xkp ndrv kgp out vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts once out nears the 0.6 vdd tap
+xkn pdrv kgn out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts once out nears the 0.4 vdd tap
 
-* clamp gate kgp, one NMOS diode at about 1 uA
-xkbp kbp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of a PMOS unit
-xkbps kgp tmh_b kbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
-xkdp kgp kgp kdp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, kgp near 0.8 V
-xkdps kdp tmh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
+* taps at 0.6 vdd and 0.4 vdd, 470 kohm in ten segments, 7 uA at 3.3 V in trim mode
+xktop kt tmh_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on in trim mode, a few mV
+xkr1 kt kr1 vss sky130_fd_pr__res_high_po w=0.5 l=70 $ 47 kohm a segment, four to the upper tap
+xkr2 kr1 kr2 vss sky130_fd_pr__res_high_po w=0.5 l=70
+xkr3 kr2 kr3 vss sky130_fd_pr__res_high_po w=0.5 l=70
+xkr4 kr3 kh vss sky130_fd_pr__res_high_po w=0.5 l=70
+xkr5 kh kr5 vss sky130_fd_pr__res_high_po w=0.5 l=70 $ two between the taps
+xkr6 kr5 kl vss sky130_fd_pr__res_high_po w=0.5 l=70
+xkr7 kl kr7 vss sky130_fd_pr__res_high_po w=0.5 l=70 $ four to the bottom
+xkr8 kr7 kr8 vss sky130_fd_pr__res_high_po w=0.5 l=70
+xkr9 kr8 kr9 vss sky130_fd_pr__res_high_po w=0.5 l=70
+xkr10 kr9 kb vss sky130_fd_pr__res_high_po w=0.5 l=70
+xkbot kb tmh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on in trim mode, a few mV
+
+* clamp gate kgp, a replica of xkp on the upper tap
+* The replica is four times as wide as the clamp, so at the tap the clamp carries a quarter of the
+* replica's current, and 0.33 V inside the window a few tens of pA.
+xkdp kh kgp kgp vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four xkp, body on vdd like xkp
+xkbp kgp nb kbp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.2 uA from the nb line
+xkbps kbp tmh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
 xkup kgp tmh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds xkp off outside trim mode
 
-* clamp gate kgn, one PMOS diode at about 0.9 uA
-xkbn kbn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of an NMOS unit
-xkbns kgn tmh kbn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
-xkdn kgn kgn kdn vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion, kgn near 2.25 V
-xkdns kdn tmh_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
+* clamp gate kgn, a replica of xkn on the lower tap
+xkdn kgn kgn kl vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four xkn, body on vss like xkn
+xkbn kbn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.3 uA from the pb line
+xkbns kgn tmh_b kbn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in trim mode
 xkdown kgn tmh_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds xkn off outside trim mode
 
 * power-down, both drivers off

@@ -16,11 +16,14 @@ Each figure is from `signoff sim signoff/nanrail.toml deadband --corner tt`, sch
 | none | rails | 0.61 ms (low point, down) | 0.96 pC | 1.53 uV | |
 | `out` into the near gates (PMOS to `pdrv`, NMOS to `ndrv`), `kgn` from a PMOS diode of W/L 0.08 | about 0.7 to 2.5 V | 0.059 ms | 0.094 pC | 0.15 uV | 3.5 uV, the NMOS passed 0.28 nA at balance |
 | the same, `kgn` diode of W/L 0.05 | about 0.6 to 2.5 V | 0.078 ms | 0.124 pC | 0.19 uV | 0.03 uV |
-| `out` into the far gates (PMOS to `ndrv`, NMOS to `pdrv`) | about 1.3 to 1.9 V | 0.016 ms | 0.025 pC | 0.039 uV | 0.2 uV |
+| `out` into the far gates (PMOS to `ndrv`, NMOS to `pdrv`), gates from diodes on the rails | about 1.3 to 1.9 V | 0.016 ms | 0.025 pC | 0.039 uV | 0.2 uV |
+| the same, gates from replica diodes on taps at 0.6 and 0.4 of `vdd` | 1.34 to 1.97 V | 0.016 ms | 0.025 pC | 0.040 uV | clamps pass 7 and 38 pA at balance |
 
 With the clamps on the near gates, each clamp's conducting terminal at balance is the gate, not `out`, so its edge must keep 0.35 V from the gate's balance voltage (2.12 V and 0.97 V), and the window on `out` stays wide. Crossed to the far gates, each clamp has `out` itself for its source at balance, so the window closes to 0.25 to 0.35 V either side of `vdd`/2, and the feedback keeps its sign: `out` above the window raises `ndrv`, and `out` below it lowers `pdrv`.
 
+With gates taken from a diode on each rail, the window did not follow `vdd`/2. Its upper edge stayed near 1.9 V at every supply and its lower edge moved with `vdd`, so the bench failed at crossings away from 3.3 V, 27 C (`signoff sim benches/crossings.toml deadband`): at ff, 110 C, 3.0 V the upper edge fell below the `cmp` trip and `cmp` never rose, at ff, 110 C, 3.6 V the held balance was not found, and at the ff trim crossing (3.3 V, 27 C, low R and C) a supply of 3.45 V left a decision undone. Gates from replicas of the clamps on a divider's taps hold the edges at 0.4 and 0.6 of `vdd`, and the bench then read 0.19 to 0.46 uV at the 1 ms of settling over every crossing at 3.0, 3.3 and 3.6 V (`signoff sim benches/crossings.toml deadband --at vdd=3.0,3.3,3.6`).
+
 ## Fix
-The output stage has the crossed clamp, whose gates `kgp` and `kgn` come from one weak-inversion diode each, fed from the bias lines in trim mode and held at a rail when `tm` is low, so the clamp passes nothing and adds a few fF to `out` and the gates outside trim mode. Its balance moves 0.2 uV from the circuit without it, which the operating-point search sees in the same way.
+The output stage has the crossed clamp. Its gates `kgp` and `kgn` come from replicas of the clamps, four times as wide, whose sources sit on taps at 0.6 and 0.4 of `vdd` of a 470 kohm divider and which carry 0.2 and 0.3 uA from the bias lines in trim mode. At balance at tt the clamps pass 7 and 38 pA, which the operating-point search sees in the same way. When `tm` is low the divider is open and the gates are held at the rails, so the clamp passes nothing and adds a few fF to `out` and the gates.
 
 The charge of 0.025 pC leaves about 0.31 uV of dead band at 1 ms of settling, so the tester clock is now 8 kHz and a bit 1.25 ms (ten cycles), and the sequence of three searches ends about 21.5 ms after the release of `pd`.
