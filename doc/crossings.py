@@ -20,7 +20,7 @@ OUTPUT = ROOT / "doc/crossings.rst"
 HEAD = """Corner crossings
 ================
 
-The locked corners hold process, temperature, supply and passives together: ss is slow, cold, at 3.0 V with high R and C, and ff is fast, hot, at 3.6 V with low R and C. The crossings below pull them apart. Every bench of ``signoff/nanrail.toml`` was run once at each crossing with the command ``make crossings`` (``signoff sim benches/crossings.toml`` with every bench and ``--samples 0``), outside CI, with the input stage simulated from its extracted layout and the other blocks from their schematics. A row that fixes its own supply or temperature (``wake`` at 3.0 V, ``swing`` at 0 and 110 C, ``sum_margin`` and the control rows at 3.0 and 3.6 V) keeps it at every crossing, and the table gives the worst of its points.
+The locked corners hold process, temperature, supply and passives together: ss is slow, cold, at 3.0 V with high R and C, and ff is fast, hot, at 3.6 V with low R and C. The crossings below pull them apart. Every bench of ``signoff/nanrail.toml`` was run once at each crossing with the command ``make crossings`` (``signoff sim benches/crossings.toml`` with every bench and ``--samples 0``), outside CI, with the input stage, the summing stage and the trim DACs simulated from their extracted layouts and the other blocks from their schematics. A row that fixes its own supply or temperature (``wake`` at 3.0 V, ``swing`` at 0 and 110 C, ``sum_margin`` and the control rows at 3.0 and 3.6 V) keeps it at every crossing, and the table gives the worst of its points.
 
 This file is written by ``doc/crossings.py`` from the run's ``values.csv``. Run ``make crossings`` and then ``python3 doc/crossings.py`` to remake it.
 
@@ -38,13 +38,14 @@ def rows_of_the_configuration():
 
 
 def read_values(paths):
-    """Values by row and crossing, in the order of the runs."""
+    """Values by row and crossing. A later run replaces the rows that it measured at a crossing."""
     values = {}
     for path in paths:
         if not path.exists():
             raise SystemExit(f"no values at {path}: run make crossings first")
         with path.open() as handle:
             records = list(csv.DictReader(handle))
+        measured = {}
         for record in records:
             crossing = record["where"].split()[0]
             if crossing not in CROSSINGS:
@@ -53,7 +54,9 @@ def read_values(paths):
                 number = float(record["value"])
             except ValueError:
                 raise SystemExit(f"not a number for {record['row']} at {record['where']}: {record['value']!r}")
-            values.setdefault(record["row"], {}).setdefault(crossing, []).append(number)
+            measured.setdefault(record["row"], {}).setdefault(crossing, []).append(number)
+        for row, by_crossing in measured.items():
+            values.setdefault(row, {}).update(by_crossing)
     if not values:
         raise SystemExit(f"no values in {' '.join(str(path) for path in paths)}")
     return values
@@ -105,9 +108,10 @@ def table(rows, values):
     return lines
 
 
-def printed(bench, crossing, name):
-    """One figure that a command bench printed at a crossing."""
-    log = VALUES.parent / bench / crossing / "command.log"
+def printed(bench, crossing, name, runs):
+    """One figure that a command bench printed at a crossing, from the last run that holds the bench."""
+    folders = [run for run in runs if (run / bench / crossing).is_dir()]
+    log = (folders[-1] if folders else VALUES.parent) / bench / crossing / "command.log"
     if not log.exists():
         raise SystemExit(f"no log of {bench} at {crossing}: {log}")
     for line in log.read_text().splitlines():
@@ -120,7 +124,7 @@ def printed(bench, crossing, name):
     raise SystemExit(f"{log} prints no {name}")
 
 
-def trim_table():
+def trim_table(runs):
     """The trim rows are bound to tt, so their figures come from the bench logs."""
     figures = [("trim", "offset_untrimmed_mv", "mV"), ("trim", "code", ""), ("trim", "offset_trimmed_mv", "mV"),
                ("trim", "offset_high_before_mv", "mV"), ("trim", "offset_high_mv", "mV"),
@@ -130,7 +134,7 @@ def trim_table():
     lines += [f"     - {label}" for label in CROSSINGS.values()]
     for bench, name, unit in figures:
         lines.append(f"   * - ``{bench}.{name}``")
-        lines += [f"     - {printed(bench, crossing, name):.4g} {unit}".rstrip() for crossing in CROSSINGS]
+        lines += [f"     - {printed(bench, crossing, name, runs):.4g} {unit}".rstrip() for crossing in CROSSINGS]
     return lines
 
 
@@ -164,8 +168,9 @@ def main():
     text = HEAD
     if len(paths) > 1:
         again = ", ".join(f"``{path.relative_to(ROOT).parent.parent}``" for path in paths[1:])
-        text += (f"Rows that the whole run could not measure come from a run of their bench alone, made again after "
-                 f"it with the same corners ({again}).\n\n")
+        text += (f"The rows of the benches in a later run replace those of the whole run: {again}, made again with "
+                 "the same corners after the trim-mode clamp took its gates from a divider. The clamp is off outside "
+                 "trim mode, so the other benches see the same circuit.\n\n")
     text += "\n".join(table(rows, values)) + "\n\n"
     text += "Rows missed at a crossing: " + (", ".join(f"``{name}``" for name in missed) or "none") + ". "
     text += ("A row missed here is mended, listed in ``signoff/pending`` with its figure, or, where the row is met at "
@@ -175,7 +180,7 @@ def main():
              "supply and temperature. The offsets are the circuit's own, with no mismatch, ``drift_mv`` is the move "
              "of the trimmed mid-supply offset to 0 C and to 110 C, and ``code_error`` counts the codes where d_cosim "
              "and the operating points differ.\n\n")
-    text += "\n".join(trim_table()) + "\n\n" + mismatch_section()
+    text += "\n".join(trim_table([path.parent for path in paths])) + "\n\n" + mismatch_section()
     OUTPUT.write_text(text)
     print(f"wrote {OUTPUT.relative_to(ROOT)} with {len(values)} rows")
 

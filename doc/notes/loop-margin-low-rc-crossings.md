@@ -47,3 +47,5 @@ The other rows that the change can touch, from `signoff sim signoff/nanrail.toml
 The trim rows at tt with 30 samples (`signoff sim signoff/nanrail.toml trim --corner tt -j 2` and `cosim`) read `offset_trimmed` 0.176 mV, `offset_trimmed_high` 0.283 mV, `offset_trimmed_low` 0.168 mV, `offset_span` 0.678 mV, `trim_drift_transistors` 0.248 mV and `cosim_code` 0, and `trim_time` is unchanged at 170.4 ms.
 
 The margin at the two low-RC crossings is still under 1.1 deg. The cause itself lies in the input stage (common-mode transconductance at mid-supply at 3.0 V) and in the top mirror's pole, both in drawn blocks. A top mirror at l=7 and w=26.25 gains about 3.4 deg, for 1.14 times the mirror's threshold sigma.
+
+With the cascode gate references of the note on their mismatch also in, `make crossings` reads `pm_mid` at 57.76 deg at worst (ff, 110 C, 3.0 V, low R and C) and 57.78 deg at ss, 0 C, 3.0 V with low R and C, and the gain margin at 12.92 dB at worst, as the table of corner crossings records.
