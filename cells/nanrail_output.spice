@@ -58,7 +58,7 @@ xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=
 * gate, so out stops at an edge with the gates a few mV from balance. Each clamp's source is out
 * itself, and its gate comes from a replica diode whose source sits on a tap of a divider, so the
 * edges follow vdd/2, where the cmp trip lies, over supply, process and temperature. When tm is low
-* the gates are at the rails and the divider is open, so the clamp passes nothing.
+* the gates are at the rails and the divider is open at vdd, so the clamp passes nothing.
 xkp ndrv kgp out vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts once out nears the 0.6 vdd tap
 xkn pdrv kgn out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts once out nears the 0.4 vdd tap
 
@@ -73,8 +73,7 @@ xkr6 kr5 kl vss sky130_fd_pr__res_high_po w=0.5 l=70
 xkr7 kl kr7 vss sky130_fd_pr__res_high_po w=0.5 l=70 $ four to the bottom
 xkr8 kr7 kr8 vss sky130_fd_pr__res_high_po w=0.5 l=70
 xkr9 kr8 kr9 vss sky130_fd_pr__res_high_po w=0.5 l=70
-xkr10 kr9 kb vss sky130_fd_pr__res_high_po w=0.5 l=70
-xkbot kb tmh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on in trim mode, a few mV
+xkr10 kr9 vss vss sky130_fd_pr__res_high_po w=0.5 l=70 $ tied to vss, so the open string sits at vss outside trim mode
 
 * clamp gate kgp, a replica of xkp on the upper tap
 * The replica is four times as wide as the clamp, so at the tap the clamp carries a quarter of the
