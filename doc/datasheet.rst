@@ -141,7 +141,7 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted
    * - Offset after trim, ``vdd`` - 0.3 V
      - same, all three codes set
-     - 0.27 mV
+     - 0.23 mV
      - at most 0.5 mV
      - extracted
    * - Offset after trim, 0.3 V
@@ -151,17 +151,17 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted
    * - Offset after trim, anywhere
      - common mode from 0.1 V to ``vdd`` - 0.1 V, same samples
-     - 0.66 mV (at 2.06 V)
+     - 0.66 mV
      - at most 1.0 mV
      - extracted
    * - Move of the trimmed offset
      - from 27 C to 0 C and to 110 C at the codes found at 27 C, same samples
-     - 0.27 mV
+     - 0.23 mV
      - at most 0.5 mV
      - extracted
    * - Untrimmed offset, sigma
      - 30 mismatch samples
-     - 1.72 mV
+     - 1.70 mV
      -
      - extracted
    * - Trim step change over temperature
@@ -171,7 +171,7 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - model, from block runs at each corner
    * - Rail gate, mid-supply
      - current passed against the gate's reference
-     - 0.41% (ff)
+     - 0.17% (ff)
      - at most 1%
      - extracted
    * - Rail gate, at its trim point
@@ -181,13 +181,13 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted
    * - Rail gates, 10 mismatch samples
      - tt, mid-supply and trim points
-     - 0.009% and 99.99% or more
+     - 0.00003% and 99.99% or more
      - at most 1%, at least 98%
      - extracted
    * - Trim sequence
      - ``pd`` release to the last ``done``, three searches of 1.25 ms bits, d_cosim
-     - 170.4 ms (tt)
-     - goal 25 ms (not met)
+     - 21.46 ms (tt)
+     - goal 25 ms
      - extracted, and RTL
    * - Trim codes, d_cosim against operating points
      - 30 mismatch samples at tt, three codes each
@@ -196,7 +196,7 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted, and RTL
    * - Wake-up time
      - 3.0 V, buffer at 1.65 V into a discharged 100 pF, settled to 5 mV, every code at either end
-     - 3.82 us (ss)
+     - 3.50 us (ss)
      - at most 5 us
      - extracted
    * - Output headroom
@@ -216,7 +216,7 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted
    * - Quiescent current
      - tt, every code 0
-     - 0.549 mA
+     - 0.649 mA
      - at most 0.8 mA
      - extracted
    * - Power-down current
@@ -278,7 +278,7 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
 Supply current
 --------------
 
-The quiescent current is set by the beta multiplier's unit current, 8.6 uA at tt, which every tail, monitor, fold source and class-AB line mirrors, and most of it is the output stage's 406 uA. The unit current rises with temperature and falls with the poly resistance, so the supply current is highest at ff, 3.6 V, 110 C with low R: {iq_ff} there ({iq_ff_run}), against the {iq_tt} at tt that the limit holds. The limit applies at tt alone.
+The quiescent current is set by the beta multiplier's unit current, 8.6 uA at tt, which every tail, monitor, fold source and class-AB line mirrors, and most of it is the output stage's 406 uA. The unit current rises with temperature and falls with the poly resistance, so the supply current is highest at ff, 3.6 V, 110 C with low R: 1.16 mA there (``signoff sim signoff/nanrail.toml supply --corner ff`` of revision 0b9a51e, 0.98 mA before the drivers were raised for the phase margin at the low-RC crossings), against the 0.649 mA at tt that the limit holds. The limit applies at tt alone.
 
 .. include:: currents.rst
 
@@ -358,9 +358,9 @@ Each code is found with the amplifier run open loop as a comparator. The search 
 6. Write the three codes into the fuses or registers that hold them in the application.
 7. Optionally measure the offset in a buffer connection at each of the three points to confirm it, at most 0.5 mV.
 
-With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so an 8 kHz clock gives a 1.25 ms bit with 1 ms for the amplifier to settle. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes {trim_time} (tt). In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
+With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so an 8 kHz clock gives a 1.25 ms bit with 1 ms for the amplifier to settle. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes 21.46 ms (tt). In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
 
-With the compensation out in trim mode, ``out`` would run to a rail after each trial and pull both driver gates to the far end of their range, and the next trial would have to bring them back with the residual's current alone, about 80 pA for each uV. A clamp in the output stage stops ``out`` at 0.4 and 0.6 of ``vdd`` by feeding its excess into the far driver gate, so the gates stay within a few mV of balance. Its edges come from replicas on a divider, so they follow the ``cmp`` trip at ``vdd``/2 over supply, process and temperature. A decision from the far rail then moves about {charge} into the driver gates, and within the 1 ms of settling a residual as small as {deadband} is carried across the ``cmp`` trip (``deadband`` bench, row ``trim_deadband``, at most 0.5 uV). Without the clamp the same decision moved about 1 pC, which left residuals under 1.5 uV to the history of the search at a 10 ms bit. When ``tm`` is low the clamp's divider is open and its gates are held at the rails, so it draws no current and adds only a few fF to ``out`` and the driver gates in normal operation. In trim mode the divider draws 7 uA at 3.3 V.
+With the compensation out in trim mode, ``out`` would run to a rail after each trial and pull both driver gates to the far end of their range, and the next trial would have to bring them back with the residual's current alone, about 80 pA for each uV. A clamp in the output stage stops ``out`` at 0.4 and 0.6 of ``vdd`` by feeding its excess into the far driver gate, so the gates stay within a few mV of balance. Its edges come from replicas on a divider, so they follow the ``cmp`` trip at ``vdd``/2 over supply, process and temperature. A decision from the far rail then moves about 0.025 pC into the driver gates, and within the 1 ms of settling a residual as small as 0.32 uV is carried across the ``cmp`` trip (``deadband`` bench, row ``trim_deadband``, at most 0.5 uV). Without the clamp the same decision moved about 1 pC, which left residuals under 1.5 uV to the history of the search at a 10 ms bit. When ``tm`` is low the clamp's divider is open and its gates are held at the rails, so it draws no current and adds only a few fF to ``out`` and the driver gates in normal operation. In trim mode the divider draws 7 uA at 3.3 V.
 
 The search logic is checked by a self-checking testbench around the model's trim transfer at all three points, 16576 cases over offsets beyond both ends of each range with DAC bit errors up to 5%, steps of 250 to 300 uV and the model bench's steps at ss and ff, held codes, reserved points and whole tester sequences, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in 2,066 um2 (199 cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, 0.79 ns at the slow corner and 0.17 ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``).
 

@@ -211,37 +211,37 @@ The plan was reviewed before design work started, and a second reading of the pl
      - ``pm_mid`` read 51.4 deg at the crossing of ss transistors with low R and C at 3.0 V and 51.6 deg at ff with low R and C at 3.0 V, into 100 pF at mid-supply, with 11.4 and 10.8 dB of gain margin there. The UGF follows 1/(R C) and a right-half-plane zero near 25 MHz, from the top mirror's delay on the common-mode current of the hand-over, does not.
      - serious
      - Miller capacitors 8% larger (2.35 pF each) and the class-AB copies narrower, so each driver carries 406 uA at tt in place of 313 uA. Note: phase margin at the low-RC crossings.
-     - ``make crossings``, recorded in the corner crossings table: ``pm_mid`` {x_pm_mid} and the gain-margin rows {x_gm} at worst over the four crossings. Rows ``pm_mid``, ``gain_margin``, ``gain_margin_rc`` and ``gain_margin_rails`` at tt, ss and ff, ``iq`` {iq} at tt, and the stretch row ``ugf_mid_slow_stretch`` {ugf_ss} at ss, in the ``.ci/run`` named in the README.
+     - ``make crossings``, recorded in the corner crossings table: ``pm_mid`` 57.76 deg and the gain-margin rows 12.92 dB at worst over the four crossings. Rows ``pm_mid``, ``gain_margin``, ``gain_margin_rc`` and ``gain_margin_rails`` at tt, ss and ff, ``iq`` 0.649 mA at tt, and the stretch row ``ugf_mid_slow_stretch`` 2.006 MHz, met at ss, in the ``.ci/run`` named in the README.
    * - 41
      - ``rail_gate_closed`` read 4.83% at the slow, low-RC crossing at 3.0 V, where the P sense pair carries only 88% of its tail at mid-supply.
      - serious
      - The high gate's copy is 1.15 times its reference in place of 1.1, in the trim reference. Note: high rail gate open at mid-supply at the slow corner.
-     - ``make crossings``: ``rail_gate_closed`` {x_rg} at worst. Rows ``rail_gate_closed``, ``rail_gate_open`` and their mismatch rows, and ``offset_span`` ({span}), in the ``.ci/run`` named in the README.
+     - ``make crossings``: ``rail_gate_closed`` 0.168% at worst. Rows ``rail_gate_closed``, ``rail_gate_open`` and their mismatch rows, and ``offset_span`` (0.66 mV), in the ``.ci/run`` named in the README.
    * - 42
      - The device comments gave 12 uA for the beta-multiplier unit, 15 uA for an input tail unit and 425 uA for the drivers, where an operating point reads less. The supply current at ff, 3.6 V, 110 C reaches 0.98 mA, while the limit is set at tt.
      - minor
-     - Every figure in the device comments checked against an operating point at tt, 3.3 V, and the budgets of the plan that assume a 12 uA unit checked against it (note: device comments against the operating point). The datasheet's current table is written by ``doc/currents.py`` from the ``currents`` bench, and the datasheet gives the supply current at ff.
+     - Every figure in the device comments checked against an operating point at tt, 3.3 V, and the budgets of the plan that assume a 12 uA unit checked against it (note: device comments against the operating point). The datasheet's current table is written by ``doc/currents.py`` from the ``currents`` bench, and the datasheet gives the supply current at ff, now 1.16 mA with the drivers of row 40.
      - ``signoff sim signoff/nanrail.toml currents --corner tt --schematic`` and ``python3 doc/currents.py``. Row ``iq`` at tt.
    * - 43
      - After a ``pd`` pulse of 100 ns the wake took 4.78 us at ss, because the trim DAC's kick node fell only through its weak device.
      - minor
      - The kick node's pull-down is 0.42/1, which empties it within the 42 ns that ``pdh`` is high at ss (note: trim DAC kick lost after a short power-down).
-     - Row ``wake_short_pd``, the ``wake`` bench pulsing ``pd`` for 100 ns after the first wake: {wake_short} at worst. ``make crossings``.
+     - Row ``wake_short_pd``, the ``wake`` bench pulsing ``pd`` for 100 ns after the first wake: 3.39 us (ss) at worst. ``make crossings``.
    * - 44
      - At ss, 3.0 V after wake, the high gate's DAC line kept charging for 20 us and ``out`` drifted 3.8 mV after the reported wake, against the comment that the rail DAC line needs no kick.
      - minor
      - Comment corrected in ``cells/gen_trimdac.py``. Most of the drift is the mid DAC line while the trim reference starts (note: late drift after wake from the rail DAC line).
-     - Row ``wake_drift``, at most 3 mV from 5 us after release: {wake_drift} at worst.
+     - Row ``wake_drift``, at most 3 mV from 5 us after release: 2.39 mV (ss) at worst.
    * - 45
      - A decision from the far rail must move about 1 pC into the driver gates, so a 1 ms bit leaves residuals near 1 uV to the search's history, and the 10 ms bit still left a dead band near 1.5 uV.
      - serious
-     - Trim-mode clamp of ``out`` into the far driver gates, which holds ``out`` near ``vdd``/2 and the gates near balance, and no current or load when ``tm`` is low. The charge falls to {charge}, and the bit is 1.25 ms (note: trim decisions from the far rail).
-     - Row ``trim_deadband`` ({deadband} at the 1.25 ms bit), on the ``deadband`` bench from the far rail at the three trim points.
+     - Trim-mode clamp of ``out`` into the far driver gates, which holds ``out`` near ``vdd``/2 and the gates near balance, and no current or load when ``tm`` is low. The charge falls to 0.025 pC, and the bit is 1.25 ms (note: trim decisions from the far rail).
+     - Row ``trim_deadband`` (0.32 uV at the 1.25 ms bit), on the ``deadband`` bench from the far rail at the three trim points.
    * - 46
      - The dead band against ``cosim_code``: about 1.4 decisions fall inside each uV of dead band over the 90 searches of the 30 samples, so the row held only by the draw of the samples.
      - serious
      - Dead band under 0.5 uV at the bit in use, and the clamp seen in the same way by the operating-point search (its balance moves 0.2 uV).
-     - Rows ``trim_deadband`` and ``cosim_code`` (0 codes differ over the 30 samples), and ``trim_time`` ({trim_time}), in the ``.ci/run`` named in the README.
+     - Rows ``trim_deadband`` and ``cosim_code`` (0 codes differ over the 30 samples), and ``trim_time`` (21.46 ms), in the ``.ci/run`` named in the README.
    * - 47
      - CI time: ten cycles a bit at a faster clock keep the clock edges, so the ``cosim`` transient does not shrink with the bit.
      - serious
@@ -251,4 +251,4 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The cascode gate references ran a replica at 0.95 of a unit, under two sigma of the small replicas' mismatch, so a sample could put ``casp`` hundreds of mV low and both P cascodes into triode, and ``sum_margin`` ran without mismatch.
      - serious
      - Replicas at 0.9 of their current with larger current sources, so the ratio's sigma falls from about 3% to 0.8% (note: cascode gate references under mismatch).
-     - Rows ``sum_margin_mismatch`` (30 samples at tt) and ``sum_margin_mismatch_ss`` (10 samples at ss), {sum_mm}, and ``trim_drift_transistors`` ({drift}), in the ``.ci/run`` named in the README.
+     - Rows ``sum_margin_mismatch`` (30 samples at tt) and ``sum_margin_mismatch_ss`` (10 samples at ss), 69.9 and 70.1 mV, and ``trim_drift_transistors`` (0.23 mV), in the ``.ci/run`` named in the README.

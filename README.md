@@ -19,24 +19,24 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
 
 ## Results
 
-Every figure below is the worst over the corners and samples of the whole `signoff run signoff/nanrail.toml` in one `.ci/run` from a clean clone with an empty HOME, of revision 008d858, whose circuits and benches are those of this revision. That run ended SIGNOFF OPEN, with the rows `trim_time` and `slew_model` open and listed in `signoff/pending`. Its 381 figures equal, value for value, those of a run of revision 9d237dd, which this README quoted before. The input stage, the summing stage and both trim DAC cells (`nanrail_input`, `nanrail_sum`, `nanrail_trimdac`, `nanrail_raildac`) are simulated from their drawn layouts, extracted with capacitance only; the table calls that source extracted. The bias, the trim reference, the output stage and the control block are simulated from their schematics with junction areas and estimated wire loads on the routes that reach them. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
+Every figure below is the worst over the corners and samples of the whole `signoff run signoff/nanrail.toml` in one `.ci/run` from a clean clone with an empty HOME, of revision 0b9a51e, whose circuits and benches are those of this revision. That run ended SIGNOFF OPEN, with the row `slew_model` alone open and listed in `signoff/pending`. The input stage, the summing stage and both trim DAC cells (`nanrail_input`, `nanrail_sum`, `nanrail_trimdac`, `nanrail_raildac`) are simulated from their drawn layouts, extracted with capacitance only; the table calls that source extracted. The bias, the trim reference, the output stage and the control block are simulated from their schematics with junction areas and estimated wire loads on the routes that reach them. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 2.18 MHz | ss | extracted |
-| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 13.8% | ff | extracted |
-| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 61.0 deg | ff, 100 pF, ground | extracted |
-| Phase margin, 100 pF and 300 ohm | at least 50 deg | 64.9 deg | ff, ground | extracted |
-| Trimmed offset at mid-supply, 30 samples | at most 0.5 mV | 0.17 mV | tt | extracted |
+| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 2.01 MHz | ss | extracted |
+| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 16.1% | ff | extracted |
+| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 65.5 deg | ff, 100 pF, ground | extracted |
+| Phase margin, 100 pF and 300 ohm | at least 50 deg | 67.8 deg | ff, ground | extracted |
+| Trimmed offset at mid-supply, 30 samples | at most 0.5 mV | 0.22 mV | tt | extracted |
 | Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | extracted and Icarus |
-| Wake from power-down, every code at either end | at most 5 us | 3.82 us | ss | extracted |
+| Wake from power-down, every code at either end | at most 5 us | 3.50 us | ss | extracted |
 | Headroom sourcing 3 mA | at most 0.3 V | 0.174 V | ss, 110 C | extracted |
 | Headroom sinking 3 mA | at most 0.3 V | 0.132 V | ss, 110 C | extracted |
-| Quiescent current | at most 0.8 mA at tt | 0.549 mA | tt | extracted |
+| Quiescent current | at most 0.8 mA at tt | 0.649 mA | tt | extracted |
 | Power-down current, both supplies | at most 1 uA at ff | 0.018 uA | ff | extracted |
-| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.18 mV at tt, 0.65 mV at ff | ff | extracted |
-| Bias error after a 100 us supply ramp | at most 5% | 0.0009% | ss | extracted |
-| Model against transistors, UGF over common mode | at most 10% | 5.9% | ff | model and extracted |
+| Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.20 mV at tt, 0.50 mV at ff | ff | extracted |
+| Bias error after a 100 us supply ramp | at most 5% | 0.0007% | ss | extracted |
+| Model against transistors, UGF over common mode | at most 10% | 6.7% | ff | model and extracted |
 | Failed checks of the trim logic's bench | 0 | 0 of 16576 cases | | Icarus |
 | Unknown outputs after reset | 0 | 0 of 4050 checks | | Icarus |
 | Routing and DRC violations of the trim logic | 0 | 0 | | stock flow |
@@ -46,44 +46,48 @@ The project adds rows of its own to the same run:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Phase margin at mid-supply common mode, 10 pF and 100 pF | at least 55 deg | 56.8 deg | ff, 100 pF |
-| Gain margin at mid-supply, 10 pF and 100 pF, 3 mA sourced, none and sunk | at least 10 dB | 12.8 dB | ff, 100 pF, no current |
+| Phase margin at mid-supply common mode, 10 pF and 100 pF | at least 55 deg | 62.6 deg | ff, 100 pF |
+| Gain margin at mid-supply, 10 pF and 100 pF, 3 mA sourced, none and sunk | at least 10 dB | 14.1 dB | ff, 100 pF, no current |
 | Gain margin at mid-supply, 100 pF and 300 ohm, the same currents | at least 10 dB | 16.7 dB | ff, no current |
-| Gain margin, common mode at either rail, 10 pF and 100 pF | at least 10 dB | 18.3 dB | ff, 100 pF, vdd |
-| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 64.8 deg | ff, sourcing |
-| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 19.2% | ss, sinking |
-| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 64.1 mV | ss, 3.0 V |
-| Slew rate, slower edge of a step from 0.2 V to vdd - 0.2 V into 100 pF | at least 2.0 V/us | 3.83 V/us | ss |
-| Model's slew against the transistors, slower edge | at most 10% | 14.0%, open | ff |
+| Gain margin, common mode at either rail, 10 pF and 100 pF | at least 10 dB | 20.0 dB | ss, 10 pF, ground |
+| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 67.6 deg | ff, sourcing |
+| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 13.6% | ss, sinking |
+| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 86.4 mV | ss, 3.0 V |
+| Summing-stage margin out of triode, 30 samples at tt and 10 at ss, 3.0 V | at least 50 mV | 69.9 mV | tt |
+| Slew rate, slower edge of a step from 0.2 V to vdd - 0.2 V into 100 pF | at least 2.0 V/us | 3.49 V/us | ss |
+| Model's slew against the transistors, slower edge | at most 10% | 10.3%, open | ff |
 | Supply current with vccd at 0 V | at most 1 uA | 0.020 uA | ff, 3.6 V |
 | Output leakage with vccd at 0 V | at most 0.1 uA | 0.005 uA | ff, 3.6 V |
 | Shifted control lines from their rails | at most 0.1 V | 7 uV | ff |
 | `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
-| Trimmed offset at vdd - 0.3 V, 30 samples | at most 0.5 mV | 0.27 mV | tt |
+| Trimmed offset at vdd - 0.3 V, 30 samples | at most 0.5 mV | 0.21 mV | tt |
 | Trimmed offset at 0.3 V, 30 samples | at most 0.5 mV | 0.17 mV | tt |
 | Trimmed offset from 0.1 V to vdd - 0.1 V, 30 samples | at most 1.0 mV | 0.66 mV | tt |
-| Move of the trimmed offset to 0 C and 110 C, 30 samples | at most 0.5 mV | 0.27 mV | tt |
-| Rail gate at mid-supply, against its reference | at most 1% | 0.41% (0.009% over 10 samples at tt) | ff |
+| Move of the trimmed offset to 0 C and 110 C, 30 samples | at most 0.5 mV | 0.21 mV | tt |
+| Rail gate at mid-supply, against its reference | at most 1% | 0.17% (0.00003% over 10 samples at tt) | ff |
 | Rail gate at its trim point, against its reference | at least 98% | 99.98% (99.99% or more over 10 samples at tt) | ff |
 | Trim step change from 27 C to 0 C and 110 C, model | at most 5% | 2.4% | tt |
-| Tester sequence, pd release to the last done | at most 25 ms | 170.4 ms, open | tt |
+| Tester sequence, pd release to the last done | at most 25 ms | 21.46 ms | tt |
+| Dead band of a trim decision from the far rail, at the 1.25 ms bit | at most 0.5 uV | 0.32 uV | tt |
+| Wake after a 100 ns pd pulse | at most 5 us | 3.39 us | ss |
+| Drift of out from 5 us after the wake | at most 3 mV | 2.39 mV | ss |
 
-Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 2.18 MHz against the 2 MHz goal, met (1.30 MHz before the faster loop), and the model's trimmed offset drift from 0 to 110 C is 0.19 mV against a 1 mV goal. The untrimmed offset sigma is 1.72 mV over the 30 samples. Every planted fault of that run is caught: the start-up capacitor, the start-up kick, the Miller capacitor size, the trim logic and the rail gate's sense drains swapped in `signoff/nanrail.toml`, and one layout fault in each of `signoff/nanrail_input.toml` (a tail unit), `signoff/nanrail_sum.toml` (a top-mirror unit on the other branch) and `signoff/nanrail_trimdac.toml` (a DAC unit on the sign bit), each caught by LVS.
+Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 2.01 MHz against the 2 MHz goal, met (2.18 MHz before the Miller capacitors grew by 8%), and the model's trimmed offset drift from 0 to 110 C is 0.19 mV against a 1 mV goal. The untrimmed offset sigma is 1.70 mV over the 30 samples. Every planted fault of that run is caught: the start-up capacitor, the start-up kick, the Miller capacitor size, the trim logic and the rail gate's sense drains swapped in `signoff/nanrail.toml`, and one layout fault in each of `signoff/nanrail_input.toml` (a tail unit), `signoff/nanrail_sum.toml` (a top-mirror unit on the other branch) and `signoff/nanrail_trimdac.toml` (a DAC unit on the sign bit), each caught by LVS.
 
-`signoff/pending` holds the two open rows. `trim_time`: a 1 ms bit decided a residual of about 1 uV differently from its operating point, which the locked row `cosim_code` does not allow, so the bit stays 10 ms. `slew_model`: 14.0% at ff, out of reach for the model after three recorded attempts. The model gives the slew against the output level, and at ff the slew window opens 55 ns after the step, while the N pair is still off, draining the charge that the P monitor's common source dumps into its tail at the step. At tt and ss that charge is drained before the window opens (note: model slew with the faster loop). The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
+`signoff/pending` holds the one open row. `slew_model`: 10.3% at ff, out of reach for the model after three recorded attempts. The model gives the slew against the output level, and at ff the slew window opens while the N pair is still off, draining the charge that the P monitor's common source dumps into its tail at the step (note: model slew with the faster loop). The trim sequence now takes 21.46 ms: a trim-mode clamp keeps `out` and the driver gates near balance, so a decision from the far rail moves 0.025 pC and a 1.25 ms bit decides residuals down to 0.32 uV (note: trim decisions from the far rail). The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
 Drawn blocks, each with its own sign-off configuration of kind analog (DRC, LVS and one row on its extraction), from the same `.ci/run`:
 
 | Block | Area | Row | Limit | Result | Configuration's verdict |
 |---|---|---|---|---|---|
 | `nanrail_input` | 25,339 um2 | gm deviation over the common mode, fold nodes held where the macro holds them | at most 20% | 13.7% (ff), 8.4% (tt), 6.0% (ss) | SIGNOFF PASS |
-| `nanrail_sum` | 27,558 um2 | current error between the top mirror's two unit groups, 10 samples at tt | at most 1% | 0.41% | SIGNOFF PASS |
-| `nanrail_trimdac` | 31,622 um2 | largest step against the mean step, 10 samples at each corner | at most 2 | 1.53 (ss) | SIGNOFF PASS |
+| `nanrail_sum` | 27,558 um2 | current error between the top mirror's two unit groups, 10 samples at tt | at most 1% | 0.51% | SIGNOFF PASS |
+| `nanrail_trimdac` | 31,622 um2 | largest step against the mean step, 10 samples at each corner | at most 2 | 1.58 (ss) | SIGNOFF PASS |
 | `nanrail_raildac` (placed twice) | 16,319 um2 | the same | at most 2 | 1.36 (ff) | SIGNOFF PASS |
 
-The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, within the 30 minutes that CI aims at, and a second one of revision a79fb05, which adds two unit tests to it, took 29.9 minutes on the same idle machine, so the margin is small. `signoff/nanrail.toml` spent 24.3 minutes in its rows and 2.5 in its faults, with the drawn blocks' configurations running beside it, of which the input stage's `gm` bench took the longest, 6.7 minutes. The `cosim` bench's transient of 31 samples and the `trim` bench's 30 samples of operating points take most of it (note: CI time with four blocks extracted).
+The `.ci/run` of revision 0b9a51e took 46.2 minutes on 8 cores, over the 30 minutes that CI aims at. `signoff/nanrail.toml` spent 40.5 minutes in its rows, with the drawn blocks' configurations running beside it. The `cosim` bench's 31 transients, now about 4.7 core-minutes each at the 8 kHz tester clock, and the `trim` bench's 30 samples take most of it (note: CI time with four blocks extracted).
 
-Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, which was made on the circuit before the faster loop and has not been run again on this one, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. The datasheet is `doc/datasheet.rst`.
+Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, made on this circuit with the trim-mode benches run again after the clamp's last change, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. `make currents` writes the datasheet's table of supply and device currents. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -127,4 +131,4 @@ Run the tests, which install the Python packages, build the RTL and the layouts,
 
     make check
 
-Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage, the summing stage and the trim DACs into `build/layout/`, `make sumfold` runs the summing stage's mirror bench, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
+Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage, the summing stage and the trim DACs into `build/layout/`, `make currents` remakes the datasheet's current table, `make sumfold` runs the summing stage's mirror bench, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.

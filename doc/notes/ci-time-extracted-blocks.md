@@ -25,3 +25,6 @@ Measured on single runs at tt, each with its own ngspice session:
 
 ## What is left
 The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, with 24.3 minutes in the rows of `signoff/nanrail.toml` and 2.5 in its faults, and that of revision a79fb05, with the same benches, 29.9 minutes (27.4 in the rows), because every run was about 10% slower on the same machine. The rows are bound by the sum of the runs' times: about 214 run-minutes with every core busy, of which the `cosim` bench takes 110 and the `trim` bench 45. The locked rows `offset_trimmed` and `cosim_code` run 30 samples each, and the `cosim` bench, about 3 minutes a sample with every core busy, is still most of it. Its cost follows the tester clock's edges: after each edge the time step grows back from about 1 ns, about 25 time points an edge, 344 edges in all. Fewer clock edges a decision would cut it, and that needs the trim-mode reset of `out` named in the note on the 1 ms bit, so that a bit of three or four cycles of the same clock decides. On a machine with fewer cores the run takes longer in proportion.
+
+## With the trim-mode clamp
+The `.ci/run` of revision 0b9a51e took 46.2 minutes on 8 cores with no other work on the machine, 40.5 of them in the rows of `signoff/nanrail.toml`, against the 30 minutes that CI aims at. The 8 kHz tester clock keeps the clock's edges, 352 in a sequence of 22 ms, and its transient took 181 to 223 s a sample, more than the 1 kHz clock's 3 minutes, because every edge still costs about 40 time points and the shorter gaps leave no quiet stretches. The rows added with the clamp, the cascode references and the wake (`trim_deadband`, `sum_margin_mismatch`, `sum_margin_mismatch_ss`, `wake_short_pd`, `wake_drift`) add about 10 core-minutes. Fewer edges a decision need fewer cycles a bit in the logic, whose two synchroniser cycles then weigh more, or a tester clock that the transient does not see, which the event-domain clock above showed needs a tighter `reltol` to keep the two sessions within 20 uV.

@@ -23,7 +23,9 @@ With the clamps on the near gates, each clamp's conducting terminal at balance i
 
 With gates taken from a diode on each rail, the window did not follow `vdd`/2. Its upper edge stayed near 1.9 V at every supply and its lower edge moved with `vdd`, so the bench failed at crossings away from 3.3 V, 27 C (`signoff sim benches/crossings.toml deadband`): at ff, 110 C, 3.0 V the upper edge fell below the `cmp` trip and `cmp` never rose, at ff, 110 C, 3.6 V the held balance was not found, and at the ff trim crossing (3.3 V, 27 C, low R and C) a supply of 3.45 V left a decision undone. Gates from replicas of the clamps on a divider's taps hold the edges at 0.4 and 0.6 of `vdd`, and the bench then read 0.19 to 0.46 uV at the 1 ms of settling over every crossing at 3.0, 3.3 and 3.6 V (`signoff sim benches/crossings.toml deadband --at vdd=3.0,3.3,3.6`).
 
+The divider was first switched at both ends. Outside trim mode its string then floated, tied to nothing but off devices, and in the `.ci/run` of revision dcce2f9 one operating point of the `ugf` bench at ss failed gmin and source stepping, fell back to a transient operating point and left no UGF, so the rows `ugf_mid_slow`, `ugf_flat` and `model_ugf` read nothing at ss. The string's foot is now tied to `vss` and only its top is switched, so outside trim mode it sits at `vss`, and the same bench at ss converged on every point (`signoff sim signoff/nanrail.toml ugf --corner ss`).
+
 ## Fix
-The output stage has the crossed clamp. Its gates `kgp` and `kgn` come from replicas of the clamps, four times as wide, whose sources sit on taps at 0.6 and 0.4 of `vdd` of a 470 kohm divider and which carry 0.2 and 0.3 uA from the bias lines in trim mode. At balance at tt the clamps pass 7 and 38 pA, which the operating-point search sees in the same way. When `tm` is low the divider is open and the gates are held at the rails, so the clamp passes nothing and adds a few fF to `out` and the gates.
+The output stage has the crossed clamp. Its gates `kgp` and `kgn` come from replicas of the clamps, four times as wide, whose sources sit on taps at 0.6 and 0.4 of `vdd` of a 470 kohm divider switched at its top and which carry 0.2 and 0.3 uA from the bias lines in trim mode. At balance at tt the clamps pass 7 and 38 pA, which the operating-point search sees in the same way. When `tm` is low the divider is open at `vdd` and the gates are held at the rails, so the clamp passes nothing and adds a few fF to `out` and the gates.
 
 The charge of 0.025 pC leaves about 0.31 uV of dead band at 1 ms of settling, so the tester clock is now 8 kHz and a bit 1.25 ms (ten cycles), and the sequence of three searches ends about 21.5 ms after the release of `pd`.
