@@ -3,10 +3,8 @@
 import re
 
 import trim_search
-from trim_search import MID_CODE, POINTS, BenchError, progress
+from trim_search import POINTS, BenchError, progress
 
-BLOCKS = ["nanrail_bias", "nanrail_trimref", "nanrail_input", "nanrail_sum", "nanrail_output", "nanrail_trimdac",
-          "nanrail_raildac", "nanrail_ctrl"]
 RESULTS = "currents.txt"
 DEVICE_LINE = re.compile(r"^device_current (\S+) (\S+) (\S+)\s*$", re.M)
 

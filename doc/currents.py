@@ -51,8 +51,7 @@ def block_rows(currents):
     """Supply current and device groups of each block instance."""
     rows = []
     for instance, (block, nodes) in instances(TOP).items():
-        ports, found = devices(ROOT / "cells" / f"{block}.spice")
-        netlist = {name: (model, *terminals, size) for name, (model, terminals, size) in found.items()}
+        ports, netlist = devices(ROOT / "cells" / f"{block}.spice")
         supply_port = ports[nodes.index("vdd")]
         measured = currents.get(instance, {})
         missing = sorted(set(netlist) - set(measured))
@@ -60,7 +59,7 @@ def block_rows(currents):
             raise SystemExit(f"{instance}: no current for {', '.join(missing)}")
         supply = 0.0
         groups = defaultdict(list)
-        for name, (model, drain, gate, source, _, size) in netlist.items():
+        for name, (model, (drain, gate, source, _), size) in netlist.items():
             # The kit's Id is positive from drain to source in an NMOS and from source to drain in a PMOS.
             current = measured[name]
             into_drain = current if "nfet" in model else -current
