@@ -105,7 +105,7 @@ foreach point mid high low
   echo "gm_{$point}_us = $&gm_us"
 
   * out from each rail across vdd/2, 1 ms in the far rail before each step
-  * Each step leaves the settling time of a bit, 8 ms, for out to carry cmp across.
+  * Each step leaves 8 ms for cmp to flip, and benches/measure.py scales the flip time to the bit's settling.
   alter iresidual ac = 0
   alter rgate = 1e12
   alter rhold = 1e12
