@@ -7,10 +7,14 @@ from trim_search import ALL_PINS, MID_CODE, POINTS, BenchError, logic_level, num
 
 # A bit is 10 cycles of an 8 kHz tester clock, 1.25 ms. The trim-mode clamp leaves a decision from the far
 # rail about 0.03 pC to move, so the logic's 1 ms of settling decides residuals down to about 0.3 uV
-# (the deadband bench). The transient's cost follows the clock edges.
+# (the deadband bench). The transient's cost follows the clock edges: after each corner of the clock's
+# pulse the time step grows back from a tenth of the gap to the next corner, so the clock has edges of
+# 4 us, whose middle the logic takes, and no capacitor on its line, whose 1 ns time constant cut the
+# step to a few nanoseconds at each corner.
 SETTLE_CYCLES = 10
 CLOCK_PERIOD = 125e-6
 CLOCK_DELAY = 62.5e-6
+CLOCK_EDGE = 4e-6
 EDGE = 100e-9
 SAMPLE_LEAD = 1e-6
 MAX_STEP = 25e-6
@@ -66,6 +70,12 @@ def pwl(points):
     return "pwl(" + " ".join(words) + ")"
 
 
+def clock_source():
+    """The tester clock, each edge centred on its nominal time, high for half the period between the centres."""
+    return (f"pulse(0 {{vccd}} {CLOCK_DELAY - CLOCK_EDGE / 2:.10g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+            f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.10g} {CLOCK_PERIOD:g})")
+
+
 def tester_sources(vdd):
     """Level, point and start sources of the tester program, stepped at the scheduled times."""
     plan = schedule()
@@ -111,13 +121,13 @@ def cosim_circuit(where, image):
         ".model inn_switch sw vt={vccd/2} ron=1k roff=1e12",
         "",
         "* Clock, reset, start and point at vccd levels",
-        f"vclock clock_source 0 pulse(0 {{vccd}} {CLOCK_DELAY:g} {EDGE:g} {EDGE:g} {CLOCK_PERIOD / 2 - EDGE:g} {CLOCK_PERIOD:g})",
+        f"vclock clock 0 {clock_source()}",
         f"vreset reset_source 0 pwl(0 {{vccd}} {RESET_END:g} {{vccd}} {RESET_END + EDGE:g} 0)",
         f"vstart start_source 0 {sources['start']}",
         f"vpoint1 point1_source 0 {sources['point1']}",
         f"vpoint0 point0_source 0 {sources['point0']}",
     ]
-    for name in ("clock", "reset", "start", "point1", "point0"):
+    for name in ("reset", "start", "point1", "point0"):
         lines += [f"r{name} {name} {name}_source 1k", f"c{name} {name} 0 1p"]
     lines += [
         "",

@@ -102,6 +102,16 @@ def test_stop_time_after_the_last_decision():
 
 # Tester sources
 
+def test_clock_edges_centred_on_their_times():
+    print("clock edge centres")
+    words = cosim.clock_source().removeprefix("pulse(").removesuffix(")").split()
+    delay, rise, fall, width, period = (float(word) for word in words[2:])
+    assert rise == fall == pytest.approx(cosim.CLOCK_EDGE)
+    assert delay + rise / 2 == pytest.approx(cosim.CLOCK_DELAY)
+    assert period == pytest.approx(cosim.CLOCK_PERIOD)
+    assert delay + rise + width + fall / 2 == pytest.approx(cosim.CLOCK_DELAY + cosim.CLOCK_PERIOD / 2)
+
+
 def test_pwl_known_answer():
     print("pwl of two steps")
     source = cosim.pwl([(0, "0"), (1e-3, "{vccd}"), (2e-3, "0")])

@@ -28,3 +28,16 @@ The `.ci/run` of revision 008d858 took 27.0 minutes on 8 cores, with 24.3 minute
 
 ## With the trim-mode clamp
 The `.ci/run` of revision 0b9a51e took 46.2 minutes on 8 cores with no other work on the machine, 40.5 of them in the rows of `signoff/nanrail.toml`, against the 30 minutes that CI aims at. The 8 kHz tester clock keeps the clock's edges, 352 in a sequence of 22 ms, and its transient took 181 to 223 s a sample, more than the 1 kHz clock's 3 minutes, because every edge still costs about 40 time points and the shorter gaps leave no quiet stretches. The rows added with the clamp, the cascode references and the wake (`trim_deadband`, `sum_margin_mismatch`, `sum_margin_mismatch_ss`, `wake_short_pd`, `wake_drift`) add about 10 core-minutes. Fewer edges a decision need fewer cycles a bit in the logic, whose two synchroniser cycles then weigh more, or a tester clock that the transient does not see, which the event-domain clock above showed needs a tighter `reltol` to keep the two sessions within 20 uV.
+
+## The clock line's corners
+The `.ci/run` of revision 271ad6b took 26.6 minutes on 8 cores, 23.7 of them in the rows, on a machine that ran three single `cosim` transients beside it in its first ten minutes; the same circuits and benches as revision 0b9a51e, whose run took 46.2. The sum of the runs' times was about 172 run-minutes, 98 of them in the `cosim` bench and 32.5 in the `trim` bench (from the run folders' file times). The margin to 30 minutes is thin, and the drawing of the other leaves adds to it.
+
+The time points of the nominal `cosim` transient, written out with `wrdata`, showed where its steps go. After every corner of the clock's pulse the step fell to 3 to 30 ns and took about 12 steps to grow back to the 25 us limit, about 25 time points an edge. The 1 kohm and 1 pF on the clock line put a 1 ns time constant behind each corner, so the truncation error held the step near a nanosecond; without it, the step after a corner is a tenth of the gap to the next corner. Each variant below is the nominal deck at tt with only its clock changed, three run side by side on an idle machine:
+
+| Clock | Accepted time points | Transient | End offset |
+|---|---|---|---|
+| 8 kHz, 100 ns edges, 1 kohm and 1 pF (before) | 12,864 | 124.7 s | 48.0437 uV |
+| 8 kHz, 100 ns edges, no capacitor | 9,714 | 95.7 s | 48.0438 uV |
+| 8 kHz, 4 us edges, no capacitor (now) | 7,933 | 76.1 s | 48.0442 uV |
+
+All three decided the same 16 bits, and the sequence took 21.4626, 21.4626 and 21.4634 ms: the done edge moves by the clock edge's half-width less 50 ns. The clock now drives its line directly with 4 us edges whose middle falls where the 100 ns edges did, so the logic takes the same edge, and `cmp` is still read 1 us before it. A clock of 4 kHz with five cycles a bit (same bit) took 6,316 time points on the same deck, but it changes the logic and leaves the dead band 0.75 ms of settling in place of 1 ms, so it was not taken.
