@@ -15,10 +15,9 @@ vhold hold 0 {vhold_frac*vdd}
 rhold out hold 100k
 
 * second control block in trim mode, out swept up and down through 1 kohm
-vmid mid 0 {vdd/2}
 vsweep sweep_s 0 pwl(0 0 5u 0 45u {vdd} 50u {vdd} 90u 0)
 rsweep sweep_s sweep 1k
-xtrip vdd 0 vccd 0 vccd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mid mid mid trip_inp trip_inn sweep trip_cmp
+xtrip vdd 0 vccd 0 vccd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sweep trip_cmp
 + trip_pdh trip_enh trip_tmh trip_tmh_b trip_t5 trip_t4 trip_t3 trip_t2 trip_t1 trip_t0
 + trip_h4 trip_h3 trip_h2 trip_h1 trip_h0 trip_l4 trip_l3 trip_l2 trip_l1 trip_l0 nanrail_ctrl
 ctrip trip_cmp 0 20f

@@ -7,6 +7,7 @@
 .include cells/nanrail_trimdac.spice
 .include cells/nanrail_raildac.spice
 .include cells/nanrail_ctrl.spice
+.include cells/nanrail_inswitch.spice
 
 * Plain Newton iteration first, which the macro's other benches skip (noopiter in benches/pins.inc):
 * with noopiter, gmin and source stepping failed on some steps at ss, 3.0 V and fell back to a

@@ -7,6 +7,7 @@
 .include cells/nanrail_trimdac.spice
 .include cells/nanrail_raildac.spice
 .include cells/nanrail_ctrl.spice
+.include cells/nanrail_inswitch.spice
 
 * supply, shared by the macro and the stage under test
 vvdd vdd 0 {vdd}

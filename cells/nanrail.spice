@@ -2,10 +2,13 @@
 .subckt nanrail vdd vss vccd inp inn out vcm pd tm trim5 trim4 trim3 trim2 trim1 trim0
 + trim_high4 trim_high3 trim_high2 trim_high1 trim_high0 trim_low4 trim_low3 trim_low2 trim_low1 trim_low0 cmp
 
-* pins, shifters, input switches, comparator path
+* pins, shifters, comparator path
 xctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0
 + trim_high4 trim_high3 trim_high2 trim_high1 trim_high0 trim_low4 trim_low3 trim_low2 trim_low1 trim_low0
-+ inp inn vcm inp_i inn_i out cmp pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 h4 h3 h2 h1 h0 l4 l3 l2 l1 l0 nanrail_ctrl
++ out cmp pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 h4 h3 h2 h1 h0 l4 l3 l2 l1 l0 nanrail_ctrl
+
+* input switches at the input stage's gates
+xinsw vdd vss inp inn vcm inp_i inn_i tmh tmh_b nanrail_inswitch
 
 * bias and references
 xbias vdd vss pdh enh nb pb nf casn casp abp abn nanrail_bias
@@ -30,9 +33,12 @@ xdach vdd vss pdh irh h4 h3 h2 h1 h0 ftb fta nanrail_raildac
 xdacl vdd vss pdh irl l4 l3 l2 l1 l0 ftb fta nanrail_raildac
 
 * estimated wire loads between the blocks, 0.1 fF/um of metal 1 and 2
-* The drawn blocks' own wiring is in their extractions. Only routes with an end in a block
-* still simulated from its schematic keep an estimate, so fta and fba, which join the drawn
-* input stage, summing stage and DACs alone, have none.
+* The blocks' own wiring is in their extractions, the routes between them are in none until the
+* top level is drawn, so every route keeps its estimate.
+cw_inp_i inp_i vss 20f $ input switches to the pair gates, side by side
+cw_inn_i inn_i vss 20f
+cw_fta fta vss 40f
+cw_fba fba vss 40f
 cw_ftb ftb vss 90f $ also runs to the Miller capacitor in the output stage
 cw_fbb fbb vss 90f $ also runs to the Miller capacitor in the output stage
 cw_pdrv pdrv vss 50f
@@ -54,4 +60,6 @@ cw_snd snd vss 40f
 cw_spd spd vss 40f
 cw_pdh pdh vss 60f
 cw_enh enh vss 60f
+cw_tmh tmh vss 60f $ also runs to the input switches beside the input stage
+cw_tmh_b tmh_b vss 60f
 .ends nanrail

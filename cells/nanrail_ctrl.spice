@@ -1,7 +1,7 @@
 * Nanrail control block
 .subckt nanrail_ctrl vdd vss vccd pd tm trim5 trim4 trim3 trim2 trim1 trim0
 + trim_high4 trim_high3 trim_high2 trim_high1 trim_high0 trim_low4 trim_low3 trim_low2 trim_low1 trim_low0
-+ inp inn vcm inp_i inn_i out cmp pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 h4 h3 h2 h1 h0 l4 l3 l2 l1 l0
++ out cmp pdh enh tmh tmh_b t5 t4 t3 t2 t1 t0 h4 h3 h2 h1 h0 l4 l3 l2 l1 l0
 
 * Invert pd on vccd
 xpd_p pd_b pd vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balances the N at 1.62 V
@@ -242,16 +242,6 @@ xl0_load_x l0_x l0_y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as
 xl0_load_y l0_y l0_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, long, so 1.62 V wins
 xl0_out_p l0 l0_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one switch gate in the DAC
 xl0_out_n l0 l0_x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one switch gate in the DAC
-
-* Switch the inputs
-xinp_n inp tmh_b inp_i vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 kohm at mid-supply, ss, 0 C, 3.0 V
-xinp_p inp tmh inp_i vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x the N for the lower mobility
-xinn_n inn tmh_b inn_i vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 kohm at mid-supply, ss, 0 C, 3.0 V
-xinn_p inn tmh inn_i vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x the N for the lower mobility
-xvcmp_n vcm tmh inp_i vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the input switch
-xvcmp_p vcm tmh_b inp_i vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the input switch
-xvcmn_n vcm tmh inn_i vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the input switch
-xvcmn_p vcm tmh_b inn_i vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the input switch
 
 * Compare out with vdd/2
 * tmh is forced low by pdh, so this gating also covers power-down and a missing vccd.
