@@ -245,8 +245,8 @@ The plan was reviewed before design work started, and a second reading of the pl
    * - 47
      - CI time: ten cycles a bit at a faster clock keep the clock edges, so the ``cosim`` transient does not shrink with the bit.
      - serious
-     - The tester program's gaps shortened with the clock, and the clock kept analog, because an event-domain clock left the two sessions of a sample up to 26 uV apart (note: CI time with four blocks extracted).
-     - The ``.ci/run`` time in the README.
+     - The tester program's gaps shortened with the clock, and the clock kept analog, because an event-domain clock left the two sessions of a sample up to 26 uV apart. The clock drives its line directly with 4 us edges, so the time step no longer falls to nanoseconds at each corner, and a sample's transient takes about 40% fewer time points (note: CI time with four blocks extracted).
+     - The ``.ci/run`` time in the README (22.8 minutes, revision 81192ed).
    * - 48
      - The cascode gate references ran a replica at 0.95 of a unit, under two sigma of the small replicas' mismatch, so a sample could put ``casp`` hundreds of mV low and both P cascodes into triode, and ``sum_margin`` ran without mismatch.
      - serious
