@@ -41,3 +41,5 @@ The time points of the nominal `cosim` transient, written out with `wrdata`, sho
 | 8 kHz, 4 us edges, no capacitor (now) | 7,933 | 76.1 s | 48.0442 uV |
 
 All three decided the same 16 bits, and the sequence took 21.4626, 21.4626 and 21.4634 ms: the done edge moves by the clock edge's half-width less 50 ns. The clock now drives its line directly with 4 us edges whose middle falls where the 100 ns edges did, so the logic takes the same edge, and `cmp` is still read 1 us before it. A clock of 4 kHz with five cycles a bit (same bit) took 6,316 time points on the same deck, but it changes the logic and leaves the dead band 0.75 ms of settling in place of 1 ms, so it was not taken.
+
+With this clock, the `.ci/run` of revision 81192ed from a clean clone took 22.8 minutes, 20.0 of them in the rows, with about 145 run-minutes in all, of which the `cosim` bench took about 60 (from the run folders' file times). Every figure but the trim time's fourth digit read as in the run of revision 271ad6b, and the two sessions of each of the 30 samples agreed within 1.6 uV in `signoff sim signoff/nanrail.toml cosim --corner tt`.
