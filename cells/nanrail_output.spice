@@ -46,10 +46,12 @@ xndr7 out ndrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=1 ad=2.828 as=2.828
 * inner loop peaked near 100 MHz (8 dB of gain margin at ss), so the switches are sized for about 400 ohm.
 * The switches sit on the out side. A plate left floating on ftb or fbb would follow out past the rails in trim mode.
 xcc1 ftb cp sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3 $ 2.35 pF, bottom plate on the switched side
-xsw1p cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ open in trim mode, with xsw1n about 400 ohm at ss (out at 1.75 V), corner with Cc near 170 MHz
+xsw1p cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ open in trim mode, with xsw1pb and xsw1n about 400 ohm at ss (out at 1.75 V), corner with Cc near 170 MHz
+xsw1pb cp tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ second 30 um finger, as drawn, in the 60 um device's model bin
 xsw1n cp tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ open in trim mode, carries the lower half of the range
 xcc2 fbb cn sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3 $ 2.35 pF
-xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xsw2p cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsw2pb cn tmh out vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsw2n cn tmh_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * trim-mode clamp of out, 0.4 vdd to 0.6 vdd
