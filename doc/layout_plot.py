@@ -50,6 +50,15 @@ BLOCKS = {
         "P sign inverter and kick",
         "unit array",
     ]),
+    "nanrail_output": (80.0, [
+        "N clamp, replicas, power-down",
+        "",
+        "P and N drivers",
+        "P clamp, replicas, power-down",
+        "",
+        "trim-mode switches",
+        "divider under the capacitors",
+    ]),
 }
 
 
