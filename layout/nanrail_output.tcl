@@ -51,16 +51,13 @@ proc fingers {name fet w l nf x y} {
     set bounds [place $name $def $x $y]
     set pitch [expr {$l + 0.29}]
     set first [expr {$x - $nf * $pitch / 2.0}]
-    if {$fet eq "pfet"} {set shift 0.18; set gate_shift 0.14} else {set shift 0.155; set gate_shift 0.12}
+    if {$fet eq "pfet"} {set gate_shift 0.14} else {set gate_shift 0.12}
     set strips {}
     for {set index 0} {$index <= $nf} {incr index} {lappend strips [expr {$first + $index * $pitch}]}
     set ring [expr {$nf * $pitch / 2.0 + 0.67}]
     dict set finger($name) strips $strips
-    dict set finger($name) low [expr {$y - $w / 2.0 - $shift}]
-    dict set finger($name) high [expr {$y + $w / 2.0 - $shift}]
     dict set finger($name) gate [expr {$y + $w / 2.0 + $gate_shift}]
     dict set finger($name) rings [list [expr {$x - $ring}] [expr {$x + $ring}]]
-    dict set finger($name) bounds $bounds
 
     # join the gate contacts along the top
     set pad [expr {$l / 2.0 - 0.02}]
@@ -200,8 +197,9 @@ set groups_right [expr {max([lindex $nsmall 2], [lindex $psmall 2]) + 0.85}]
 set groups_top $y
 
 # drivers side by side, bottoms level with the first group
+# The generated cells are 19.06 x 32.62 um and 12.31 x 21.77 um.
 set px [expr {$groups_right + 3.0 + 9.53}]
-fingers pdrive pfet 30 1 13 $px 16.31
+set pdrive [fingers pdrive pfet 30 1 13 $px 16.31]
 set nx [expr {$px + 9.53 + 3.0 + 6.16}]
 fingers ndrive nfet 19.5 1 8 $nx 10.89
 
@@ -223,11 +221,14 @@ link ndrv $nx [expr {[dict get $finger(ndrive) gate] + 1.2}]
 # Miller capacitors side by side over the divider
 # The generator's limit of 30 um a side is raised, because each capacitor
 # is one 34.3 um square, as in the schematic, and neither rule deck bounds it.
-set band [expr {max($groups_top, 33.0) + 2.0}]
+# The top plate takes its via3 on a central fifth only. Magic counts metal4
+# over the top plate as coupled to the bottom plate, though the top plate
+# lies between them, and a full cover added 103 fF to each capacitor.
+set band [expr {max($groups_top, [lindex $pdrive 3]) + 2.0}]
 set cap_y [expr {$band + 17.35}]
 set divider_x [expr {$channel + 0.5 + 37.86}]
 divider $divider_x [expr {$band + 0.9 + 6.415}]
-set cap [generate sky130_fd_pr__cap_mim_m3_1 w 34.3 l 34.3 wmax 40 lmax 40]
+set cap [generate sky130_fd_pr__cap_mim_m3_1 w 34.3 l 34.3 wmax 40 lmax 40 ccov 20]
 set c1x [expr {$divider_x - 37.86 + 18.08 + 0.5}]
 set c2x [expr {$c1x + 36.16 + 2.0}]
 place ccp $cap $c1x $cap_y
@@ -236,12 +237,12 @@ puts "placed ccp and ccn: 34.3 x 34.3 um each"
 
 # trim-mode switches beside the capacitors
 # The P switch's strips run cp, out, cn, out, cp and the N switch's cp,
-# out, cn, so each capacitor gets two P fingers and one N finger.
+# out, cn, so each capacitor gets two P fingers and one N finger. The
+# generated cells are 5.45 and 3.57 um wide.
 set sx [expr {$c2x + 18.08 + 2.0 + 2.725}]
 fingers pswitch pfet 30 0.5 4 $sx [expr {$band + 16.31}]
 set tx [expr {$sx + 2.725 + 1.5 + 1.79}]
 fingers nswitch nfet 30 0.5 2 $tx [expr {$band + 16.14}]
-set right [expr {$tx + 1.79}]
 
 # switch straps, each plate's own and out
 set cn_y [expr {$band + 3.0}]
@@ -261,7 +262,6 @@ strap nswitch {ring} $body_y [expr {$body_y + 2.0}] [expr {$tx - 1.7}] [expr {$t
 # bottom plates, cn straight across and cp over the top of ccn
 # The cp line comes down between ccn and the P switch, 1.3 um from the
 # bottom plate of ccn.
-set cn_mid [expr {$cn_y + 1.0}]
 rect m3 [expr {$c2x + 17.0}] [expr {$cn_y + 0.2}] [expr {$strap_left + 0.8}] [expr {$cn_y + 1.8}]
 square via2 [expr {$strap_left + 0.45}] [expr {$cn_y + 0.5}] 0.32
 square via2 [expr {$strap_left + 0.45}] [expr {$cn_y + 1.5}] 0.32
@@ -275,7 +275,7 @@ square via2 $down [expr {$cp_y + 1.5}] 0.32
 
 # top plates to their trunks, fbb over the top of ccp
 set ftb_y [expr {$cap_y - 10.0}]
-rect m4 [expr {[trunk_x ftb] - 0.3}] [expr {$ftb_y - 0.3}] [expr {$c1x - 17.0}] [expr {$ftb_y + 0.3}]
+rect m4 [expr {[trunk_x ftb] - 0.3}] [expr {$ftb_y - 0.3}] [expr {$c1x - 3.5}] [expr {$ftb_y + 0.3}]
 square via3 [trunk_x ftb] $ftb_y 0.32
 dict lappend taps ftb $ftb_y
 set fbb_y [expr {$over + 1.4}]
