@@ -13,6 +13,12 @@ vvcm vcm 0 {vdd/2}
 
 .include benches/servo.inc
 
+* shunt every node to ground through 1e12 ohm
+* With the output stage extracted, the operating point at a common mode of 0.39 V at ss failed
+* gmin and source stepping, and the transient op that ngspice falls back on left out at ground.
+* The shunts let gmin stepping finish there, and carry at most 3.6 pA from a node.
+.option rshunt=1e12
+
 * 100 pF
 cl out 0 100p
 
