@@ -39,8 +39,11 @@ GATE_VOLTAGES = (-0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9, 1.2, 1.5)
 MILLER_SIDE = 34.3
 MILLER_COUNT = 2
 LOAD = 100e-12
-# Both driver gates move together through the class-AB pair, so their gate capacitances add up at the stage input
-DRIVERS = [f"xdut.xout.xpdr{index}" for index in range(13)] + [f"xdut.xout.xndr{index}" for index in range(8)]
+# Both driver gates move together through the class-AB pair, so their gate capacitances add up at the stage input.
+# The drivers are every finger with its gate on pdrv or ndrv and its channel between out and its rail, found by
+# their nets, because an extracted output stage names its devices by number.
+DRIVER_GATES = {"pdrv": ("vdd", PFET), "ndrv": ("vss", NFET)}
+DRIVER_FINGERS = {PFET: 13, NFET: 8}
 
 # The correction of a part trimmed at the end of the range, for the drift figure
 FULL_CORRECTION = 8e-3
@@ -84,6 +87,28 @@ def fitted_instances():
                 yield f"{name}_{source_index}_{current_index}", name, polarity, width, length, unit, units, vsb
 
 
+def drivers(netlist):
+    """Device path and model of each driver finger of the output stage in the netlist that signoff gives."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    found = re.search(r"^\.subckt nanrail_output\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no nanrail_output in {netlist}")
+    fingers = []
+    for line in found.group(0).splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        drain, gate, source, _, device = words[1:6]
+        rail, kind = DRIVER_GATES.get(gate, (None, None))
+        if device == kind and {drain, source} == {"out", rail}:
+            fingers.append((f"xdut.xout.{words[0].lower()}", device))
+    counts = {kind: sum(device == kind for _, device in fingers) for kind in DRIVER_FINGERS}
+    if counts != DRIVER_FINGERS:
+        raise BenchError(f"found {counts[PFET]} P and {counts[NFET]} N driver fingers in nanrail_output, "
+                         f"not {DRIVER_FINGERS[PFET]} and {DRIVER_FINGERS[NFET]}")
+    return fingers
+
+
 def fit_lines():
     """Diode-connected copies of each fitted geometry, fed from current sources."""
     lines = ["", "* Fitted devices, diode-connected", "vfit fit 0 5", "vfitp fitp 0 {vdd}"]
@@ -114,6 +139,7 @@ def gate_lines():
 
 def deck_lines(where, temperatures):
     """Macro at mid-supply, the fitted devices and a Miller capacitor, at each temperature."""
+    fingers = drivers(where.netlist)
     lines = trim_search.macro_lines(where)
     lines += ["", "* KLU solves this circuit about a third faster than the default sparse solver, and each",
               "* operating point starts at gmin stepping, as plain Newton iteration has not converged on the macro",
@@ -133,12 +159,9 @@ def deck_lines(where, temperatures):
         lines += [f"let unit_n = abs(@m.xdut.xbias.xm1.m{NFET}[id])",
                   f"let unit_p = abs(@m.xdut.xbias.xm4.m{PFET}[id])",
                   "let dac = " + " + ".join(f"abs(@m.xdut.xtrimref.xdm{unit}.m{PFET}[id])" for unit in range(1, 5)),
-                  "let gm_out = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[gm])"
-                                               for name in DRIVERS),
-                  "let gate = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[cgg])"
-                                             for name in DRIVERS),
-                  "let overlap = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[cgdo])"
-                                                for name in DRIVERS),
+                  "let gm_out = " + " + ".join(f"abs(@m.{name}.m{device}[gm])" for name, device in fingers),
+                  "let gate = " + " + ".join(f"abs(@m.{name}.m{device}[cgg])" for name, device in fingers),
+                  "let overlap = " + " + ".join(f"abs(@m.{name}.m{device}[cgdo])" for name, device in fingers),
                   f'echo "model macro {temperature:g} $&unit_n $&unit_p $&dac $&gm_out $&gate $&overlap" >> {OPS_RESULTS}']
         lines += ["", "* Fitted devices at their currents"]
         for tag, _, _, _, _, unit, units, _ in fitted_instances():
