@@ -4,7 +4,7 @@
 With the output stage simulated from its extraction, `signoff sim signoff/nanrail.toml deadband --corner tt` read 0.520 uV against the 0.5 uV of the row `trim_deadband`, where the same bench with the output stage's schematic read 0.318 uV. The largest charge, at the low point going down from the far rail, rose from 0.025 pC to 0.041 pC, and the flip took 24.8 us in place of 15.6 us.
 
 ## Cause
-A decision from the far rail moves `out` from the clamp's edge to the `cmp` trip, and `out` couples back into the driver gates and, through the open trim-mode switches, into the Miller plates. The extraction adds to both paths. Each driver finger's gate lies 0.06 um from the local interconnect of its drain strip, and Magic extracts 1.6 fF along each 30 um drain edge, 27.1 fF from `out` to `pdrv` and 18.1 fF from `out` to `ndrv` in all, beside the models' own overlap capacitance. The bottom plates carry 28 fF (`cp`) and 22 fF (`cn`) to `vss`, about 10 fF each to `out`, and more to the gates' rails. The deck of the run, simulated by hand with parts of the extraction taken out, gave:
+A decision from the far rail moves `out` from the clamp's edge to the `cmp` trip, and `out` couples back into the driver gates and, through the open trim-mode switches, into the Miller plates. The extraction adds to both paths. Each driver finger's gate lies 0.06 um from the local interconnect of its drain strip, and Magic extracts 1.6 fF along each 30 um drain edge, 27.1 fF from `out` to `pdrv` and 18.1 fF from `out` to `ndrv` in all, beside the models' own overlap capacitance. The bottom plates carry 28 fF (`cp`) and 22 fF (`cn`) to `vss`, about 10 fF each to `out`, and `cp` 10 fF to `vdd`. The deck of the run, simulated by hand with parts of the extraction taken out, gave:
 
 | Extracted output stage | Flip time, low point down | Dead band |
 |---|---|---|
@@ -16,4 +16,4 @@ A decision from the far rail moves `out` from the clamp's edge to the `cmp` trip
 Neither part is a slip of the drawing. The drain-edge coupling comes with every finger of these drivers, however they are placed, and the plate capacitance with the two 34.3 um plates.
 
 ## What is left
-The row is missed by 4% at tt with every drawn leaf extracted, and no change was made to meet it. Narrowing the clamp's window would cut the charge, but the clamps would then pass far more than their 7 and 38 pA at balance and move the balance that the search finds (note: trim decisions from the far rail), and a longer bit would take the tester sequence past its 25 ms.
+The row is missed by 4% at tt with every drawn leaf extracted, and no change was made to meet it. Narrowing the clamp's window would cut the charge, but the clamps would then pass far more than their 7 and 38 pA at balance and move the balance that the search finds (note: trim decisions from the far rail). A bit with more settling time changes the trim logic and the tester clock, and the sequence now takes 21.46 ms of its 25 ms.
