@@ -5,13 +5,13 @@ import re
 import trim_search
 from trim_search import ALL_PINS, MID_CODE, POINTS, BenchError, logic_level, number, pin_code, progress, successive_approximation
 
-# A bit is 10 cycles of an 8 kHz tester clock, 1.25 ms. The trim-mode clamp leaves a decision from the far
-# rail about 0.03 pC to move, so the logic's 1 ms of settling decides residuals down to about 0.3 uV
-# (the deadband bench). The transient's cost follows the clock edges: after each corner of the clock's
+# A bit is 11 cycles of an 8 kHz tester clock, 1.375 ms. The trim-mode clamp and the drawn output stage
+# leave a decision from the far rail about 0.04 pC to move, so the logic's 1.125 ms of settling decides
+# residuals down to about 0.5 uV (the deadband bench). The transient's cost follows the clock edges: after each corner of the clock's
 # pulse the time step grows back from a tenth of the gap to the next corner, so the clock has edges of
 # 4 us, whose middle the logic takes, and no capacitor on its line, whose 1 ns time constant cut the
 # step to a few nanoseconds at each corner.
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 11
 CLOCK_PERIOD = 125e-6
 CLOCK_DELAY = 62.5e-6
 CLOCK_EDGE = 4e-6

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ns
 
 module nanrail_trim_sar_cosim #(
-    parameter int SETTLE_CYCLES = 10
+    parameter int SETTLE_CYCLES = 11
 ) (
     input  logic [5:0]  inputs,
     output logic [17:0] outputs

@@ -3,7 +3,7 @@
 
 module nanrail_trim_sar_reset_tb;
 
-    localparam int SETTLE_CYCLES = 10;
+    localparam int SETTLE_CYCLES = 11;
     localparam int MOST_BITS = 6;
     localparam int OUTPUT_PINS = 18;
     localparam int CLOCK_PERIOD = 100_000;

@@ -3,7 +3,7 @@
 
 module nanrail_trim_sar_tb;
 
-    localparam int SETTLE_CYCLES = 10;
+    localparam int SETTLE_CYCLES = 11;
     localparam int CLOCK_PERIOD = 100_000;
     localparam int IDLE_CYCLES = 4;
     localparam int LONGEST_RESPONSE = SETTLE_CYCLES - 3;

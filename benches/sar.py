@@ -16,7 +16,7 @@ RESET_TOP = "nanrail_trim_sar_reset_tb"
 RESET_SOURCE = "benches/nanrail_trim_sar_reset_tb.sv"
 
 RAIL_BITS = 5
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 11
 NOMINAL_STEP_UV = 250.0
 LONGEST_RESPONSE = SETTLE_CYCLES - 3
 NO_ERRORS = (0.0,) * BITS

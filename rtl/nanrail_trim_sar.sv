@@ -2,7 +2,7 @@
 `timescale 1ns / 1ns
 
 module nanrail_trim_sar #(
-    parameter int SETTLE_CYCLES = 10
+    parameter int SETTLE_CYCLES = 11
 ) (
     input  logic       clock,
     input  logic       reset,

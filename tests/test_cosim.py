@@ -57,7 +57,7 @@ def test_schedule_known_answer_mid():
     print("mid search timing")
     _, start, decisions = cosim.schedule()[0]
     assert start == pytest.approx(0.5e-3)
-    assert decisions == pytest.approx([1.8125e-3, 3.0625e-3, 4.3125e-3, 5.5625e-3, 6.8125e-3, 8.0625e-3])
+    assert decisions == pytest.approx([1.9375e-3, 3.3125e-3, 4.6875e-3, 6.0625e-3, 7.4375e-3, 8.8125e-3])
 
 
 def test_each_decision_one_settle_time_apart():
@@ -97,7 +97,7 @@ def test_each_search_starts_after_the_last_decision_before():
 def test_stop_time_after_the_last_decision():
     print("stop time")
     assert cosim.stop_time() == pytest.approx(cosim.schedule()[-1][2][-1] + cosim.SETTLE_AFTER_DONE)
-    assert cosim.stop_time() == pytest.approx(22.0625e-3)
+    assert cosim.stop_time() == pytest.approx(24.0625e-3)
 
 
 # Tester sources
@@ -163,7 +163,7 @@ def test_decisions_read_cmp_before_the_synchroniser_takes_it():
     expected = {f"cmp_{point.name}_{bit}": time - 2 * cosim.CLOCK_PERIOD - 1e-6
                 for point, _, decisions in cosim.schedule() for bit, time in enumerate(decisions)}
     assert samples == pytest.approx(expected, rel=1e-7)
-    assert samples["cmp_high_0"] == pytest.approx(9.5615e-3, rel=1e-7)
+    assert samples["cmp_high_0"] == pytest.approx(10.4365e-3, rel=1e-7)
     assert f"meas tran done_last when v(done)=$&half_vccd rise={len(POINTS)}" in lines
 
 
