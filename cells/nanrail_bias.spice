@@ -9,9 +9,16 @@ xm2a pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xm2b pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2c pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2d pb nb rs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr1 rs vss vss sky130_fd_pr__res_high_po w=1 l=40 $ 13.4 kohm, dVgs 0.11 V at tt
-xm3 nb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 8.6 uA at 1.7 uA/sq
-xm4 pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode, gate line of every PMOS unit
+* The resistor is drawn as four segments of the kit's 1.41 um device, each with its own
+* head of 255 ohm, and the body length is set for the unit current of the former single resistor.
+xr1a rs r1 vss sky130_fd_pr__res_high_po_1p41 l=13.31 $ 13.4 kohm in four segments, dVgs 0.11 V at tt
+xr1b r1 r2 vss sky130_fd_pr__res_high_po_1p41 l=13.31
+xr1c r2 r3 vss sky130_fd_pr__res_high_po_1p41 l=13.31
+xr1d r3 vss vss sky130_fd_pr__res_high_po_1p41 l=13.31
+xm3a nb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS unit in two halves, 8.6 uA at 1.7 uA/sq, drawn A B B A with xm4
+xm3b nb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4a pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode in two halves, gate line of every PMOS unit
+xm4b pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * start-up, no current once running
 * su is precharged to vdd in power-down and held there by the MOS cap on a supply ramp;
@@ -23,7 +30,7 @@ xmsu pb su sux vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xmse sux enh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series enable, open in power-down
 
 * fold sink reference, fold unit w=15 l=15 for matching
-xmf1 nf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 8.6 uA
+xmf1 nf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 8.5 uA
 xmf2 nf nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fold unit diode, 0.42 V overdrive
 
 * NMOS cascode gate
@@ -34,9 +41,11 @@ xmf2 nf nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.
 * Saturation now lies 10% away, about eight sigma of what is left. The cascode replica runs at twice
 * the former current, which gives back most of the Vgs that the lower ratio took: the fold sinks
 * keep 88 mV at ss and the bottom cascodes 91 mV at ff, 3.6 V.
-xmcn1 casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 1.8 PMOS units, 0.9 of two fold units
+xmcn1a casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1.8 PMOS units, 0.9 of two fold units, in two halves to fit the unit row
+xmcn1b casn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmcn2 casn casn rcn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica; w=5 set casn 24 mV lower at ss
-xmcn3 rcn nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ two fold units
+xmcn3a rcn nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ two fold units, drawn as two beside xmf2
+xmcn3b rcn nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * PMOS cascode gate
 * With the N pair alone the top mirror carries 6I, 1.5 unit currents in each of its units, so the replica diode pr runs at that density.
