@@ -9,6 +9,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 WIDTH = 720
+CAPTION_SPACING = 7.5
 
 # GDS layer, datatype, colour and dither pattern, drawn bottom first
 LAYERS = [
@@ -22,7 +23,8 @@ LAYERS = [
     ("mim", 89, 44, 0x20a0a0, 0),
 ]
 
-# each drawn block, the room for its captions in um and its groups, bottom to top
+# each drawn block, the room for its captions in um and its groups, bottom to top and
+# left to right where columns stand side by side
 BLOCKS = {
     "nanrail_input": (40.0, [
         "N sense tail",
@@ -49,6 +51,19 @@ BLOCKS = {
         "switches and kick capacitor",
         "P sign inverter and kick",
         "unit array",
+    ]),
+    "nanrail_bias": (100.0, [
+        "resistor segments and dummies",
+        "N replica, class-AB N, clamps",
+        "P mirror A B B A, units on pb",
+        "class-AB P device",
+        "N mirror, common centroid",
+        "P cascode replicas",
+        "N start-up",
+        "fold and cascode references",
+        "P start-up",
+        "class-AB P copy, clamps",
+        "P cascode replica",
     ]),
 }
 
@@ -82,14 +97,24 @@ def plot(cell, room, groups):
     layout = view.active_cellview().layout()
     top = layout.top_cell()
     rings = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).merged()
-    boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in rings.each()), key=lambda b: b.bottom)
+    boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in rings.each()), key=lambda b: (b.bottom, b.left))
     if len(boxes) != len(groups):
         sys.exit(f"{cell}: found {len(boxes)} tap rings, expected {len(groups)}")
+    # Rings side by side can share a height, so each caption keeps a spacing from the one below.
     right = top.dbbox().right
-    for ring, caption in zip(boxes, groups):
+    placed = sorted(zip(boxes, groups), key=lambda pair: pair[0].center().y)
+    heights = []
+    for ring, _ in placed:
+        heights.append(ring.center().y if not heights else max(ring.center().y, heights[-1] + CAPTION_SPACING))
+    overflow = heights[-1] - (top.dbbox().top - CAPTION_SPACING) if heights else 0.0
+    if overflow > 0:
+        heights = [height - overflow for height in heights]
+        for index in reversed(range(len(heights) - 1)):
+            heights[index] = min(heights[index], heights[index + 1] - CAPTION_SPACING)
+    for (ring, caption), caption_y in zip(placed, heights):
         note = lay.Annotation()
         note.p1 = db.DPoint(ring.right + 2.0, ring.center().y)
-        note.p2 = db.DPoint(right + 10.0, ring.center().y)
+        note.p2 = db.DPoint(right + 10.0, caption_y)
         note.fmt = caption
         note.style = lay.Annotation.StyleArrowStart
         note.outline = lay.Annotation.OutlineDiag
