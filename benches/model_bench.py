@@ -101,6 +101,16 @@ def fit_lines():
     return lines
 
 
+def unit_lines():
+    """Copies of the bias units on the macro's gate lines nb and pb, each drain held at its gate."""
+    return ["", "* Bias unit copies, which read the same current from the schematic or the extracted bias",
+            "eunit_n unit_n_drain 0 xdut.nb 0 1",
+            instance("unit_n", "n", 8, 4, "unit_n_drain", "xdut.nb", "0", "0"),
+            "eunit_p unit_p_drain 0 xdut.pb 0 1",
+            instance("unit_pa", "p", 10, 4, "unit_p_drain", "xdut.pb", "vdd", "vdd"),
+            instance("unit_pb", "p", 10, 4, "unit_p_drain", "xdut.pb", "vdd", "vdd")]
+
+
 def gate_lines():
     """Off copies of the P pair and monitor devices, each gate a set voltage above its source and well."""
     lines = ["", "* Off P devices, gates above source and well", "vgated gated 0 {vdd-1}"]
@@ -121,6 +131,7 @@ def deck_lines(where, temperatures):
     lines += ["", "* Buffer at mid-supply, untrimmed", "rfeedback inn out 1m", "vtm tm 0 0"]
     lines += [f"v{pin} {pin} 0 0" for pin in trim_search.ALL_PINS]
     lines += fit_lines()
+    lines += unit_lines()
     lines += gate_lines()
     lines += ["", "* One Miller capacitor as drawn",
               f"xmiller mill 0 sky130_fd_pr__cap_mim_m3_1 w={MILLER_SIDE} l={MILLER_SIDE}", "vmill mill 0 dc 0 ac 1"]
@@ -130,8 +141,8 @@ def deck_lines(where, temperatures):
               f'echo "model miller $&cmill" >> {OPS_RESULTS}']
     for temperature in temperatures:
         lines += ["", "* Bias units at this temperature", f"option temp={temperature:g}", "op"]
-        lines += [f"let unit_n = abs(@m.xdut.xbias.xm1.m{NFET}[id])",
-                  f"let unit_p = abs(@m.xdut.xbias.xm4.m{PFET}[id])",
+        lines += [f"let unit_n = abs(@m.xunit_n.m{NFET}[id])",
+                  f"let unit_p = abs(@m.xunit_pa.m{PFET}[id]) + abs(@m.xunit_pb.m{PFET}[id])",
                   "let dac = " + " + ".join(f"abs(@m.xdut.xtrimref.xdm{unit}.m{PFET}[id])" for unit in range(1, 5)),
                   "let gm_out = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[gm])"
                                                for name in DRIVERS),
