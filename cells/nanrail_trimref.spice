@@ -8,10 +8,12 @@ xm1 vy vx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xm2 vp vy vx vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, carries the resistor current
 xm3 vy vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of xm4 into xm1
 xm4 vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ loop diode
-xr2a vx vr1 vss sky130_fd_pr__res_high_po w=0.5 l=70 $ four of 47 kohm, 0.95 V at 5 uA
-xr2b vr1 vr2 vss sky130_fd_pr__res_high_po w=0.5 l=70
-xr2c vr2 vr3 vss sky130_fd_pr__res_high_po w=0.5 l=70
-xr2d vr3 vss vss sky130_fd_pr__res_high_po w=0.5 l=70
+* The resistor is drawn as four segments of the kit's 0.69 um device, each with its own
+* head of 390 ohm, and the body length is set for the former loop current at tt.
+xr2a vx vr1 vss sky130_fd_pr__res_high_po_0p69 l=99.55 $ four of 47 kohm, 0.95 V at 5 uA
+xr2b vr1 vr2 vss sky130_fd_pr__res_high_po_0p69 l=99.55
+xr2c vr2 vr3 vss sky130_fd_pr__res_high_po_0p69 l=99.55
+xr2d vr3 vss vss sky130_fd_pr__res_high_po_0p69 l=99.55
 xcy vy vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 0.07 pF, the loop's dominant pole
 
 * start-up of the loop, from the running beta multiplier
@@ -23,8 +25,12 @@ xsk vp ksu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=
 
 * weighted sum on the N line nsl, 11 units of 0.16 uA
 * Both weights follow the input pairs' 1.25x current, so every DAC step stays 0.25 mV at the input.
-xwv nsl vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.86 l=4 ad=0.539 as=0.539 pd=4.3 ps=4.3 $ about three quarters of the sum, from the loop
-xwb nsl pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.56 l=8 ad=0.452 as=0.452 pd=3.7 ps=3.7 $ the rest from the beta multiplier, weights set for a flat step from 0 to 110 C
+* Each weight is two series halves of half the length, so it can be drawn V B B V about the
+* unit lines' centre. Their widths are set for the former currents at tt.
+xwva wv vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28 $ about three quarters of the sum, from the loop
+xwvb nsl vp wv vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xwba wb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.55 l=4 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ the rest from the beta multiplier, weights set for a flat step from 0 to 110 C
+xwbb nsl pb wb vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.55 l=4 ad=0.45 as=0.45 pd=3.68 ps=3.68
 
 xnd1 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit, 0.16 uA, the sense tail's unit
 xnd2 nsl nsl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
