@@ -102,13 +102,16 @@ def fit_lines():
 
 
 def unit_lines():
-    """Copies of the bias units on the macro's gate lines nb and pb, each drain held at its gate."""
-    return ["", "* Bias unit copies, which read the same current from the schematic or the extracted bias",
+    """Copies of the bias units on nb and pb and of the DAC reference units on psl, each drain held where the
+    original's drain sits."""
+    return ["", "* Bias and DAC reference unit copies, which read the same currents from a schematic or an extracted leaf",
             "eunit_n unit_n_drain 0 xdut.nb 0 1",
             instance("unit_n", "n", 8, 4, "unit_n_drain", "xdut.nb", "0", "0"),
             "eunit_p unit_p_drain 0 xdut.pb 0 1",
             instance("unit_pa", "p", 10, 4, "unit_p_drain", "xdut.pb", "vdd", "vdd"),
-            instance("unit_pb", "p", 10, 4, "unit_p_drain", "xdut.pb", "vdd", "vdd")]
+            instance("unit_pb", "p", 10, 4, "unit_p_drain", "xdut.pb", "vdd", "vdd"),
+            "edac dac_drain 0 xdut.idac 0 1",
+            *[instance(f"dac{unit}", "p", 2, 16, "dac_drain", "xdut.psl", "vdd", "vdd") for unit in range(1, 5)]]
 
 
 def gate_lines():
@@ -143,7 +146,7 @@ def deck_lines(where, temperatures):
         lines += ["", "* Bias units at this temperature", f"option temp={temperature:g}", "op"]
         lines += [f"let unit_n = abs(@m.xunit_n.m{NFET}[id])",
                   f"let unit_p = abs(@m.xunit_pa.m{PFET}[id]) + abs(@m.xunit_pb.m{PFET}[id])",
-                  "let dac = " + " + ".join(f"abs(@m.xdut.xtrimref.xdm{unit}.m{PFET}[id])" for unit in range(1, 5)),
+                  "let dac = " + " + ".join(f"abs(@m.xdac{unit}.m{PFET}[id])" for unit in range(1, 5)),
                   "let gm_out = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[gm])"
                                                for name in DRIVERS),
                   "let gate = " + " + ".join(f"abs(@m.{name}.m{NFET if 'ndr' in name else PFET}[cgg])"

@@ -65,6 +65,15 @@ BLOCKS = {
         "class-AB P copy, clamps",
         "P cascode replica",
     ]),
+    "nanrail_trimref": (100.0, [
+        "N unit lines",
+        "loop resistor",
+        "P unit lines, weights",
+        "P sense drains, copy",
+        "N sense drains, copy",
+        "loop, kick, N clamps",
+        "loop diode, P clamps",
+    ]),
 }
 
 

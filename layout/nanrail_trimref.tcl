@@ -240,7 +240,7 @@ set placed_at [dict create]
 # N unit lines, gate copy among the P sense drains, loop and clamps
 # The N array has 11 units on nsl, 11 on psl and 2 on gl. The two lines of
 # 11 cannot both be point-symmetric, so one unit of each sits beside the
-# centre and their centroids lie a twenty-second of a pitch apart.
+# centre and each centroid lies a twenty-second of a pitch from it.
 block nanrail_trimref_n {vss nsl psl gl spd irh vx vy vp ksu pdh}
 group nunits nfet 1 20 {PNPN NPNP NPLP PLNN PNPN NPNP} {
     N {nsl nsl vss} P {nsl psl vss} L {nsl gl vss}
@@ -256,7 +256,8 @@ close_column
 # P unit lines with the weights across the middle, gate copy among the N
 # sense drains, loop diode, clamps and the loop capacitor
 # Each weight is two series halves, drawn V B C W about the array's centre
-# with dummies (E) sized to centre the row.
+# with dummies (E) sized to centre the row. The 11 psl diodes make the same
+# trade as the N array, with a dummy opposite their odd unit.
 block nanrail_trimref_p {vdd psl idac irh gl irl vp wv pb wb nsl snd vy ksu enh vss}
 group punits pfet 2 16 {DSOSMS SMDHSG DDEVBCWEDD GSHSMS SMSOSD} {
     S {psl psl vdd} M {psl idac vdd} H {psl irh vdd} G {gl gl vdd} O {gl irl vdd}
