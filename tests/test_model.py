@@ -474,14 +474,27 @@ def bench_where(tmp_path):
                                   netlist=tmp_path / "netlist.spice", top=ROOT / "cells" / "nanrail.spice")
 
 
-def test_dac_reference_sums_the_four_trim_reference_units(tmp_path):
+def test_dac_reference_sums_four_unit_copies_on_psl(tmp_path):
     print("DAC reference lines of the model deck")
     lines = model_bench.deck_lines(bench_where(tmp_path), [-40.0, 27.0, 0.0, 110.0])
     sums = [line for line in lines if line.startswith("let dac = ")]
     assert len(sums) == 4
     terms = sums[0].removeprefix("let dac = ").split(" + ")
-    assert terms == [f"abs(@m.xdut.xtrimref.xdm{unit}.m{model_bench.PFET}[id])" for unit in range(1, 5)]
+    assert terms == [f"abs(@m.xdac{unit}.m{model_bench.PFET}[id])" for unit in range(1, 5)]
     assert len(set(sums)) == 1
+    assert "edac dac_drain 0 xdut.idac 0 1" in lines
+    copies = [line.split() for line in lines if line.startswith("xdac")]
+    assert [words[1:5] for words in copies] == [["dac_drain", "xdut.psl", "vdd", "vdd"]] * 4
+    assert all("w=2 l=16" in " ".join(words) for words in copies)
+
+
+def test_bias_units_are_copies_on_the_gate_lines(tmp_path):
+    print("bias unit lines of the model deck")
+    lines = model_bench.deck_lines(bench_where(tmp_path), [27.0])
+    assert "eunit_n unit_n_drain 0 xdut.nb 0 1" in lines
+    assert "eunit_p unit_p_drain 0 xdut.pb 0 1" in lines
+    assert any(line.startswith("xunit_n unit_n_drain xdut.nb 0 0 ") for line in lines)
+    assert sum(line.startswith("xunit_p") and " xdut.pb vdd vdd " in line for line in lines) == 2
 
 
 def test_model_deck_measures_each_temperature(tmp_path):
