@@ -473,6 +473,14 @@ The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devi
 
 .. image:: nanrail_sum_layout.png
 
+The bias takes 14,355 um2 in four columns, each on a channel of the nets it uses, joined by metal4 straps: the beta multiplier and N references, the PMOS mirror and references, the clamps and start-up, and the class-AB P device in its own well. The beta multiplier's resistor is four segments of the PDK's 1.41 um device (l=13.31) between two dummies, its NMOS mirror is the row ``DBBABBSD`` (xm1 at the centre of the four xm2 units) and its PMOS mirror the halves ``A B B A`` among the pb units. ``signoff/nanrail_bias.toml`` holds the leaf alone to the unit current on nb and pb after a 100 us supply ramp, extracted against its schematic in one deck (row ``bias_match``, at most 3%). Its own ``signoff run`` reads 0% at tt, ss and ff, with 8.64, 6.16 and 15.46 uA in a unit copy, and the current reaches 90% of its final value 53 to 56 us into the ramp. The area is over the 8,000 um2 budget (note: bias leaf over its area budget).
+
+.. image:: nanrail_bias_layout.png
+
+The trim reference takes 25,148 um2 in three columns: the N unit lines with the high-gate copy among the P sense drains, the P unit lines with the two weights across the middle and the low-gate copy among the N sense drains, and the loop resistor, four segments of the PDK's 0.69 um device (l=99.55) between two dummies. The 24 N units (nsl, psl and gl) and the P units (psl, idac, irh, gl and irl) lie in arrays about one centre, where each line of 11 units keeps one unit beside the centre, and each weight is two series halves drawn ``V B C W``. ``signoff/nanrail_trimref.toml`` holds the leaf alone to the change of its trim step, the DAC reference over 32 and over the input pairs' gm at mid-supply, at 0 C and 110 C against 27 C (row ``step_tc``, at most 5%), with the bias and input stage as schematic neighbours. Its own ``signoff run`` reads 0.87% (tt), 1.48% (ss) and 0.49% (ff). The area is over the 10,000 um2 budget (note: trim reference over its area budget).
+
+.. image:: nanrail_trimref_layout.png
+
 Model
 -----
 

@@ -115,7 +115,7 @@ Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossin
 | `benches/` | ngspice testbenches, the two command benches of the trim search, the Icarus testbenches of the trim logic with their command bench `sar.py`, and the flow script of the trim logic |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `layout/` | the Magic scripts that draw the input stage, the summing stage and the trim DACs from the PDK's device generators, and the row procedures that they share |
+| `layout/` | the Magic scripts that draw the input stage, the summing stage, the trim DACs, the bias and the trim reference from the PDK's device generators, and the row procedures that they share |
 | `flow/` | the stock OpenROAD flow's configuration and constraints of the trim logic, run by `benches/flow.py` |
 | `doc/` | the datasheet, the design review table, the table of corner crossings, notes on design failures and the plots with their scripts |
 
@@ -131,4 +131,4 @@ Run the tests, which install the Python packages, build the RTL and the layouts,
 
     make check
 
-Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage, the summing stage and the trim DACs into `build/layout/`, `make currents` remakes the datasheet's current table, `make sumfold` runs the summing stage's mirror bench, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
+Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage, the summing stage, the trim DACs, the bias and the trim reference into `build/layout/`, `make currents` remakes the datasheet's current table, `make sumfold` runs the summing stage's mirror bench, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
