@@ -93,10 +93,11 @@ proc resistor_row {name type w l nets ring_net} {
 
 # close a column, keep its trunks and their extent and give its box
 # Every trunk of a column is internal to it, so the ports are labelled once
-# in the top cell.
+# in the top cell. The column's own GDS, which finish writes, is not used.
 proc close_column {} {
     global cell trunks taps columns
     finish $trunks
+    file delete build/layout/$cell.gds
     select top cell
     set units [units]
     units microns
