@@ -253,7 +253,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - Replicas at 0.9 of their current with larger current sources, so the ratio's sigma falls from about 3% to 0.8% (note: cascode gate references under mismatch).
      - Rows ``sum_margin_mismatch`` (30 samples at tt) and ``sum_margin_mismatch_ss`` (10 samples at ss), 69.9 and 70.1 mV, and ``trim_drift_transistors`` (0.23 mV), in the ``.ci/run`` named in the README.
    * - 49
-     - Interleaved ``res_high_po`` segments each add a head, about 9% on the bias resistor and about 13% off the unit current if the body were left alone. The PDK's generators draw only its fixed widths, so neither the bias resistor (w=1) nor the trim reference's (w=0.5) could be drawn as written.
+     - Interleaved ``res_high_po`` segments each add a head (255 ohm at 1.41 um, 390 ohm at 0.69 um), which moves the bias and loop currents unless the body is resized. The PDK's generators draw only the device's fixed widths, so neither the bias resistor (w=1) nor the trim reference's (w=0.5) could be drawn as written.
      - minor
      - Both schematics take the drawn segments of the fixed-width devices (four of 1.41 um, l=13.31, in the bias and four of 0.69 um, l=99.55, in the trim reference), each body set for the former current at tt (8.64 uA and 5.0 uA). The trim reference's weights became series halves so that they can be drawn about one centre (note: trim reference weights in halves).
      - Rows ``bias_match`` (0% at tt, ss and ff) and ``step_tc`` (1.48% at ss at worst) of the two leaves' own configurations, and the macro's ``startup`` row and ``model`` bench at tt with both leaves extracted.
