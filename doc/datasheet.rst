@@ -473,7 +473,7 @@ The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devi
 
 .. image:: nanrail_sum_layout.png
 
-The bias takes 14,355 um2 in four columns, each on a channel of the nets it uses, joined by metal4 straps: the beta multiplier and N references, the PMOS mirror and references, the clamps and start-up, and the class-AB P device in its own well. The beta multiplier's resistor is four segments of the PDK's 1.41 um device (l=13.31) between two dummies, its NMOS mirror is the row ``DBBABBSD`` (xm1 at the centre of the four xm2 units) and its PMOS mirror the halves ``A B B A`` among the pb units. ``signoff/nanrail_bias.toml`` holds the leaf alone to the unit current on nb and pb after a 100 us supply ramp, extracted against its schematic in one deck (row ``bias_match``, at most 3%). Its own ``signoff run`` reads 0% at tt, ss and ff, with 8.64, 6.16 and 15.46 uA in a unit copy, and the current reaches 90% of its final value 53 to 56 us into the ramp. The area is over the 8,000 um2 budget (note: bias leaf over its area budget).
+The bias takes 14,355 um2 in four columns, each on a channel of the nets it uses, joined by metal4 straps: the beta multiplier and N references, the PMOS mirror and references, the clamps and start-up, and the class-AB P device in its own well. The beta multiplier's resistor is four segments of the PDK's 1.41 um device (l=13.31) between two dummies, its NMOS mirror is the row ``DDBBABBSD`` (xm1 at the centre of the row and of the four xm2 units) and its PMOS mirror the halves ``A B B A`` among the pb units. ``signoff/nanrail_bias.toml`` holds the leaf alone to the unit current on nb and pb after a 100 us supply ramp, extracted against its schematic in one deck (row ``bias_match``, at most 3%). Its own ``signoff run`` reads 0% at tt, ss and ff, with 8.64, 6.16 and 15.46 uA in a unit copy, and the current reaches 90% of its final value 53 to 56 us into the ramp. The area is over the 8,000 um2 budget (note: bias leaf over its area budget).
 
 .. image:: nanrail_bias_layout.png
 

@@ -172,13 +172,44 @@ proc join_columns {order ports first_track} {
     puts "joined [expr {int(($track - $first_track) / 1.0)}] nets across columns"
 }
 
+# print each set's centroid against the array's centre
+proc centroids {name sets} {
+    global placement
+    set count 0
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach {letter x y} $placement($name) {
+        incr count
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set centre_x [expr {$sum_x / $count}]
+    set centre_y [expr {$sum_y / $count}]
+    foreach {label letters} $sets {
+        set units 0
+        set dx 0.0
+        set dy 0.0
+        foreach {letter x y} $placement($name) {
+            if {[string first $letter $letters] < 0} continue
+            incr units
+            set dx [expr {$dx + $x - $centre_x}]
+            set dy [expr {$dy + $y - $centre_y}]
+        }
+        set dx [expr {$dx / $units}]
+        set dy [expr {$dy / $units}]
+        puts [format "centroid %-12s %2d units, dx %+.3f um, dy %+.3f um" $label $units \
+            [expr {abs($dx) < 5e-4 ? 0.0 : $dx}] [expr {abs($dy) < 5e-4 ? 0.0 : $dy}]]
+    }
+}
+
 set columns [dict create]
 set placed_at [dict create]
 
 # beta multiplier, fold and cascode references in the substrate
 block nanrail_bias_n {vss nb pb rs abp nf rcn pr casp}
 resistor_row resistor 1p41 1.41 13.31 {rs r1 r2 r3 vss} vss
-group nmirror nfet 8 4 DBBABBSD {A {nb nb vss} B {nb pb rs} S {nb abp vss}} vss
+group nmirror nfet 8 4 DDBBABBSD {A {nb nb vss} B {nb pb rs} S {nb abp vss}} vss
+centroids nmirror {xm1 A xm2 B}
 group nfold nfet 15 15 {FCC PQ} {
     F {nf nf vss} C {nf rcn vss} P {nb pr vss 16 16} Q {nb casp vss 14.4 16}
 } vss 1
@@ -189,6 +220,7 @@ block nanrail_bias_p {vdd pb nb nf abn casn pr rcp p5 enh casp abp}
 group pmirror pfet 10 4 DCFABBANCD {
     A {pb nb vdd} B {pb pb vdd} F {pb nf vdd 20 4} N {pb abn vdd 20 4} C {pb casn vdd 18 4}
 } vdd
+centroids pmirror {xm3 A xm4 B xmcn1 C}
 group preplica pfet 20 20 RS {R {pr pr vdd} S {pr rcp vdd}} vdd
 group pmisc pfet 2 0.5 P567 {P {p5 p5 vdd 8.5 1} 5 {enh pb vdd} 6 {enh casp vdd} 7 {enh abp vdd}} vdd
 close_column
