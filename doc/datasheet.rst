@@ -477,7 +477,7 @@ The bias takes 14,355 um2 in four columns, each on a channel of the nets it uses
 
 .. image:: nanrail_bias_layout.png
 
-The trim reference takes 25,148 um2 in three columns: the N unit lines with the high-gate copy among the P sense drains, the P unit lines with the two weights across the middle and the low-gate copy among the N sense drains, and the loop resistor, four segments of the PDK's 0.69 um device (l=99.55) between two dummies. The 24 N units (nsl, psl and gl) and the P units (psl, idac, irh, gl and irl) lie in arrays about one centre, where each line of 11 units keeps one unit beside the centre, and each weight is two series halves drawn ``V B C W``. ``signoff/nanrail_trimref.toml`` holds the leaf alone to the change of its trim step, the DAC reference over 32 and over the input pairs' gm at mid-supply, at 0 C and 110 C against 27 C (row ``step_tc``, at most 5%), with the bias and input stage as schematic neighbours. Its own ``signoff run`` reads 0.87% (tt), 1.48% (ss) and 0.49% (ff). The area is over the 10,000 um2 budget (note: trim reference over its area budget).
+The trim reference takes 19,129 um2 in three columns: the N unit lines with the high-gate copy among the P sense drains, the P unit lines with the two weights across the middle and the low-gate copy among the N sense drains, and the loop resistor, four segments of the PDK's 0.69 um device (l=99.55) between two dummies. The 24 N units (nsl, psl and gl) and the P units (psl, idac, irh, gl and irl) lie in arrays about one centre, where each line of 11 units keeps one unit beside the centre, and each weight is two series halves drawn ``V B C W``. ``signoff/nanrail_trimref.toml`` holds the leaf alone to the change of its trim step, the DAC reference over 32 and over the input pairs' gm at mid-supply, at 0 C and 110 C against 27 C (row ``step_tc``, at most 5%), with the bias and input stage as schematic neighbours. Its own ``signoff run`` reads 0.87% (tt), 1.48% (ss) and 0.49% (ff). The area is over the 10,000 um2 budget (note: trim reference over its area budget).
 
 .. image:: nanrail_trimref_layout.png
 

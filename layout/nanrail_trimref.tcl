@@ -243,7 +243,7 @@ set placed_at [dict create]
 # 11 cannot both be point-symmetric, so one unit of each sits beside the
 # centre and each centroid lies a twenty-second of a pitch from it.
 block nanrail_trimref_n {vss nsl psl gl spd irh vx vy vp ksu pdh}
-group nunits nfet 1 20 {PNPN NPNP NPLP PLNN PNPN NPNP} {
+group nunits nfet 1 20 {NPN PNP NPN PPL LNP NPN PNP NPN} {
     N {nsl nsl vss} P {nsl psl vss} L {nsl gl vss}
 } vss 1
 centroids nunits {nsl N psl P gl L}
@@ -260,10 +260,10 @@ close_column
 # with dummies (E) sized to centre the row. The 11 psl diodes make the same
 # trade as the N array, with a dummy opposite their odd unit.
 block nanrail_trimref_p {vdd psl idac irh gl irl vp wv pb wb nsl snd vy ksu enh vss}
-group punits pfet 2 16 {DSOSMS SMDHSG DDEVBCWEDD GSHSMS SMSOSD} {
+group punits pfet 2 16 {OSMS SHSG SMDD DEVBCWED DSMS GSHS SMSO} {
     S {psl psl vdd} M {psl idac vdd} H {psl irh vdd} G {gl gl vdd} O {gl irl vdd}
     V {vp wv vdd 1.85 2} W {vp nsl wv 1.85 2} B {pb wb vdd 1.55 4} C {pb nsl wb 1.55 4}
-    E {vdd vdd vdd 2 6.75}
+    E {vdd vdd vdd 2 7}
 } vdd 1
 centroids punits {psl S idac M irh H gl G irl O "weight vp" VW "weight pb" BC}
 group psense pfet 1.33 20 {LLL LCL} {L {snd snd vdd} C {snd gl vdd}} vdd 1
