@@ -242,7 +242,7 @@ set placed_at [dict create]
 # The N array has 11 units on nsl, 11 on psl and 2 on gl. The two lines of
 # 11 cannot both be point-symmetric, so one unit of each sits beside the
 # centre and each centroid lies a twenty-second of a pitch from it.
-block nanrail_trimref_n {vss nsl psl gl spd irh vx vy vp ksu pdh}
+block nanrail_trimref_n {irh vss nsl psl gl spd vx vy vp ksu pdh}
 group nunits nfet 1 20 {NPN PNP NPN PPL LNP NPN PNP NPN} {
     N {nsl nsl vss} P {nsl psl vss} L {nsl gl vss}
 } vss 1
@@ -259,7 +259,7 @@ close_column
 # Each weight is two series halves, drawn V B C W about the array's centre
 # with dummies (E) sized to centre the row. The 11 psl diodes make the same
 # trade as the N array, with a dummy opposite their odd unit.
-block nanrail_trimref_p {vdd psl idac irh gl irl vp wv pb wb nsl snd vy ksu enh vss}
+block nanrail_trimref_p {irh vdd irl vss psl idac gl vp wv pb wb nsl snd vy ksu enh}
 group punits pfet 2 16 {OSMS SHSG SMDD DEVBCWED DSMS GSHS SMSO} {
     S {psl psl vdd} M {psl idac vdd} H {psl irh vdd} G {gl gl vdd} O {gl irl vdd}
     V {vp wv vdd 1.85 2} W {vp nsl wv 1.85 2} B {pb wb vdd 1.55 4} C {pb nsl wb 1.55 4}
