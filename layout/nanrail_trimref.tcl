@@ -134,6 +134,7 @@ proc place_columns {name order spacing} {
 proc join_columns {order ports first_track} {
     global columns placed_at trunk_pitch
     set track $first_track
+    set joined 0
     set nets {}
     foreach column $order {
         foreach net [lindex [dict get $columns $column] 0] {
@@ -153,6 +154,7 @@ proc join_columns {order ports first_track} {
         if {[llength $ends] > 1} {
             set strap_y $track
             set track [expr {$track + 1.0}]
+            incr joined
             foreach end $ends {
                 lassign $end x low high
                 rect m3 [expr {$x - 0.225}] [expr {min($low, $strap_y - 0.3)}] \
@@ -169,7 +171,7 @@ proc join_columns {order ports first_track} {
             label $net c m3
         }
     }
-    puts "joined [expr {int(($track - $first_track) / 1.0)}] nets across columns"
+    puts "joined $joined nets across columns"
 }
 
 # print each set's centroid against the array's centre
