@@ -4,7 +4,7 @@
 Drawn as one column of groups on one channel, the bias leaf measured 22,168 um2 against its budget of 8,000 um2. Drawn in four columns, each on its own channel, it measures 173.6 x 82.3 um, 14,355 um2 in signoff's figure.
 
 ## Cause
-The leaf holds long devices (four of l=15 and 16 um, two of 20 x 20 um) whose ratios set the cascode and fold references, and the row procedures draw every device as one finger with its own diffusion, ring and buses. The tap rings of the eleven groups alone cover about 7,460 um2. In one column the narrow groups leave most of the width empty, and the channel of 19 trunks is 18 um wide over the whole height.
+The leaf holds long devices (four of l=15 and 16 um, two of 20 x 20 um) whose ratios set the cascode and fold references, and the row procedures draw every device as one finger with its own diffusion, ring and buses. The tap rings of the eleven groups alone cover about 7,500 um2. In one column the narrow groups leave most of the width empty, and the channel of 19 trunks is 18 um wide over the whole height.
 
 ## Fix
 The script draws four columns (beta multiplier and N references, PMOS mirror and references, clamps and start-up, class-AB P device), each on a channel of only the nets it uses, and joins the columns with one metal4 strap a shared net. That cut the area by 35%. The budget needs denser devices, such as shared diffusion between fingers, which the row procedures do not draw, so it is left open.
