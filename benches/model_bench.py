@@ -126,6 +126,19 @@ def fit_lines():
     return lines
 
 
+def unit_lines():
+    """Copies of the bias units on nb and pb and of the DAC reference units on psl, each drain held where the
+    original's drain sits."""
+    return ["", "* Bias and DAC reference unit copies, which read the same currents from a schematic or an extracted leaf",
+            "eunit_n unit_n_drain 0 xdut.nb 0 1",
+            instance("unit_n", "n", 8, 4, "unit_n_drain", "xdut.nb", "0", "0"),
+            "eunit_p unit_p_drain 0 xdut.pb 0 1",
+            instance("unit_pa", "p", 10, 4, "unit_p_drain", "xdut.pb", "vdd", "vdd"),
+            instance("unit_pb", "p", 10, 4, "unit_p_drain", "xdut.pb", "vdd", "vdd"),
+            "edac dac_drain 0 xdut.idac 0 1",
+            *[instance(f"dac{unit}", "p", 2, 16, "dac_drain", "xdut.psl", "vdd", "vdd") for unit in range(1, 5)]]
+
+
 def gate_lines():
     """Off copies of the P pair and monitor devices, each gate a set voltage above its source and well."""
     lines = ["", "* Off P devices, gates above source and well", "vgated gated 0 {vdd-1}"]
@@ -147,6 +160,7 @@ def deck_lines(where, temperatures):
     lines += ["", "* Buffer at mid-supply, untrimmed", "rfeedback inn out 1m", "vtm tm 0 0"]
     lines += [f"v{pin} {pin} 0 0" for pin in trim_search.ALL_PINS]
     lines += fit_lines()
+    lines += unit_lines()
     lines += gate_lines()
     lines += ["", "* One Miller capacitor as drawn",
               f"xmiller mill 0 sky130_fd_pr__cap_mim_m3_1 w={MILLER_SIDE} l={MILLER_SIDE}", "vmill mill 0 dc 0 ac 1"]
@@ -156,9 +170,9 @@ def deck_lines(where, temperatures):
               f'echo "model miller $&cmill" >> {OPS_RESULTS}']
     for temperature in temperatures:
         lines += ["", "* Bias units at this temperature", f"option temp={temperature:g}", "op"]
-        lines += [f"let unit_n = abs(@m.xdut.xbias.xm1.m{NFET}[id])",
-                  f"let unit_p = abs(@m.xdut.xbias.xm4.m{PFET}[id])",
-                  "let dac = " + " + ".join(f"abs(@m.xdut.xtrimref.xdm{unit}.m{PFET}[id])" for unit in range(1, 5)),
+        lines += [f"let unit_n = abs(@m.xunit_n.m{NFET}[id])",
+                  f"let unit_p = abs(@m.xunit_pa.m{PFET}[id]) + abs(@m.xunit_pb.m{PFET}[id])",
+                  "let dac = " + " + ".join(f"abs(@m.xdac{unit}.m{PFET}[id])" for unit in range(1, 5)),
                   "let gm_out = " + " + ".join(f"abs(@m.{name}.m{device}[gm])" for name, device in fingers),
                   "let gate = " + " + ".join(f"abs(@m.{name}.m{device}[cgg])" for name, device in fingers),
                   "let overlap = " + " + ".join(f"abs(@m.{name}.m{device}[cgdo])" for name, device in fingers),
