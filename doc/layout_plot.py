@@ -50,6 +50,10 @@ BLOCKS = {
         "P sign inverter and kick",
         "unit array",
     ]),
+    "nanrail_inswitch": (50.0, [
+        "N switches, inp and inn mirrored",
+        "P switches, inp and inn mirrored",
+    ]),
 }
 
 
