@@ -10,7 +10,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TOOLS := signoff ngspice iverilog vvp magic netgen klayout yosys openroad sta
-BLOCKS := nanrail_input nanrail_sum nanrail_trimdac nanrail_raildac nanrail_inswitch
+BLOCKS := nanrail_input nanrail_sum nanrail_trimdac nanrail_raildac nanrail_inswitch nanrail_ctrl
 
 .PHONY: all install build rtl layout layout_plot plots currents test check signoff gm sumfold step sar $(BENCHES) flow crossings trimrange mismatch ringing clean
 
@@ -38,6 +38,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_sum.tcl < /dev/null
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_trimdac.tcl < /dev/null
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_inswitch.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nanrail_ctrl.tcl < /dev/null
 	@for cell in $(BLOCKS); do test -s build/layout/$$cell.gds || { echo "missing build/layout/$$cell.gds" >&2; exit 1; }; done
 
 # the layout picture in doc/

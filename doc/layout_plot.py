@@ -50,6 +50,11 @@ BLOCKS = {
         "P sign inverter and kick",
         "unit array",
     ]),
+    "nanrail_ctrl": (75.0, [
+        "level shifters, vccd and vdd wells",
+        "cmp path and power-down hold",
+        "hold pull-up",
+    ]),
     "nanrail_inswitch": (50.0, [
         "N switches, inp and inn mirrored",
         "P switches, inp and inn mirrored",
@@ -87,6 +92,15 @@ def plot(cell, room, groups):
     top = layout.top_cell()
     rings = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).merged()
     boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in rings.each()), key=lambda b: b.bottom)
+
+    # join the rings of a group's columns, which share their bottom edge
+    groups_boxes = []
+    for box in boxes:
+        if groups_boxes and abs(groups_boxes[-1].bottom - box.bottom) < 0.01:
+            groups_boxes[-1] += box
+        else:
+            groups_boxes.append(box)
+    boxes = groups_boxes
     if len(boxes) != len(groups):
         sys.exit(f"{cell}: found {len(boxes)} tap rings, expected {len(groups)}")
     right = top.dbbox().right
