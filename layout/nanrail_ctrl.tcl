@@ -40,7 +40,8 @@ proc pack {band sides left right} {
 
 # draw a bank of device rows across columns, each column in its own tap ring
 # A column is a device type and its ring net, a row gives each column its
-# devices left to right as {gate drain source w l}. Every row has its drains
+# devices left to right as {gate drain source w l}, against the right side of
+# the column if the list begins with the word right. Every row has its drains
 # and sources on tracks below it and its gates on tracks above it, and a tap
 # strip between rows, to which terminals on the ring net go straight. A local
 # net on more than one band is joined by a metal3 jumper beside its first tap.
@@ -58,6 +59,7 @@ proc bank {name columns rows sides} {
         foreach row $rows {
             set width [expr {2 * $margin - $spacing}]
             foreach device [lindex $row $index] {
+                if {$device eq "right"} continue
                 set width [expr {$width + [lindex $device 4] + 0.58 + $spacing}]
             }
             set inner [expr {max($inner, $width)}]
@@ -81,9 +83,16 @@ proc bank {name columns rows sides} {
         set top [dict create]
         set height 0.0
         set devices {}
-        foreach entry $row column $columns left $lefts {
+        foreach entry $row column $columns left $lefts right_ring $rights {
             lassign $column fet ring
             set edge [expr {$left + $margin}]
+            if {[lindex $entry 0] eq "right"} {
+                set entry [lrange $entry 1 end]
+                set edge [expr {$right_ring - $margin + $spacing}]
+                foreach device $entry {
+                    set edge [expr {$edge - [lindex $device 4] - 0.58 - $spacing}]
+                }
+            }
             foreach device $entry {
                 lassign $device gate drain source w l
                 set half [expr {$l / 2.0 + 0.29}]
@@ -281,7 +290,7 @@ proc shifter_pair {pin_a out_a pin_b out_b} {
     return [list $n_a $vccd_a [concat $vdd_a [lreverse $vdd_b]] $vccd_b [lreverse $n_b]]
 }
 
-block nanrail_ctrl {vss vdd vccd enh pdh tmh tmh_b pd_hold}
+block nanrail_ctrl {vss vdd vccd enh pdh tmh tmh_b pull9}
 
 # shifters of the code pins and tm, vccd wells apart from the vdd well
 # tm's shifter drives the switch gates, so its output is wider and it also
@@ -309,37 +318,39 @@ lappend rows [list $n_tm $vccd_tm $vdd_tm {} {}]
 bank shifters {{nfet vss} {pfet vccd} {pfet vdd} {pfet vccd} {nfet vss}} $rows $sides
 
 # cmp path with its two inverters matched, and the power-down hold
-# Dummies keep the matched inverters' outer neighbours alike.
+# Dummies keep the matched inverters' outer neighbours alike. The last device of
+# the hold's pull-up, its keeper, the release and the hold inverter lie side by
+# side, because pd_hold rises on 0.15 uA and its wiring sets the shortest pd
+# pulse that powers the macro down.
 set n_dummy {vss vss vss 0.5 2}
 set p_dummy {vdd vdd vdd 2 2}
-bank core {{nfet vss} {pfet vccd} {pfet vdd}} [list \
+bank core {{pfet vccd} {nfet vss} {pfet vdd}} [list \
     [list \
-        [list {tmh cmp_down vss 2 0.5} $n_dummy {out cmp_inv cmp_down 0.5 2} \
-              {cmp_inv cmp_buf vss 0.5 2} $n_dummy {cmp_buf cmp_buf_b vss 0.42 0.5} \
-              {cmp_buf_b cmp vss 0.84 0.5}] \
         [list {cmp_buf_b cmp vccd 1.68 0.5}] \
+        [list {cmp_buf_b cmp vss 0.84 0.5} {cmp_buf cmp_buf_b vss 0.42 0.5} $n_dummy \
+              {cmp_inv cmp_buf vss 0.5 2} {out cmp_inv cmp_down 0.5 2} $n_dummy \
+              {tmh cmp_down vss 2 0.5}] \
         [list {tmh_b cmp_up vdd 8 0.5} $p_dummy {out cmp_inv cmp_up 2 2} \
               {cmp_inv cmp_buf vdd 2 2} $p_dummy {tmh cmp_inv vdd 0.42 0.5} \
               {cmp_buf cmp_buf_b vdd 0.84 0.5}]] \
     [list \
-        [list {pd pd_b vss 0.42 0.5} {pd_b pd_hold vss 1 0.5} {pd_hold hold_b vss 0.42 0.5} \
-              {hold_b hold_buf vss 1 0.5} {hold_buf enh vss 2.5 0.5} {enh pdh vss 2.5 0.5}] \
         [list {pd pd_b vccd 0.84 0.5}] \
-        [list {hold_b pd_hold vdd 0.42 8} {pd_hold hold_b vdd 0.84 0.5} {hold_b hold_buf vdd 2 0.5} \
-              {hold_buf enh vdd 6 0.5} {enh pdh vdd 6 0.5}]] \
+        [list right {pd pd_b vss 0.42 0.5} {enh pdh vss 2.5 0.5} {hold_buf enh vss 2.5 0.5} \
+              {hold_b hold_buf vss 1 0.5} {pd_b pd_hold vss 1 0.5} {pd_hold hold_b vss 0.42 0.5}] \
+        [list {pd_hold hold_b vdd 0.84 0.5} {hold_b pd_hold vdd 0.42 8} {vss pd_hold pull9 0.42 20} \
+              {hold_b hold_buf vdd 2 0.5} {hold_buf enh vdd 6 0.5} {enh pdh vdd 6 0.5}]] \
 ] [dict create pd left out left cmp left]
 
-# weak pull-up of the hold, ten long devices in series, three to a row
+# weak pull-up of the hold, the first nine of its ten long devices, three to a row
 # The rows run alternately left and right, so each jumper between rows is short.
 bank hold {{pfet vdd}} {
     {{{vss pull3 pull2 0.42 20} {vss pull2 pull1 0.42 20} {vss pull1 vdd 0.42 20}}}
     {{{vss pull3 pull4 0.42 20} {vss pull4 pull5 0.42 20} {vss pull5 pull6 0.42 20}}}
     {{{vss pull9 pull8 0.42 20} {vss pull8 pull7 0.42 20} {vss pull7 pull6 0.42 20}}}
-    {{{vss pull9 pd_hold 0.42 20}}}
 } {}
 
 # trunks, ports and checks
-finish {pd_hold}
+finish {pull9}
 
 # report the area
 select top cell
