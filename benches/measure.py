@@ -108,13 +108,27 @@ def sweep_figures(text, point_key, mid_key, name, scale):
             f"{name}_dev_cm_v": where}
 
 
+def power_down_levels(path, release, pulse, after=2e-6):
+    """pdh just before the first release, and its peak within `after` of the pd pulse."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path} is missing")
+    times, values = read_waveform(path)
+    before = [value for time, value in zip(times, values) if time < release]
+    during = [value for time, value in zip(times, values) if pulse <= time <= pulse + after]
+    if not before or not during:
+        raise MeasureError(f"{path}: the pdh record does not span the power-down and the pd pulse")
+    return before[-1], max(during)
+
+
 def wake_figures(folder, release=1e-6, pulse=31e-6, width=100e-9, target=1.65, limit=5e-6):
     """Wake figures for each code the wake deck recorded.
 
     Each record holds a wake from a long power-down released at `release` and, after a pd
     pulse of `width` at `pulse`, a second wake. The first part ends at the pulse and the
     second starts there, so each part has a final window of its own. The drift is the
-    largest distance of the first wake from its final value after the limit.
+    largest distance of the first wake from its final value after the limit. The pd pulse
+    must raise pdh past half the level that it holds in the first power-down, else there is
+    no second wake to time.
     """
     files = sorted(Path(folder).glob("wake_code_*"))
     if len(files) != 2:
@@ -136,7 +150,11 @@ def wake_figures(folder, release=1e-6, pulse=31e-6, width=100e-9, target=1.65, l
         figures.append(("wake_final_v", final))
         figures.append(("wake_drift_mv", max(late) * 1e3))
 
-        # short pd pulse
+        # short pd pulse, which must have powered the macro down
+        held, peak = power_down_levels(path.with_name(path.name.replace("wake_code_", "wake_pdh_")), release, pulse)
+        if peak < held / 2:
+            raise MeasureError(f"{path.name}: the pd pulse left pdh at {peak:.3g} V against {held:.3g} V in "
+                               "power-down, so the macro was not powered down")
         time, final = settling(*zip(*second), pulse + width, target)
         figures.append(("wake_short_pd_us", time * 1e6))
         figures.append(("wake_short_pd_final_v", final))

@@ -57,7 +57,9 @@ foreach code -32 31
   tran 10n 61u 0 20n
 
   * both wakes are taken from the record by benches/measure.py
+  * pdh is kept too, to show that the pulse powered the macro down
   wrdata wake_code_$code v(out)
+  wrdata wake_pdh_$code v(xdut.pdh)
 end
 .endc
 .end

@@ -8,18 +8,19 @@ xpd_p pd_b pd vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.
 xpd_n pd_b pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load
 
 * Hold power-down with a weak pull-up
-* The ten long devices in series limit the enabled current to about 0.15 uA at tt.
+* The ten devices in series limit the enabled current to about 0.8 uA at tt, and in power-down they
+* raise pd_hold over its drawn wiring within a pd pulse of 100 ns.
 * Without vccd the release device is off, so the macro stays powered down.
-xhold_up1 pull1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten, 0.15 uA in all
-xhold_up2 pull2 vss pull1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_up3 pull3 vss pull2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_up4 pull4 vss pull3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_up5 pull5 vss pull4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_up6 pull6 vss pull5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_up7 pull7 vss pull6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_up8 pull8 vss pull7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_up9 pull9 vss pull8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
-xhold_up10 pd_hold vss pull9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up1 pull1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten, 0.8 uA in all
+xhold_up2 pull2 vss pull1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up3 pull3 vss pull2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up4 pull4 vss pull3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up5 pull5 vss pull4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up6 pull6 vss pull5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up7 pull7 vss pull6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up8 pull8 vss pull7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up9 pull9 vss pull8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
+xhold_up10 pd_hold vss pull9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one of ten
 xhold_keep pd_hold hold_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4.5 uA at 3.6 V, a fifteenth of the release device
 
 * Release power-down from vccd

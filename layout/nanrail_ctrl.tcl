@@ -320,7 +320,7 @@ bank shifters {{nfet vss} {pfet vccd} {pfet vdd} {pfet vccd} {nfet vss}} $rows $
 # cmp path with its two inverters matched, and the power-down hold
 # Dummies keep the matched inverters' outer neighbours alike. The last device of
 # the hold's pull-up, its keeper, the release and the hold inverter lie side by
-# side, because pd_hold rises on 0.15 uA and its wiring sets the shortest pd
+# side, because pd_hold rises on 0.8 uA and its wiring sets the shortest pd
 # pulse that powers the macro down.
 set n_dummy {vss vss vss 0.5 2}
 set p_dummy {vdd vdd vdd 2 2}
@@ -337,16 +337,16 @@ bank core {{pfet vccd} {nfet vss} {pfet vdd}} [list \
         [list {pd pd_b vccd 0.84 0.5}] \
         [list right {pd pd_b vss 0.42 0.5} {enh pdh vss 2.5 0.5} {hold_buf enh vss 2.5 0.5} \
               {hold_b hold_buf vss 1 0.5} {pd_b pd_hold vss 1 0.5} {pd_hold hold_b vss 0.42 0.5}] \
-        [list {pd_hold hold_b vdd 0.84 0.5} {hold_b pd_hold vdd 0.42 8} {vss pd_hold pull9 0.42 20} \
+        [list {pd_hold hold_b vdd 0.84 0.5} {hold_b pd_hold vdd 0.42 8} {vss pd_hold pull9 0.42 4} \
               {hold_b hold_buf vdd 2 0.5} {hold_buf enh vdd 6 0.5} {enh pdh vdd 6 0.5}]] \
 ] [dict create pd left out left cmp left]
 
-# weak pull-up of the hold, the first nine of its ten long devices, three to a row
+# weak pull-up of the hold, the first nine of its ten devices, three to a row
 # The rows run alternately left and right, so each jumper between rows is short.
 bank hold {{pfet vdd}} {
-    {{{vss pull3 pull2 0.42 20} {vss pull2 pull1 0.42 20} {vss pull1 vdd 0.42 20}}}
-    {{{vss pull3 pull4 0.42 20} {vss pull4 pull5 0.42 20} {vss pull5 pull6 0.42 20}}}
-    {{{vss pull9 pull8 0.42 20} {vss pull8 pull7 0.42 20} {vss pull7 pull6 0.42 20}}}
+    {{{vss pull3 pull2 0.42 4} {vss pull2 pull1 0.42 4} {vss pull1 vdd 0.42 4}}}
+    {{{vss pull3 pull4 0.42 4} {vss pull4 pull5 0.42 4} {vss pull5 pull6 0.42 4}}}
+    {{{vss pull9 pull8 0.42 4} {vss pull8 pull7 0.42 4} {vss pull7 pull6 0.42 4}}}
 } {}
 
 # trunks, ports and checks

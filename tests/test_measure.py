@@ -136,11 +136,19 @@ def write_record(path, times, values):
     path.write_text("".join(f"{time:.9e} {value:.9e}\n" for time, value in zip(times, values)))
 
 
+def write_pdh(path, times, pulse=31e-6, width=100e-9, peak=3.3):
+    """pdh at 3.3 V until the release at 1 us, and at `peak` from the pd pulse for 200 ns."""
+    levels = [3.3 if time < 1e-6 else peak if pulse + width <= time <= pulse + width + 200e-9 else 0.0
+              for time in times]
+    write_record(path, times, levels)
+
+
 def test_wake_figures_known_answer(tmp_path):
     print("two codes, each a long wake with a drift and a short-pd wake")
     times, values = two_wakes(0.5e-6, 1e-6, drift=3e-3)
     for code in ("-32", "31"):
         write_record(tmp_path / f"wake_code_{code}", times, values)
+        write_pdh(tmp_path / f"wake_pdh_{code}", times)
     figures = measure.wake_figures(tmp_path)
     names = [name for name, _ in figures]
     assert names.count("wake_us") == 2 and names.count("wake_short_pd_us") == 2
@@ -150,6 +158,25 @@ def test_wake_figures_known_answer(tmp_path):
     # 5 us after release, the drift left to its final value less the wake's own tail
     expected = 3 * (math.exp(-1) - math.exp(-6)) - 1650 * math.exp(-10)
     assert values_of["wake_drift_mv"] == pytest.approx(expected, abs=0.01)
+
+
+def test_wake_pulse_that_leaves_the_macro_on_fails(tmp_path):
+    print("pd pulse that raises pdh to 0.5 V of 3.3 V")
+    times, values = two_wakes(0.5e-6, 1e-6)
+    for code in ("-32", "31"):
+        write_record(tmp_path / f"wake_code_{code}", times, values)
+        write_pdh(tmp_path / f"wake_pdh_{code}", times, peak=0.5)
+    with pytest.raises(measure.MeasureError, match="not powered down"):
+        measure.wake_figures(tmp_path)
+
+
+def test_wake_without_a_pdh_record_fails(tmp_path):
+    print("wake records without their pdh records")
+    times, values = two_wakes(0.5e-6, 1e-6)
+    for code in ("-32", "31"):
+        write_record(tmp_path / f"wake_code_{code}", times, values)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(tmp_path)
 
 
 def test_wake_without_the_pulse_fails(tmp_path):
