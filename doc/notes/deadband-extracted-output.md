@@ -15,5 +15,5 @@ A decision from the far rail moves `out` from the clamp's edge to the `cmp` trip
 
 Neither part is a slip of the drawing. The drain-edge coupling comes with every finger of these drivers, however they are placed, and the plate capacitance with the two 34.3 um plates.
 
-## What is left
-The row is missed by 4% at tt with every drawn leaf extracted, and no change was made to meet it. Narrowing the clamp's window would cut the charge, but the clamps would then pass far more than their 7 and 38 pA at balance and move the balance that the search finds (note: trim decisions from the far rail). A bit with more settling time changes the trim logic and the tester clock, and the sequence now takes 21.46 ms of its 25 ms.
+## Fix
+Narrowing the clamp's window would cut the charge, but the clamps would then pass far more than their 7 and 38 pA at balance and move the balance that the search finds (note: trim decisions from the far rail). The trim logic now gives a bit 11 cycles of the clock in place of 10, so at 8 kHz a bit is 1.375 ms with 1.125 ms of settling after the synchroniser's two cycles, and the sequence grows by 16 cycles. With every leaf drawn, `signoff sim signoff/nanrail.toml deadband --corner tt` read 0.463 uV against 0.5, from a charge of 0.041 pC.
