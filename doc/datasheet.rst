@@ -473,7 +473,7 @@ The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devi
 
 .. image:: nanrail_sum_layout.png
 
-The bias takes 14,355 um2 in four columns, each on a channel of the nets it uses, joined by metal4 straps: the beta multiplier and N references, the PMOS mirror and references, the clamps and start-up, and the class-AB P device in its own well. The beta multiplier's resistor is four segments of the PDK's 1.41 um device (l=13.31) between two dummies, its NMOS mirror is the row ``DDBBABBSD`` (xm1 at the centre of the row and of the four xm2 units) and its PMOS mirror the halves ``A B B A`` among the pb units. ``signoff/nanrail_bias.toml`` holds the leaf alone to the unit current on nb and pb after a 100 us supply ramp, extracted against its schematic in one deck (row ``bias_match``, at most 3%). Its own ``signoff run`` reads 0% at tt, ss and ff, with 8.64, 6.16 and 15.46 uA in a unit copy, and the current reaches 90% of its final value 53 to 56 us into the ramp. The area is over the 8,000 um2 budget (note: bias leaf over its area budget).
+The bias takes 7,990 um2 (119.4 x 66.9 um) in rows either side of one channel of metal3 trunks, with the multi-finger devices of the PDK's generator on the left, each in its own guard ring, and the resistor, clamps and start-up on the right. The three rows on the left hold the long N references (the fold unit and its two replica units as one three-finger device, then the two cascode sources on nb), the PMOS cascode replicas as one two-finger device beside the mirror halves ``A B B A`` between the two halves of the casn source, and the beta multiplier's NMOS mirror ``B B A B B`` (xm1 at the centre of the four xm2 units) with the P units and class-AB copies beyond it. The beta multiplier's resistor is four segments of the PDK's 1.41 um device (l=13.31) between two dummies, and the N start-up keeps a ring of its own. ``signoff/nanrail_bias.toml`` holds the leaf alone to the unit current on nb and pb after a 100 us supply ramp, extracted against its schematic in one deck (row ``bias_match``, at most 3%). Its own ``signoff run`` reads 0% at tt, ss and ff, with 8.64, 6.16 and 15.46 uA in a unit copy, and the current reaches 90% of its final value 53 to 56 us into the ramp (note: bias leaf over its area budget).
 
 .. image:: nanrail_bias_layout.png
 

@@ -24,7 +24,7 @@ LAYERS = [
 ]
 
 # each drawn block, the room for its captions in um and its groups, bottom to top and
-# left to right where columns stand side by side
+# left to right where columns stand side by side, None for a ring left without a caption
 BLOCKS = {
     "nanrail_input": (40.0, [
         "N sense tail",
@@ -63,16 +63,26 @@ BLOCKS = {
     ]),
     "nanrail_bias": (100.0, [
         "resistor segments and dummies",
-        "N replica, class-AB N, clamps",
-        "P mirror A B B A, units on pb",
-        "class-AB P device",
-        "N mirror, common centroid",
-        "P cascode replicas",
-        "N start-up",
+        None,
         "fold and cascode references",
-        "P start-up",
-        "class-AB P copy, clamps",
-        "P cascode replica",
+        None,
+        "N replica, class-AB N copies, clamps above",
+        "P cascode replicas",
+        "P mirror A B B A, casn halves",
+        None,
+        None,
+        None,
+        "N start-up",
+        None,
+        None,
+        None,
+        None,
+        None,
+        "N mirror, P units, class-AB P",
+        None,
+        None,
+        None,
+        "P clamps, precharge",
     ]),
     "nanrail_trimref": (100.0, [
         "N unit lines",
@@ -120,7 +130,8 @@ def plot(cell, room, groups):
         sys.exit(f"{cell}: found {len(boxes)} tap rings, expected {len(groups)}")
     # Rings side by side can share a height, so each caption keeps a spacing from the one below.
     right = top.dbbox().right
-    placed = sorted(zip(boxes, groups), key=lambda pair: pair[0].center().y)
+    placed = sorted(((box, caption) for box, caption in zip(boxes, groups) if caption is not None),
+                    key=lambda pair: pair[0].center().y)
     heights = []
     for ring, _ in placed:
         heights.append(ring.center().y if not heights else max(ring.center().y, heights[-1] + CAPTION_SPACING))
