@@ -85,13 +85,9 @@ BLOCKS = {
         "P clamps, precharge",
     ]),
     "nanrail_trimref": (100.0, [
-        "N unit lines",
-        "loop resistor",
-        "P unit lines, weights",
-        "P sense drains, copy",
-        "N sense drains, copy",
-        "loop, kick, N clamps",
-        "loop diode, P clamps",
+        "loop resistor and dummies",
+        "N units, sense drains, loop",
+        "P units, weights, sense drains",
     ]),
 }
 

@@ -180,6 +180,31 @@ proc urow {name fet pattern nets ring_net} {
     return [list $ring_left $ring_bottom $ring_right $ring_top]
 }
 
+# print each set's centroid against the centre of the sets together
+proc centroids {name sets} {
+    global placement
+    set members [join [lmap {label letters} $sets {set letters}] ""]
+    set count 0
+    set sum_x 0.0
+    foreach {letter x y} $placement($name) {
+        if {[string first $letter $members] < 0} continue
+        incr count
+        set sum_x [expr {$sum_x + $x}]
+    }
+    set centre [expr {$sum_x / $count}]
+    foreach {label letters} $sets {
+        set units 0
+        set dx 0.0
+        foreach {letter x y} $placement($name) {
+            if {[string first $letter $letters] < 0} continue
+            incr units
+            set dx [expr {$dx + $x - $centre}]
+        }
+        set dx [expr {$dx / $units}]
+        puts [format "centroid %-12s %2d units, dx %+.3f um" $label $units [expr {abs($dx) < 5e-4 ? 0.0 : $dx}]]
+    }
+}
+
 # draw the loop resistor across the block, six res_high_po segments turned flat
 # The segments lie at a 1.17 um pitch, numbered from the bottom. The end ones
 # are dummies, each end tied to the generator's guard ring by local
@@ -319,6 +344,8 @@ set nrow [urow nunits nfet DNPNPNPNPNPNLLPPNPNPNPNPNDHHCHHHASFK1234 {
     A {vx vy vss 4 4 0} S {vx ksu vss 16 4 0} F {vy vp vx 8 1 0} K {ksu vp vss 0.42 8 0}
     1 {pdh vy vss 1 0.5 1.5} 2 {pdh ksu vss 1 0.5 1.5} 3 {pdh nsl vss 1 0.5 1.5} 4 {pdh spd vss 1 0.5 1.5}
 } vss]
+centroids nunits {nsl N psl P gl L}
+centroids nunits {spd H "high copy" C}
 set y [expr {$y + 1.0}]
 
 # P unit lines with the weights at the centre, sense drains with the
@@ -334,6 +361,8 @@ urow punits pfet SMSHSGSOSMVBSCWMSOSGSHSMSLLYLLL34U5678 {
     3 {vp vdd vy 2 4 0} 4 {vp vdd vp 8 4 0} U {pb vdd ksu 1 8 0}
     5 {enh vp vdd 1 0.5 1.5} 6 {enh psl vdd 1 0.5 1.5} 7 {enh snd vdd 1 0.5 1.5} 8 {enh gl vdd 1 0.5 1.5}
 } vdd
+centroids punits {psl S idac M irh H gl G irl O "weight vp" VW "weight pb" BC}
+centroids punits {snd L "low copy" Y}
 
 # loop capacitor right of the N row
 capacitor loop_cap vy vss 6 6 [list 0 [expr {[lindex $nrow 1] + 2.0}] [lindex $nrow 2]]
