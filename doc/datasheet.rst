@@ -477,7 +477,7 @@ The bias takes 7,990 um2 (119.4 x 66.9 um) in rows either side of one channel of
 
 .. image:: nanrail_bias_layout.png
 
-The trim reference takes 19,129 um2 in three columns: the N unit lines with the high-gate copy among the P sense drains, the P unit lines with the two weights across the middle and the low-gate copy among the N sense drains, and the loop resistor, four segments of the PDK's 0.69 um device (l=99.55) between two dummies. The 24 N units (nsl, psl and gl) and the P units (psl, idac, irh, gl and irl) lie in arrays about one centre, where each line of 11 units keeps one unit beside the centre, and each weight is two series halves drawn ``V B C W``. ``signoff/nanrail_trimref.toml`` holds the leaf alone to the change of its trim step, the DAC reference over 32 and over the input pairs' gm at mid-supply, at 0 C and 110 C against 27 C (row ``step_tc``, at most 5%), with the bias and input stage as schematic neighbours. Its own ``signoff run`` reads 0.87% (tt), 1.48% (ss) and 0.49% (ff). The area is over the 10,000 um2 budget (note: trim reference over its area budget).
+The trim reference takes 9,624 um2 (126.3 x 76.2 um) in three rows right of one channel: the loop resistor turned flat along the bottom, four segments of the PDK's 0.69 um device (l=99.55) between two dummies, then the N row and the P row, each inside one tap ring with its devices turned upright so that a unit is its gate length high and only its width plus 0.87 um wide. The 24 N units (nsl, psl and gl) lie ``NPNPNPNPNPN LL PPNPNPNPNPN`` between dummies, where the two lines of 11 keep one unit each beside the gl pair, and the P units (psl, idac, irh, gl and irl) pair about the centre unit, with each weight as two series halves drawn ``V B C W`` about it. Each gate copy sits among the five sense drains that it copies, and the loop devices and clamps share the rows. ``signoff/nanrail_trimref.toml`` holds the leaf alone to the change of its trim step, the DAC reference over 32 and over the input pairs' gm at mid-supply, at 0 C and 110 C against 27 C (row ``step_tc``, at most 5%), with the bias and input stage as schematic neighbours. Its own ``signoff run`` reads 0.87% (tt), 1.48% (ss) and 0.49% (ff) (note: trim reference over its area budget).
 
 .. image:: nanrail_trimref_layout.png
 
