@@ -335,26 +335,28 @@ group nclamp nfet 2 0.5 1234 {1 {pdh nb vss} 2 {pdh nf vss} 3 {pdh casn vss} 4 {
 group nstart nfet 2 1 DSUED {S {nb su vss} U {su pb sux} E {enh sux vss}} vss
 group pmisc pfet 2 0.5 567R {5 {enh pb vdd} 6 {enh casp vdd} 7 {enh abp vdd} R {enh su vdd 1 1}} vdd
 
+# keep the right side's bus heights
 set right_buses {}
 dict for {net ys} $taps {foreach bus_y $ys {lappend right_buses $net $bus_y}}
 
 # fold and cascode references, the long N devices
-# F is the fold unit diode and C the two fold units of the cascode replica,
-# P and Q the PMOS cascode sources on nb, at 0.9 of each other.
+# The fold unit diode and the two fold units of the cascode replica share
+# one diffusion (F C C), and the two NMOS sources of the P cascode replicas
+# on nb stand beside it.
 set y 0.0
 frow -1 {
-    {xp nfet 16 16 nb vss {pr vss}}
-    {xq nfet 14.4 16 nb vss {casp vss}}
-    {xfcc nfet 15 15 nf vss {nf vss rcn vss}}
+    {xmcp5 nfet 16 16 nb vss {pr vss}}
+    {xmcp1 nfet 14.4 16 nb vss {casp vss}}
+    {xmf2_mcn3 nfet 15 15 nf vss {nf vss rcn vss}}
 }
 set y [expr {$y + 1.2}]
 
 # P cascode replicas, then the P mirror A B B A between the halves of the casn source
 frow -1 {
-    {xreplica pfet 20 20 pr vdd {pr vdd rcp}}
-    {xcasn_left pfet 9 4 pb vdd {casn vdd casn}}
-    {xmirror pfet 10 4 pb vdd {nb vdd pb vdd nb}}
-    {xcasn_right pfet 9 4 pb vdd {casn vdd casn}}
+    {xmcp4_mcp3 pfet 20 20 pr vdd {pr vdd rcp}}
+    {xmcn1_left pfet 9 4 pb vdd {casn vdd casn}}
+    {xm3_m4 pfet 10 4 pb vdd {nb vdd pb vdd nb}}
+    {xmcn1_right pfet 9 4 pb vdd {casn vdd casn}}
 }
 set y [expr {$y + 1.5}]
 
@@ -362,15 +364,15 @@ set y [expr {$y + 1.5}]
 # The M units of the beta multiplier lie in two pairs either side of the
 # reference unit, so both sides share one centroid.
 frow -1 {
-    {xm_left nfet 8 4 nb vss {rs pb rs}}
-    {xm_reference nfet 8 4 nb vss {nb vss}}
-    {xm_right nfet 8 4 nb vss {rs pb rs}}
-    {xs_abp nfet 8 4 nb vss {abp vss}}
-    {xfold_abn pfet 10 4 pb vdd {nf vdd abn vdd nf}}
-    {xdriver_copy pfet 8.5 1 p5 vdd {p5 vdd}}
-    {xstart_cap pfet 6 6 su vdd {vdd vdd}}
-    {xab_copy pfet 10 1 abp p5 {abp p5 abp p5 abp}}
-    {xcasp_replica pfet 4 2 casp rcp {casp rcp}}
+    {xm2_left nfet 8 4 nb vss {rs pb rs}}
+    {xm1 nfet 8 4 nb vss {nb vss}}
+    {xm2_right nfet 8 4 nb vss {rs pb rs}}
+    {xmp5s nfet 8 4 nb vss {abp vss}}
+    {xmf1_mn5s pfet 10 4 pb vdd {nf vdd abn vdd nf}}
+    {xmp5a pfet 8.5 1 p5 vdd {p5 vdd}}
+    {xmcap pfet 6 6 su vdd {vdd vdd}}
+    {xmp5b pfet 10 1 abp p5 {abp p5 abp p5 abp}}
+    {xmcp2 pfet 4 2 casp rcp {casp rcp}}
 }
 
 # trunks, ports, checks and area

@@ -30,8 +30,9 @@ proc generate {generator args} {
 # floor. Turned by 90 degrees, a device has its strips at its two ends and its
 # gate contact along its right side, so the gate lines run across the row in
 # metal2, one height a net, and the strips rise in metal1 to buses above and
-# below the row. A strip on the ring net goes straight to the ring. Short
-# devices are lifted so that their gate contacts meet lines of their own.
+# below the row. A strip on the ring net goes straight to the ring, and D is
+# a 1/20 dummy with every terminal on the ring net. Short devices are lifted
+# so that their gate contacts meet lines of their own.
 proc urow {name fet pattern nets ring_net} {
     global y channel placement
     if {$fet eq "pfet"} {set well 0.6} else {set well 0.0}
@@ -351,8 +352,9 @@ set y [expr {$y + 1.0}]
 # P unit lines with the weights at the centre, sense drains with the
 # low-gate copy, loop diode, kick source and clamps
 # Every P set pairs about the centre unit, and each weight is two series
-# halves drawn V B C W about it. Devices with a vdd source turn it to the
-# top where the top buses are fuller.
+# halves drawn V B C W about it. The sense drains, the loop diode and the
+# kick source turn their vdd strip to the top, so that their drains share
+# the tracks below the row with the weights.
 urow punits pfet SMSHSGSOSMVBSCWMSOSGSHSMSLLYLLL34U5678 {
     S {psl psl vdd 2 16 0} M {psl idac vdd 2 16 0} H {psl irh vdd 2 16 0}
     G {gl gl vdd 2 16 0} O {gl irl vdd 2 16 0}
