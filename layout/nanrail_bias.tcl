@@ -2,20 +2,6 @@
 
 source [file join [file dirname [info script]] rows.tcl]
 
-# make a device once from the kit's generator, centred on its origin
-proc generate {generator args} {
-    global generated
-    set key [list $generator {*}$args]
-    if {![info exists generated($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::$generator scratch {*}$args
-        set generated($key) [instance list celldef scratch]
-        select cell scratch
-        delete
-    }
-    return $generated($key)
-}
-
 # place a cell by its origin
 proc place {name def x y} {
     box values 0 0 0 0
@@ -275,44 +261,6 @@ proc resistor_row {name type w l nets ring_net} {
     return [list $ring_left $ring_bottom $ring_right $ring_top]
 }
 
-# draw the trunks, label the ports, write the block and then check it
-# Magic forms the resistor implant only the first time that it generates a
-# cell's mask layers, and its check generates them, so the GDS is written
-# ahead of the check.
-proc finish_written_first {internal} {
-    global cell trunks taps
-    set spans {}
-    foreach net $trunks {
-        if {![dict exists $taps $net]} {error "trunk $net has no bus"}
-        set ys [lsort -real [dict get $taps $net]]
-        set x [trunk_x $net]
-        set low [expr {[lindex $ys 0] - 0.4}]
-        set high [expr {[lindex $ys end] + 0.4}]
-        foreach span $spans {
-            lassign $span other other_x other_low other_high
-            if {$other_x == $x && $low < $other_high + 0.3 && $high > $other_low - 0.3} {
-                error "trunks $net and $other overlap"
-            }
-        }
-        lappend spans [list $net $x $low $high]
-        rect m3 [expr {$x - 0.225}] $low [expr {$x + 0.225}] $high
-        if {$net ni $internal} {
-            box values [grid [expr {$x - 0.2}]]um [grid $low]um [grid [expr {$x + 0.2}]]um [grid [expr {$low + 0.4}]]um
-            label $net c m3
-        }
-    }
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/$cell.gds
-    puts "wrote build/layout/$cell.gds"
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    puts "drc errors in magic: [drc list count total]"
-}
-
 # channel places, shared where the nets lie apart in height
 block nanrail_bias {pr p5 rcp vss vdd nb pb nf casn casp abp abn rs rcn su pdh enh n5 sux}
 set places {{pr p5} rcp vss vdd nb pb nf casn casp abp abn rs rcn su {pdh enh} {n5 sux}}
@@ -376,7 +324,7 @@ frow -1 {
 }
 
 # trunks, ports, checks and area
-finish_written_first {pr p5 rcp rs rcn su n5 sux}
+finish {pr p5 rcp rs rcn su n5 sux}
 select top cell
 set units [units]
 units microns

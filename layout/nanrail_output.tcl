@@ -2,20 +2,6 @@
 
 source [file join [file dirname [info script]] rows.tcl]
 
-# make a device once from the kit's generator, centred on its origin
-proc generate {generator args} {
-    global generated
-    set key [list $generator {*}$args]
-    if {![info exists generated($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::$generator scratch {*}$args
-        set generated($key) [instance list celldef scratch]
-        select cell scratch
-        delete
-    }
-    return $generated($key)
-}
-
 # place a cell by its origin and give its bounding box in um
 proc place {name def x y {orientation 0}} {
     box values 0 0 0 0
@@ -149,36 +135,6 @@ proc divider {x y} {
     return $bounds
 }
 
-# draw the trunks, label the ports, write the block and then check it
-# This is finish from the row procedures with the write moved ahead of the
-# check. Magic forms the resistor implant (RPM) only the first time that it
-# generates a cell's mask layers, and its check generates them, so a block
-# written after its check has resistors without their implant.
-proc finish_written_first {internal} {
-    global cell trunks taps
-    foreach net $trunks {
-        if {![dict exists $taps $net]} {error "trunk $net has no bus"}
-        set ys [lsort -real [dict get $taps $net]]
-        set x [trunk_x $net]
-        set low [expr {[lindex $ys 0] - 0.4}]
-        rect m3 [expr {$x - 0.225}] $low [expr {$x + 0.225}] [expr {[lindex $ys end] + 0.4}]
-        if {$net ni $internal} {
-            box values [grid [expr {$x - 0.2}]]um [grid $low]um [grid [expr {$x + 0.2}]]um [grid [expr {$low + 0.4}]]um
-            label $net c m3
-        }
-    }
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/$cell.gds
-    puts "wrote build/layout/$cell.gds"
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    puts "drc errors in magic: [drc list count total]"
-}
-
 block nanrail_output {vdd vss pdrv ndrv out pdh enh tmh tmh_b ftb fbb nb pb kgp kgn kbp kbn kt kh kl}
 
 # clamp, replicas and power-down, N side then P side
@@ -299,7 +255,7 @@ link tmh_b [expr {$tx + 0.3}] $ngate 18.0
 link vss [expr {$tx + 1.5}] [expr {$body_y + 1.0}] 12.0
 
 # trunks, ports, checks and area
-finish_written_first {kgp kgn kbp kbn kt kh kl}
+finish {kgp kgn kbp kbn kt kh kl}
 select top cell
 set units [units]
 units microns

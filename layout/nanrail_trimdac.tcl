@@ -59,39 +59,6 @@ proc centroids {name sets} {
     }
 }
 
-# draw a MIM capacitor right of a group, its plates to their trunks in metal4
-# The generator ties the bottom plate up to a metal4 strip on its right, so
-# that wire leaves upwards and crosses above the capacitor.
-proc capacitor {name top bottom w l beside} {
-    global taps
-    lassign $beside - low right
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $w l $l
-    set def [instance list celldef scratch]
-    select cell scratch
-    delete
-    set half_w [expr {$w / 2.0}]
-    set half_l [expr {$l / 2.0}]
-    set x [expr {$right + 2.0 + $half_w}]
-    set centre_y [expr {$low + $half_l}]
-    box values 0 0 0 0
-    getcell $def child 0 0 parent [grid $x]um [grid $centre_y]um
-    identify $name
-
-    # top plate straight left, bottom plate over the top
-    set top_y [expr {$centre_y - $half_l + 1.0}]
-    rect m4 [expr {[trunk_x $top] - 0.3}] [expr {$top_y - 0.3}] [expr {$x - $half_w}] [expr {$top_y + 0.3}]
-    set strip_x [expr {$x + $half_w + 0.67}]
-    set bottom_y [expr {$centre_y + $half_l + 1.0}]
-    rect m4 [expr {$strip_x - 0.3}] [expr {$centre_y + $half_l - 1.0}] [expr {$strip_x + 0.3}] [expr {$bottom_y + 0.3}]
-    rect m4 [expr {[trunk_x $bottom] - 0.3}] [expr {$bottom_y - 0.3}] [expr {$strip_x + 0.3}] [expr {$bottom_y + 0.3}]
-    foreach net [list $top $bottom] wire_y [list $top_y $bottom_y] {
-        square via3 [trunk_x $net] $wire_y 0.32
-        dict lappend taps $net $wire_y
-    }
-    puts "placed $name: $w x $l um"
-}
-
 # mid-supply DAC
 block nanrail_trimdac {
     vdd vss pdh tmh iref t5 t4 t3 t2 t1 t0 ia ib

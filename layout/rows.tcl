@@ -244,15 +244,74 @@ proc group {name fet w l rows nets ring_net {array 0}} {
     return [list $ring_left $ring_bottom $ring_right $ring_top]
 }
 
-# draw the trunks, label the ports, check and write the block
+# make a device once from the kit's generator, centred on its origin
+proc generate {generator args} {
+    global generated
+    set key [list $generator {*}$args]
+    if {![info exists generated($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::$generator scratch {*}$args
+        set generated($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $generated($key)
+}
+
+# draw a MIM capacitor right of a group, its plates to their trunks in metal4
+# The generator ties the bottom plate up to a metal4 strip on its right, so
+# that wire leaves upwards and crosses above the capacitor.
+proc capacitor {name top bottom w l beside} {
+    global taps
+    lassign $beside - low right
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $w l $l
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    set half_w [expr {$w / 2.0}]
+    set half_l [expr {$l / 2.0}]
+    set x [expr {$right + 2.0 + $half_w}]
+    set centre_y [expr {$low + $half_l}]
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [grid $x]um [grid $centre_y]um
+    identify $name
+
+    # top plate straight left, bottom plate over the top
+    set top_y [expr {$centre_y - $half_l + 1.0}]
+    rect m4 [expr {[trunk_x $top] - 0.3}] [expr {$top_y - 0.3}] [expr {$x - $half_w}] [expr {$top_y + 0.3}]
+    set strip_x [expr {$x + $half_w + 0.67}]
+    set bottom_y [expr {$centre_y + $half_l + 1.0}]
+    rect m4 [expr {$strip_x - 0.3}] [expr {$centre_y + $half_l - 1.0}] [expr {$strip_x + 0.3}] [expr {$bottom_y + 0.3}]
+    rect m4 [expr {[trunk_x $bottom] - 0.3}] [expr {$bottom_y - 0.3}] [expr {$strip_x + 0.3}] [expr {$bottom_y + 0.3}]
+    foreach net [list $top $bottom] wire_y [list $top_y $bottom_y] {
+        square via3 [trunk_x $net] $wire_y 0.32
+        dict lappend taps $net $wire_y
+    }
+    puts "placed $name: $w x $l um"
+}
+
+# draw the trunks, label the ports, write the block and then check it
+# Magic forms the resistor implant only the first time that it generates a
+# cell's mask layers, and its check generates them, so the GDS is written
+# ahead of the check.
 proc finish {internal} {
     global cell trunks taps
+    set spans {}
     foreach net $trunks {
         if {![dict exists $taps $net]} {error "trunk $net has no bus"}
         set ys [lsort -real [dict get $taps $net]]
         set x [trunk_x $net]
         set low [expr {[lindex $ys 0] - 0.4}]
-        rect m3 [expr {$x - 0.225}] $low [expr {$x + 0.225}] [expr {[lindex $ys end] + 0.4}]
+        set high [expr {[lindex $ys end] + 0.4}]
+        foreach span $spans {
+            lassign $span other other_x other_low other_high
+            if {$other_x == $x && $low < $other_high + 0.3 && $high > $other_low - 0.3} {
+                error "trunks $net and $other overlap"
+            }
+        }
+        lappend spans [list $net $x $low $high]
+        rect m3 [expr {$x - 0.225}] $low [expr {$x + 0.225}] $high
         if {$net ni $internal} {
             box values [grid [expr {$x - 0.2}]]um [grid $low]um [grid [expr {$x + 0.2}]]um [grid [expr {$low + 0.4}]]um
             label $net c m3
@@ -260,13 +319,12 @@ proc finish {internal} {
     }
 
     select top cell
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
+    puts "wrote build/layout/$cell.gds"
     drc style drc(full)
     drc on
     drc check
     drc catchup
-    set errors [drc list count total]
-    puts "drc errors in magic: $errors"
-    file mkdir build/layout
-    gds write build/layout/$cell.gds
-    puts "wrote build/layout/$cell.gds"
+    puts "drc errors in magic: [drc list count total]"
 }
