@@ -27,4 +27,4 @@ The first two effects hold at every corner and make the model's rising edge 12 t
 Out of reach for the model as it stands, a slew against output level. The row stays in `signoff/pending` at its best figure, 14.0% at ff, with the committed model. Meeting it needs either a model that follows the start of the step in time (the first move of `out` and the drain of the far common source) or a circuit whose P monitor dumps less charge at the step. The transistors' slew, the datasheet's figure, is 3.83 V/us at ss against the 2 V/us of the row `slew`.
 
 ## With every leaf drawn
-With the output stage, the bias, the trim reference, the input switches and the control block also simulated from their extractions, `signoff run signoff/nanrail.toml` of revision 29bef5e read 12.2% at ff (2.9% and 4.1% at the other corners). The drawn output stage adds coupling from `out` to the driver gates and capacitance on the Miller plates, which the model, sized from the schematic's capacitors, leaves out. No change was made to the model for it.
+With the output stage, the bias, the trim reference, the input switches and the control block also simulated from their extractions, `signoff run signoff/nanrail.toml` of revision 3645e8e read 12.2% at ff (2.9% and 4.1% at the other corners). The drawn output stage adds coupling from `out` to the driver gates and capacitance on the Miller plates, which the model, sized from the schematic's capacitors, leaves out. No change was made to the model for it.
