@@ -84,7 +84,7 @@ The macro was simulated only inside these ranges. No stress beyond them was simu
 Electrical characteristics
 --------------------------
 
-Unless another run is named, every figure comes from the whole ``signoff run signoff/nanrail.toml`` of this revision named in the README. The input stage, the summing stage and both trim DAC cells are simulated from their drawn layouts, extracted with capacitance only, which the "source" column calls extracted. The bias, the trim reference, the output stage and the control block are simulated from their schematics with junction areas and estimated wire loads on the routes that reach them. The worst value over the tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C) corners is given unless a corner is named.
+Unless another run is named, every figure comes from the whole ``signoff run signoff/nanrail.toml`` of this revision named in the README. Every leaf of the macro (the bias, the trim reference, the input switches, the input stage, the summing stage, the output stage, both trim DAC cells and the control block) is simulated from its drawn layout, extracted with capacitance only, which the "source" column calls extracted. The routes between the leaves are not drawn yet, so each keeps an estimated wire load in the top netlist. The worst value over the tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C) corners is given unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -440,7 +440,7 @@ The model leaves out the drift of the untrimmed offset itself, which is most of 
 Layout
 ------
 
-The input stage, the summing stage and the two trim DAC cells (the rail DAC is placed twice) are drawn by Magic scripts from the PDK's device generators (``make layout``), and each drawn block has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (655 nA for the mid-supply DAC, 328 nA for a rail DAC). The smallest step is printed beside it, and as it stays well above zero every transfer is monotonic.
+Every leaf is drawn by a Magic script from the PDK's device generators and the row procedures in ``layout/rows.tcl`` (``make layout``), and each has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. The rail DAC is placed twice. The leaves are not yet assembled into one macro, so the routes between them keep their estimated wire loads. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (655 nA for the mid-supply DAC, 328 nA for a rail DAC). The smallest step is printed beside it, and as it stays well above zero every transfer is monotonic.
 
 .. list-table::
    :header-rows: 1
@@ -480,6 +480,18 @@ The bias takes 7,990 um2 (119.4 x 66.9 um) in rows either side of one channel of
 The trim reference takes 9,624 um2 (126.3 x 76.2 um) in three rows right of one channel: the loop resistor turned flat along the bottom, four segments of the PDK's 0.69 um device (l=99.55) between two dummies, then the N row and the P row, each inside one tap ring with its devices turned upright so that a unit is its gate length high and only its width plus 0.87 um wide. The 24 N units (nsl, psl and gl) lie ``NPNPNPNPNPN LL PPNPNPNPNPN`` between dummies, where the two lines of 11 keep one unit each beside the gl pair, and the P units (psl, idac, irh, gl and irl) pair about the centre unit, with each weight as two series halves drawn ``V B C W`` about it. Each gate copy sits among the five sense drains that it copies, and the loop devices and clamps share the rows. ``signoff/nanrail_trimref.toml`` holds the leaf alone to the change of its trim step, the DAC reference over 32 and over the input pairs' gm at mid-supply, at 0 C and 110 C against 27 C (row ``step_tc``, at most 5%), with the bias and input stage as schematic neighbours. Its own ``signoff run`` reads 0.87% (tt), 1.48% (ss) and 0.49% (ff) (note: trim reference over its area budget).
 
 .. image:: nanrail_trimref_layout.png
+
+The output stage takes 9,224 um2 (106.6 x 86.3 um). The PMOS driver is one device of 13 fingers of 30/1 and the NMOS driver one of 8 fingers of 19.5/1, each from the PDK's generator with its own guard ring and its body strapped on both sides, so every finger lies within a few um of a tap while it carries up to 3 mA. The two Miller capacitors, 34.3 um squares of the PDK's MIM device, lie side by side with their bottom plates (metal3) on the switched side (``cp`` and ``cn``), metal4 over a fifth of each top plate (note: Miller capacitance raised by the extraction), and the trim-mode switches, each 60 um P device drawn as two 30 um fingers, beside them. The clamp's divider runs under the capacitors, ten ``res_high_po`` segments between two dummies. ``signoff/nanrail_output.toml`` holds the leaf alone to its PMOS and NMOS driver currents against a schematic copy in the same deck, with ``out`` at mid-supply and both gates at the macro's quiescent point of each corner (row ``drive_match``, at most 5%). The drawn fingers are the schematic's devices, so the row reads 0% to within 3e-6% at tt, ss and ff. With the leaf's planted fault applied, one finger's source left on ``out``, LVS fails, and the ``drive`` bench of that patched leaf read 7.69% at tt.
+
+.. image:: nanrail_output_layout.png
+
+The input switches take 1,117 um2 (24.2 x 46.0 um) as a leaf of their own, to sit beside the input stage's gates. The N switches lie in one row and the P switches in one well, each row mirrored about the ``vcm`` strips, so the ``inp`` and ``inn`` sides see the same wiring (21.4 and 21.5 fF on ``inp_i`` and ``inn_i``). ``signoff/nanrail_inswitch.toml`` holds the leaf alone to the resistance of one line's switches in buffer mode at mid-supply (row ``switch_ron``, at most 2 kohm): 0.59 kohm at tt, 1.01 kohm at ss and 0.51 kohm at ff.
+
+.. image:: nanrail_inswitch_layout.png
+
+The control block takes 9,404 um2 (68.6 x 136.8 um) in three banks. In each shifter row the ``vccd`` wells of its two shifters lie 2 um from a shared ``vdd`` well, the 5 V well spacing, so no ``vdd`` junction sits in a ``vccd`` well and no ``vccd`` device carries body bias. The ``cmp`` path's two ratioed inverters sit side by side with dummies at their outer sides, and the power-down hold keeps its pull-up's last device, its keeper, its release and its inverter in one row, because ``pd_hold`` rises on 0.8 uA and its wiring sets the shortest ``pd`` pulse that powers the macro down (note: short pd pulse lost on the drawn control block). ``signoff/nanrail_ctrl.toml`` holds the leaf alone to the distance of each shifted line from the rail that its pins ask for, with ``vdd`` ramped without ``vccd``, in trim and buffer mode and powered down (row ``shifted_lines``, at most 0.1 V): at most 6.7 uV, at ff.
+
+.. image:: nanrail_ctrl_layout.png
 
 Model
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. Rows 28 to 32 come from the review of the signed-off macro, rows 33 to 39 from the review of the plan for the trim near each rail and the faster loop, rows 40 to 44 and 48 from the review of the faster loop, the rail trim and the drawn summing stage and DACs at the corner crossings (its rows 38 to 42 and 50), and rows 45 to 47 from the review of the plan to finish the macro (its rows 43 to 45). Runs of rows 28 to 48 simulate the input stage, the summing stage and the trim DACs from their extractions once these are drawn. "Not yet run" means that the covering test does not exist yet.
+The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. Rows 28 to 32 come from the review of the signed-off macro, rows 33 to 39 from the review of the plan for the trim near each rail and the faster loop, rows 40 to 44 and 48 from the review of the faster loop, the rail trim and the drawn summing stage and DACs at the corner crossings (its rows 38 to 42 and 50), rows 45 to 47 from the review of the plan to finish the macro (its rows 43 to 45), and rows 49 to 52 from the same review's rows 46 to 49 on drawing the rest of the macro. Runs of rows 28 to 48 simulate the input stage, the summing stage and the trim DACs from their extractions once these are drawn. "Not yet run" means that the covering test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,18 @@ The plan was reviewed before design work started, and a second reading of the pl
      - minor
      - Both schematics take the drawn segments of the fixed-width devices (four of 1.41 um, l=13.31, in the bias and four of 0.69 um, l=99.55, in the trim reference), each body set for the former current at tt (8.64 uA and 5.0 uA). The trim reference's weights became series halves so that they can be drawn about one centre (note: trim reference weights in halves).
      - Rows ``bias_match`` (0% at tt, ss and ff) and ``step_tc`` (1.48% at ss at worst) of the two leaves' own configurations, and the macro's ``startup`` row and ``model`` bench at tt with both leaves extracted.
+   * - 50
+     - Wire loads between leaves. Each drawn leaf carries its own wiring in its extraction, but the routes between leaves are in none, and the estimates of ``fta`` and ``fba`` had been dropped once both their ends were drawn. The assembled macro's LVS fails on ideal elements in its netlist.
+     - serious
+     - Every route between leaves keeps its estimate in ``cells/nanrail.spice``, ``fta`` and ``fba`` again (40 fF each), and the new routes of the input switches (``inp_i``, ``inn_i``, 20 fF each) and of ``tmh`` and ``tmh_b`` (60 fF each). Moving the estimates into a bench include sized from the top-level extraction waits for the top level to be drawn.
+     - In part: every row of ``signoff/nanrail.toml`` with every leaf extracted and the estimates in place, in the ``.ci/run`` named in the README. The top-level extraction, its LVS and the ``ugf``, ``loop`` and ``wake`` runs on it are not yet made.
+   * - 51
+     - One shared well in ``nanrail_ctrl`` would forward-bias ``vdd`` junctions into a ``vccd`` well or put 1.6 to 2.0 V of body bias on the ``vccd`` devices.
+     - serious
+     - Each shifter row has its ``vccd`` wells 2 um from the shared ``vdd`` well (the 5 V well spacing), and the ``cmp`` inverters lie side by side with dummies at their outer sides. A planted fault that draws one ``vccd`` well as a ``vdd`` well is caught by LVS.
+     - ``signoff run signoff/nanrail_ctrl.toml``: DRC, LVS, its fault and its row ``shifted_lines`` at tt, ss and ff; the macro's ``shifters``, ``cmp_trip`` and ``vccd_off_*`` rows with the block extracted.
+   * - 52
+     - The input switches must sit at the input stage's gates while the rest of the control block sits by the logic pins.
+     - minor
+     - The switches form a leaf of their own, ``nanrail_inswitch``, both rows mirrored about ``vcm`` so that the two lines see the same wiring (``inp_i`` 21.4 fF against ``inn_i`` 21.5 fF in its extraction). Its place beside the input stage is fixed when the top level is drawn.
+     - ``signoff run signoff/nanrail_inswitch.toml``: DRC, LVS and its row ``switch_ron`` (at most 2 kohm) at tt, ss and ff.
