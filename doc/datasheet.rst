@@ -185,8 +185,8 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - at most 1%, at least 98%
      - extracted
    * - Trim sequence
-     - ``pd`` release to the last ``done``, three searches of 1.25 ms bits, d_cosim
-     - 21.46 ms (tt)
+     - ``pd`` release to the last ``done``, three searches of 1.375 ms bits, d_cosim
+     - 23.46 ms (tt)
      - goal 25 ms
      - extracted, and RTL
    * - Trim codes, d_cosim against operating points
@@ -358,11 +358,11 @@ Each code is found with the amplifier run open loop as a comparator. The search 
 6. Write the three codes into the fuses or registers that hold them in the application.
 7. Optionally measure the offset in a buffer connection at each of the three points to confirm it, at most 0.5 mV.
 
-With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 10 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so an 8 kHz clock gives a 1.25 ms bit with 1 ms for the amplifier to settle. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes 21.46 ms (tt). In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
+With the logic, ``point[1:0]`` selects the code that a ``start`` searches (0 mid, 1 high, 2 low, 3 ignored), the other two are held, and reset clears all three. A bit takes 11 cycles of the clock, and ``cmp`` is taken through two flip-flops at the end of each bit, so an 8 kHz clock gives a 1.375 ms bit with 1.125 ms for the amplifier to settle. The whole sequence in the ``cosim`` bench, from the release of ``pd`` to the last ``done``, takes 23.46 ms (tt). In trim mode the mid DAC adds half a step against the code, which centres the residual of all three searches.
 
-With the compensation out in trim mode, ``out`` would run to a rail after each trial and pull both driver gates to the far end of their range, and the next trial would have to bring them back with the residual's current alone, about 80 pA for each uV. A clamp in the output stage stops ``out`` at 0.4 and 0.6 of ``vdd`` by feeding its excess into the far driver gate, so the gates stay within a few mV of balance. Its edges come from replicas on a divider, so they follow the ``cmp`` trip at ``vdd``/2 over supply, process and temperature. A decision from the far rail then moves about 0.025 pC into the driver gates, and within the 1 ms of settling a residual as small as 0.32 uV is carried across the ``cmp`` trip (``deadband`` bench, row ``trim_deadband``, at most 0.5 uV). Without the clamp the same decision moved about 1 pC, which left residuals under 1.5 uV to the history of the search at a 10 ms bit. When ``tm`` is low the clamp's divider is open and its gates are held at the rails, so it draws no current and adds only a few fF to ``out`` and the driver gates in normal operation. In trim mode the divider draws 7 uA at 3.3 V.
+With the compensation out in trim mode, ``out`` would run to a rail after each trial and pull both driver gates to the far end of their range, and the next trial would have to bring them back with the residual's current alone, about 80 pA for each uV. A clamp in the output stage stops ``out`` at 0.4 and 0.6 of ``vdd`` by feeding its excess into the far driver gate, so the gates stay within a few mV of balance. Its edges come from replicas on a divider, so they follow the ``cmp`` trip at ``vdd``/2 over supply, process and temperature. A decision from the far rail then moves about 0.041 pC into the driver gates and the Miller plates of the drawn output stage, and within the 1.125 ms of settling a residual as small as 0.46 uV is carried across the ``cmp`` trip (``deadband`` bench, row ``trim_deadband``, at most 0.5 uV). Without the clamp the same decision moved about 1 pC, which left residuals under 1.5 uV to the history of the search at a 10 ms bit. When ``tm`` is low the clamp's divider is open and its gates are held at the rails, so it draws no current and adds only a few fF to ``out`` and the driver gates in normal operation. In trim mode the divider draws 7 uA at 3.3 V.
 
-The search logic is checked by a self-checking testbench around the model's trim transfer at all three points, 16576 cases over offsets beyond both ends of each range with DAC bit errors up to 5%, steps of 250 to 300 uV and the model bench's steps at ss and ff, held codes, reserved points and whole tester sequences, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in 2,066 um2 (199 cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, 0.79 ns at the slow corner and 0.17 ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``).
+The search logic is checked by a self-checking testbench around the model's trim transfer at all three points, 16576 cases over offsets beyond both ends of each range with DAC bit errors up to 5%, steps of 250 to 300 uV and the model bench's steps at ss and ff, held codes, reserved points and whole tester sequences, with no failure (row ``sar_bench``), and by a reset test in Icarus that reads no unknown output after reset from an unknown state (row ``sar_reset``). The PDK's stock OpenROAD flow places and routes it on sky130hd in 2,068 um2 (200 cells) with no routing or DRC violation. With a 20 ns clock and a 5% derate its worst slack is a hold slack, 0.77 ns at the slow corner and 0.17 ns at the fast corner (rows ``flow_route``, ``flow_slack_slow`` and ``flow_slack_fast``).
 
 .. image:: trimmed_offset_vs_cm.png
 

@@ -236,12 +236,12 @@ The plan was reviewed before design work started, and a second reading of the pl
      - A decision from the far rail must move about 1 pC into the driver gates, so a 1 ms bit leaves residuals near 1 uV to the search's history, and the 10 ms bit still left a dead band near 1.5 uV.
      - serious
      - Trim-mode clamp of ``out`` into the far driver gates, which holds ``out`` near ``vdd``/2 and the gates near balance, and no current or load when ``tm`` is low. The charge falls to 0.025 pC, and the bit is 1.25 ms (note: trim decisions from the far rail).
-     - Row ``trim_deadband`` (0.32 uV at the 1.25 ms bit), on the ``deadband`` bench from the far rail at the three trim points.
+     - Row ``trim_deadband`` (0.46 uV at the 1.375 ms bit with every leaf drawn, note: dead band with the output stage extracted), on the ``deadband`` bench from the far rail at the three trim points.
    * - 46
      - The dead band against ``cosim_code``: about 1.4 decisions fall inside each uV of dead band over the 90 searches of the 30 samples, so the row held only by the draw of the samples.
      - serious
      - Dead band under 0.5 uV at the bit in use, and the clamp seen in the same way by the operating-point search (its balance moves 0.2 uV).
-     - Rows ``trim_deadband`` and ``cosim_code`` (0 codes differ over the 30 samples), and ``trim_time`` (21.46 ms), in the ``.ci/run`` named in the README.
+     - Rows ``trim_deadband`` and ``cosim_code`` (0 codes differ over the 30 samples), and ``trim_time`` (23.46 ms), in the ``.ci/run`` named in the README.
    * - 47
      - CI time: ten cycles a bit at a faster clock keep the clock edges, so the ``cosim`` transient does not shrink with the bit.
      - serious

@@ -5,8 +5,8 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
 ```
               tm        vcm
                |         |
- inp ---[input switches]--- inp_i --+
- inn ---[   (ctrl)      ]--- inn_i --+--> nanrail_input ==> nanrail_sum ==> nanrail_output --> out
+ inp ---[ input switches ]--- inp_i -+
+ inn ---[nanrail_inswitch]--- inn_i -+--> nanrail_input ==> nanrail_sum ==> nanrail_output --> out
                                      |     N and P pairs      folded,           class-AB,
                                      |     1:3 monitors       wide-swing        Miller caps
  nanrail_bias ---------------------->+     tail mirrors       cascodes          (switched out in tm)
@@ -67,23 +67,30 @@ The project adds rows of its own to the same run:
 | Rail gate at mid-supply, against its reference | at most 1% | 0.17% (0.00003% over 10 samples at tt) | ff |
 | Rail gate at its trim point, against its reference | at least 98% | 99.98% (99.99% or more over 10 samples at tt) | ff |
 | Trim step change from 27 C to 0 C and 110 C, model | at most 5% | 2.4% | tt |
-| Tester sequence, pd release to the last done | at most 25 ms | 21.46 ms | tt |
-| Dead band of a trim decision from the far rail, at the 1.25 ms bit | at most 0.5 uV | 0.32 uV | tt |
+| Tester sequence, pd release to the last done | at most 25 ms | 23.46 ms | tt |
+| Dead band of a trim decision from the far rail, at the 1.375 ms bit | at most 0.5 uV | 0.46 uV | tt |
 | Wake after a 100 ns pd pulse | at most 5 us | 3.39 us | ss |
 | Drift of out from 5 us after the wake | at most 3 mV | 2.39 mV | ss |
 
 Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 2.01 MHz against the 2 MHz goal, met (2.18 MHz before the Miller capacitors grew by 8%), and the model's trimmed offset drift from 0 to 110 C is 0.19 mV against a 1 mV goal. The untrimmed offset sigma is 1.70 mV over the 30 samples. Every planted fault of that run is caught: the start-up capacitor, the start-up kick, the Miller capacitor size, the trim logic and the rail gate's sense drains swapped in `signoff/nanrail.toml`, and one layout fault in each of `signoff/nanrail_input.toml` (a tail unit), `signoff/nanrail_sum.toml` (a top-mirror unit on the other branch) and `signoff/nanrail_trimdac.toml` (a DAC unit on the sign bit), each caught by LVS.
 
-`signoff/pending` holds the one open row. `slew_model`: 10.3% at ff, out of reach for the model after three recorded attempts. The model gives the slew against the output level, and at ff the slew window opens while the N pair is still off, draining the charge that the P monitor's common source dumps into its tail at the step (note: model slew with the faster loop). The trim sequence now takes 21.46 ms: a trim-mode clamp keeps `out` and the driver gates near balance, so a decision from the far rail moves 0.025 pC and a 1.25 ms bit decides residuals down to 0.32 uV (note: trim decisions from the far rail). The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 199 cells in 2,066 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
+`signoff/pending` holds the one open row. `slew_model`: 12.2% at ff with every leaf drawn (10.3% with the output stage from its schematic), out of reach for the model after three recorded attempts. The model gives the slew against the output level, and at ff the slew window opens while the N pair is still off, draining the charge that the P monitor's common source dumps into its tail at the step (note: model slew with the faster loop). The trim sequence takes 23.46 ms: a trim-mode clamp keeps `out` and the driver gates near balance, so a decision from the far rail moves 0.041 pC with the output stage drawn, and a bit of 11 clock cycles, 1.375 ms at 8 kHz, decides residuals down to 0.46 uV (notes: trim decisions from the far rail, and dead band with the output stage extracted). The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 200 cells in 2,068 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
-Drawn blocks, each with its own sign-off configuration of kind analog (DRC, LVS and one row on its extraction), from the same `.ci/run`:
+Drawn leaves, each with its own sign-off configuration of kind analog (DRC, LVS and one row on its extraction), from the same `.ci/run`. The leaves are not yet assembled into one macro, so the routes between them keep their estimated wire loads in `cells/nanrail.spice`.
 
-| Block | Area | Row | Limit | Result | Configuration's verdict |
-|---|---|---|---|---|---|
-| `nanrail_input` | 25,339 um2 | gm deviation over the common mode, fold nodes held where the macro holds them | at most 20% | 13.7% (ff), 8.4% (tt), 6.0% (ss) | SIGNOFF PASS |
-| `nanrail_sum` | 27,558 um2 | current error between the top mirror's two unit groups, 10 samples at tt | at most 1% | 0.51% | SIGNOFF PASS |
-| `nanrail_trimdac` | 31,622 um2 | largest step against the mean step, 10 samples at each corner | at most 2 | 1.58 (ss) | SIGNOFF PASS |
-| `nanrail_raildac` (placed twice) | 16,319 um2 | the same | at most 2 | 1.36 (ff) | SIGNOFF PASS |
+| Leaf | Area | Budget | Row | Limit | Result | Configuration's verdict |
+|---|---|---|---|---|---|---|
+| `nanrail_input` | 25,339 um2 | | gm deviation over the common mode, fold nodes held where the macro holds them | at most 20% | 13.7% (ff), 8.4% (tt), 6.0% (ss) | SIGNOFF PASS |
+| `nanrail_sum` | 27,558 um2 | | current error between the top mirror's two unit groups, 10 samples at tt | at most 1% | 0.51% | SIGNOFF PASS |
+| `nanrail_trimdac` | 31,622 um2 | | largest step against the mean step, 10 samples at each corner | at most 2 | 1.58 (ss) | SIGNOFF PASS |
+| `nanrail_raildac` (placed twice) | 16,319 um2 | | the same | at most 2 | 1.36 (ff) | SIGNOFF PASS |
+| `nanrail_output` | 9,224 um2 | 10,000 um2 | driver currents against a schematic copy, gates at the macro's quiescent point | at most 5% | 3e-6% (ff) | SIGNOFF PASS |
+| `nanrail_bias` | 7,990 um2 | 8,000 um2 | unit current against the schematic after a 100 us supply ramp | at most 3% | 0.0007% (ff) | SIGNOFF PASS |
+| `nanrail_trimref` | 9,624 um2 | 10,000 um2 | change of the trim step at 0 C and 110 C against 27 C | at most 5% | 1.48% (ss) | SIGNOFF PASS |
+| `nanrail_inswitch` | 1,117 um2 | 3,000 um2 | one line's switch resistance at mid-supply in buffer mode | at most 2 kohm | 1.01 kohm (ss) | SIGNOFF PASS |
+| `nanrail_ctrl` | 9,404 um2 | 12,000 um2 | distance of a shifted line from its rail | at most 0.1 V | 6.7 uV (ff) | SIGNOFF PASS |
+
+The output stage and the bias are compared with their schematics at DC, and the extraction holds capacitance only, so these two rows read nearly 0%: they catch a device drawn at another size or on another net. The planted faults of the bias, the output stage and the control block are each caught by LVS.
 
 The `.ci/run` of revision 81192ed from a clean clone with an empty HOME took 22.8 minutes on 8 cores, within the 30 minutes that CI aims at, and ended SIGNOFF OPEN with `slew_model` alone open. Its figures agreed with those of the run of revision 271ad6b in every row but the trim time, 21.4634 against 21.4626 ms. `signoff/nanrail.toml` spent 20.0 minutes in its rows and 2.7 in its faults, with the drawn blocks' configurations running beside it, about 145 run-minutes in all, of which the `cosim` bench's 31 samples take about 60. The same circuits took 46.2 minutes in the run of revision 0b9a51e and 26.6 in that of revision 271ad6b, so the time moves with the machine, and the tester clock's edges now cost the `cosim` transient less (note: CI time with four blocks extracted).
 
@@ -115,7 +122,7 @@ Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossin
 | `benches/` | ngspice testbenches, the two command benches of the trim search, the Icarus testbenches of the trim logic with their command bench `sar.py`, and the flow script of the trim logic |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `layout/` | the Magic scripts that draw the input stage, the summing stage, the trim DACs, the bias and the trim reference from the PDK's device generators, and the row procedures that they share |
+| `layout/` | the Magic scripts that draw every leaf of the macro from the PDK's device generators, and the row procedures that they share |
 | `flow/` | the stock OpenROAD flow's configuration and constraints of the trim logic, run by `benches/flow.py` |
 | `doc/` | the datasheet, the design review table, the table of corner crossings, notes on design failures and the plots with their scripts |
 
@@ -131,4 +138,4 @@ Run the tests, which install the Python packages, build the RTL and the layouts,
 
     make check
 
-Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws the input stage, the summing stage, the trim DACs, the bias and the trim reference into `build/layout/`, `make currents` remakes the datasheet's current table, `make sumfold` runs the summing stage's mirror bench, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
+Every bench runs alone with `make BENCH CORNER=tt` (or `ss`, `ff`), `make flow` takes the trim logic through the stock flow into `build/flow/`, `make layout` draws every leaf into `build/layout/`, `make currents` remakes the datasheet's current table, `make sumfold` runs the summing stage's mirror bench, `make step` runs the DACs' step bench, and `make test` runs the unit tests alone. `.ci/run` calls `make check`.
