@@ -325,11 +325,4 @@ frow -1 {
 
 # trunks, ports, checks and area
 finish {pr p5 rcp rs rcn su n5 sux}
-select top cell
-set units [units]
-units microns
-lassign [select bbox] left bottom right top
-units {*}$units
-puts [format "area of nanrail_bias: %.2f x %.2f um, %.0f um2" [expr {$right - $left}] [expr {$top - $bottom}] \
-    [expr {($right - $left) * ($top - $bottom)}]]
 quit -noprompt

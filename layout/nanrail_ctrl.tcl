@@ -349,14 +349,6 @@ bank hold {{pfet vdd}} {
     {{{vss pull9 pull8 0.42 4} {vss pull8 pull7 0.42 4} {vss pull7 pull6 0.42 4}}}
 } {}
 
-# trunks, ports and checks
+# trunks, ports, checks and area
 finish {pull9}
-
-# report the area
-select top cell
-set units [units]
-units microns
-lassign [box values] x0 y0 x1 y1
-units {*}$units
-puts [format "area of nanrail_ctrl: %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
 quit -noprompt

@@ -16,14 +16,6 @@ group pswitch pfet 16 0.5 DIVWJD {
     I {tmh inp inp_i} V {tmh_b inp_i vcm} W {tmh_b vcm inn_i} J {tmh inn_i inn}
 } vdd
 
-# trunks, ports and checks
+# trunks, ports, checks and area
 finish {}
-
-# report the area
-select top cell
-set units [units]
-units microns
-lassign [box values] x0 y0 x1 y1
-units {*}$units
-puts [format "area of nanrail_inswitch: %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
 quit -noprompt

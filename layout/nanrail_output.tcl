@@ -256,10 +256,4 @@ link vss [expr {$tx + 1.5}] [expr {$body_y + 1.0}] 12.0
 
 # trunks, ports, checks and area
 finish {kgp kgn kbp kbn kt kh kl}
-select top cell
-set units [units]
-units microns
-lassign [select bbox] x0 y0 x1 y1
-units {*}$units
-puts [format "area of %s: %.2f x %.2f um = %.0f um2" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
 quit -noprompt

@@ -286,11 +286,4 @@ capacitor loop_cap vy vss 6 6 [list 0 [expr {[lindex $nrow 1] + 2.0}] [lindex $n
 
 # trunks, ports, checks and area
 finish {vy vp ksu vx gl wv wb}
-select top cell
-set units [units]
-units microns
-lassign [select bbox] left bottom right top
-units {*}$units
-puts [format "area of nanrail_trimref: %.2f x %.2f um, %.0f um2" [expr {$right - $left}] [expr {$top - $bottom}] \
-    [expr {($right - $left) * ($top - $bottom)}]]
 quit -noprompt

@@ -291,7 +291,7 @@ proc capacitor {name top bottom w l beside} {
     puts "placed $name: $w x $l um"
 }
 
-# draw the trunks, label the ports, write the block and then check it
+# draw the trunks, label the ports, write the block, check it and report its area
 # Magic forms the resistor implant only the first time that it generates a
 # cell's mask layers, and its check generates them, so the GDS is written
 # ahead of the check.
@@ -327,4 +327,13 @@ proc finish {internal} {
     drc check
     drc catchup
     puts "drc errors in magic: [drc list count total]"
+
+    # report the area
+    select top cell
+    set units [units]
+    units microns
+    lassign [select bbox] left bottom right top
+    units {*}$units
+    puts [format "area of %s: %.2f x %.2f um, %.0f um2" $cell [expr {$right - $left}] [expr {$top - $bottom}] \
+        [expr {($right - $left) * ($top - $bottom)}]]
 }
