@@ -94,7 +94,7 @@ The output stage and the bias are compared with their schematics at DC, and the 
 
 The `.ci/run` of revision 81192ed from a clean clone with an empty HOME took 22.8 minutes on 8 cores, within the 30 minutes that CI aims at, and ended SIGNOFF OPEN with `slew_model` alone open. Its figures agreed with those of the run of revision 271ad6b in every row but the trim time, 21.4634 against 21.4626 ms. `signoff/nanrail.toml` spent 20.0 minutes in its rows and 2.7 in its faults, with the drawn blocks' configurations running beside it, about 145 run-minutes in all, of which the `cosim` bench's 31 samples take about 60. The same circuits took 46.2 minutes in the run of revision 0b9a51e and 26.6 in that of revision 271ad6b, so the time moves with the machine, and the tester clock's edges now cost the `cosim` transient less (note: CI time with four blocks extracted).
 
-Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, made on this circuit with the trim-mode benches run again after the clamp's last change, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. `make currents` writes the datasheet's table of supply and device currents. The datasheet is `doc/datasheet.rst`.
+Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, made on this circuit with every leaf drawn, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. `make currents` writes the datasheet's table of supply and device currents. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
