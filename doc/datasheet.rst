@@ -473,11 +473,11 @@ The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devi
 
 .. image:: nanrail_sum_layout.png
 
-The bias takes 7,990 um2 (119.4 x 66.9 um) in rows either side of one channel of metal3 trunks, with the multi-finger devices of the PDK's generator on the left, each in its own guard ring, and the resistor, clamps and start-up on the right. The three rows on the left hold the long N references (the fold unit and its two replica units as one three-finger device, then the two cascode sources on nb), the PMOS cascode replicas as one two-finger device beside the mirror halves ``A B B A`` between the two halves of the casn source, and the beta multiplier's NMOS mirror ``B B A B B`` (xm1 at the centre of the four xm2 units) with the P units and class-AB copies beyond it. The beta multiplier's resistor is four segments of the PDK's 1.41 um device (l=13.31) between two dummies, and the N start-up keeps a ring of its own. ``signoff/nanrail_bias.toml`` holds the leaf alone to the unit current on nb and pb after a 100 us supply ramp, extracted against its schematic in one deck (row ``bias_match``, at most 3%). Its own ``signoff run`` reads 0% at tt, ss and ff, with 8.64, 6.16 and 15.46 uA in a unit copy, and the current reaches 90% of its final value 53 to 56 us into the ramp (note: bias leaf over its area budget).
+The bias takes 14,355 um2 in four columns, each on a channel of the nets it uses, joined by metal4 straps: the beta multiplier and N references, the PMOS mirror and references, the clamps and start-up, and the class-AB P device in its own well. The beta multiplier's resistor is four segments of the PDK's 1.41 um device (l=13.31) between two dummies, its NMOS mirror is the row ``DDBBABBSD`` (xm1 at the centre of the row and of the four xm2 units) and its PMOS mirror the halves ``A B B A`` among the pb units. ``signoff/nanrail_bias.toml`` holds the leaf alone to the unit current on nb and pb after a 100 us supply ramp, extracted against its schematic in one deck (row ``bias_match``, at most 3%). Its own ``signoff run`` reads 0% at tt, ss and ff, with 8.64, 6.16 and 15.46 uA in a unit copy, and the current reaches 90% of its final value 53 to 56 us into the ramp. The area is over the 8,000 um2 budget (note: bias leaf over its area budget).
 
 .. image:: nanrail_bias_layout.png
 
-The trim reference takes 9,624 um2 (126.3 x 76.2 um) in three rows right of one channel: the loop resistor turned flat along the bottom, four segments of the PDK's 0.69 um device (l=99.55) between two dummies, then the N row and the P row, each inside one tap ring with its devices turned upright so that a unit is its gate length high and only its width plus 0.87 um wide. The 24 N units (nsl, psl and gl) lie ``NPNPNPNPNPN LL PPNPNPNPNPN`` between dummies, where the two lines of 11 keep one unit each beside the gl pair, and the P units (psl, idac, irh, gl and irl) pair about the centre unit, with each weight as two series halves drawn ``V B C W`` about it. Each gate copy sits among the five sense drains that it copies, and the loop devices and clamps share the rows. ``signoff/nanrail_trimref.toml`` holds the leaf alone to the change of its trim step, the DAC reference over 32 and over the input pairs' gm at mid-supply, at 0 C and 110 C against 27 C (row ``step_tc``, at most 5%), with the bias and input stage as schematic neighbours. Its own ``signoff run`` reads 0.87% (tt), 1.48% (ss) and 0.49% (ff) (note: trim reference over its area budget).
+The trim reference takes 19,129 um2 in three columns: the N unit lines with the high-gate copy among the P sense drains, the P unit lines with the two weights across the middle and the low-gate copy among the N sense drains, and the loop resistor, four segments of the PDK's 0.69 um device (l=99.55) between two dummies. The 24 N units (nsl, psl and gl) and the P units (psl, idac, irh, gl and irl) lie in arrays about one centre, where each line of 11 units keeps one unit beside the centre, and each weight is two series halves drawn ``V B C W``. ``signoff/nanrail_trimref.toml`` holds the leaf alone to the change of its trim step, the DAC reference over 32 and over the input pairs' gm at mid-supply, at 0 C and 110 C against 27 C (row ``step_tc``, at most 5%), with the bias and input stage as schematic neighbours. Its own ``signoff run`` reads 0.87% (tt), 1.48% (ss) and 0.49% (ff). The area is over the 10,000 um2 budget (note: trim reference over its area budget).
 
 .. image:: nanrail_trimref_layout.png
 

@@ -2,176 +2,6 @@
 
 source [file join [file dirname [info script]] rows.tcl]
 
-# place a cell by its origin
-proc place {name def x y} {
-    box values 0 0 0 0
-    getcell $def child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
-# find a net's trunk at its own place in the channel
-# Nets whose taps never overlap in height share a place.
-proc trunk_x {net} {
-    global trunk_at
-    if {![dict exists $trunk_at $net]} {error "no trunk for net $net"}
-    return [dict get $trunk_at $net]
-}
-
-# run a metal2 bus from a trunk to x_end on either side of the channel
-proc run {net y x_end} {
-    global taps
-    set x [trunk_x $net]
-    rect m2 [expr {min($x, $x_end) - 0.3}] [expr {$y - 0.23}] [expr {max($x, $x_end) + 0.3}] [expr {$y + 0.23}]
-    square via2 $x $y 0.32
-    dict lappend taps $net $y
-}
-
-# drop a via1 from a bus onto a strip
-proc land {x y} {
-    square via1 $x $y 0.26
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-# draw a row of multi-finger devices out from one side of the channel
-# Each device is {name fet w l gate body strips}, its strips listed from the
-# channel out, so that it has one finger fewer than strips, and every device
-# keeps the generator's own guard ring on its body net. The strip buses cross
-# the devices in metal2 inside the diffusion, each net on its own track, and
-# the gate lines run above the row. The gate nets must be grouped along the
-# row, so that no gate riser crosses another gate's line.
-proc frow {side devices} {
-    global y channel_left channel_right
-    set half_height 0.0
-    foreach device $devices {
-        lassign $device name fet w
-        set half_height [expr {max($half_height, $w / 2.0 + ($fet eq "pfet" ? 1.31 : 1.135))}]
-    }
-    set yc [expr {$y + $half_height}]
-    set x [expr {$side > 0 ? $channel_right + 0.5 : $channel_left - 0.5}]
-
-    # place the devices, apart where their wells or types differ
-    set placed {}
-    set previous {}
-    foreach device $devices {
-        lassign $device name fet w l gate body strips
-        if {$previous ne ""} {
-            lassign $previous previous_fet previous_body
-            if {$previous_fet ne $fet} {
-                set x [expr {$x + $side * 1.5}]
-            } elseif {$fet eq "pfet" && $previous_body ne $body} {
-                set x [expr {$x + $side * 2.5}]
-            }
-        }
-        set nf [expr {[llength $strips] - 1}]
-        set pitch [expr {$l + 0.29}]
-        set half [expr {$nf * $pitch / 2.0 + ($fet eq "pfet" ? 1.145 : 0.995)}]
-        set xc [expr {$x + $side * $half}]
-        set def [generate sky130_fd_pr__${fet}_g5v0d10v5 w $w l $l nf $nf \
-            guard 1 topc 1 botc 0 viagl 100 viagr 100]
-        place $name $def $xc $yc
-        set x [expr {$x + $side * 2.0 * $half}]
-        set xs {}
-        for {set index 0} {$index <= $nf} {incr index} {
-            lappend xs [expr {$xc - $side * ($nf * $pitch / 2.0 - $index * $pitch)}]
-        }
-        set ring_x [expr {$xc - $side * ($nf * $pitch / 2.0 + 0.67)}]
-        set gate_y [expr {$yc + $w / 2.0 + ($fet eq "pfet" ? 0.14 : 0.12)}]
-        set pad [expr {$l / 2.0 - 0.02}]
-        set low [expr {min([lindex $xs 0], [lindex $xs end])}]
-        set high [expr {max([lindex $xs 0], [lindex $xs end])}]
-        rect m1 [expr {$low + $pitch / 2.0 - $pad}] [expr {$gate_y - 0.115}] \
-            [expr {$high - $pitch / 2.0 + $pad}] [expr {$gate_y + 0.115}]
-        lappend placed [list $name $w $gate $body $strips $xs $ring_x $gate_y \
-            [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]]
-        set previous [list $fet $body]
-        puts "placed $name: $nf fingers of $w/$l"
-    }
-
-    # find each net's landings and its farthest device
-    set lands [dict create]
-    set last [dict create]
-    set index 0
-    foreach device $placed {
-        lassign $device name w gate body strips xs ring_x
-        foreach net $strips strip $xs {dict lappend lands $net $strip}
-        dict lappend lands $body $ring_x
-        foreach net [concat $strips [list $body]] {dict set last $net $index}
-        incr index
-    }
-
-    # give each strip net a track, the narrowest window first
-    # A track lies inside the diffusion of every device that it lands on, and
-    # under the gate riser of every device that it passes.
-    set windows {}
-    dict for {net xs} $lands {
-        set low -1e9
-        set high 1e9
-        set index 0
-        foreach device $placed {
-            lassign $device name w gate body strips
-            if {$index > [dict get $last $net]} break
-            if {$net in $strips || $net eq $body} {
-                set low [expr {max($low, $yc - $w / 2.0 + 0.1)}]
-            }
-            set high [expr {min($high, $yc + $w / 2.0 - 0.5)}]
-            incr index
-        }
-        lappend windows [list $net $low $high]
-    }
-    set used {}
-    foreach window [lsort -real -index 2 [lsort -real -decreasing -index 1 $windows]] {
-        lassign $window net low high
-        set step [expr {int(ceil(($low - $yc) / 0.7 - 1e-6))}]
-        while {$yc + $step * 0.7 <= $high + 1e-6 && ($step in $used || [blocked [expr {$yc + $step * 0.7}] $net])} {incr step}
-        if {$yc + $step * 0.7 > $high + 1e-6} {error "no track for $net in the row at $yc"}
-        lappend used $step
-        set track [expr {$yc + $step * 0.7}]
-        set xs [dict get $lands $net]
-        set far [lindex [lsort -real $xs] [expr {$side > 0 ? "end" : 0}]]
-        run $net $track $far
-        foreach strip [lsort -unique -real $xs] {land $strip $track}
-    }
-
-    # raise each gate to its line above the row
-    set gates {}
-    set lines {}
-    set order -1
-    set line_y [expr {$yc + $half_height + 0.45}]
-    foreach device $placed {
-        lassign $device name w gate
-        if {$gate in $gates} continue
-        lappend gates $gate
-        while {[blocked $line_y $gate]} {set line_y [expr {$line_y + 0.7}]}
-        lappend lines $line_y
-        set line_y [expr {$line_y + 0.7}]
-    }
-    set gates {}
-    foreach device $placed {
-        lassign $device name w gate body strips xs ring_x gate_y gate_x
-        if {$gate ni $gates} {lappend gates $gate}
-        set line [lsearch -exact $gates $gate]
-        if {$line < $order} {error "gate $gate of $name is not grouped along its row"}
-        set order $line
-        set line_y [lindex $lines $line]
-        land $gate_x $gate_y
-        rect m2 [expr {$gate_x - 0.23}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.23}] [expr {$line_y + 0.23}]
-        run $gate $line_y $gate_x
-    }
-    set y [expr {[lindex $lines end] + 0.23}]
-}
-
-# tell whether a left bus of net at height y would meet a right bus in the channel
-# A right bus runs from its trunk to the right, so it meets the left buses of
-# every net whose trunk lies at or right of its own.
-proc blocked {y net} {
-    global right_buses
-    foreach {other other_y} $right_buses {
-        if {$other eq $net && abs($other_y - $y) < 0.001} continue
-        if {[trunk_x $other] <= [trunk_x $net] + 0.01 && abs($other_y - $y) < 0.69} {return 1}
-    }
-    return 0
-}
-
 # draw a row of series resistor segments with a dummy at each end in its own ring
 # The chain runs through nets from its first to its last entry, one segment
 # between each pair, bottom and top contacts taken in turn. A chain end on the
@@ -261,68 +91,190 @@ proc resistor_row {name type w l nets ring_net} {
     return [list $ring_left $ring_bottom $ring_right $ring_top]
 }
 
-# channel places, shared where the nets lie apart in height
-block nanrail_bias {pr p5 rcp vss vdd nb pb nf casn casp abp abn rs rcn su pdh enh n5 sux}
-set places {{pr p5} rcp vss vdd nb pb nf casn casp abp abn rs rcn su {pdh enh} {n5 sux}}
-set trunk_at [dict create]
-set index 0
-foreach place $places {
-    foreach net $place {dict set trunk_at $net [expr {0.5 + $index * 0.9}]}
-    incr index
+# close a column, keep its trunks and their extent and give its box
+# Every trunk of a column is internal to it, so the ports are labelled once
+# in the top cell. The column's own GDS, which finish writes, is not used.
+proc close_column {} {
+    global cell trunks taps columns
+    finish $trunks
+    file delete build/layout/$cell.gds
+    select top cell
+    set units [units]
+    units microns
+    set bbox [box values]
+    units {*}$units
+    set spans [dict create]
+    foreach net $trunks {
+        set ys [lsort -real [dict get $taps $net]]
+        dict set spans $net [list [expr {[lindex $ys 0] - 0.4}] [expr {[lindex $ys end] + 0.4}]]
+    }
+    dict set columns $cell [list $trunks $spans $bbox]
 }
-set channel_left 0.0
-set channel_right [expr {$index * 0.9 + 0.1}]
-set gap 1.0
 
-# resistor segments, N class-AB copies and clamps, start-up apart, P clamps
-set channel [expr {$channel_right + 0.25}]
-set y 0.0
+# place the columns side by side in the top cell
+proc place_columns {name order spacing} {
+    global columns placed_at
+    load $name -silent
+    set x 0.0
+    foreach column $order {
+        lassign [dict get $columns $column] - - bbox
+        lassign $bbox left bottom right top
+        set origin [expr {$x - $left}]
+        box values 0 0 0 0
+        getcell $column child 0 0 parent [grid $origin]um 0um
+        identify ${column}_0
+        dict set placed_at $column $origin
+        set x [expr {$x + $right - $left + $spacing}]
+    }
+}
+
+# join each net's trunks across columns with a metal4 strap
+# A strap lies on its own track, and every trunk it reaches is extended in
+# metal3 to meet it. The port label sits on the first trunk of its net.
+proc join_columns {order ports first_track} {
+    global columns placed_at trunk_pitch
+    set track $first_track
+    set joined 0
+    set nets {}
+    foreach column $order {
+        foreach net [lindex [dict get $columns $column] 0] {
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    foreach net $nets {
+        set ends {}
+        foreach column $order {
+            lassign [dict get $columns $column] trunks spans
+            set index [lsearch -exact $trunks $net]
+            if {$index < 0} continue
+            set x [expr {[dict get $placed_at $column] + 0.5 + $index * $trunk_pitch}]
+            lappend ends [list $x {*}[dict get $spans $net]]
+        }
+        lassign [lindex $ends 0] label_x label_low
+        if {[llength $ends] > 1} {
+            set strap_y $track
+            set track [expr {$track + 1.0}]
+            incr joined
+            foreach end $ends {
+                lassign $end x low high
+                rect m3 [expr {$x - 0.225}] [expr {min($low, $strap_y - 0.3)}] \
+                    [expr {$x + 0.225}] [expr {max($high, $strap_y + 0.3)}]
+                square via3 $x $strap_y 0.32
+            }
+            rect m4 [expr {[lindex $ends 0 0] - 0.3}] [expr {$strap_y - 0.3}] \
+                [expr {[lindex $ends end 0] + 0.3}] [expr {$strap_y + 0.3}]
+            set label_low [expr {min($label_low, $strap_y - 0.3)}]
+        }
+        if {$net in $ports} {
+            rect m3 [expr {$label_x - 0.225}] $label_low [expr {$label_x + 0.225}] [expr {$label_low + 0.4}]
+            box values [grid [expr {$label_x - 0.2}]]um [grid $label_low]um [grid [expr {$label_x + 0.2}]]um [grid [expr {$label_low + 0.4}]]um
+            label $net c m3
+        }
+    }
+    puts "joined $joined nets across columns"
+}
+
+# print each set's centroid against the array's centre
+proc centroids {name sets} {
+    global placement
+    set count 0
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach {letter x y} $placement($name) {
+        incr count
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set centre_x [expr {$sum_x / $count}]
+    set centre_y [expr {$sum_y / $count}]
+    foreach {label letters} $sets {
+        set units 0
+        set dx 0.0
+        set dy 0.0
+        foreach {letter x y} $placement($name) {
+            if {[string first $letter $letters] < 0} continue
+            incr units
+            set dx [expr {$dx + $x - $centre_x}]
+            set dy [expr {$dy + $y - $centre_y}]
+        }
+        set dx [expr {$dx / $units}]
+        set dy [expr {$dy / $units}]
+        puts [format "centroid %-12s %2d units, dx %+.3f um, dy %+.3f um" $label $units \
+            [expr {abs($dx) < 5e-4 ? 0.0 : $dx}] [expr {abs($dy) < 5e-4 ? 0.0 : $dy}]]
+    }
+}
+
+set columns [dict create]
+set placed_at [dict create]
+
+# beta multiplier, fold and cascode references in the substrate
+block nanrail_bias_n {vss nb pb rs abp nf rcn pr casp}
 resistor_row resistor 1p41 1.41 13.31 {rs r1 r2 r3 vss} vss
-group nmisc nfet 2 1 KLMMMMM {K {casn casn rcn 4 1} L {n5 n5 vss 3.4 1} M {abn abn n5 4 1}} vss
-group nclamp nfet 2 0.5 1234 {1 {pdh nb vss} 2 {pdh nf vss} 3 {pdh casn vss} 4 {pdh abn vss}} vss
+group nmirror nfet 8 4 DDBBABBSD {A {nb nb vss} B {nb pb rs} S {nb abp vss}} vss
+centroids nmirror {xm1 A xm2 B}
+group nfold nfet 15 15 {FCC PQ} {
+    F {nf nf vss} C {nf rcn vss} P {nb pr vss 16 16} Q {nb casp vss 14.4 16}
+} vss 1
+close_column
+
+# PMOS mirror and units on pb, P cascode references, class-AB P copy and clamps
+block nanrail_bias_p {vdd pb nb nf abn casn pr rcp p5 enh casp abp}
+group pmirror pfet 10 4 DCFABBANCD {
+    A {pb nb vdd} B {pb pb vdd} F {pb nf vdd 20 4} N {pb abn vdd 20 4} C {pb casn vdd 18 4}
+} vdd
+centroids pmirror {xm3 A xm4 B xmcn1 C}
+group preplica pfet 20 20 RS {R {pr pr vdd} S {pr rcp vdd}} vdd
+group pmisc pfet 2 0.5 P567 {P {p5 p5 vdd 8.5 1} 5 {enh pb vdd} 6 {enh casp vdd} 7 {enh abp vdd}} vdd
+close_column
+
+# cascode replica, class-AB N copies, clamps and the start-up apart
+block nanrail_bias_m {vss vdd casn rcn abn n5 pdh nb nf su pb sux enh casp rcp}
+group nmisc nfet 2 0.5 KML1234 {
+    K {casn casn rcn 4 1} M {abn abn n5 20 1} L {n5 n5 vss 3.4 1}
+    1 {pdh nb vss} 2 {pdh nf vss} 3 {pdh casn vss} 4 {pdh abn vss}
+} vss
 group nstart nfet 2 1 DSUED {S {nb su vss} U {su pb sux} E {enh sux vss}} vss
-group pmisc pfet 2 0.5 567R {5 {enh pb vdd} 6 {enh casp vdd} 7 {enh abp vdd} R {enh su vdd 1 1}} vdd
+group pstart pfet 1 1 RK {R {enh su vdd} K {su vdd vdd 6 6}} vdd
+group pcas pfet 4 2 X {X {casp casp rcp}} rcp
+close_column
 
-# keep the right side's bus heights
-set right_buses {}
-dict for {net ys} $taps {foreach bus_y $ys {lappend right_buses $net $bus_y}}
+# class-AB P device in its own well
+block nanrail_bias_ab {abp p5}
+group pab pfet 40 1 Y {Y {abp abp p5}} p5
+close_column
 
-# fold and cascode references, the long N devices
-# The fold unit diode and the two fold units of the cascode replica share
-# one diffusion (F C C), and the two NMOS sources of the P cascode replicas
-# on nb stand beside it.
-set y 0.0
-frow -1 {
-    {xmcp5 nfet 16 16 nb vss {pr vss}}
-    {xmcp1 nfet 14.4 16 nb vss {casp vss}}
-    {xmf2_mcn3 nfet 15 15 nf vss {nf vss rcn vss}}
-}
-set y [expr {$y + 1.2}]
+# columns, straps, ports and checks
+place_columns nanrail_bias {nanrail_bias_n nanrail_bias_p nanrail_bias_m nanrail_bias_ab} 1.0
+join_columns {nanrail_bias_n nanrail_bias_p nanrail_bias_m nanrail_bias_ab} \
+    {vdd vss pdh enh nb pb nf casn casp abp abn} 2.0
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "drc errors in magic: [drc list count total]"
+set units [units]
+units microns
+lassign [box values] left bottom right top
+units {*}$units
+puts [format "area of nanrail_bias: %.2f x %.2f um, %.0f um2" [expr {$right - $left}] [expr {$top - $bottom}] \
+    [expr {($right - $left) * ($top - $bottom)}]]
 
-# P cascode replicas, then the P mirror A B B A between the halves of the casn source
-frow -1 {
-    {xmcp4_mcp3 pfet 20 20 pr vdd {pr vdd rcp}}
-    {xmcn1_left pfet 9 4 pb vdd {casn vdd casn}}
-    {xm3_m4 pfet 10 4 pb vdd {nb vdd pb vdd nb}}
-    {xmcn1_right pfet 9 4 pb vdd {casn vdd casn}}
-}
-set y [expr {$y + 1.5}]
-
-# N mirror B B A B B, NMOS unit on abp, then the P units, class-AB copies and the cascode replica
-# The M units of the beta multiplier lie in two pairs either side of the
-# reference unit, so both sides share one centroid.
-frow -1 {
-    {xm2_left nfet 8 4 nb vss {rs pb rs}}
-    {xm1 nfet 8 4 nb vss {nb vss}}
-    {xm2_right nfet 8 4 nb vss {rs pb rs}}
-    {xmp5s nfet 8 4 nb vss {abp vss}}
-    {xmf1_mn5s pfet 10 4 pb vdd {nf vdd abn vdd nf}}
-    {xmp5a pfet 8.5 1 p5 vdd {p5 vdd}}
-    {xmcap pfet 6 6 su vdd {vdd vdd}}
-    {xmp5b pfet 10 1 abp p5 {abp p5 abp p5 abp}}
-    {xmcp2 pfet 4 2 casp rcp {casp rcp}}
-}
-
-# trunks, ports, checks and area
-finish {pr p5 rcp rs rcn su n5 sux}
+# write the GDS again from a fresh Magic
+# After Magic's full check in this session, GDS output drops the resistor
+# implant (86/20) even with the output style reloaded, and the segments then
+# read as plain poly. The cells are saved and written by a second Magic.
+set folder [file normalize build/layout/nanrail_bias_cells]
+file mkdir $folder
+set here [pwd]
+cd $folder
+writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
+cd $here
+exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc << "
+    path search $folder
+    load nanrail_bias
+    gds write [file normalize build/layout/nanrail_bias.gds]
+    quit -noprompt
+"
+puts "rewrote build/layout/nanrail_bias.gds from a fresh Magic"
 quit -noprompt

@@ -85,12 +85,12 @@ Drawn leaves, each with its own sign-off configuration of kind analog (DRC, LVS 
 | `nanrail_trimdac` | 31,622 um2 | | largest step against the mean step, 10 samples at each corner | at most 2 | 1.58 (ss) | SIGNOFF PASS |
 | `nanrail_raildac` (placed twice) | 16,319 um2 | | the same | at most 2 | 1.36 (ff) | SIGNOFF PASS |
 | `nanrail_output` | 9,224 um2 | 10,000 um2 | driver currents against a schematic copy, gates at the macro's quiescent point | at most 5% | 3e-6% (ff) | SIGNOFF PASS |
-| `nanrail_bias` | 7,990 um2 | 8,000 um2 | unit current against the schematic after a 100 us supply ramp | at most 3% | 0.0007% (ff) | SIGNOFF PASS |
-| `nanrail_trimref` | 9,624 um2 | 10,000 um2 | change of the trim step at 0 C and 110 C against 27 C | at most 5% | 1.48% (ss) | SIGNOFF PASS |
+| `nanrail_bias` | 14,355 um2, over | 8,000 um2 | unit current against the schematic after a 100 us supply ramp | at most 3% | 0% | SIGNOFF OPEN (area) |
+| `nanrail_trimref` | 19,129 um2, over | 10,000 um2 | change of the trim step at 0 C and 110 C against 27 C | at most 5% | 1.48% (ss) | SIGNOFF OPEN (area) |
 | `nanrail_inswitch` | 1,117 um2 | 3,000 um2 | one line's switch resistance at mid-supply in buffer mode | at most 2 kohm | 1.01 kohm (ss) | SIGNOFF PASS |
 | `nanrail_ctrl` | 9,404 um2 | 12,000 um2 | distance of a shifted line from its rail | at most 0.1 V | 6.7 uV (ff) | SIGNOFF PASS |
 
-The output stage and the bias are compared with their schematics at DC, and the extraction holds capacitance only, so these two rows read nearly 0%: they catch a device drawn at another size or on another net. The planted faults of the bias, the output stage and the control block are each caught by LVS.
+The output stage and the bias are compared with their schematics at DC, and the extraction holds capacitance only, so these two rows read nearly 0%: they catch a device drawn at another size or on another net. The planted faults of the bias, the output stage and the control block are each caught by LVS. The bias and the trim reference are over their area budgets, each listed in `signoff/pending` as a goal of its configuration: both were drawn within budget from multi-finger rows, but with those layouts the fixed mismatch samples changed and one trim decision of the `cosim` bench fell inside the disagreement of its two sessions, so the locked row `cosim_code` read 1 (notes: bias leaf over its area budget, trim reference over its area budget, and a trim decision inside the sessions' disagreement).
 
 The `.ci/run` of revision 81192ed from a clean clone with an empty HOME took 22.8 minutes on 8 cores, within the 30 minutes that CI aims at, and ended SIGNOFF OPEN with `slew_model` alone open. Its figures agreed with those of the run of revision 271ad6b in every row but the trim time, 21.4634 against 21.4626 ms. `signoff/nanrail.toml` spent 20.0 minutes in its rows and 2.7 in its faults, with the drawn blocks' configurations running beside it, about 145 run-minutes in all, of which the `cosim` bench's 31 samples take about 60. The same circuits took 46.2 minutes in the run of revision 0b9a51e and 26.6 in that of revision 271ad6b, so the time moves with the machine, and the tester clock's edges now cost the `cosim` transient less (note: CI time with four blocks extracted).
 

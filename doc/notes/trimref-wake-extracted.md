@@ -8,5 +8,3 @@ The extraction adds about 390 fF on psl, 310 fF on nsl and 170 fF on gl, mostly 
 
 ## Fix
 The rail DAC lines irh and irl now sit between supply trunks in the channels, which brought the drift to 2.80 mV and the wake to 4.39 us. Every wake row is met at tt, ss and ff, but the drift keeps only 0.2 mV of its 3 mV limit at ss. A larger cut needs shorter unit lines or the low-gate units (gl) away from the psl buses, which was not tried.
-
-The trim reference redrawn in upright unit rows (note: trim reference over its area budget) has much shorter unit lines. Its extraction adds 147 fF on psl, 128 fF on nsl and 105 fF on gl, and with the redrawn bias beside it the `wake` bench at ss reads a wake of 3.96 us, 3.85 us after a 100 ns pd pulse and a drift of 2.34 mV, against 4.38 us, 4.22 us and 2.81 mV before. Only ss was run for this change.
