@@ -19,60 +19,60 @@ Nanrail is a trimmed rail-to-rail input and output buffer amplifier, delivered a
 
 ## Results
 
-Every figure below is the worst over the corners and samples of the whole `signoff run signoff/nanrail.toml` in one `.ci/run` from a clean clone with an empty HOME, of revision 0b9a51e, whose circuits and benches are those of this revision. That run ended SIGNOFF OPEN, with the row `slew_model` alone open and listed in `signoff/pending`. The input stage, the summing stage and both trim DAC cells (`nanrail_input`, `nanrail_sum`, `nanrail_trimdac`, `nanrail_raildac`) are simulated from their drawn layouts, extracted with capacitance only; the table calls that source extracted. The bias, the trim reference, the output stage and the control block are simulated from their schematics with junction areas and estimated wire loads on the routes that reach them. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
+Every figure below is the worst over the corners and samples of the whole `signoff run signoff/nanrail.toml` in one `.ci/run` from a clean clone with an empty HOME, of revision 7378dfb, whose circuits and benches are those of this revision. That run ended SIGNOFF OPEN, with the row `slew_model` alone open and listed in `signoff/pending`. Every leaf of the macro is simulated from its drawn layout, extracted with capacitance only, which the table calls extracted, and the routes between the leaves, which are not drawn yet, keep their estimated wire loads. Corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C) and ff (3.6 V, 110 C, low R and C).
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 2.01 MHz | ss | extracted |
-| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 16.1% | ff | extracted |
-| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 65.5 deg | ff, 100 pF, ground | extracted |
-| Phase margin, 100 pF and 300 ohm | at least 50 deg | 67.8 deg | ff, ground | extracted |
-| Trimmed offset at mid-supply, 30 samples | at most 0.5 mV | 0.22 mV | tt | extracted |
+| Unity-gain frequency at mid-supply, 100 pF | at least 1 MHz at ss | 1.96 MHz | ss | extracted |
+| Unity-gain frequency deviation, common mode 0 to vdd | at most 20% | 16.0% | ff | extracted |
+| Phase margin, 10 pF and 100 pF, common mode at either rail | at least 50 deg | 66.1 deg | ff, 100 pF, ground | extracted |
+| Phase margin, 100 pF and 300 ohm | at least 50 deg | 68.7 deg | ff, ground | extracted |
+| Trimmed offset at mid-supply, 30 samples | at most 0.5 mV | 0.16 mV | tt | extracted |
 | Codes that differ, d_cosim against operating points, 30 samples | 0 | 0 | tt | extracted and Icarus |
-| Wake from power-down, every code at either end | at most 5 us | 3.50 us | ss | extracted |
+| Wake from power-down, every code at either end | at most 5 us | 4.39 us | ss | extracted |
 | Headroom sourcing 3 mA | at most 0.3 V | 0.174 V | ss, 110 C | extracted |
 | Headroom sinking 3 mA | at most 0.3 V | 0.132 V | ss, 110 C | extracted |
-| Quiescent current | at most 0.8 mA at tt | 0.649 mA | tt | extracted |
-| Power-down current, both supplies | at most 1 uA at ff | 0.018 uA | ff | extracted |
+| Quiescent current | at most 0.8 mA at tt | 0.648 mA | tt | extracted |
+| Power-down current, both supplies | at most 1 uA at ff | 0.019 uA | ff | extracted |
 | Buffer tracking error, 0.1 V to vdd - 0.1 V | at most 3 mV at tt, 5 mV elsewhere | 0.20 mV at tt, 0.50 mV at ff | ff | extracted |
-| Bias error after a 100 us supply ramp | at most 5% | 0.0007% | ss | extracted |
-| Model against transistors, UGF over common mode | at most 10% | 6.7% | ff | model and extracted |
+| Bias error after a 100 us supply ramp | at most 5% | 0.0008% | ss | extracted |
+| Model against transistors, UGF over common mode | at most 10% | 9.4% | ff | model and extracted |
 | Failed checks of the trim logic's bench | 0 | 0 of 16576 cases | | Icarus |
 | Unknown outputs after reset | 0 | 0 of 4050 checks | | Icarus |
 | Routing and DRC violations of the trim logic | 0 | 0 | | stock flow |
-| Worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.79 and 0.17 ns | hold | stock flow |
+| Worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.77 and 0.17 ns | hold | stock flow |
 
 The project adds rows of its own to the same run:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Phase margin at mid-supply common mode, 10 pF and 100 pF | at least 55 deg | 62.6 deg | ff, 100 pF |
-| Gain margin at mid-supply, 10 pF and 100 pF, 3 mA sourced, none and sunk | at least 10 dB | 14.1 dB | ff, 100 pF, no current |
-| Gain margin at mid-supply, 100 pF and 300 ohm, the same currents | at least 10 dB | 16.7 dB | ff, no current |
-| Gain margin, common mode at either rail, 10 pF and 100 pF | at least 10 dB | 20.0 dB | ss, 10 pF, ground |
-| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 67.6 deg | ff, sourcing |
-| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 13.6% | ss, sinking |
-| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 86.4 mV | ss, 3.0 V |
-| Summing-stage margin out of triode, 30 samples at tt and 10 at ss, 3.0 V | at least 50 mV | 69.9 mV | tt |
-| Slew rate, slower edge of a step from 0.2 V to vdd - 0.2 V into 100 pF | at least 2.0 V/us | 3.49 V/us | ss |
-| Model's slew against the transistors, slower edge | at most 10% | 10.3%, open | ff |
-| Supply current with vccd at 0 V | at most 1 uA | 0.020 uA | ff, 3.6 V |
-| Output leakage with vccd at 0 V | at most 0.1 uA | 0.005 uA | ff, 3.6 V |
-| Shifted control lines from their rails | at most 0.1 V | 7 uV | ff |
-| `cmp` trip from vdd/2 | at most 100 mV | 54 mV | ff |
-| Trimmed offset at vdd - 0.3 V, 30 samples | at most 0.5 mV | 0.21 mV | tt |
-| Trimmed offset at 0.3 V, 30 samples | at most 0.5 mV | 0.17 mV | tt |
-| Trimmed offset from 0.1 V to vdd - 0.1 V, 30 samples | at most 1.0 mV | 0.66 mV | tt |
-| Move of the trimmed offset to 0 C and 110 C, 30 samples | at most 0.5 mV | 0.21 mV | tt |
-| Rail gate at mid-supply, against its reference | at most 1% | 0.17% (0.00003% over 10 samples at tt) | ff |
+| Phase margin at mid-supply common mode, 10 pF and 100 pF | at least 55 deg | 63.1 deg | ff, 100 pF |
+| Gain margin at mid-supply, 10 pF and 100 pF, 3 mA sourced, none and sunk | at least 10 dB | 13.9 dB | ff, 100 pF, no current |
+| Gain margin at mid-supply, 100 pF and 300 ohm, the same currents | at least 10 dB | 16.6 dB | ff, no current |
+| Gain margin, common mode at either rail, 10 pF and 100 pF | at least 10 dB | 21.4 dB | ss, 10 pF, ground |
+| Phase margin with 3 mA sourced or sunk through 300 ohm | at least 50 deg | 68.3 deg | ff, sourcing |
+| UGF shift with 3 mA sourced or sunk, against no current | at most 20% | 14.5% | ss, sinking |
+| Summing-stage margin out of triode, vdd 3.0 and 3.6 V | at least 50 mV | 87.2 mV | ss, 3.0 V |
+| Summing-stage margin out of triode, 30 samples at tt and 10 at ss, 3.0 V | at least 50 mV | 72.6 mV | ss |
+| Slew rate, slower edge of a step from 0.2 V to vdd - 0.2 V into 100 pF | at least 2.0 V/us | 3.41 V/us | ss |
+| Model's slew against the transistors, slower edge | at most 10% | 12.2%, open | ff |
+| Supply current with vccd at 0 V | at most 1 uA | 0.027 uA | ff, 3.6 V |
+| Output leakage with vccd at 0 V | at most 0.1 uA | 0.003 uA | ss, 3.0 V |
+| Shifted control lines from their rails | at most 0.1 V | 5 uV | ff |
+| `cmp` trip from vdd/2 | at most 100 mV | 63 mV | ff |
+| Trimmed offset at vdd - 0.3 V, 30 samples | at most 0.5 mV | 0.17 mV | tt |
+| Trimmed offset at 0.3 V, 30 samples | at most 0.5 mV | 0.14 mV | tt |
+| Trimmed offset from 0.1 V to vdd - 0.1 V, 30 samples | at most 1.0 mV | 0.57 mV | tt |
+| Move of the trimmed offset to 0 C and 110 C, 30 samples | at most 0.5 mV | 0.24 mV | tt |
+| Rail gate at mid-supply, against its reference | at most 1% | 0.17% (0.00004% over 10 samples at tt) | ff |
 | Rail gate at its trim point, against its reference | at least 98% | 99.98% (99.99% or more over 10 samples at tt) | ff |
-| Trim step change from 27 C to 0 C and 110 C, model | at most 5% | 2.4% | tt |
+| Trim step change from 27 C to 0 C and 110 C, model | at most 5% | 0.49% | tt |
 | Tester sequence, pd release to the last done | at most 25 ms | 23.46 ms | tt |
 | Dead band of a trim decision from the far rail, at the 1.375 ms bit | at most 0.5 uV | 0.46 uV | tt |
-| Wake after a 100 ns pd pulse | at most 5 us | 3.39 us | ss |
-| Drift of out from 5 us after the wake | at most 3 mV | 2.39 mV | ss |
+| Wake after a 100 ns pd pulse | at most 5 us | 4.18 us | ss |
+| Drift of out from 5 us after the wake | at most 3 mV | 2.83 mV | ss |
 
-Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 2.01 MHz against the 2 MHz goal, met (2.18 MHz before the Miller capacitors grew by 8%), and the model's trimmed offset drift from 0 to 110 C is 0.19 mV against a 1 mV goal. The untrimmed offset sigma is 1.70 mV over the 30 samples. Every planted fault of that run is caught: the start-up capacitor, the start-up kick, the Miller capacitor size, the trim logic and the rail gate's sense drains swapped in `signoff/nanrail.toml`, and one layout fault in each of `signoff/nanrail_input.toml` (a tail unit), `signoff/nanrail_sum.toml` (a top-mirror unit on the other branch) and `signoff/nanrail_trimdac.toml` (a DAC unit on the sign bit), each caught by LVS.
+Stretch figures from the same run, which gate nothing: the unity-gain frequency at ss is 1.96 MHz against the 2 MHz goal, missed since the output stage is simulated from its extraction, whose coupling across the Miller capacitors and on their plates the schematic left out (2.01 MHz with its schematic), and the model's trimmed offset drift from 0 to 110 C is 0.04 mV against a 1 mV goal. The untrimmed offset sigma is 1.92 mV over the 30 samples. Every planted fault of that run is caught: the start-up capacitor and the start-up kick on the drawn bias, the Miller capacitor's size on the drawn output stage, the trim logic and the rail gate's sense drains swapped in `signoff/nanrail.toml`, and one layout fault in each of `signoff/nanrail_input.toml` (a tail unit), `signoff/nanrail_sum.toml` (a top-mirror unit on the other branch), `signoff/nanrail_trimdac.toml` (a DAC unit on the sign bit), `signoff/nanrail_output.toml` (a driver finger's source on `out`), `signoff/nanrail_bias.toml` (a mirror unit on the reference) and `signoff/nanrail_ctrl.toml` (a `vccd` well drawn as a `vdd` well), each caught by LVS.
 
 `signoff/pending` holds the one open row. `slew_model`: 12.2% at ff with every leaf drawn (10.3% with the output stage from its schematic), out of reach for the model after three recorded attempts. The model gives the slew against the output level, and at ff the slew window opens while the N pair is still off, draining the charge that the P monitor's common source dumps into its tail at the step (note: model slew with the faster loop). The trim sequence takes 23.46 ms: a trim-mode clamp keeps `out` and the driver gates near balance, so a decision from the far rail moves 0.041 pC with the output stage drawn, and a bit of 11 clock cycles, 1.375 ms at 8 kHz, decides residuals down to 0.46 uV (notes: trim decisions from the far rail, and dead band with the output stage extracted). The trim logic goes through the stock OpenROAD flow on sky130hd with a 20 ns clock, 200 cells in 2,068 um2. Its slow corner is ss, 1.60 V, 100 C and its fast corner ff, 1.95 V, -40 C, the nearest Liberty views that the PDK serves. The flow's own `make lvs` fails as installed, so the flow script leaves it out, and the logic has no LVS check.
 
