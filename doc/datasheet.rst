@@ -96,17 +96,17 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - Source
    * - Unity-gain frequency
      - 100 pF, output held at mid-supply, mid-supply common mode, ss
-     - 2.18 MHz
-     - at least 1 MHz, goal 2 MHz (met)
+     - 1.96 MHz
+     - at least 1 MHz, goal 2 MHz (missed, a stretch goal)
      - extracted
    * - Unity-gain frequency
      - same, tt and ff
-     - 2.80 and 3.54 MHz
+     - 2.52 and 3.20 MHz
      -
      - extracted
    * - Deviation of the unity-gain frequency
      - common mode from ground to ``vdd``
-     - 13.8% (ff)
+     - 16.0% (ff)
      - at most 20%
      - extracted
    * - Deviation of the input gm
@@ -116,57 +116,57 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted
    * - Phase margin
      - 10 pF or 100 pF, common mode at either rail
-     - 61.0 deg (ff, 100 pF, ground)
+     - 66.1 deg (ff, 100 pF, ground)
      - at least 50 deg
      - extracted
    * - Phase margin
      - 100 pF with 300 ohm to mid-supply
-     - 64.9 deg (ff, ground)
+     - 68.7 deg (ff, ground)
      - at least 50 deg
      - extracted
    * - Phase margin under load current
      - 100 pF with 300 ohm, 3 mA sourced or sunk
-     - 64.8 deg (ff, sourcing)
+     - 68.3 deg (ff, sourcing)
      - at least 50 deg
      - extracted
    * - Unity-gain frequency shift under load current
      - same, against the same load with no current
-     - 19.2% (ss, sinking)
+     - 14.5% (ss, sinking)
      - at most 20%
      - extracted
    * - Offset after trim, mid-supply
      - 3.3 V, 27 C, 30 mismatch samples
-     - 0.17 mV
+     - 0.16 mV
      - at most 0.5 mV
      - extracted
    * - Offset after trim, ``vdd`` - 0.3 V
      - same, all three codes set
-     - 0.23 mV
+     - 0.17 mV
      - at most 0.5 mV
      - extracted
    * - Offset after trim, 0.3 V
      - same
-     - 0.17 mV
+     - 0.14 mV
      - at most 0.5 mV
      - extracted
    * - Offset after trim, anywhere
      - common mode from 0.1 V to ``vdd`` - 0.1 V, same samples
-     - 0.66 mV
+     - 0.57 mV
      - at most 1.0 mV
      - extracted
    * - Move of the trimmed offset
      - from 27 C to 0 C and to 110 C at the codes found at 27 C, same samples
-     - 0.23 mV
+     - 0.24 mV
      - at most 0.5 mV
      - extracted
    * - Untrimmed offset, sigma
      - 30 mismatch samples
-     - 1.70 mV
+     - 1.92 mV
      -
      - extracted
    * - Trim step change over temperature
      - 0 C and 110 C against 27 C
-     - 2.4% (tt)
+     - 0.49% (tt)
      - at most 5%
      - model, from block runs at each corner
    * - Rail gate, mid-supply
@@ -181,7 +181,7 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted
    * - Rail gates, 10 mismatch samples
      - tt, mid-supply and trim points
-     - 0.00003% and 99.99% or more
+     - 0.00004% and 99.99% or more
      - at most 1%, at least 98%
      - extracted
    * - Trim sequence
@@ -196,7 +196,7 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted, and RTL
    * - Wake-up time
      - 3.0 V, buffer at 1.65 V into a discharged 100 pF, settled to 5 mV, every code at either end
-     - 3.50 us (ss)
+     - 4.39 us (ss)
      - at most 5 us
      - extracted
    * - Output headroom
@@ -211,74 +211,74 @@ Unless another run is named, every figure comes from the whole ``signoff run sig
      - extracted
    * - Buffer tracking error
      - ramp from 0.1 V to ``vdd`` - 0.1 V in 1 ms, 100 pF
-     - 0.18 mV (tt), 0.65 mV (ff)
+     - 0.20 mV (tt), 0.50 mV (ff)
      - at most 3 mV (tt), 5 mV
      - extracted
    * - Quiescent current
      - tt, every code 0
-     - 0.649 mA
+     - 0.648 mA
      - at most 0.8 mA
      - extracted
    * - Power-down current
      - ff, 3.6 V, 110 C, both supplies
-     - 0.018 uA
+     - 0.019 uA
      - at most 1 uA
      - extracted
    * - Supply current with ``vccd`` absent
      - ``pd`` low, ``vdd`` ramped up, 3.0 and 3.6 V
-     - 0.020 uA (ff, 3.6 V)
+     - 0.027 uA (ff, 3.6 V)
      - at most 1 uA
      - extracted
    * - Output leakage with ``vccd`` absent
      - ``out`` pulled towards 3/4 ``vdd`` through 100 kohm
-     - 0.005 uA (ff, 3.6 V)
+     - 0.003 uA (ss, 3.0 V)
      - at most 0.1 uA
      - extracted
    * - ``cmp`` trip point
      - distance from ``vdd``/2
-     - 54 mV (ff, 3.6 V)
+     - 63 mV (ff, 3.6 V)
      - at most 100 mV
      - extracted
    * - Input noise density
      - 200 kHz, buffer at mid-supply, ``.noise`` of the ``model`` bench
-     - 56, 63 and 55 nV/rtHz (tt, ss, ff)
+     - 51, 54 and 53 nV/rtHz (tt, ss, ff)
      -
      - extracted, an estimate from ``.noise``
    * - Slew rate
      - buffer into 100 pF, step from 0.2 V to ``vdd`` - 0.2 V and back through 1 kohm, 20% to 80%, slower edge
-     - 5.66, 3.83 and 10.16 V/us (tt, ss, ff)
+     - 5.12, 3.41 and 9.57 V/us (tt, ss, ff)
      - at least 2.0 V/us
      - extracted
    * - Model against transistors
      - unity-gain frequency over the common-mode sweep
-     - 5.9% (ff)
+     - 9.4% (ff)
      - at most 10%
      - model against extracted
    * - Model against transistors
      - slew rate of the slower edge, same step
-     - 14.0% (ff)
+     - 12.2% (ff)
      - at most 10% (not met, in ``signoff/pending``)
      - model against extracted
    * - Bias error after a supply ramp
      - supply ramped over 100 us with ``pd`` low
-     - 0.0009% (ss)
+     - 0.0008% (ss)
      - at most 5%
      - extracted
    * - Summing-stage margin out of triode
      - every device, input 0.1 V to ``vdd`` - 0.1 V, 3.0 and 3.6 V
-     - 64.1 mV (ss, 3.0 V)
+     - 87.2 mV (ss, 3.0 V)
      - at least 50 mV
      - extracted
    * - Level-shifted control lines
      - distance from the rail that the pin asks for
-     - 7 uV
+     - 5 uV (ff)
      - at most 0.1 V
      - extracted
 
 Supply current
 --------------
 
-The quiescent current is set by the beta multiplier's unit current, 8.6 uA at tt, which every tail, monitor, fold source and class-AB line mirrors, and most of it is the output stage's 406 uA. The unit current rises with temperature and falls with the poly resistance, so the supply current is highest at ff, 3.6 V, 110 C with low R: 1.16 mA there (``signoff sim signoff/nanrail.toml supply --corner ff`` of revision 0b9a51e, 0.98 mA before the drivers were raised for the phase margin at the low-RC crossings), against the 0.649 mA at tt that the limit holds. The limit applies at tt alone.
+The quiescent current is set by the beta multiplier's unit current, 8.6 uA at tt, which every tail, monitor, fold source and class-AB line mirrors, and most of it is the output stage's 406 uA. The unit current rises with temperature and falls with the poly resistance, so the supply current is highest at ff, 3.6 V, 110 C with low R: 1.16 mA there (``signoff sim signoff/nanrail.toml supply --corner ff`` of revision 0b9a51e, 0.98 mA before the drivers were raised for the phase margin at the low-RC crossings), against the 0.648 mA at tt that the limit holds. The limit applies at tt alone.
 
 .. include:: currents.rst
 
