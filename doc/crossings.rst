@@ -16,166 +16,166 @@ This file is written by ``doc/crossings.py`` from the run's ``values.csv``. Run 
      - ff, 110 C, 3.6 V, high R and C
    * - ``ugf_mid_slow``
      - at least 1 MHz
-     - 2.064 MHz
-     - 2.956 MHz
-     - 3.01 MHz
-     - 2.011 MHz
+     - 2.06 MHz
+     - 2.953 MHz
+     - 3.007 MHz
+     - 2.008 MHz
    * - ``ugf_flat``
      - at most 20 %
-     - 9.787 %
-     - 13.72 %
-     - 9.002 %
-     - 14.52 %
+     - 9.831 %
+     - 13.71 %
+     - 8.871 %
+     - 14.53 %
    * - ``ugf_mid_slow_stretch``
      - at least 2 MHz
-     - 2.064 MHz
-     - 2.956 MHz
-     - 3.01 MHz
-     - 2.011 MHz
+     - 2.06 MHz
+     - 2.953 MHz
+     - 3.007 MHz
+     - 2.008 MHz
    * - ``pm_c``
      - at least 50 deg
-     - 70.96 deg
-     - 65.67 deg
-     - 65.3 deg
-     - 71.65 deg
+     - 71.2 deg
+     - 65.93 deg
+     - 65.6 deg
+     - 71.85 deg
    * - ``pm_rc``
      - at least 50 deg
-     - 72.25 deg
-     - 68.49 deg
-     - 67.94 deg
-     - 72.98 deg
+     - 72.42 deg
+     - 68.65 deg
+     - 68.13 deg
+     - 73.11 deg
    * - ``wake``
      - at most 5 us
-     - 3.955 us
-     - 2.703 us
-     - 3.754 us
-     - 2.962 us
+     - 4.386 us
+     - 3.003 us
+     - 4.088 us
+     - 3.348 us
    * - ``swing_high``
      - at most 0.3 V
-     - 0.1384 V
-     - 0.1684 V
-     - 0.1838 V
-     - 0.1292 V
+     - 0.1383 V
+     - 0.1682 V
+     - 0.1837 V
+     - 0.1291 V
    * - ``swing_low``
      - at most 0.3 V
      - 0.1085 V
-     - 0.1272 V
+     - 0.127 V
      - 0.1361 V
-     - 0.1026 V
+     - 0.1025 V
    * - ``iq``
      - at most 0.8 mA
-     - 0.4762 mA
-     - 1.066 mA, missed
-     - 0.731 mA
-     - 0.6658 mA
+     - 0.4888 mA
+     - 1.094 mA, missed
+     - 0.7449 mA
+     - 0.6895 mA
    * - ``ipd``
      - at most 1 uA
-     - 0.002999 uA
-     - 0.01641 uA
-     - 0.002856 uA
-     - 0.01846 uA
+     - 0.002987 uA
+     - 0.0165 uA
+     - 0.002846 uA
+     - 0.01854 uA
    * - ``function_typ``
      - at most 3 mV
-     - 0.2723 mV
-     - 0.5443 mV
-     - 0.1466 mV
-     - 0.1961 mV
+     - 0.2757 mV
+     - 0.5144 mV
+     - 0.1458 mV
+     - 0.1983 mV
    * - ``function``
      - at most 5 mV
-     - 0.2723 mV
-     - 0.5443 mV
-     - 0.1466 mV
-     - 0.1961 mV
+     - 0.2757 mV
+     - 0.5144 mV
+     - 0.1458 mV
+     - 0.1983 mV
    * - ``startup``
      - at most 5 %
-     - 0.0005669 %
-     - 0.0005737 %
-     - 0.0004959 %
-     - 0.0006085 %
+     - 0.0005972 %
+     - 0.0007539 %
+     - 0.0005108 %
+     - 0.0007062 %
    * - ``model_ugf``
      - at most 10 %
-     - 6.53 %
-     - 9.635 %
-     - 9.738 %
-     - 6.228 %
+     - 6.861 %
+     - 9.893 %
+     - 10.08 %, missed
+     - 6.541 %
    * - ``wake_short_pd``
      - at most 5 us
-     - 3.795 us
-     - 2.549 us
-     - 3.532 us
+     - 4.183 us
      - 2.823 us
+     - 3.851 us
+     - 3.176 us
    * - ``wake_drift``
      - at most 3 mV
-     - 2.343 mV
-     - 0.3504 mV
-     - 2.716 mV
-     - 1.172 mV
+     - 2.827 mV
+     - 0.6568 mV
+     - 3.281 mV, missed
+     - 1.704 mV
    * - ``pm_iload``
      - at least 50 deg
-     - 74.71 deg
-     - 64.1 deg
-     - 64.27 deg
-     - 74.71 deg
+     - 74.8 deg
+     - 64.15 deg
+     - 64.37 deg
+     - 74.79 deg
    * - ``ugf_iload``
      - at most 20 %
-     - 14.66 %
-     - 12.3 %
-     - 12.51 %
-     - 14.12 %
+     - 14.02 %
+     - 11.88 %
+     - 12.14 %
+     - 13.47 %
    * - ``pm_mid``
      - at least 55 deg
-     - 70.93 deg
-     - 58.16 deg
+     - 71.19 deg
      - 58.44 deg
-     - 71.27 deg
+     - 58.76 deg
+     - 71.51 deg
    * - ``gain_margin``
      - at least 10 dB
-     - 17.97 dB
-     - 12.76 dB
-     - 13.53 dB
-     - 17.98 dB
+     - 18.04 dB
+     - 12.94 dB
+     - 13.66 dB
+     - 18.36 dB
    * - ``gain_margin_rc``
      - at least 10 dB
-     - 20.6 dB
-     - 15.08 dB
-     - 16.08 dB
-     - 20.92 dB
+     - 20.58 dB
+     - 15.19 dB
+     - 15.87 dB
+     - 20.93 dB
    * - ``gain_margin_rails``
      - at least 10 dB
-     - 21.92 dB
-     - 24.34 dB
-     - 23.44 dB
-     - 22.01 dB
+     - 22 dB
+     - 24.46 dB
+     - 23.34 dB
+     - 22.12 dB
    * - ``sum_margin``
      - at least 50 mV
-     - 86.11 mV
-     - 106 mV
-     - 96.98 mV
-     - 91.43 mV
+     - 87.23 mV
+     - 105.6 mV
+     - 96.52 mV
+     - 93.33 mV
    * - ``slew``
      - at least 2 V/us
-     - 3.346 V/us
-     - 10.24 V/us
-     - 7.157 V/us
-     - 4.46 V/us
+     - 3.348 V/us
+     - 10.25 V/us
+     - 7.181 V/us
+     - 4.466 V/us
    * - ``slew_model``
      - at most 10 %
-     - 4.447 %
-     - 1.302 %
-     - 5.683 %
-     - 9.014 %
+     - 4.375 %
+     - 1.208 %
+     - 5.33 %
+     - 8.856 %
    * - ``vccd_off_current``
      - at most 1 uA
-     - 0.009462 uA
-     - 0.02675 uA
-     - 0.006738 uA
-     - 0.02848 uA
+     - 0.007099 uA
+     - 0.02741 uA
+     - 0.006293 uA
+     - 0.02895 uA
    * - ``vccd_off_output``
      - at most 0.1 uA
-     - 0.00433 uA
-     - 0.00028 uA
-     - 0.00252 uA
-     - 0.00097 uA
+     - 0.00316 uA
+     - 0.0016 uA
+     - 0.00249 uA
+     - 0.00114 uA
    * - ``shifters``
      - at most 0.1 V
      - 1e-06 V
@@ -192,7 +192,7 @@ This file is written by ``doc/crossings.py`` from the run's ``values.csv``. Run 
      - at most 1 %
      - 3.312e-07 %
      - 0.1719 %
-     - 0.004661 %
+     - 0.00466 %
      - 0.1507 %
    * - ``rail_gate_open``
      - at least 98 %
@@ -202,8 +202,8 @@ This file is written by ``doc/crossings.py`` from the run's ``values.csv``. Run 
      - 99.97 %
    * - ``trim_step_tc``
      - at most 5 %
-     - 1.405 %
-     - 3.033 %
+     - 1.406 %
+     - 3.034 %
      - 4.859 %
      - 1.261 %
    * - ``trim_time``
@@ -212,14 +212,8 @@ This file is written by ``doc/crossings.py`` from the run's ``values.csv``. Run 
      - 23.46 ms
      - 23.46 ms
      - 23.46 ms
-   * - ``trim_deadband``
-     - at most 0.5 uV
-     - 0.5987 uV, missed
-     - 0.2576 uV
-     - 0.4884 uV
-     - 0.5472 uV, missed
 
-Rows missed at a crossing: ``iq``, ``trim_deadband``. A row missed here is mended, listed in ``signoff/pending`` with its figure, or, where the row is met at every locked corner, left with its cause in the notes under ``doc/notes/``.
+Rows missed at a crossing: ``iq``, ``model_ugf``, ``wake_drift``. A row missed here is mended, listed in ``signoff/pending`` with its figure, or, where the row is met at every locked corner, left with its cause in the notes under ``doc/notes/``.
 
 The trim and d_cosim rows are bound to tt, 3.3 V and 27 C, so the two benches ran here without mismatch and their figures are read from the bench logs. The three searches ran at the crossing's own supply and temperature. The offsets are the circuit's own, with no mismatch, ``drift_mv`` is the move of the trimmed mid-supply offset to 0 C and to 110 C, and ``code_error`` counts the codes where d_cosim and the operating points differ.
 
@@ -232,50 +226,50 @@ The trim and d_cosim rows are bound to tt, 3.3 V and 27 C, so the two benches ra
      - ss, 0 C, 3.0 V, low R and C
      - ff, 110 C, 3.6 V, high R and C
    * - ``trim.offset_untrimmed_mv``
-     - 0.03232 mV
-     - 0.2149 mV
-     - 0.04994 mV
-     - 0.1452 mV
+     - 0.03177 mV
+     - 0.2065 mV
+     - 0.04933 mV
+     - 0.1407 mV
    * - ``trim.code``
      - 0
      - -1
      - 0
      - -1
    * - ``trim.offset_trimmed_mv``
-     - 0.03232 mV
-     - 0.07537 mV
-     - 0.04998 mV
-     - 0.1351 mV
+     - 0.03177 mV
+     - 0.08372 mV
+     - 0.04937 mV
+     - 0.1396 mV
    * - ``trim.offset_high_before_mv``
-     - 0.1041 mV
-     - 0.3734 mV
-     - 0.1436 mV
-     - 0.1429 mV
+     - 0.1009 mV
+     - 0.3431 mV
+     - 0.1404 mV
+     - 0.1239 mV
    * - ``trim.offset_high_mv``
-     - 0.1041 mV
-     - 0.2134 mV
-     - 0.1176 mV
-     - 0.1503 mV
+     - 0.1009 mV
+     - 0.04175 mV
+     - 0.1208 mV
+     - 0.1693 mV
    * - ``trim.offset_low_before_mv``
-     - 0.009513 mV
-     - -0.1728 mV
-     - -0.05625 mV
-     - -0.177 mV
+     - 0.009852 mV
+     - -0.1751 mV
+     - 0.07024 mV
+     - -0.1779 mV
    * - ``trim.offset_low_mv``
-     - 0.009513 mV
-     - 0.09801 mV
-     - 0.05625 mV
-     - 0.07357 mV
+     - 0.009852 mV
+     - 0.09567 mV
+     - 0.07024 mV
+     - 0.07273 mV
    * - ``trim.offset_span_mv``
-     - 0.1052 mV
-     - 0.4897 mV
-     - 0.1467 mV
-     - 0.2559 mV
+     - 0.1019 mV
+     - 0.236 mV
+     - 0.1502 mV
+     - 0.2772 mV
    * - ``trim.drift_mv``
-     - 0.05254 mV
-     - 0.1352 mV
-     - 0.1051 mV
-     - 0.0807 mV
+     - 0.05248 mV
+     - 0.1289 mV
+     - 0.1052 mV
+     - 0.07834 mV
    * - ``cosim.code_error``
      - 0 LSB
      - 0 LSB
@@ -290,4 +284,4 @@ The trim and d_cosim rows are bound to tt, 3.3 V and 27 C, so the two benches ra
 Mismatch
 --------
 
-``make mismatch`` ran the ``ugf`` bench on 10 fixed-seed mismatch samples at tt (the stretch row ``ugf_flat_mismatch`` of ``benches/crossings.toml``), outside CI, with the input stage extracted. The deviation of the UGF from its mid-supply value lies between 9.79% and 11.78% (tt sample 8), against at most 20%.
+``make mismatch`` ran the ``ugf`` bench on 10 fixed-seed mismatch samples at tt (the stretch row ``ugf_flat_mismatch`` of ``benches/crossings.toml``), outside CI, with the input stage extracted. The deviation of the UGF from its mid-supply value lies between 9.99% and 11.25% (tt sample 4), against at most 20%.
