@@ -92,7 +92,7 @@ Drawn leaves, each with its own sign-off configuration of kind analog (DRC, LVS 
 
 The output stage and the bias are compared with their schematics at DC, and the extraction holds capacitance only, so these two rows read nearly 0%: they catch a device drawn at another size or on another net. The planted faults of the bias, the output stage and the control block are each caught by LVS. The bias and the trim reference are over their area budgets, each listed in `signoff/pending` as a goal of its configuration: both were drawn within budget from multi-finger rows, but with those layouts the fixed mismatch samples changed and one trim decision of the `cosim` bench fell inside the disagreement of its two sessions, so the locked row `cosim_code` read 1 (notes: bias leaf over its area budget, trim reference over its area budget, and a trim decision inside the sessions' disagreement).
 
-The `.ci/run` of revision 81192ed from a clean clone with an empty HOME took 22.8 minutes on 8 cores, within the 30 minutes that CI aims at, and ended SIGNOFF OPEN with `slew_model` alone open. Its figures agreed with those of the run of revision 271ad6b in every row but the trim time, 21.4634 against 21.4626 ms. `signoff/nanrail.toml` spent 20.0 minutes in its rows and 2.7 in its faults, with the drawn blocks' configurations running beside it, about 145 run-minutes in all, of which the `cosim` bench's 31 samples take about 60. The same circuits took 46.2 minutes in the run of revision 0b9a51e and 26.6 in that of revision 271ad6b, so the time moves with the machine, and the tester clock's edges now cost the `cosim` transient less (note: CI time with four blocks extracted).
+The `.ci/run` of revision 7378dfb from a clean clone with an empty HOME took 24.8 minutes on 8 cores, within the 30 minutes that CI aims at, with every leaf extracted and each drawn leaf's own configuration running beside `signoff/nanrail.toml`. That configuration spent 21.6 minutes in its rows and 3.0 in its faults. The `cosim` bench's tester clock drives its line directly with 4 us edges, so the transient's time step no longer falls to nanoseconds at each corner of the clock (note: CI time with four blocks extracted). The same benches with four leaves extracted took 22.8 minutes in the run of revision 81192ed and 46.2 minutes on a slower machine in that of revision 0b9a51e, so the time moves with the machine.
 
 Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossings.rst`, made on this circuit with every leaf drawn, and `make ringing` in the datasheet's dynamic response. `make trimrange` was last run on the circuit before the trim near each rail, and its record is a note under `doc/notes/`, with the other design failures. `make currents` writes the datasheet's table of supply and device currents. The datasheet is `doc/datasheet.rst`.
 
