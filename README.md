@@ -122,7 +122,7 @@ Runs outside CI (`make crossings`, `make mismatch`) are recorded in `doc/crossin
 | `benches/` | ngspice testbenches, the two command benches of the trim search, the Icarus testbenches of the trim logic with their command bench `sar.py`, and the flow script of the trim logic |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the bench scripts, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `layout/` | the Magic scripts that draw every leaf of the macro from the PDK's device generators, and the row procedures that they share |
+| `layout/` | the Magic scripts that draw every leaf of the macro from the PDK's device generators, the row procedures that they share (`rows.tcl`), and the column procedures of the bias and trim reference (`columns.tcl`) |
 | `flow/` | the stock OpenROAD flow's configuration and constraints of the trim logic, run by `benches/flow.py` |
 | `doc/` | the datasheet, the design review table, the table of corner crossings, notes on design failures and the plots with their scripts |
 
