@@ -285,15 +285,17 @@ The quiescent current is set by the beta multiplier's unit current, 8.6 uA at tt
 Typical curves
 --------------
 
-The unity-gain frequency dips where one pair hands over to the other, by up to 14% at ff, and lies flat where one pair works alone.
+The curves in this datasheet are made by ``doc/plots.py`` (``make plots``) from the output of ``make signoff`` and from extra ``signoff sim`` runs of the ``loop``, ``swing`` and ``wake`` benches into ``build/plots``. Those shown were made on the circuit of revision 95406a6, whose input stage, summing stage and DAC cells were simulated from their extractions and whose other leaves from their schematics, and the gm curve comes from the run of revision 008d858 on the same circuit. They were not remade with every leaf drawn, so where a curve and the table differ, the table gives the part as it is.
+
+The unity-gain frequency dips where one pair hands over to the other, most at ff (deviation of the unity-gain frequency in the table), and lies flat where one pair works alone.
 
 .. image:: ugf_vs_cm.png
 
-The input stage's gm, taken alone with its fold nodes held where the macro holds them, dips by up to 14% at ff in the same hand-overs (``signoff run signoff/nanrail_input.toml`` in the run named in the README, extracted).
+The input stage's gm, taken alone with its fold nodes held where the macro holds them, dips in the same hand-overs (deviation of the input gm in the table).
 
 .. image:: gm_vs_cm.png
 
-The phase margin at mid-supply common mode stays above 56 degrees up to 100 pF at every corner (62 degrees with 300 ohm), and falls to 44 degrees into 220 pF at ff, beyond the rated load (``make plots``, extra ``signoff sim`` runs of the ``loop`` bench).
+On these curves the phase margin at mid-supply common mode stays above 56 degrees up to 100 pF at every corner (62 degrees with 300 ohm), and falls to 44 degrees into 220 pF at ff, beyond the rated load (extra ``signoff sim`` runs of the ``loop`` bench).
 
 .. image:: pm_vs_load.png
 
@@ -304,20 +306,20 @@ The phase margin at mid-supply common mode stays above 56 degrees up to 100 pF a
 Dynamic response
 ----------------
 
-A large step slews at the current of the steered input pairs over the two Miller capacitors. Where ``out`` enters the range near a rail in which one pair is off, that pair's monitor is off as well and the other pair carries its whole tail, so the second half of a large step slews faster than the first. The slower edge of a step from 0.2 V to ``vdd`` - 0.2 V into 100 pF slews at 5.66, 3.83 and 10.16 V/us at tt, ss and ff, between 20% and 80% of the step (``slew`` bench, the run named in the README).
+A large step slews at the current of the steered input pairs over the two Miller capacitors. Where ``out`` enters the range near a rail in which one pair is off, that pair's monitor is off as well and the other pair carries its whole tail, so the second half of a large step slews faster than the first. The slower edge of a step from 0.2 V to ``vdd`` - 0.2 V into 100 pF slews at the rates of the table's slew rate row, slowest at ss, between 20% and 80% of the step (``slew`` bench).
 
-A 2 ns input edge from 0.2 V to ``vdd`` - 0.2 V through 1 kohm reaches ``out`` through the input and Miller capacitances before the loop answers: ``out`` first moves 28 mV with a rising step into 10 pF at ss and 33 mV at ff (22 and 27 mV on a falling step), and 3.7 and 4.8 mV into 100 pF. It then slews on without swinging back past its start level at either corner and load; the swing back of 40 mV with a 35 ns period that the circuit before the faster loop showed at ss does not appear on this circuit, whose Miller switches were made three times wider against the inner loop's ring (note: gain margin with 3 mA into 10 pF); which change removed it was not run apart. A source resistance of 20 kohm cuts the first move to 2.7 mV into 10 pF at ss (3.0 mV at ff), and 50 kohm to 1.1 and 1.2 mV; an input edge of 30 ns cuts it to 1.2 and 1.4 mV, and 100 ns to 0.4 mV. The figures come from ``make ringing``, which runs the ``slew`` bench at ss and ff into 10 pF and 100 pF with each source resistance and edge (``signoff sim``, extracted as in the table), and failed no row. With a 50 kohm source or a 100 ns edge the measured slew at ss falls to 3.46 and 3.38 V/us into 100 pF, still above the row's 2.0 V/us.
+A 2 ns input edge from 0.2 V to ``vdd`` - 0.2 V through 1 kohm reaches ``out`` through the input and Miller capacitances before the loop answers: ``out`` first moves 28 mV with a rising step into 10 pF at ss and 33 mV at ff (22 and 27 mV on a falling step), and 3.7 and 4.8 mV into 100 pF. It then slews on without swinging back past its start level at either corner and load; the swing back of 40 mV with a 35 ns period that the circuit before the faster loop showed at ss does not appear on the circuit of the faster loop, whose Miller switches were made three times wider against the inner loop's ring (note: gain margin with 3 mA into 10 pF); which change removed it was not run apart. A source resistance of 20 kohm cuts the first move to 2.7 mV into 10 pF at ss (3.0 mV at ff), and 50 kohm to 1.1 and 1.2 mV; an input edge of 30 ns cuts it to 1.2 and 1.4 mV, and 100 ns to 0.4 mV. The figures come from ``make ringing``, which runs the ``slew`` bench at ss and ff into 10 pF and 100 pF with each source resistance and edge (``signoff sim`` on the circuit of revision 95406a6, with the input stage, the summing stage and the DAC cells extracted), and failed no row. On that circuit a 50 kohm source or a 100 ns edge lowered the slew at ss into 100 pF from 3.83 to 3.46 and 3.38 V/us, still above the row's 2.0 V/us.
 
 Power-down and wake-up
 ----------------------
 
 While ``pd`` is high every mirror line is clamped to its rail, the beta multiplier and its start-up are stopped, both driver gates are pulled off, and ``out`` is high impedance. The macro also stays powered down while ``vccd`` is absent, because a weak pull-up on ``vdd`` holds the power-down state until a device driven from ``vccd`` releases it.
 
-When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the trim reference's own start-up follows, the mirror lines and the DAC lines charge, and the buffer slews and settles. The buffer reaches 1.65 V within about 1 us, and the last millivolts follow the mid DAC's line, which charges from the trim reference about 2 to 3 us after the release at ss. A buffer at 1.65 V into a discharged 100 pF settles within 5 mV of its final value in 3.8 us at ss, 3.0 V, with every code at either end of its range.
+When ``pd`` falls, the start-up pulls the beta multiplier out of its zero-current state, the trim reference's own start-up follows, the mirror lines and the DAC lines charge, and the buffer slews and settles. The buffer reaches 1.65 V first, and the last millivolts follow the mid DAC's line, which charges from the trim reference once that has started. A buffer at 1.65 V into a discharged 100 pF settles within 5 mV of its final value within the wake-up time of the table, slowest at ss, 3.0 V, with every code at either end of its range.
 
-At 3.0 V a common mode of 1.65 V lies in the upper hand-over, where the high rail DAC's gate passes part of its reference, so that DAC's line charges from that part alone and its last 0.9 mV of correction arrives 10 to 20 us after the release at ss. After the first 5 us ``out`` stays within 2.4 mV of its final value at ss (row ``wake_drift``, at most 3 mV at every corner).
+At 3.0 V a common mode of 1.65 V lies in the upper hand-over, where the high rail DAC's gate passes part of its reference, so that DAC's line charges from that part alone and gives the last of its correction after the wake. With the end of the mid DAC's line it leaves ``out`` within 2.83 mV of its final value from 5 us after the release at ss (row ``wake_drift``, at most 3 mV at every corner).
 
-A ``pd`` pulse as short as 100 ns is followed by a wake no slower than the first. The mid DAC's kick capacitor is emptied while the pulse lasts, so the next release kicks the DAC line as far as the first one, and the buffer settles within 5 mV in 3.4 us at ss (row ``wake_short_pd``, every code at either end). These figures come from ``signoff sim`` runs of the ``wake`` bench with the input stage, the summing stage and the DACs extracted.
+A ``pd`` pulse as short as 100 ns is followed by a wake no slower than the first. The mid DAC's kick capacitor is emptied while the pulse lasts, so the next release kicks the DAC line as far as the first one, and the buffer settles within 5 mV in 4.18 us at ss (row ``wake_short_pd``, every code at either end). These figures come from the ``wake`` bench in the run named in the README, with every leaf extracted.
 
 .. image:: wake.png
 
@@ -366,7 +368,7 @@ The search logic is checked by a self-checking testbench around the model's trim
 
 .. image:: trimmed_offset_vs_cm.png
 
-Over the 30 mismatch samples the trimmed offset stays within 0.66 mV from 0.1 V to ``vdd`` - 0.1 V (row ``offset_span``). It is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail a little longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
+Over the 30 mismatch samples the trimmed offset from 0.1 V to ``vdd`` - 0.1 V stays within the table's offset after trim anywhere (row ``offset_span``). On the curve above it is largest in the upper hand-over region, where the high gate opens a little later than the P pair turns off: the P sense pair holds its tail a little longer than its monitor, so that the gate stays shut at mid-supply at ss, 3.0 V, where the P side is already leaving its plateau.
 
 Trim against temperature
 ------------------------
@@ -375,72 +377,14 @@ The DAC reference of all three DACs comes from the block ``nanrail_trimref``. It
 
 .. image:: trim_step_vs_temperature.png
 
-.. list-table::
-   :header-rows: 1
+The ``model`` bench takes the step at each temperature as one DAC unit of the reference current, measured on the macro's transistors, over the model's input gm at mid-supply. From 27 C to 0 C and 110 C the step changes by at most the table's trim step change over temperature, most at tt (row ``trim_step_tc``, at most 5%).
 
-   * - Corner (process and supply)
-     - Step at 0 C
-     - Step at 27 C
-     - Step at 110 C
-     - Largest change
-   * - tt, 3.3 V
-     - 266.8 uV
-     - 263.6 uV
-     - 256.9 uV
-     - 2.5%
-   * - ss, 3.0 V, high R and C
-     - 270.2 uV
-     - 267.0 uV
-     - 260.5 uV
-     - 2.4%
-   * - ff, 3.6 V, low R and C
-     - 268.8 uV
-     - 266.7 uV
-     - 263.2 uV
-     - 1.3%
-
-The steps come from the ``model`` bench, one DAC unit of the reference current measured on the macro's transistors over the model's input gm at mid-supply, at each temperature (row ``trim_step_tc``, at most 5%).
-
-Each of the 30 samples was trimmed at 27 C, and its mid-supply offset at the found codes measured again at 0 C and at 110 C (``trim`` bench, tt). The largest move is 0.28 mV (row ``trim_drift_transistors``). The model moves a trimmed offset by the correction times the change of its step. For a part trimmed with the full 8 mV of correction it gives 0.20 mV over 0 to 110 C (row ``trim_drift_model``, goal 1 mV). For the three samples of largest untrimmed offset:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - Untrimmed
-     - Code
-     - Move to 0 C, transistors
-     - Move to 0 C, model
-     - Move to 110 C, transistors
-     - Move to 110 C, model
-   * - 16
-     - +4.83 mV
-     - -18
-     - -0.067 mV
-     - -0.058 mV
-     - +0.223 mV
-     - +0.120 mV
-   * - 25
-     - +3.81 mV
-     - -15
-     - -0.050 mV
-     - -0.048 mV
-     - +0.186 mV
-     - +0.100 mV
-   * - 14
-     - +3.65 mV
-     - -12
-     - -0.070 mV
-     - -0.039 mV
-     - +0.242 mV
-     - +0.080 mV
-
-The model leaves out the drift of the untrimmed offset itself, which is most of what the transistors show at 110 C.
+Each of the 30 samples was trimmed at 27 C, and its mid-supply offset at the found codes measured again at 0 C and at 110 C (``trim`` bench, tt). The largest move is the table's move of the trimmed offset (row ``trim_drift_transistors``). The model moves a trimmed offset by the correction times the change of its step. For a part trimmed with the full 8 mV of correction it gives 0.04 mV over 0 to 110 C (row ``trim_drift_model``, goal 1 mV). It leaves out the drift of the untrimmed offset itself, which is most of the move that the transistors show.
 
 Layout
 ------
 
-Every leaf is drawn by a Magic script from the PDK's device generators and the row procedures in ``layout/rows.tcl`` (``make layout``), and each has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. The rail DAC is placed twice. The leaves are not yet assembled into one macro, so the routes between them keep their estimated wire loads. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (655 nA for the mid-supply DAC, 328 nA for a rail DAC). The smallest step is printed beside it, and as it stays well above zero every transfer is monotonic.
+Every leaf is drawn by a Magic script from the PDK's device generators and the row procedures in ``layout/rows.tcl`` (``make layout``), and each has its own sign-off configuration with DRC, LVS and one row simulated on its extraction. The rail DAC is placed twice. The leaves are not yet assembled into one macro, so the routes between them keep their estimated wire loads. In each DAC the unit sinks (0.42/12) form one array inside a guard ring, with dummies along every edge and a tap strip between the rows. Every set of units is point-symmetric about the bit-0 unit at the centre, so the sign bit, the lower bits together, the reference and the fixed side share one centroid, and a linear gradient leaves the major-carry step (code -1 to 0) at one step. The switches, the sign inverter, the clamp and the kick sit in two rows below the array, N and P, with the mid-supply DAC's kick capacitor beside them. Each DAC is held alone to its largest step between adjacent codes against its mean step, over 10 mismatch samples at each corner, with its reference fed from a source at its value in the macro at tt (655 nA for the mid-supply DAC, 328 nA for a rail DAC). The bench also prints the smallest step, which shows whether a transfer is monotonic.
 
 .. list-table::
    :header-rows: 1
@@ -448,17 +392,14 @@ Every leaf is drawn by a Magic script from the PDK's device generators and the r
    * - Block
      - Area
      - Largest step
-     - Smallest step
-     - Limit on the largest
+     - Limit
    * - ``nanrail_trimdac``
      - 31,622 um2
-     - 1.53 (ss)
-     - 0.58 (ss)
+     - 1.58 (ss)
      - at most 2
    * - ``nanrail_raildac``
      - 16,319 um2
      - 1.36 (ff)
-     - 0.70 (ss)
      - at most 2
 
 Steps are in units of the mean step. They come from ``signoff run signoff/nanrail_trimdac.toml`` and ``signoff run signoff/nanrail_raildac.toml`` (row ``dac_step`` of the ``step`` bench) on the extracted layouts, in the ``.ci/run`` named in the README, and both ended SIGNOFF PASS.
@@ -469,7 +410,7 @@ The input stage takes 25,339 um2. Its N and P pairs, monitor pairs and sense pai
 
 .. image:: nanrail_input_layout.png
 
-The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devices, half units, in two rows (ABBAABBA over BAABBAAB) with dummies at the row ends and a tap strip between the rows, so the output group and the mirror-branch group share one centroid. The fold units (18.75/15) lie in two rows (ABBA over BAAB) inside a P-tap guard ring. The two N cascodes sit side by side in one row, each P cascode has its own well on its source (``fta`` or ``ftb``), and the level shift is interleaved with the class-AB NMOS that it copies. ``signoff/nanrail_sum.toml`` holds the stage alone to the current error of its top mirror. The ``sumfold`` bench turns every cascode off, holds the fold nodes, the driver gates and the mirror gate at the levels of the whole macro as a buffer at mid-supply, and compares the output group's current with the mirror-branch group's. On the extracted layout the error is at most 0.41% over 10 mismatch samples at tt against a limit of 1%; the row is held at tt, where the two unit groups are compared, because the corners move both groups alike. The figure comes from ``signoff run signoff/nanrail_sum.toml`` (row ``fold_match``) in the ``.ci/run`` named in the README, which ended SIGNOFF PASS.
+The summing stage takes 27,558 um2. Its top mirror is drawn as sixteen 15/8 devices, half units, in two rows (ABBAABBA over BAABBAAB) with dummies at the row ends and a tap strip between the rows, so the output group and the mirror-branch group share one centroid. The fold units (18.75/15) lie in two rows (ABBA over BAAB) inside a P-tap guard ring. The two N cascodes sit side by side in one row, each P cascode has its own well on its source (``fta`` or ``ftb``), and the level shift is interleaved with the class-AB NMOS that it copies. ``signoff/nanrail_sum.toml`` holds the stage alone to the current error of its top mirror. The ``sumfold`` bench turns every cascode off, holds the fold nodes, the driver gates and the mirror gate at the levels of the whole macro as a buffer at mid-supply, and compares the output group's current with the mirror-branch group's. On the extracted layout the error is at most 0.51% over 10 mismatch samples at tt against a limit of 1%; the row is held at tt, where the two unit groups are compared, because the corners move both groups alike. The figure comes from ``signoff run signoff/nanrail_sum.toml`` (row ``fold_match``) in the ``.ci/run`` named in the README, which ended SIGNOFF PASS.
 
 .. image:: nanrail_sum_layout.png
 
@@ -496,35 +437,8 @@ The control block takes 9,404 um2 (68.6 x 136.8 um) in three banks. In each shif
 Model
 -----
 
-The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the rail gates against common mode, the rail DACs' correction through their gates, the white input noise, the slew rate of each edge of a large step and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner, and at 0, 27 and 110 C: single devices of each geometry at three currents, off copies of the P pair and P monitor devices for their gate capacitance, the bias currents, the DAC reference and driver operating point of the macro, and one compensation capacitor. The model's rail gates take each sense pair as a copy of its monitor pair, so they read shut at mid-supply and open at the trim points at every corner, where the transistors read at most 0.41% and at least 99.98%.
+The Python model in ``model/nanrail.py`` gives the input gm against common mode from the EKV law and the 4I/I tail currents, the unity-gain frequency as gm over the compensation capacitance with the second-pole correction, the offset sigma from the Pelgrom terms of the pairs, fold sinks and top mirror, the trim step against temperature, the rail gates against common mode, the rail DACs' correction through their gates, the white input noise, the slew rate of each edge of a large step and the wake-up time. Its parameters are fitted at each corner from block runs that the ``model`` bench makes itself at that corner, and at 0, 27 and 110 C: single devices of each geometry at three currents, off copies of the P pair and P monitor devices for their gate capacitance, the bias currents, the DAC reference and driver operating point of the macro, and one compensation capacitor. The model's rail gates take each sense pair as a copy of its monitor pair, so they read shut at mid-supply and open at the trim points at every corner, as the transistors do (rail gate rows of the table).
 
 .. image:: model_vs_transistors.png
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Model, tt
-     - Transistors, tt
-   * - Unity-gain frequency at mid-supply
-     - 2.74 MHz
-     - 2.80 MHz (extracted)
-   * - Untrimmed offset sigma
-     - 1.41 mV (threshold terms only)
-     - 1.72 mV (30 samples)
-   * - Input noise density at 200 kHz
-     - 49 nV/rtHz (thermal terms only)
-     - 56 nV/rtHz (``.noise``, an estimate)
-   * - Move of the trimmed offset from 27 C to 0 C and 110 C
-     - 0.19 mV (full 8 mV correction, step change alone)
-     - 0.27 mV (largest of 30 samples)
-   * - Slew rate, slower edge
-     - 5.89 V/us (falling)
-     - 5.66 V/us (rising, extracted)
-   * - Wake-up time
-     - 0.66 us
-     - 3.82 us at ss, 3.0 V
-
-The model's offset leaves out current-factor mismatch and its noise leaves out flicker noise and the output stage, so both read low. Its slew takes each pair and monitor at its own gates across the step, with the current that the off P devices' gates take as ``out`` moves. It leaves out the droop of the bias lines while the tails' drains swing near a rail (note: model slew from the pairs at balance). With the faster loop it reads the rising edge 12 to 16% fast at every corner, mostly from that droop, and the falling edge 14% fast at ff. There the slew window opens 55 ns after the step, while the N pair still conducts nothing because its tail is draining the charge that the P monitor's common source dumped into it at the step, and a slew against the output level cannot tell whether that charge falls inside the window. The row ``slew_model`` stands in ``signoff/pending`` at 14.0% after three recorded attempts (note: model slew with the faster loop). Its wake-up time leaves out the trim reference's start-up and the DAC line.
-
-The plots are made by ``doc/plots.py`` (``make plots``) from the output of ``make signoff``, and from extra ``signoff sim`` runs of the ``loop``, ``swing`` and ``wake`` benches into ``build/plots``.
+The two rows "model against transistors" of the table hold the model to the transistors in the unity-gain frequency over the common-mode sweep and in the slew rate of the slower edge. The model's offset sigma leaves out current-factor mismatch, and its noise leaves out flicker noise and the output stage. Its slew takes each pair and monitor at its own gates across the step, with the current that the off P devices' gates take as ``out`` moves. It leaves out the droop of the bias lines while the tails' drains swing near a rail (note: model slew from the pairs at balance). At ff the slew window opens while the N pair still conducts nothing, because its tail is draining the charge that the P monitor's common source dumped into it at the step, and a slew against the output level cannot tell whether that charge falls inside the window. The row ``slew_model`` stands in ``signoff/pending`` after three recorded attempts (note: model slew with the faster loop). Its wake-up time leaves out the trim reference's start-up and the DAC line.

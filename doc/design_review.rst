@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. Rows 28 to 32 come from the review of the signed-off macro, rows 33 to 39 from the review of the plan for the trim near each rail and the faster loop, rows 40 to 44 and 48 from the review of the faster loop, the rail trim and the drawn summing stage and DACs at the corner crossings (its rows 38 to 42 and 50), rows 45 to 47 from the review of the plan to finish the macro (its rows 43 to 45), and rows 49 to 52 from the same review's rows 46 to 49 on drawing the rest of the macro. Runs of rows 28 to 48 simulate the input stage, the summing stage and the trim DACs from their extractions once these are drawn. "Not yet run" means that the covering test does not exist yet.
+The plan was reviewed before design work started, and a second reading of the plan added one case on the wake bench. Each row gives the failing case found, its severity, the fix taken into the design or the benches, and the test or run that now covers it. Where a run is named, it is a ``signoff sim`` or ``signoff run`` of ``signoff/nanrail.toml``. Rows 1 to 16 were first run on the schematic. Rows 17 to 27 come from the review of the whole circuit on transistors, and their runs simulate the drawn input stage from its extraction and the other blocks from their schematics. Rows 28 to 32 come from the review of the signed-off macro, rows 33 to 39 from the review of the plan for the trim near each rail and the faster loop, rows 40 to 44 and 48 from the review of the faster loop, the rail trim and the drawn summing stage and DACs at the corner crossings (its rows 38 to 42 and 50), rows 45 to 47 from the review of the plan to finish the macro (its rows 43 to 45), rows 49 to 52 from the same review's rows 46 to 49 on drawing the rest of the macro, and row 53 from reading the documents against the run named in the README. Runs of rows 28 to 48 simulate the input stage, the summing stage and the trim DACs from their extractions once these are drawn. "Not yet run" means that the covering test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - Cascodes near triode at ff, 110 C, low R. ``xmpcb`` had 0.08 to 0.14 V across it, and the buffer tracked within 2.75 mV against 0.38 mV at tt. The ``opmargin`` bench read -284 mV of margin on ``xmpcb`` and -122 mV on ``xmpca`` at ff.
      - serious
      - ``casn`` and ``casp`` come from replica stacks of the fold unit and of the top mirror, each with a copy at 0.95 of its current under a cascode replica. Cascodes widened to 80/1 and 120/1. Smallest margin 64.7 mV (ff, 3.6 V) and 64.8 mV (ss, 3.0 V). Note: summing-stage cascodes in triode at ff, 110 C.
-     - Row ``sum_margin`` (``opmargin.min_margin_mv`` at least 50 mV, vdd 3.0 and 3.6 V, every corner). ``buffer`` at ff reads 0.52 mV.
+     - Row ``sum_margin`` (``opmargin.min_margin_mv`` at least 50 mV, vdd 3.0 and 3.6 V, every corner), and ``buffer`` at ff.
    * - 18
      - Miller compensation against load current. With 3 mA through 300 ohm at ss the single-device switches opened as ``pdrv`` or ``ndrv`` swung, one capacitor dropped out, and the UGF read 1.02 to 2.18 MHz.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - Residual on one side. The search kept codes whose trim-mode offset lay below zero, so the worst of 30 samples was a whole step (0.249 mV).
      - minor
      - Half a DAC unit on the fixed side in trim mode only. Note: trim residual on one side of zero.
-     - Row ``offset_trimmed``, 0.139 mV worst of 30 samples.
+     - Row ``offset_trimmed`` over 30 samples.
    * - 21
      - Trim range over process. With ff transistors and high resistors the step shrinks, and the range could fall short of mean plus three sigma.
      - minor
@@ -126,12 +126,12 @@ The plan was reviewed before design work started, and a second reading of the pl
      - ``gm`` bench operating point. The fold nodes were held at vdd - 0.65 V and 0.5 V at every corner, while at ff, 110 C the summing stage holds them near vdd - 0.9 V and 0.7 V.
      - minor
      - The bench first runs the whole macro as a buffer at each common mode and copies the fold node voltages to the sources that hold the stage under test.
-     - Row ``gm_flat`` of ``signoff/nanrail_input.toml``, 13.7% worst at ff on the extracted layout.
+     - Row ``gm_flat`` of ``signoff/nanrail_input.toml`` on the extracted layout.
    * - 24
      - Control block checked only by block runs outside the project: ``vccd`` absent, the shifter crossing at ss, 0 C, vdd 3.6 V, vccd 1.62 V, and the ``cmp`` trip.
      - minor
      - Bench ``ctrl`` with four rows of the project's own configuration at vdd 3.0 and 3.6 V and vccd 1.62 and 1.98 V at every corner.
-     - Rows ``vccd_off_current`` (0.012 uA worst), ``vccd_off_output`` (0.0034 uA), ``shifters`` (9 uV) and ``cmp_trip`` (54 mV).
+     - Rows ``vccd_off_current``, ``vccd_off_output``, ``shifters`` and ``cmp_trip``.
    * - 25
      - Tests on a fresh machine stopped with "No module named pytest", because only ``.ci/run`` installed the Python packages.
      - minor
@@ -151,17 +151,17 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The datasheet's slew rate is the model's, 15 to 20% under the transistors (2.2 against 1.8 V/us at ss).
      - minor
      - The ``slew`` bench steps the buffer on transistors. The model's slew takes each pair and monitor at its own gates across the step, where the pair of one rail carries its whole tail once the other pair and its monitor are off, with the current that the off P devices' gates take as ``out`` moves. Note: model slew from the pairs at balance.
-     - Rows ``slew`` and ``slew_model``. On the circuit before the faster loop they read 2.21 V/us (ss) and 2.6% (ff). In the ``.ci/run`` named in the README they read 3.83 V/us (ss) and 14.0% (ff): ``slew_model`` is missed, and after three recorded attempts stands in ``signoff/pending`` as out of reach for a model of slew against output level, because at ff the charge that the P monitor dumps at the step falls inside the slew window (note: model slew with the faster loop). Unit tests of ``slew_rate``, ``edge_slew`` and the model bench's slew and gate parsers.
+     - Rows ``slew`` and ``slew_model``. ``slew_model`` is missed in the run of revision 7378dfb, and after three recorded attempts stands in ``signoff/pending`` as out of reach for a model of slew against output level, because at ff the charge that the P monitor dumps at the step falls inside the slew window (note: model slew with the faster loop). Unit tests of ``slew_rate``, ``edge_slew`` and the model bench's slew and gate parsers.
    * - 29
      - A 2.6 V input edge of 2 ns rings at the start of the step with a 35 ns period, the inner-loop resonance of the indirect compensation. Gain margin 16.9 to 33.6 dB with no row.
      - minor
      - The ``slew`` bench prints the swing with the step and the swing back past the start of each edge. At ss ``out`` swings back 40 mV below its start about 50 ns after a 2 ns edge, and an edge of 100 ns or a source resistance of 50 kohm removes it, as the datasheet records. A gain-margin row at every corner and load is later work with the faster loop.
-     - ``make ringing`` (outside CI). Rows ``gain_margin``, ``gain_margin_rc`` and ``gain_margin_rails`` at every corner, at least 10 dB; 12.8 dB worst (ff, 100 pF, mid-supply) in the ``.ci/run`` named in the README.
+     - ``make ringing`` (outside CI). Rows ``gain_margin``, ``gain_margin_rc`` and ``gain_margin_rails`` at every corner, at least 10 dB.
    * - 30
      - The worst phase margin is at mid-supply common mode (67.7 deg at ff, 100 pF), where no row looks.
      - minor
      - Row ``pm_mid`` at mid-supply into 10 pF and 100 pF with no load current, at least 55 deg.
-     - Row ``pm_mid``: 56.8 deg worst (ff, 100 pF) in the ``.ci/run`` named in the README. Row ``pm_iload`` looks at mid-supply with 300 ohm and 3 mA.
+     - Row ``pm_mid``. Row ``pm_iload`` looks at mid-supply with 300 ohm and 3 mA.
    * - 31
      - The trim-mode half unit is 0.47, 0.47 and 0.43 of a unit at tt, ss and ff, so the residual sits about 8 uV off centre at tt.
      - minor
@@ -176,12 +176,12 @@ The plan was reviewed before design work started, and a second reading of the pl
      - Phase margin after the UGF change: a larger gm,in and a smaller Cc lower p2 against the UGF, and the margin at a rail could fall to 37 to 45 deg.
      - serious
      - p2 from the full pole-splitting expression at least 2.2 times the UGF, the output stage's gm raised alongside: drivers of 313 uA at tt and two Miller capacitors of 2.2 pF (raised to 406 uA and 2.35 pF for the low-RC crossings, row 40), Miller switches three times wider against the inner loop's ring (notes: phase margin at ff after the UGF was raised, gain margin with 3 mA into 10 pF).
-     - Rows ``pm_c`` (61.0 deg), ``pm_rc`` (64.9 deg), ``pm_iload`` (64.8 deg) and ``pm_mid`` (56.8 deg), worst at ff, in the ``.ci/run`` named in the README.
+     - Rows ``pm_c``, ``pm_rc``, ``pm_iload`` and ``pm_mid``.
    * - 34
      - Supply current: scaling the unit current at the beta multiplier scales every mirror by 4/3, about 0.83 mA.
      - serious
      - Only tails, monitors, fold sources and the output stage are scaled, through mirror ratios. The rail trim adds its own current to the measured total.
-     - Row ``iq`` at tt with the rail trim in: 0.549 mA in the ``.ci/run`` named in the README.
+     - Row ``iq`` at tt with the rail trim in.
    * - 35
      - Rail gates open late and drift: at a sense copy of 1.4 times the reference the high gate opens only after the P pair has lost a third of its gm share, and sense tails on the beta multiplier against a reference on a new source move the ratio from 1.4 to 1.9 over temperature.
      - serious
@@ -191,7 +191,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The ss UGF of the first sizing comes to about 1.95 to 2.0 MHz once p2 is counted.
      - minor
      - Budget of 2.1 MHz from the full crossover: input pairs, monitors, sense pairs and tails at 1.25 times their current and width, Miller capacitors halved.
-     - Stretch row ``ugf_mid_slow_stretch``: 2.18 MHz at ss in the ``.ci/run`` named in the README, met.
+     - Stretch row ``ugf_mid_slow_stretch``, missed at ss in the run of revision 7378dfb, in which the output stage is simulated from its extraction.
    * - 37
      - Sense pairs at a tenth of the monitors add 7.5% of input gate area.
      - minor
@@ -201,7 +201,7 @@ The plan was reviewed before design work started, and a second reading of the pl
      - A larger unit current moves the inversion coefficient and each hand-over edge about 60 mV towards mid-supply at ss, 0 C, 3.0 V.
      - minor
      - Pairs, monitors, sense pairs and tails are widened 1.25 times with their current, so their inversion coefficient holds.
-     - Rows ``ugf_flat`` (13.8% worst, ff) and the input stage's ``gm_flat``, and ``offset_span`` (0.66 mV), in the ``.ci/run`` named in the README.
+     - Rows ``ugf_flat``, the input stage's ``gm_flat`` and ``offset_span``.
    * - 39
      - Step budget against drift budget: 8% on the step is 0.64 mV for a full correction, over the 0.5 mV drift budget.
      - minor
@@ -211,12 +211,12 @@ The plan was reviewed before design work started, and a second reading of the pl
      - ``pm_mid`` read 51.4 deg at the crossing of ss transistors with low R and C at 3.0 V and 51.6 deg at ff with low R and C at 3.0 V, into 100 pF at mid-supply, with 11.4 and 10.8 dB of gain margin there. The UGF follows 1/(R C) and a right-half-plane zero near 25 MHz, from the top mirror's delay on the common-mode current of the hand-over, does not.
      - serious
      - Miller capacitors 8% larger (2.35 pF each) and the class-AB copies narrower, so each driver carries 406 uA at tt in place of 313 uA. Note: phase margin at the low-RC crossings.
-     - ``make crossings``, recorded in the corner crossings table: ``pm_mid`` 57.76 deg and the gain-margin rows 12.92 dB at worst over the four crossings. Rows ``pm_mid``, ``gain_margin``, ``gain_margin_rc`` and ``gain_margin_rails`` at tt, ss and ff, ``iq`` 0.649 mA at tt, and the stretch row ``ugf_mid_slow_stretch`` 2.006 MHz, met at ss, in the ``.ci/run`` named in the README.
+     - ``make crossings``, recorded in the corner crossings table. Rows ``pm_mid``, ``gain_margin``, ``gain_margin_rc`` and ``gain_margin_rails`` at tt, ss and ff, ``iq`` at tt, and the stretch row ``ugf_mid_slow_stretch`` at ss.
    * - 41
      - ``rail_gate_closed`` read 4.83% at the slow, low-RC crossing at 3.0 V, where the P sense pair carries only 88% of its tail at mid-supply.
      - serious
      - The high gate's copy is 1.15 times its reference in place of 1.1, in the trim reference. Note: high rail gate open at mid-supply at the slow corner.
-     - ``make crossings``: ``rail_gate_closed`` 0.168% at worst. Rows ``rail_gate_closed``, ``rail_gate_open`` and their mismatch rows, and ``offset_span`` (0.66 mV), in the ``.ci/run`` named in the README.
+     - ``make crossings``. Rows ``rail_gate_closed``, ``rail_gate_open`` and their mismatch rows, and ``offset_span``.
    * - 42
      - The device comments gave 12 uA for the beta-multiplier unit, 15 uA for an input tail unit and 425 uA for the drivers, where an operating point reads less. The supply current at ff, 3.6 V, 110 C reaches 0.98 mA, while the limit is set at tt.
      - minor
@@ -226,22 +226,22 @@ The plan was reviewed before design work started, and a second reading of the pl
      - After a ``pd`` pulse of 100 ns the wake took 4.78 us at ss, because the trim DAC's kick node fell only through its weak device.
      - minor
      - The kick node's pull-down is 0.42/1, which empties it within the 42 ns that ``pdh`` is high at ss (note: trim DAC kick lost after a short power-down).
-     - Row ``wake_short_pd``, the ``wake`` bench pulsing ``pd`` for 100 ns after the first wake: 3.39 us (ss) at worst. ``make crossings``.
+     - Row ``wake_short_pd``, the ``wake`` bench pulsing ``pd`` for 100 ns after the first wake. ``make crossings``.
    * - 44
      - At ss, 3.0 V after wake, the high gate's DAC line kept charging for 20 us and ``out`` drifted 3.8 mV after the reported wake, against the comment that the rail DAC line needs no kick.
      - minor
      - Comment corrected in ``cells/gen_trimdac.py``. Most of the drift is the mid DAC line while the trim reference starts (note: late drift after wake from the rail DAC line).
-     - Row ``wake_drift``, at most 3 mV from 5 us after release: 2.39 mV (ss) at worst.
+     - Row ``wake_drift``, at most 3 mV from 5 us after release.
    * - 45
      - A decision from the far rail must move about 1 pC into the driver gates, so a 1 ms bit leaves residuals near 1 uV to the search's history, and the 10 ms bit still left a dead band near 1.5 uV.
      - serious
      - Trim-mode clamp of ``out`` into the far driver gates, which holds ``out`` near ``vdd``/2 and the gates near balance, and no current or load when ``tm`` is low. The charge falls to 0.025 pC, and the bit is 1.25 ms (note: trim decisions from the far rail).
-     - Row ``trim_deadband`` (0.46 uV at the 1.375 ms bit with every leaf drawn, note: dead band with the output stage extracted), on the ``deadband`` bench from the far rail at the three trim points.
+     - Row ``trim_deadband`` at the 1.375 ms bit (note: dead band with the output stage extracted), on the ``deadband`` bench from the far rail at the three trim points.
    * - 46
      - The dead band against ``cosim_code``: about 1.4 decisions fall inside each uV of dead band over the 90 searches of the 30 samples, so the row held only by the draw of the samples.
      - serious
      - Dead band under 0.5 uV at the bit in use, and the clamp seen in the same way by the operating-point search (its balance moves 0.2 uV).
-     - Rows ``trim_deadband`` and ``cosim_code`` (0 codes differ over the 30 samples), and ``trim_time`` (23.46 ms), in the ``.ci/run`` named in the README.
+     - Rows ``trim_deadband``, ``cosim_code`` over the 30 samples, and ``trim_time``.
    * - 47
      - CI time: ten cycles a bit at a faster clock keep the clock edges, so the ``cosim`` transient does not shrink with the bit.
      - serious
@@ -251,12 +251,12 @@ The plan was reviewed before design work started, and a second reading of the pl
      - The cascode gate references ran a replica at 0.95 of a unit, under two sigma of the small replicas' mismatch, so a sample could put ``casp`` hundreds of mV low and both P cascodes into triode, and ``sum_margin`` ran without mismatch.
      - serious
      - Replicas at 0.9 of their current with larger current sources, so the ratio's sigma falls from about 3% to 0.8% (note: cascode gate references under mismatch).
-     - Rows ``sum_margin_mismatch`` (30 samples at tt) and ``sum_margin_mismatch_ss`` (10 samples at ss), 69.9 and 70.1 mV, and ``trim_drift_transistors`` (0.23 mV), in the ``.ci/run`` named in the README.
+     - Rows ``sum_margin_mismatch`` (30 samples at tt) and ``sum_margin_mismatch_ss`` (10 samples at ss), and ``trim_drift_transistors``.
    * - 49
      - Interleaved ``res_high_po`` segments each add a head (255 ohm at 1.41 um, 390 ohm at 0.69 um), which moves the bias and loop currents unless the body is resized. The PDK's generators draw only the device's fixed widths, so neither the bias resistor (w=1) nor the trim reference's (w=0.5) could be drawn as written.
      - minor
      - Both schematics take the drawn segments of the fixed-width devices (four of 1.41 um, l=13.31, in the bias and four of 0.69 um, l=99.55, in the trim reference), each body set for the former current at tt (8.64 uA and 5.0 uA). The trim reference's weights became series halves so that they can be drawn about one centre (note: trim reference weights in halves).
-     - Rows ``bias_match`` (0% at tt, ss and ff) and ``step_tc`` (1.48% at ss at worst) of the two leaves' own configurations, and the macro's ``startup`` row and ``model`` bench at tt with both leaves extracted.
+     - Rows ``bias_match`` and ``step_tc`` of the two leaves' own configurations, and the macro's ``startup`` row and ``model`` bench at tt with both leaves extracted.
    * - 50
      - Wire loads between leaves. Each drawn leaf carries its own wiring in its extraction, but the routes between leaves are in none, and the estimates of ``fta`` and ``fba`` had been dropped once both their ends were drawn. The assembled macro's LVS fails on ideal elements in its netlist.
      - serious
@@ -272,3 +272,8 @@ The plan was reviewed before design work started, and a second reading of the pl
      - minor
      - The switches form a leaf of their own, ``nanrail_inswitch``, both rows mirrored about ``vcm`` so that the two lines see the same wiring (``inp_i`` 21.4 fF against ``inn_i`` 21.5 fF in its extraction). Its place beside the input stage is fixed when the top level is drawn.
      - ``signoff run signoff/nanrail_inswitch.toml``: DRC, LVS and its row ``switch_ron`` (at most 2 kohm) at tt, ss and ff.
+   * - 53
+     - Datasheet prose, its model and trim tables, and this column gave earlier runs' figures as the README's run.
+     - minor
+     - Figures from that run or a named run, or withdrawn.
+     - No test. Figures read against the README's table.

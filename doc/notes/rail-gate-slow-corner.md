@@ -38,4 +38,4 @@ The sense pairs are drawn, so the gate's threshold was moved in the trim referen
 | `rail_gate_open_mismatch`, 10 samples at tt | 99.999% | 99.999% |
 | `offset_span`, 30 samples at tt | 0.66 mV (README run) | 0.712 mV (sample 4, 2.03 V) |
 
-The runs were `signoff sim signoff/nanrail.toml railgate -j 1` (2.1 minutes), `signoff sim benches/crossings.toml railgate --corner ss_low_rc,ss_cold_hv,ff_hot_lv,ff_high_rc -j 2` (2.8 minutes) and `signoff sim signoff/nanrail.toml trim --corner tt -j 2 --out build/signoff/wake_trim_hc140` (19.5 minutes). The copy of 1.1 times was not rerun in the `trim` bench on this revision, so its span is that of the whole run named in the README. The other rows of that `trim` run were met: `offset_trimmed` 0.170 mV, `offset_trimmed_high` 0.275 mV, `offset_trimmed_low` 0.165 mV and `trim_drift_transistors` 0.267 mV. The margin of the sense fraction at `ss_low_rc` is small (88% against 87%), and the mismatch samples there stay under the row's 1%.
+The runs were `signoff sim signoff/nanrail.toml railgate -j 1` (2.1 minutes), `signoff sim benches/crossings.toml railgate --corner ss_low_rc,ss_cold_hv,ff_hot_lv,ff_high_rc -j 2` (2.8 minutes) and `signoff sim signoff/nanrail.toml trim --corner tt -j 2 --out build/signoff/wake_trim_hc140` (19.5 minutes). The copy of 1.1 times was not rerun in the `trim` bench on this revision, so its span is that of the whole run of revision 008d858. The other rows of that `trim` run were met: `offset_trimmed` 0.170 mV, `offset_trimmed_high` 0.275 mV, `offset_trimmed_low` 0.165 mV and `trim_drift_transistors` 0.267 mV. The margin of the sense fraction at `ss_low_rc` is small (88% against 87%), and the mismatch samples there stay under the row's 1%.

@@ -1,7 +1,7 @@
 # Model slew with the faster loop
 
 ## Symptom
-In the whole sign-off of the faster loop (`signoff run signoff/nanrail.toml`, the run named in the README), the row `slew_model` read 14.0% at ff against its limit of 10%, after 2.6% on the circuit before the faster loop. The `slew` bench and the model's slew, in V/us:
+In the whole sign-off of the faster loop (`signoff run signoff/nanrail.toml` of revision 95406a6), the row `slew_model` read 14.0% at ff against its limit of 10%, after 2.6% on the circuit before the faster loop. The `slew` bench and the model's slew, in V/us:
 
 | Corner | Rising, transistors | Rising, model | Falling, transistors | Falling, model | Row, slower edge |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The first two effects hold at every corner and make the model's rising edge 12 t
 3. A start-of-edge charge, drained before the edge moves at the model's rate, placed at the start of the window (the charges from the waveforms above, worked in plain Python on the model bench's block runs). At ff 2.3 pC over the model's 49.5 uA adds 47 ns to a falling window of 166 ns, and at tt 1.5 pC over 27.1 uA adds 56 ns to 295 ns. The falling edge reads 9.0 V/us at ff and 5.0 V/us at tt, and the row 11.3% and 12.4%, now with the model slow. Only the share of the charge that falls inside the window would serve, and that is what the model cannot tell. Not committed.
 
 ## Status
-Out of reach for the model as it stands, a slew against output level. The row stays in `signoff/pending` at its best figure, 14.0% at ff, with the committed model. Meeting it needs either a model that follows the start of the step in time (the first move of `out` and the drain of the far common source) or a circuit whose P monitor dumps less charge at the step. The transistors' slew, the datasheet's figure, is 3.83 V/us at ss against the 2 V/us of the row `slew`.
+Out of reach for the model as it stands, a slew against output level. The row stays in `signoff/pending` with the committed model. Meeting it needs either a model that follows the start of the step in time (the first move of `out` and the drain of the far common source) or a circuit whose P monitor dumps less charge at the step. The transistors' slew in that run was 3.83 V/us at ss against the 2 V/us of the row `slew`.
 
 ## With every leaf drawn
 With the output stage, the bias, the trim reference, the input switches and the control block also simulated from their extractions, `signoff run signoff/nanrail.toml` of revision 3645e8e read 12.2% at ff (2.9% and 4.1% at the other corners). The drawn output stage adds coupling from `out` to the driver gates and capacitance on the Miller plates, which the model, sized from the schematic's capacitors, leaves out. No change was made to the model for it.
